@@ -1,0 +1,43 @@
+* gilbert_pd -- CMOS Gilbert-cell phase detector / balanced modulator, weak inversion, 3.3 V.
+* Source of truth for the schematic: the LVS (M/R/C) netlist is generated from this file
+* by flow/spice2cdl.tcl. Sizes are in um; the kit subcircuits take metres.
+*
+* Reference: ../shared/refs/000_683f865c993cb302.txt, Fig. 9.3 and eqs. (9-26)..(9-31).
+*   V1 = V1P-V1N drives the upper switching quad (MQ3..MQ6), V2 = V2P-V2N the lower pair.
+*   OUTP collects Ic3+Ic5 (the current of the in-phase products), OUTN collects Ic4+Ic6, so
+*   with both inputs hard-switched  V(OUTP)-V(OUTN) = I*R*(2*phi/pi - 1)   (eq. 9-39).
+* Tail: 1:2 nmos mirror from the IBIAS pin (0.5 uA in -> 1 uA tail).
+*
+*                 VDD ----+-----------+
+*                       RLP         RLN        rppd loads
+*        OUTP ----------+           +---------- OUTN
+*              MQ3(V1P) MQ5(V1N)  MQ4(V1N) MQ6(V1P)
+*                 |  X1 /     \ X2  |
+*               ML1(V2P)      ML2(V2N)
+*                      \ TAIL /
+*                       MT1 (x2)  <- MT0 diode on IBIAS
+.subckt gilbert_pd VDD VSS IBIAS V1P V1N V2P V2N OUTP OUTN
+* tail mirror, unit W=4 L=4 (MT0 one unit, MT1 two fingers of the same unit)
+XMT0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1
+XMT1 TAIL  IBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=2 m=1
+* lower pair (V2): weak inversion at 0.5 uA (50 nA per square). Its offset sets the modulator's
+* carrier feedthrough (carrier/sideband = 2*Vos/Vm); 360 um^2 per device gives sigma(Vos) ~0.4 mV
+* for >= 24 dB at Vm = 50 mV over 40 samples (16x1 um gave 14.7 dB worst of 8).
+XML1 X1 V2P TAIL VSS sg13_hv_nmos w=60u l=6u ng=6 m=1
+XML2 X2 V2N TAIL VSS sg13_hv_nmos w=60u l=6u ng=6 m=1
+* upper switching quad (V1)
+XMQ3 OUTP V1P X1 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
+XMQ4 OUTN V1N X1 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
+XMQ5 OUTP V1N X2 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
+XMQ6 OUTN V1P X2 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
+* loads: four rppd strips in series per side (~25 kohm each, ~100 kohm per load), so the two
+* loads can be interleaved in layout; rppd is ~260 ohm/sq, bodies on VSS
+XRLP1 VDD  RP1  VSS rppd w=0.5u l=48u b=0 m=1
+XRLP2 RP1  RP2  VSS rppd w=0.5u l=48u b=0 m=1
+XRLP3 RP2  RP3  VSS rppd w=0.5u l=48u b=0 m=1
+XRLP4 RP3  OUTP VSS rppd w=0.5u l=48u b=0 m=1
+XRLN1 VDD  RN1  VSS rppd w=0.5u l=48u b=0 m=1
+XRLN2 RN1  RN2  VSS rppd w=0.5u l=48u b=0 m=1
+XRLN3 RN2  RN3  VSS rppd w=0.5u l=48u b=0 m=1
+XRLN4 RN3  OUTN VSS rppd w=0.5u l=48u b=0 m=1
+.ends gilbert_pd

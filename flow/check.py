@@ -1,0 +1,102 @@
+"""Hold the measured figures against spec/spec.csv: one status per row, one unmet list.
+
+A binding row is met only when it is measured and passes on the schematic at every corner set
+run AND on the extracted layout; a planted netlist fault that no binding row catches is listed
+as unmet too. Stretch rows are printed and gate nothing.
+"""
+import json
+import os
+import sys
+
+import spec
+
+# row id -> (how the worst case is taken over samples/corners, views it must hold on)
+WORST = {"pd_linearity": "max", "pd_offset": "max_abs", "mod_feedthrough": "min"}
+VIEWS = ("sch", "pex")
+# a planted netlist fault and the binding rows meant to catch it
+FAULT_ROWS = {"rload_half": ("pd_offset", "pd_linearity"), "quad_half": ("pd_offset", "mod_feedthrough")}
+
+
+def figure(view, rid):
+    """Worst measured value of row rid in one view's measurements, or None if not measured."""
+    if rid == "pd_linearity":
+        v = [c["sweep"]["pd_linearity"] for c in view.get("corners", {}).values() if "sweep" in c]
+        return max(v) if v else None
+    if rid == "pd_offset":
+        mc = view.get("offset_mc")
+        return abs(mc["worst"]) if mc else None
+    if rid == "mod_feedthrough":
+        mc = view.get("modulator", {}).get("square", {}).get("mc")
+        return mc["worst"] if mc else None
+    return None
+
+
+def evaluate(meas):
+    """[(row, {view: value}, status, note)] for every spec row; status met/unmet/stretch."""
+    out = []
+    for r in spec.rows():
+        vals = {v: figure(meas.get(v, {}), r.id) for v in VIEWS}
+        if not r.binding:
+            out.append((r, vals, "stretch", "measured and printed, gates nothing"))
+            continue
+        missing = [v for v in VIEWS if vals[v] is None]
+        failing = [v for v in VIEWS if vals[v] is not None and not spec.passes(r, vals[v])]
+        if failing:
+            out.append((r, vals, "unmet", "fails on " + ", ".join(failing)))
+        elif missing:
+            what = "not measured" if len(missing) == len(VIEWS) else "not measured on " + ", ".join(missing)
+            out.append((r, vals, "unmet", what))
+        else:
+            out.append((r, vals, "met", ""))
+    return out
+
+
+def fault_verdicts(meas):
+    """{fault: (caught, {row: value})}: caught when a binding row fails on the fault's netlist."""
+    out = {}
+    for fault, rows in FAULT_ROWS.items():
+        view = meas.get(f"fault_{fault}")
+        if view is None:
+            continue
+        vals = {rid: figure(view, rid) for rid in rows}
+        caught = any(v is not None and not spec.passes(spec.row(rid), v) for rid, v in vals.items())
+        out[fault] = (caught, vals)
+    return out
+
+
+def fmt(v, unit=""):
+    return "not measured" if v is None else f"{v:.4g} {unit}".strip()
+
+
+def unmet_list(meas, extra=None):
+    """The one list CI prints: binding rows not met (with brief value, limit in force, measured)
+    and planted faults that no binding row catches. extra: further rows (e.g. a failed gate)."""
+    lines = []
+    for r, vals, status, note in evaluate(meas):
+        if status == "unmet":
+            got = ", ".join(f"{v} {fmt(x, r.unit)}" for v, x in vals.items())
+            lines.append(f"{r.id}: brief {r.brief_value:g} {r.unit}, limit {r.kind} {r.limit:g} {r.unit}; "
+                         f"measured {got} ({note})")
+    for fault, (caught, vals) in fault_verdicts(meas).items():
+        if not caught:
+            got = ", ".join(f"{k} {fmt(v, spec.row(k).unit)}" for k, v in vals.items())
+            lines.append(f"fault not caught: {fault} passes every binding row ({got})")
+    return lines + list(extra or [])
+
+
+def main(run_dir):
+    with open(os.path.join(run_dir, "measurements.json")) as f:
+        meas = json.load(f)
+    lines = unmet_list(meas)
+    text = "UNMET LIST (%d rows)\n" % len(lines) + "".join(f"  - {l}\n" for l in lines)
+    with open(os.path.join(run_dir, "unmet.txt"), "w") as f:
+        f.write(text)
+    print(text, end="")
+    if spec.released() and lines:
+        print("check: a release has been cut, so an unmet row fails", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))

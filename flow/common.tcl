@@ -1,0 +1,52 @@
+# Shared helpers of the Tcl flow steps: repository paths, the kit check, the spec tables.
+package require csv
+
+namespace eval flow {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# The flow runs on IHP SG13G2 only. An unknown or missing kit stops at once, naming it.
+proc flow::require_kit {} {
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    if {$pdk ne "ihp-sg13g2"} {
+        puts stderr "nokit: [expr {$pdk eq {} ? {(PDK unset)} : $pdk}]"
+        exit 2
+    }
+    if {$root eq "" || ![file isdirectory [file join $root $pdk libs.tech ngspice models]]} {
+        puts stderr "nokit: $pdk (not found under PDK_ROOT='$root')"
+        exit 2
+    }
+    return [file join $root $pdk]
+}
+
+# Read a CSV table of the spec folder as a list of dicts keyed by its header.
+proc flow::table {name} {
+    variable root
+    set f [open [file join $root spec $name.csv]]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set head [csv::split [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach k $head v [csv::split $line] { dict set row $k $v }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc flow::corner {name} {
+    foreach row [table corners] {
+        if {[dict get $row name] eq $name} { return $row }
+    }
+    error "unknown corner '$name' (spec/corners.csv)"
+}
+
+# Run-size item of spec/runs.csv for mode ci or full.
+proc flow::runsize {item mode} {
+    foreach row [table runs] {
+        if {[dict get $row item] eq $item} { return [dict get $row $mode] }
+    }
+    error "unknown run item '$item' (spec/runs.csv)"
+}

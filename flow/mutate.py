@@ -1,0 +1,45 @@
+"""Plant a netlist fault of tests/cases/faults/netlist_faults.csv into a copy of a cell netlist.
+   python3 flow/mutate.py <fault> <in.spice> <out.spice>
+A fault scales one parameter of the instances whose name matches; it must hit at least one."""
+import csv
+import os
+import re
+import sys
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "faults",
+                     "netlist_faults.csv")
+
+
+def fault(name):
+    with open(CASES, newline="") as f:
+        for row in csv.DictReader(f):
+            if row["name"] == name:
+                return row
+    raise KeyError(f"no netlist fault '{name}' in {CASES}")
+
+
+def mutate(text, name):
+    fl = fault(name)
+    pat, par, fac = re.compile(fl["instances"], re.I), fl["param"], float(fl["factor"])
+    hits, out = 0, []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and pat.match(tok[0]):
+            def scale(m):
+                return f"{m.group(1)}={float(m.group(2)) * fac:g}{m.group(3)}"
+            line, n = re.subn(rf"\b({par})=([0-9.eE+-]+)([munpf]?)\b", scale, line)
+            hits += n
+        out.append(line)
+    if not hits:
+        raise ValueError(f"fault {name}: no instance matches {fl['instances']} with {par}=")
+    return "\n".join(out) + "\n", hits
+
+
+if __name__ == "__main__":
+    name, src, dst = sys.argv[1:4]
+    text, hits = mutate(open(src).read(), name)
+    os.makedirs(os.path.dirname(dst) or ".", exist_ok=True)
+    with open(dst, "w") as f:
+        f.write(f"* planted fault '{name}': {fault(name)['description']} ({hits} parameters scaled)\n")
+        f.write(text)
+    print(f"mutate: {name} -> {dst} ({hits} parameters scaled)")

@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# One ngspice run of a bench: render the deck for a corner and a view into its own run folder,
+# run ngspice there (one thread), keep the RESULT lines.
+#   tclsh flow/sim.tcl <bench> <corner> <dut.spice> <rundir> ?mode=ci|full? ?mc=1 part=k/n? ?KEY=value?
+# bench:  benches/<bench>.spice; corner: a name of spec/corners.csv; dut: the cell netlist
+# (schematic or extracted) that defines .subckt gilbert_pd.
+# mc=1: mismatch sections and the fixed seeds of spec/runs.csv; part k/n: this worker's share of
+# them (a sample is the same in any split). Without mc the deck runs once, nominal (seed 0).
+# KEY=value (upper case) fills a bench placeholder @KEY@; a bench gives defaults as '*@default K=v'.
+source [file join [file dirname [info script]] common.tcl]
+
+proc render {text subst} {
+    # @CTL:file@ lines are replaced by that control snippet (ngspice's 'source' would load a
+    # new circuit, so the snippets are pasted in); then the @KEY@ placeholders.
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*)@CTL:(\S+)@\s*$} $line -> indent file]} {
+            set f [open [file join $::flow::root benches $file]]
+            foreach l [split [string trimright [read $f]] \n] { lappend out "$indent$l" }
+            close $f
+        } else {
+            lappend out $line
+        }
+    }
+    return [string map $subst [join $out \n]]
+}
+
+proc main {argv} {
+    set kit [flow::require_kit]
+    lassign $argv bench cname dut rundir
+    if {$rundir eq ""} { puts stderr "usage: sim.tcl bench corner dut.spice rundir ?mode=? ?part=?"; exit 2 }
+    set opts [dict create mode ci part 1/1 mc 0]
+    set keys {}
+    foreach kv [lrange $argv 4 end] {
+        set k [lindex [split $kv =] 0]
+        set v [join [lrange [split $kv =] 1 end] =]
+        if {[string is upper $k]} { lappend keys @$k@ $v } else { dict set opts $k $v }
+    }
+    set mode [dict get $opts mode]
+    set c [flow::corner $cname]
+    set dut [file normalize $dut]
+    if {![file exists $dut]} { puts stderr "sim: no netlist $dut"; exit 1 }
+
+    # phases evenly spaced over 0..180 deg; seeds mc_seed0 .. +n-1, this part's share
+    set np [flow::runsize pd_phases $mode]
+    set phases {}
+    for {set i 0} {$i < $np} {incr i} { lappend phases [expr {180.0*$i/($np-1)}] }
+    set n [flow::runsize mc_samples $mode]
+    set s0 [flow::runsize mc_seed0 $mode]
+    lassign [split [dict get $opts part] /] k parts
+    set seeds {}
+    for {set i [expr {$k-1}]} {$i < $n} {incr i $parts} { lappend seeds [expr {$s0+$i}] }
+    set mismatch _mismatch
+    if {![dict get $opts mc]} { set seeds 0; set mismatch "" }
+
+    set subst [list @MOS@ [dict get $c mos] @RES@ [dict get $c res] @CAP@ [dict get $c cap] \
+        @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @DUT@ $dut \
+        @PHASES@ $phases @SEEDS@ $seeds @MISMATCH@ $mismatch]
+    set f [open [file join $flow::root benches $bench.spice]]; set deck [read $f]; close $f
+    # bench defaults first, then the run's own KEY=value: string map takes the first match
+    set defaults {}
+    foreach {all k v} [regexp -all -inline -line {^\*@default (\w+)=(.*)$} $deck] {
+        lappend defaults @$k@ [string trim $v]
+    }
+    set subst [concat $keys $subst $defaults]
+
+    file delete -force $rundir
+    file mkdir $rundir
+    file copy [file join $kit libs.tech ngspice .spiceinit] $rundir
+    foreach inc [glob -directory [file join $flow::root benches] *.inc] {
+        set f [open $inc]; set t [read $f]; close $f
+        set o [open [file join $rundir [file tail $inc]] w]; puts -nonewline $o [render $t $subst]; close $o
+    }
+    set o [open [file join $rundir deck.cir] w]; puts -nonewline $o [render $deck $subst]; close $o
+    set o [open [file join $rundir run.txt] w]
+    puts $o "bench=$bench corner=$cname mode=$mode dut=$dut seeds={$seeds} phases={$phases} keys={$keys}"
+    close $o
+
+    if {[regexp {@[A-Z_]+@} [render $deck $subst] miss]} {
+        puts stderr "sim: $bench: placeholder $miss left unfilled"; exit 1
+    }
+    set t0 [clock milliseconds]
+    set rc [catch {exec sh -c "cd '$rundir' && ngspice -b deck.cir > ngspice.out 2>&1"} err]
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    set f [open [file join $rundir ngspice.out]]; set log [read $f]; close $f
+    set results {}
+    set errors {}
+    foreach line [split $log \n] {
+        if {[string match "RESULT *" $line]} { lappend results $line }
+        # a failed measure or an unknown vector must never pass as a result
+        if {[regexp {^(Error|ERROR)} $line] && ![string match "*osdi*" $line]} { lappend errors $line }
+    }
+    set o [open [file join $rundir results.txt] w]
+    puts $o "# bench=$bench corner=$cname mode=$mode seconds=$dt"
+    puts $o [join $results \n]
+    close $o
+    if {$rc || [llength $errors] || ![llength $results]} {
+        puts stderr "sim: $bench $cname failed in $rundir ([llength $results] results): [lrange $errors 0 3] $err"
+        exit 1
+    }
+    puts "sim: $bench $cname [llength $results] results in ${dt}s -> $rundir"
+}
+main $argv
