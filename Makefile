@@ -4,7 +4,9 @@
 #   make MODE=full ...   the full form: 19 phases, 40 Monte Carlo samples, five corner sets
 # Every step runs in its own folder under run/ (ignored); sizes and corners come from spec/.
 SHELL := /bin/bash
-export PDK := ihp-sg13g2
+# the kit: ihp-sg13g2 unless the caller names another (which then stops at once: nokit)
+PDK ?= ihp-sg13g2
+export PDK
 MODE ?= ci
 CELL := gilbert_pd
 SCH := cells/$(CELL)/$(CELL).spice
@@ -21,10 +23,13 @@ MC_PARTS := 1 2 3 4
 BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(wildcard spec/*.csv)
 FAULTS := rload_half quad_half
 
-.PHONY: all sim layout drc lvs pex signoff postlayout faults report test kit clean
+.PHONY: all deps kit sim layout drc lvs pex signoff postlayout faults report test clean
 all: report
 
-kit:
+# pip packages and any missing tool; then the kit check that every run waits for
+deps:
+	@bash flow/deps.sh
+kit: deps
 	@tclsh flow/kit.tcl
 
 # $(call run,view,netlist,bench,corner,tag,extra args) -> one ngspice run folder
@@ -50,10 +55,11 @@ $(eval $(call pd_core,sch,$(SCH)))
 $(eval $(call pd_modulator,sch,$(SCH)))
 $(eval $(call run,sch,$(SCH),pd_modulator,tt,square.vos,CARRIER=square VOS=1m))
 $(eval $(call run,sch,$(SCH),pd_dc_transfer,tt,nom,))
-# extracted view at tt: the two binding PD figures again after RC extraction
+# extracted view at tt: the binding PD and modulator figures again after RC extraction
 $(eval $(call run,pex,$(PEX),pd_phase_sweep,tt,nom,))
 $(eval $(call run,pex,$(PEX),pd_offset_mc,tt,nom,))
 $(foreach p,$(MC_PARTS),$(eval $(call run,pex,$(PEX),pd_offset_mc,tt,mc$(p),mc=1 part=$(p)/4)))
+$(foreach p,$(MC_PARTS),$(eval $(call run,pex,$(PEX),pd_modulator,tt,square.mc$(p),CARRIER=square mc=1 part=$(p)/4)))
 # planted netlist faults (tests/cases/faults/netlist_faults.csv), made from the schematic
 run/faults/%/$(CELL).spice: $(SCH) tests/cases/faults/netlist_faults.csv flow/mutate.py
 	$(PYTHON) flow/mutate.py $* $(SCH) $@

@@ -52,14 +52,17 @@ def evaluate(meas):
 
 
 def fault_verdicts(meas):
-    """{fault: (caught, {row: value})}: caught when a binding row fails on the fault's netlist."""
+    """{fault: (caught, {row: value})}: caught when a binding row that the good schematic meets
+    fails on the fault's netlist (a row the good cell already fails catches nothing)."""
     out = {}
+    good = meas.get("sch", {})
     for fault, rows in FAULT_ROWS.items():
         view = meas.get(f"fault_{fault}")
         if view is None:
             continue
         vals = {rid: figure(view, rid) for rid in rows}
-        caught = any(v is not None and not spec.passes(spec.row(rid), v) for rid, v in vals.items())
+        caught = any(v is not None and not spec.passes(spec.row(rid), v)
+                     and spec.passes(spec.row(rid), figure(good, rid)) for rid, v in vals.items())
         out[fault] = (caught, vals)
     return out
 

@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# flow/layout.tcl <cell> <rundir> [fault.tcl]
+# Build <rundir>/<cell>.gds from layout/<cell>.tcl with Magic in batch, then add
+# the EXTBlock marker Magic leaves out over rppd bodies (flow/gds_mark_rppd.py).
+# An optional fault script is sourced after the good cell is drawn and before
+# the GDS is written (planted-fault variants). Exit non-zero on any failure.
+
+proc die {msg} {
+    puts stderr "layout: FAIL: $msg"
+    exit 1
+}
+
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: tclsh flow/layout.tcl <cell> <rundir> \[fault.tcl\]"
+    exit 2
+}
+lassign $argv cell rundir fault
+
+set flowdir [file dirname [file normalize [info script]]]
+set root [file dirname $flowdir]
+set script [file join $root layout $cell.tcl]
+if {![file readable $script]} { die "no layout script $script" }
+if {$fault ne ""} {
+    set fault [file normalize $fault]
+    if {![file readable $fault]} { die "no fault script $fault" }
+}
+if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
+# the shell default is sky130A; the kit rcfile and .spiceinit need these two
+set env(PDK) ihp-sg13g2
+set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+if {![file readable $rcfile]} { die "no Magic rcfile $rcfile" }
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
+set t0 [clock milliseconds]
+file mkdir $rundir
+set rundir [file normalize $rundir]
+set gds [file join $rundir $cell.gds]
+set raw [file join $rundir $cell.magic.gds]
+# stale .mag files in Magic's working folder break a re-run: always start empty
+set work [file join $rundir magic]
+file delete -force $work $gds $raw
+file mkdir $work
+
+set fh [open [file join $work driver.tcl] w]
+puts $fh [string map [list @SCRIPT@ [list $script] @FAULT@ [list $fault] @CELL@ [list $cell] @RAW@ [list $raw]] {
+if {[catch {
+    source @SCRIPT@
+    if {@FAULT@ ne ""} {
+        load @CELL@
+        source @FAULT@
+    }
+    load @CELL@
+    select top cell
+    gds write @RAW@
+} err]} {
+    puts stderr "LAYOUT-ERROR: $err"
+    puts stderr $::errorInfo
+    exit 3
+}
+exit 0
+}]
+close $fh
+
+set log [file join $rundir layout.log]
+set cmd [list magic -dnull -noconsole -rcfile $rcfile [file join $work driver.tcl]]
+# stdin from /dev/null: if the driver ever falls through, Magic must not wait for input
+if {[catch {exec -ignorestderr {*}$cmd < /dev/null >& $log} err opts]} {
+    die "magic failed ([dict get $opts -errorcode]); see $log"
+}
+if {![file exists $raw] || [file size $raw] == 0} { die "Magic wrote no GDS; see $log" }
+
+if {[catch {exec $python [file join $flowdir gds_mark_rppd.py] $raw $gds 2>@1} out]} {
+    die "EXTBlock marker step failed: $out"
+}
+if {![file exists $gds] || [file size $gds] == 0} { die "marker step wrote no GDS" }
+
+set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+set tag [expr {$fault eq "" ? "" : " fault=[file tail $fault]"}]
+puts "layout: $cell -> $gds$tag marker=[string trim $out] ([format %.1f $dt] s)"
+exit 0

@@ -1,0 +1,82 @@
+# Drawing helpers for the Magic Tcl layout scripts (all coordinates in um).
+# Sourced by the cell scripts; holds no cell. Coordinates snap to the
+# 0.005 um grid so Tcl float noise never reaches Magic.
+
+namespace eval lay {
+    # via cut 0.19 um is drawn as a 0.2 um contact in Magic; metal pads give
+    # 0.05 um enclosure all round, which covers the one-direction rules
+    # (V1.c1, V2.c1, M2.c1, M3.c1) without orientation bookkeeping.
+    variable via_size 0.2
+    variable pad_size 0.3
+    variable vialayers {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+}
+
+proc lay::g {v} {
+    return [format %.3f [expr {round(double($v) / 0.005) * 0.005}]]
+}
+
+# Magic commands must be called as magic::<cmd> (or bare) here: "::box" fails
+# with an empty error message.
+proc lay::setbox {x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    magic::box values [lay::g $xa] [lay::g $ya] [lay::g $xb] [lay::g $yb]
+}
+
+# Paint one rectangle.
+proc lay::rect {layer x1 y1 x2 y2} {
+    lay::setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Horizontal / vertical wire of width w along a centre line.
+proc lay::hwire {layer x1 x2 y w} {
+    set h [expr {$w / 2.0}]
+    lay::rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc lay::vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    lay::rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Single-cut via centred at (x, y) with square pads on both metals.
+proc lay::via {name x y} {
+    variable via_size
+    variable pad_size
+    variable vialayers
+    set v [expr {$via_size / 2.0}]
+    set p [expr {$pad_size / 2.0}]
+    foreach m [dict get $vialayers $name] {
+        lay::rect $m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+    lay::rect $name [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+}
+
+# Substrate tie strip: contact core, pSD activ 0.07 around it, Metal1 on the
+# activ. Magic turns the psc area into a Cont array.
+proc lay::ptap {x1 y1 x2 y2} {
+    lay::rect psc $x1 $y1 $x2 $y2
+    lay::rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    lay::rect m1 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+}
+
+# Pin: metal box plus a port label (text lands on <metal>/25, box on <metal>/2).
+proc lay::pin {name layer x1 y1 x2 y2} {
+    lay::rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place a generated cell with its origin at (x, y); orient as for getcell.
+proc lay::place {cell inst x y {orient {}}} {
+    lay::setbox $x $y $x $y
+    if {$orient eq {}} {
+        getcell $cell child 0 0 parent [lay::g $x] [lay::g $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [lay::g $x] [lay::g $y]
+    }
+    identify $inst
+    select clear
+}

@@ -1,0 +1,53 @@
+# agate-lock
+
+A test-chip tile on IHP SG13G2 for a sub-10 uA loop front end (3.3 V devices only). The brief,
+with its binding specification table, is `../shared/BRIEF.md`; its reference documents are in
+`../shared/refs/` (index `INDEX.md`).
+
+This landing carries the spine of the flow on the first block, `gilbert_pd`, the CMOS Gilbert-cell
+phase detector / balanced modulator in weak inversion: schematic, benches over corners and Monte
+Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS, Magic RC extraction
+and post-layout benches, with every gate failing the build on a miss.
+
+## Two commands (a fresh machine of the `chip` kind)
+
+    export PDK=ihp-sg13g2 && make          # the main job: PD benches (short form: tt + two extremes),
+                                           # layout, DRC, LVS, extraction, post-layout benches, report
+    export PDK=ihp-sg13g2 && make test     # all of the above, the planted faults and the pytest suite
+
+Both install what they need first (`flow/deps.sh`: pip packages of `requirements.txt`; apt-get
+only for a missing tool). `.ci/run` calls `make test` and prints the unmet list.
+`make MODE=full` runs the full form (19 phases, 40 Monte Carlo samples, five corner sets) and
+writes the committed report `reports/pd.md` with its plot.
+The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
+missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
+
+## Tree: spec -> benches -> measurements -> checks
+
+| folder | what |
+|---|---|
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason), `corners.csv` corner sets, `runs.csv` run sizes and seeds, `release.csv` |
+| `cells/gilbert_pd/` | schematic netlist (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
+| `layout/` | Magic Tcl layout, one cell per file |
+| `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
+| `flow/` | `sim.tcl` one ngspice run per folder; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off; `measure.py` figures and hand analysis; `check.py` the gate and the unmet list; `report.py` |
+| `tests/` | pytest; `tests/cases/` inputs the project writes (planted faults), `tests/fixtures/` files from elsewhere |
+| `reports/` | committed report, datasheet and plots |
+| `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
+
+Make targets: `sim`, `layout`, `drc`, `lvs`, `pex`, `signoff`, `postlayout`, `faults`, `report`,
+`test`, `clean`. Runs are single-threaded ngspice processes; parallelism comes from `make -j`.
+
+## Tools and packages
+
+Everything the brief names is served on this machine kind: ngspice 45 (with the kit's OSDI
+models), Magic 8.3, KLayout 0.30 with the kit's DRC/LVS decks (run with `$PYTHON_EXE`, which has
+the klayout module), Tcl 8.6 with tcllib, OpenVAF, Verilator, Icarus, xschem. pytest and
+matplotlib are not on a new machine: they come from PyPI (`requirements.txt`). Nothing was
+substituted.
+
+## Status
+
+The unmet list (printed by CI, and at the end of `reports/pd.md`) holds every binding row not yet
+met, including the rows of blocks not yet built (VCO, reference). No release is cut while it holds
+a row (`spec/release.csv`).
