@@ -4,6 +4,8 @@
 #   make MODE=full ...   the full form: 19 phases, 40 Monte Carlo samples, five corner sets
 # Every step runs in its own folder under run/ (ignored); sizes and corners come from spec/.
 SHELL := /bin/bash
+# ngspice runs are single-threaded: make runs as many at once as there are cores
+MAKEFLAGS += --jobs=$(shell nproc)
 # the kit: ihp-sg13g2 unless the caller names another (which then stops at once: nokit)
 PDK ?= ihp-sg13g2
 export PDK
@@ -72,16 +74,16 @@ faults: $(foreach f,$(FAULTS),$(RUNS_fault_$(f)))
 
 # sign-off chain: Magic Tcl -> GDS (+ rppd marker) -> kit DRC -> kit LVS -> Magic RC extraction
 layout: $(GDS)
-$(GDS): layout/$(CELL).tcl flow/layout.tcl | kit
+$(GDS): layout/$(CELL).tcl $(wildcard layout/lib/*.tcl) flow/layout.tcl flow/gds_mark_rppd.py | kit
 	@$(TIMED) "layout $(CELL)" tclsh flow/layout.tcl $(CELL) $(LAY)
 drc: run/drc/$(CELL)/drc.json
-run/drc/$(CELL)/drc.json: $(GDS) flow/drc.tcl
+run/drc/$(CELL)/drc.json: $(GDS) flow/drc.tcl flow/rdb_count.py
 	@$(TIMED) "drc $(CELL)" tclsh flow/drc.tcl $(GDS) $(CELL) run/drc/$(CELL)
 lvs: run/lvs/$(CELL)/lvs.json
-run/lvs/$(CELL)/lvs.json: $(GDS) $(SCH) flow/lvs.tcl flow/spice2cdl.tcl
+run/lvs/$(CELL)/lvs.json: $(GDS) $(SCH) flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
 	@$(TIMED) "lvs $(CELL)" tclsh flow/lvs.tcl $(GDS) $(CELL) $(SCH) run/lvs/$(CELL)
 pex: $(PEX)
-$(PEX): $(GDS) flow/pex.tcl
+$(PEX): $(GDS) $(SCH) flow/pex.tcl
 	@$(TIMED) "pex $(CELL)" tclsh flow/pex.tcl $(GDS) $(CELL) run/pex
 signoff: drc lvs pex
 

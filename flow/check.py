@@ -31,6 +31,16 @@ def figure(view, rid):
     return None
 
 
+def partial(meas, rid):
+    """What is measured of a row whose whole figure needs blocks not yet built."""
+    if rid == "core_current":
+        sw = [c["sweep"] for c in meas.get("sch", {}).get("corners", {}).values() if "supply" in c.get("sweep", {})]
+        if sw:
+            worst = max(s["supply"] for s in sw) * 1e6
+            return f"PD part {worst:.2f} uA at its worst corner, tail and bias; VCO and reference not built"
+    return ""
+
+
 def evaluate(meas):
     """[(row, {view: value}, status, note)] for every spec row; status met/unmet/stretch."""
     out = []
@@ -45,6 +55,8 @@ def evaluate(meas):
             out.append((r, vals, "unmet", "fails on " + ", ".join(failing)))
         elif missing:
             what = "not measured" if len(missing) == len(VIEWS) else "not measured on " + ", ".join(missing)
+            if partial(meas, r.id):
+                what += "; " + partial(meas, r.id)
             out.append((r, vals, "unmet", what))
         else:
             out.append((r, vals, "met", ""))

@@ -43,11 +43,12 @@ file mkdir $work
 
 set fh [open [file join $work driver.tcl] w]
 puts $fh [string map [list @SCRIPT@ [list $script] @FAULT@ [list $fault] @CELL@ [list $cell] @RAW@ [list $raw]] {
+set fault @FAULT@
 if {[catch {
     source @SCRIPT@
-    if {@FAULT@ ne ""} {
+    if {$fault ne ""} {
         load @CELL@
-        source @FAULT@
+        source $fault
     }
     load @CELL@
     select top cell
@@ -62,7 +63,8 @@ exit 0
 close $fh
 
 set log [file join $rundir layout.log]
-set cmd [list magic -dnull -noconsole -rcfile $rcfile [file join $work driver.tcl]]
+# timeout: should the driver ever fall into a Magic command loop, the run still ends
+set cmd [list timeout 900 magic -dnull -noconsole -rcfile $rcfile [file join $work driver.tcl]]
 # stdin from /dev/null: if the driver ever falls through, Magic must not wait for input
 if {[catch {exec -ignorestderr {*}$cmd < /dev/null >& $log} err opts]} {
     die "magic failed ([dict get $opts -errorcode]); see $log"

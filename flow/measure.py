@@ -39,7 +39,8 @@ def states(recs):
     """Tail current and load drops of the two static switch states (op), per tag."""
     a = next(r for r in recs if r.get("state") == "A")
     b = next(r for r in recs if r.get("state") == "B")
-    return {"i_tail": a["i_tail"], "r_a": a["r_a"], "r_b": b["r_b"],
+    return {"i_tail": a["i_tail"], "i_bias": a["i_bias"], "supply": a["i_tail"] + a["i_bias"],
+            "r_a": a["r_a"], "r_b": b["r_b"],
             "drop_a": a["r_a"] * a["i_tail"], "drop_b": b["r_b"] * b["i_tail"]}
 
 

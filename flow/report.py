@@ -85,8 +85,8 @@ def main(run_dir, mode):
     L += ["## Figures per corner (schematic)", "",
           "I and R are each corner's own tail current and mean load resistance from the operating point "
           "of the two switch states; the ideal line is I*R*(2*phi/pi - 1) "
-          "(ref 000_683f865c993cb302.txt, eq. 9-39). Supply = current from VDD (the tail) plus the 0.5 uA "
-          "drawn by IBIAS.", "",
+          "(ref 000_683f865c993cb302.txt, eq. 9-39). Supply = current from VDD (the tail) plus the current "
+          "drawn by IBIAS, both from the operating point.", "",
           "| corner | I tail [uA] | R_a [kohm] | R_b [kohm] | FS I*R [mV] | slope sim / hand [mV/deg] | "
           "linearity [% FS] (at phi) | offset nominal [deg] | supply [uA] |",
           "|---|---|---|---|---|---|---|---|---|"]
@@ -99,7 +99,7 @@ def main(run_dir, mode):
                      f"{s['r_a']/1e3:.2f} | {s['r_b']/1e3:.2f} | {s['full_scale']*1e3:.2f} | "
                      f"{s['sim_slope']*1e3:.4f} / {s['hand_slope']*1e3:.4f} | "
                      f"{s['pd_linearity']:.3f} ({s['worst_phase']:g}) | "
-                     f"{o['offset'] if o else float('nan'):.3f} | {s['i_tail']*1e6 + 0.5:.3f} |")
+                     f"{o['offset'] if o else float('nan'):.3f} | {s['supply']*1e6:.3f} |")
     L += ["", f"![phase sweep]({os.path.basename(png)})", ""]
 
     L += ["## Static phase offset, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)", "",

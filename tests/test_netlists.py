@@ -27,7 +27,11 @@ def devices(path):
         model = next(p for p in pos if p.startswith(("sg13_", "rppd", "cap_")))
         nets = pos[:pos.index(model)]
         keep = {k.lower(): value(v) for k, v in params.items() if k.lower() in ("w", "l")}
-        name = tok[0][1:] if tok[0][0].upper() == "X" else tok[0][1:]
+        # X-form 'XMQ3' is the instance of which the M/R/C form writes the element line 'MQ3'
+        name = tok[0][1:] if tok[0][0].upper() == "X" else tok[0]
+        if tok[0][0].upper() != "X":
+            letter = "R" if model == "rppd" else "C" if model.startswith("cap_") else "M"
+            assert tok[0][0].upper() == letter, line
         out[name.upper()] = (model, [n.upper() for n in nets], keep)
     return out
 

@@ -20,7 +20,7 @@ def test_linearity_measure_on_a_known_bow():
     i, r = 1e-6, 1e5
     phi = np.linspace(0, 180, 19)
     bow = 0.04 * i * r * np.sin(np.radians(phi))
-    recs = [{"state": "A", "i_tail": i, "r_a": r}, {"state": "B", "i_tail": i, "r_b": r}]
+    recs = [{"state": "A", "i_tail": i, "i_bias": i / 2, "r_a": r}, {"state": "B", "i_tail": i, "r_b": r}]
     recs += [{"phase": p, "vav": v} for p, v in zip(phi, measure.ideal_line(phi, i, r) + bow)]
     s = measure.sweep(recs)
     assert s["pd_linearity"] == pytest.approx(4.0, rel=1e-6)
@@ -58,6 +58,9 @@ def test_supply_current_against_the_load_drop(meas):
     for corner, c in meas["sch"]["corners"].items():
         s = c["sweep"]
         assert s["drop_a"] / s["r_a"] == pytest.approx(s["i_tail"], rel=1e-3)
+        # supply = tail + bias; the bias is the 0.5 uA the bench forces, the tail twice it (hand)
+        assert s["i_bias"] == pytest.approx(IBIAS, rel=1e-3)
+        assert s["supply"] == pytest.approx(IBIAS * (1 + MIRROR), rel=0.10)
         # the loads are ~100 kohm rppd strips: 4 x 48 um / 0.5 um at ~260 ohm/sq (+-10 % corner)
         assert 0.85 * 99.8e3 < s["r_load"] < 1.15 * 99.8e3, corner
 

@@ -1,0 +1,94 @@
+#!/usr/bin/env tclsh
+# flow/lvs.tcl <gds> <topcell> <schematic.spice> <rundir>
+# Kit KLayout LVS (run_lvs.py, deep mode) of a GDS against the schematic. The
+# X-form schematic is turned into the M/R/C netlist the deck reads
+# (flow/spice2cdl.tcl). run_lvs.py exits 0 on a mismatch and can print PASS
+# after a crash, so the verdict comes only from the .lvsdb cross-reference
+# (flow/lvsdb_check.py), which must exist and be written by this run.
+# Writes <rundir>/lvs.json {"cell","match","devices_layout","devices_schematic","detail",...};
+# exit 1 on mismatch or on any failure.
+
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh flow/lvs.tcl <gds> <topcell> <schematic.spice> <rundir>"
+    exit 2
+}
+lassign $argv gds cell sch rundir
+set flowdir [file dirname [file normalize [info script]]]
+set gds [file normalize $gds]
+set sch [file normalize $sch]
+file mkdir $rundir
+set rundir [file normalize $rundir]
+set json [file join $rundir lvs.json]
+file delete -force $json
+
+proc jstr {s} { return "\"[string map {\\ \\\\ \" \\\" \n { } \t { }} $s]\"" }
+
+proc fail {why} {
+    global cell json
+    set fh [open $json w]
+    puts $fh "{\"cell\": [jstr $cell], \"match\": false, \"devices_layout\": 0, \"devices_schematic\": 0, \"detail\": [jstr $why]}"
+    close $fh
+    puts "lvs: $cell FAIL ($why)"
+    exit 1
+}
+
+foreach f [list $gds $sch] { if {![file readable $f]} { fail "cannot read $f" } }
+if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT not set" }
+set env(PDK) ihp-sg13g2
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
+
+set cdl [file join $rundir $cell.cdl]
+if {[catch {exec tclsh [file join $flowdir spice2cdl.tcl] $sch $cdl 2>@1} out]} {
+    fail "spice2cdl: $out"
+}
+
+# fresh deck folder: an old .lvsdb must never be read as this run's result
+set work [file join $rundir lvs]
+file delete -force $work
+file mkdir $work
+set log [file join $rundir lvs.log]
+set t0 [clock seconds]
+set tms [clock milliseconds]
+set rc 0
+if {[catch {exec timeout 3600 $python $deck --layout=$gds --netlist=$cdl --topcell=$cell \
+                --run_dir=$work --run_mode=deep >& $log} err opts]} {
+    set ec [dict get $opts -errorcode]
+    set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+}
+set dt [expr {([clock milliseconds] - $tms) / 1000.0}]
+
+set dbs [glob -nocomplain -directory $work *.lvsdb]
+if {[llength $dbs] != 1} { fail "deck (rc=$rc) wrote [llength $dbs] .lvsdb files; see $log" }
+set lvsdb [lindex $dbs 0]
+if {[file mtime $lvsdb] < $t0} { fail "stale $lvsdb" }
+if {[catch {exec $python [file join $flowdir lvsdb_check.py] $lvsdb $cell 2>@1} res]} {
+    fail "cannot judge $lvsdb: $res"
+}
+if {![regexp {"match": (true|false)} $res -> match]} { fail "bad checker output: $res" }
+regexp {"devices_layout": (\d+)} $res -> nlay
+regexp {"devices_schematic": (\d+)} $res -> nsch
+
+# the deck's own words may only make things worse, never better
+set fh [open $log r]; set logtext [read $fh]; close $fh
+set note ""
+if {$match eq "true" && [regexp {Netlists don't match|netlists do not match} $logtext]} {
+    set match false
+    set note "cross-reference says Match but the deck log reports a mismatch"
+}
+set extra [list "\"cell\": [jstr $cell]" "\"deck_rc\": $rc" "\"lvsdb\": [jstr $lvsdb]"]
+if {$note ne ""} {
+    lappend extra "\"note\": [jstr $note]"
+    regsub {"match": true} $res {"match": false} res
+}
+set fh [open $json w]
+puts $fh "{[join $extra {, }], [string range [string trim $res] 1 end]"
+close $fh
+
+regexp {"detail": "((?:[^"\\]|\\.)*)"} $res -> detail
+if {$match eq "true"} {
+    puts "lvs: $cell MATCH, devices $nlay/$nsch ([format %.1f $dt] s)"
+    exit 0
+}
+puts "lvs: $cell MISMATCH ($detail $note) ([format %.1f $dt] s)"
+exit 1
