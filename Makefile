@@ -90,7 +90,12 @@ signoff: drc lvs pex
 # measurements -> spec check -> report and the one unmet list
 $(R)/measurements.json: $(RUNS_sch) $(RUNS_pex) $(foreach f,$(FAULTS),$(RUNS_fault_$(f))) flow/measure.py
 	$(PYTHON) flow/measure.py $(R) sch pex $(foreach f,$(FAULTS),fault_$(f))
-report: $(R)/measurements.json signoff
+# the committed views come from the full form; the short form keeps its report in its run folder
+REPORT_DIR := $(if $(filter full,$(MODE)),reports,$(R))
+$(REPORT_DIR)/$(CELL)_layout.png: $(GDS) flow/layout_png.py
+	@mkdir -p $(@D)
+	klayout -zz -r flow/layout_png.py -rd gds=$(GDS) -rd png=$@
+report: $(R)/measurements.json signoff $(REPORT_DIR)/$(CELL)_layout.png
 	$(PYTHON) flow/report.py $(R) $(MODE)
 
 test: report

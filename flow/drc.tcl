@@ -36,8 +36,9 @@ if {![file readable $gds]} {
     puts "drc: $cell FAIL (no GDS $gds)"
     finish "" {} "no gds" 1
 }
-if {![info exists env(PDK_ROOT)]} { puts "drc: $cell FAIL (PDK_ROOT not set)"; finish "" {} "no PDK_ROOT" 1 }
-set env(PDK) ihp-sg13g2
+# an unknown or missing kit stops here, naming it (nokit)
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+flow::require_kit
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
 

@@ -24,9 +24,9 @@ if {$fault ne ""} {
     set fault [file normalize $fault]
     if {![file readable $fault]} { die "no fault script $fault" }
 }
-if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-# the shell default is sky130A; the kit rcfile and .spiceinit need these two
-set env(PDK) ihp-sg13g2
+# an unknown or missing kit stops here, naming it (nokit)
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+flow::require_kit
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 if {![file readable $rcfile]} { die "no Magic rcfile $rcfile" }
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]

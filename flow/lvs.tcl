@@ -33,8 +33,9 @@ proc fail {why} {
 }
 
 foreach f [list $gds $sch] { if {![file readable $f]} { fail "cannot read $f" } }
-if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT not set" }
-set env(PDK) ihp-sg13g2
+# an unknown or missing kit stops here, naming it (nokit)
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+flow::require_kit
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
 

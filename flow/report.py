@@ -103,18 +103,19 @@ def main(run_dir, mode):
     L += ["", f"![phase sweep]({os.path.basename(png)})", ""]
 
     L += ["## Static phase offset, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)", "",
-          "| view | samples | seeds | mean [deg] | sigma [deg] | worst [deg] | worst |hand - sim| [deg] |",
+          "| view | samples | seeds | mean [deg] | sigma [deg] | worst [deg] | worst residual vs hand [deg] |",
           "|---|---|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex)):
         mc = view.get("offset_mc")
         if mc:
             seeds = sorted(int(k) for k in mc["samples"])
-            dh = max(abs(s["offset"] - s["hand"]) for s in mc["samples"].values())
+            sys_off = view["corners"][mc["corner"]]["offset_nominal"]["offset"]
+            dh = max(abs(s["offset"] - s["hand"] - sys_off) for s in mc["samples"].values())
             L.append(f"| {name} | {len(seeds)} | {seeds[0]}..{seeds[-1]} | {mc['mean']:.3f} | "
                      f"{mc['sigma']:.3f} | {mc['worst']:.3f} | {dh:.3f} |")
     L += ["", "Hand analysis per sample: a hard-switched cell crosses zero where the two load drops balance, "
           "offset = 180*(drop_a/(drop_a+drop_b) - 1/2) deg; the nominal cell adds a systematic term from the "
-          "switching edges (column 'offset nominal' above).", ""]
+          "switching edges (column 'offset nominal' above). Residual = sim - hand - that nominal term.", ""]
 
     L += ["## Balanced modulator (carrier feedthrough)", "",
           "| view | carrier | nominal [dB] | MC worst [dB] | MC mean [dB] | samples | third/first sideband |",
@@ -125,7 +126,7 @@ def main(run_dir, mode):
             mc = e.get("mc")
             L.append(f"| {name} | {carrier} | {check.fmt(nom and nom['feedthrough_db'])} | "
                      f"{check.fmt(mc and mc['worst'])} | {check.fmt(mc and mc['mean'])} | "
-                     f"{len(mc['samples']) if mc else 0} | {nom['third_to_first']:.4f} |" if nom else "")
+                     f"{len(mc['samples']) if mc else 0} | {check.fmt(nom and nom['third_to_first'])} |")
     L.append("")
 
     L += ["## Planted faults", ""]
@@ -139,18 +140,26 @@ def main(run_dir, mode):
              f"{'not run' if drc is None else str(drc['violations']) + ' violations'}")
     L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): "
              f"{'not run' if lvs is None else ('match' if lvs['match'] else 'MISMATCH')}")
-    L.append("- Matched devices are placed symmetrically; common-centroid quads with dummies are "
+    L.append("- Matched devices: the lower pair side by side and mirrored, the quad as two mirrored "
+             "halves, the eight load strips interleaved P N N P P N N P. The quad is not centred over the "
+             "pair and X2 runs back over ML1 on its own track; common-centroid quads with dummies are "
              "Milestone 2 work.")
+    if os.path.exists(os.path.join(out_dir, f"{CELL}_layout.png")):
+        L += ["", f"![layout]({CELL}_layout.png)"]
     L.append("")
 
     times = os.path.join(run_dir, "times.csv")
     if os.path.exists(times):
-        agg = {}
-        with open(times) as f:
+        last = {}
+        with open(times) as f:                 # appended by every make: the newest run of each step
             for label, sec, _ in csv.reader(f):
-                key = " ".join(label.split()[:3]) if label.startswith("sim") else label
-                agg[key] = agg.get(key, 0.0) + float(sec)
-        L += ["## Time per step (wall seconds, one thread per run, summed over runs)", "",
+                last[label] = float(sec)
+        agg = {}
+        for label, sec in last.items():
+            key = " ".join(label.split()[:3]) if label.startswith("sim") else label
+            agg[key] = agg.get(key, 0.0) + sec
+        L += ["## Time per step (wall seconds of the newest run of each step; simulations: one "
+              "thread per run, summed over the runs of a bench)", "",
               "| step | seconds |", "|---|---|"] + [f"| {k} | {v:.1f} |" for k, v in sorted(agg.items())] + [""]
 
     L += ["## Unmet list", ""] + [f"- {l}" for l in check.unmet_list(meas)] + [""]

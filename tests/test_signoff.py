@@ -95,3 +95,12 @@ def test_post_layout_figures_track_the_schematic(meas):
     assert abs(p["offset_nominal"]["offset"] - s["offset_nominal"]["offset"]) < 0.5
     for rid in ("pd_linearity", "pd_offset", "mod_feedthrough"):
         assert check.figure(meas["pex"], rid) is not None, rid
+
+
+def test_extraction_repeats(tmp_path):
+    """Fixed seeds only repeat a post-layout Monte Carlo if the extracted netlist (device order)
+    repeats: a second extraction of the same GDS is identical."""
+    p = flow("flow/pex.tcl", os.path.join(ROOT, "run", "layout", f"{CELL}.gds"), CELL, str(tmp_path))
+    assert p.returncode == 0, p.stderr[-2000:]
+    again = (tmp_path / f"{CELL}.pex.spice").read_text()
+    assert again == open(os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")).read()
