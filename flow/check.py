@@ -92,10 +92,15 @@ def unmet_list(meas, extra=None):
             got = ", ".join(f"{v} {fmt(x, r.unit)}" for v, x in vals.items())
             lines.append(f"{r.id}: brief {r.brief_value:g} {r.unit}, limit {r.kind} {r.limit:g} {r.unit}; "
                          f"measured {got} ({note})")
+    good = meas.get("sch", {})
     for fault, (caught, vals) in fault_verdicts(meas).items():
         if not caught:
-            got = ", ".join(f"{k} {fmt(v, spec.row(k).unit)}" for k, v in vals.items())
-            lines.append(f"fault not caught: {fault} passes every binding row ({got})")
+            got = ", ".join(f"{k} {fmt(v, spec.row(k).unit)} (good cell {fmt(figure(good, k), spec.row(k).unit)})"
+                            for k, v in vals.items())
+            nominal = [f"{c} carrier {fmt(e['nominal']['samples']['0']['feedthrough_db'], 'dB')}"
+                       for c, e in meas[f"fault_{fault}"].get("modulator", {}).items() if "nominal" in e]
+            lines.append(f"fault not caught: {fault} passes every binding row: {got}"
+                         + (f"; nominal cell carrier line below the sideband: {', '.join(nominal)}" if nominal else ""))
     return lines + list(extra or [])
 
 

@@ -48,12 +48,15 @@ set schpins [regexp -all -inline {\S+} $schpins]
 
 # ---------------- Magic extraction ----------------
 set t0 [clock milliseconds]
-set work [file join $rundir magic]
-file delete -force $work
-file mkdir $work
-set raw [file join $work $cell.raw.spice]
+# Magic walks hash tables keyed by heap addresses, so the device order of the netlist (hence
+# which Monte Carlo draw each device gets) follows its memory layout. It is made the same on
+# every run and in every checkout: no address randomisation (setarch -R), a scrubbed environment,
+# and a work folder of fixed name length with relative file names inside.
+set work [exec mktemp -d /tmp/agate_pex.XXXXXXXX]
+file copy $gds [file join $work in.gds]
+set raw [file join $work out.spice]
 set fh [open [file join $work pex_driver.tcl] w]
-puts $fh [string map [list @GDS@ [list $gds] @CELL@ $cell @RAW@ [list $raw]] {
+puts $fh [string map [list @GDS@ in.gds @CELL@ $cell @RAW@ out.spice] {
 if {[catch {
     gds read @GDS@
     load @CELL@
@@ -85,18 +88,19 @@ exit 0
 }]
 close $fh
 set log [file join $rundir pex.log]
-# timeout: a Magic command loop in batch mode never ends on its own.
-# setarch -R: without address randomisation Magic walks its hash tables in the same order every
-# run, so the extracted netlist (device order, hence the Monte Carlo draw of each device) repeats.
-set cmd [list timeout 900 setarch [exec uname -m] -R magic -dnull -noconsole -rcfile $rcfile [file join $work pex_driver.tcl]]
-if {[catch {exec -ignorestderr {*}$cmd < /dev/null >& $log} err opts]} {
-    die "magic failed ([dict get $opts -errorcode]); see $log"
-}
+# timeout: a Magic command loop in batch mode never ends on its own
+set cmd [list env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=/tmp PDK_ROOT=$env(PDK_ROOT) PDK=$env(PDK) \
+    timeout 900 setarch [exec uname -m] -R magic -dnull -noconsole -rcfile $rcfile pex_driver.tcl]
+set here [pwd]
 cd $work
-if {![file exists $raw] || [file size $raw] == 0} { die "Magic wrote no netlist; see $log" }
+set rc [catch {exec -ignorestderr {*}$cmd < /dev/null >& $log} err opts]
+cd $here
+if {$rc} { file delete -force $work; die "magic failed ([dict get $opts -errorcode]); see $log" }
+if {![file exists $raw] || [file size $raw] == 0} { file delete -force $work; die "Magic wrote no netlist; see $log" }
 
 # ---------------- subckt name and pin order ----------------
 set fh [open $raw r]; set text [read $fh]; close $fh
+file delete -force $work
 if {![regexp -line -nocase "^\\.subckt\\s+${cell}_flat\\s+(.*)$" $text hdr pins]} {
     die "no .subckt ${cell}_flat in $raw"
 }

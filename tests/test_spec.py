@@ -74,27 +74,45 @@ def test_limits_in_force_equal_the_brief_or_a_reasoned_revision_within_2x():
 
 @pytest.mark.parametrize("r", [r for r in spec.rows() if r.binding], ids=lambda r: r.id)
 def test_gate_just_past_the_limit_fails_and_just_inside_passes(r):
-    eps = 1e-3 * r.limit
-    inside, past = (r.limit - eps, r.limit + eps) if r.kind == "max" else (r.limit + eps, r.limit - eps)
+    inside, past = inside_and_past(r)
     assert spec.passes(r, inside) is True
     assert spec.passes(r, past) is False
     assert spec.passes(r, r.limit) is True       # the limit itself is met (<= / >=)
     assert spec.passes(r, None) is None
 
 
+def synthetic_view(rid, v):
+    """Measurements of one view where row rid reads v and the other PD rows pass."""
+    return {"corners": {"tt": {"sweep": {"pd_linearity": v if rid == "pd_linearity" else 0.0}}},
+            "offset_mc": {"worst": v if rid == "pd_offset" else 0.0},
+            "modulator": {"square": {"mc": {"worst": v if rid == "mod_feedthrough" else 99.0}}}}
+
+
+def inside_and_past(r):
+    eps = 1e-3 * r.limit
+    return (r.limit - eps, r.limit + eps) if r.kind == "max" else (r.limit + eps, r.limit - eps)
+
+
 @pytest.mark.parametrize("rid", ["pd_linearity", "pd_offset", "mod_feedthrough"])
 def test_unmet_list_through_the_same_checker(rid):
     """A synthetic measurement just past a PD limit lands in the unmet list, just inside leaves it."""
-    r = spec.row(rid)
-    eps = 1e-3 * r.limit
-    for value, listed in ((r.limit + eps, True), (r.limit - eps, False)):
-        if r.kind == "min":
-            value = 2 * r.limit - value
-        view = {"corners": {"tt": {"sweep": {"pd_linearity": value if rid == "pd_linearity" else 0.0}}},
-                "offset_mc": {"worst": value if rid == "pd_offset" else 0.0},
-                "modulator": {"square": {"mc": {"worst": value if rid == "mod_feedthrough" else 99.0}}}}
+    inside, past = inside_and_past(spec.row(rid))
+    for value, listed in ((past, True), (inside, False)):
+        view = synthetic_view(rid, value)
         lines = check.unmet_list({"sch": view, "pex": view})
         assert any(l.startswith(rid + ":") for l in lines) == listed, (rid, value, lines)
+
+
+@pytest.mark.parametrize("rid", ["pd_linearity", "pd_offset", "mod_feedthrough"])
+def test_post_extraction_gate(rid):
+    """Met on the schematic, just past the limit after extraction: the row is unmet ('fails on pex')."""
+    inside, past = inside_and_past(spec.row(rid))
+    ev = {"sch": synthetic_view(rid, inside), "pex": synthetic_view(rid, past)}
+    status = {e[0].id: e for e in check.evaluate(ev)}[rid]
+    assert status[2] == "unmet" and "fails on pex" in status[3]
+    ev["pex"] = synthetic_view(rid, inside)
+    status = {e[0].id: e for e in check.evaluate(ev)}[rid]
+    assert status[2] == "met"
 
 
 def test_offset_gate_takes_the_magnitude():
