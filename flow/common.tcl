@@ -1,5 +1,6 @@
 # Shared helpers of the Tcl flow steps: repository paths, the kit check, the spec tables.
 package require csv
+package require json::write
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -50,3 +51,6 @@ proc flow::runsize {item mode} {
     }
     error "unknown run item '$item' (spec/runs.csv)"
 }
+
+# A Tcl string as a JSON string literal (the flow steps write small JSON summaries).
+proc flow::jstr {s} { return [json::write string $s] }

@@ -13,21 +13,21 @@ if {[llength $argv] != 3} {
 }
 lassign $argv gds cell rundir
 set flowdir [file dirname [file normalize [info script]]]
+source [file join $flowdir common.tcl]
 set gds [file normalize $gds]
 file mkdir $rundir
 set rundir [file normalize $rundir]
 set json [file join $rundir drc.json]
 file delete -force $json
 
-proc jstr {s} { return "\"[string map {\\ \\\\ \" \\\"} $s]\"" }
 
 proc finish {n byrule note code} {
     global cell json
     set fh [open $json w]
     set items {}
-    dict for {k v} $byrule { lappend items "[jstr $k]: $v" }
+    dict for {k v} $byrule { lappend items "[flow::jstr $k]: $v" }
     set nj [expr {$n eq "" ? "null" : $n}]
-    puts $fh "{\"cell\": [jstr $cell], \"violations\": $nj, \"by_rule\": {[join $items {, }]}, \"note\": [jstr $note]}"
+    puts $fh "{\"cell\": [flow::jstr $cell], \"violations\": $nj, \"by_rule\": {[join $items {, }]}, \"note\": [flow::jstr $note]}"
     close $fh
     exit $code
 }
@@ -37,7 +37,6 @@ if {![file readable $gds]} {
     finish "" {} "no gds" 1
 }
 # an unknown or missing kit stops here, naming it (nokit)
-source [file join [file dirname [file normalize [info script]]] common.tcl]
 flow::require_kit
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]

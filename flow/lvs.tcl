@@ -14,6 +14,7 @@ if {[llength $argv] != 4} {
 }
 lassign $argv gds cell sch rundir
 set flowdir [file dirname [file normalize [info script]]]
+source [file join $flowdir common.tcl]
 set gds [file normalize $gds]
 set sch [file normalize $sch]
 file mkdir $rundir
@@ -21,12 +22,11 @@ set rundir [file normalize $rundir]
 set json [file join $rundir lvs.json]
 file delete -force $json
 
-proc jstr {s} { return "\"[string map {\\ \\\\ \" \\\" \n { } \t { }} $s]\"" }
 
 proc fail {why} {
     global cell json
     set fh [open $json w]
-    puts $fh "{\"cell\": [jstr $cell], \"match\": false, \"devices_layout\": 0, \"devices_schematic\": 0, \"detail\": [jstr $why]}"
+    puts $fh "{\"cell\": [flow::jstr $cell], \"match\": false, \"devices_layout\": 0, \"devices_schematic\": 0, \"detail\": [flow::jstr $why]}"
     close $fh
     puts "lvs: $cell FAIL ($why)"
     exit 1
@@ -34,7 +34,6 @@ proc fail {why} {
 
 foreach f [list $gds $sch] { if {![file readable $f]} { fail "cannot read $f" } }
 # an unknown or missing kit stops here, naming it (nokit)
-source [file join [file dirname [file normalize [info script]]] common.tcl]
 flow::require_kit
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
@@ -77,9 +76,9 @@ if {$match eq "true" && [regexp {Netlists don't match|netlists do not match} $lo
     set match false
     set note "cross-reference says Match but the deck log reports a mismatch"
 }
-set extra [list "\"cell\": [jstr $cell]" "\"deck_rc\": $rc" "\"lvsdb\": [jstr $lvsdb]"]
+set extra [list "\"cell\": [flow::jstr $cell]" "\"deck_rc\": $rc" "\"lvsdb\": [flow::jstr $lvsdb]"]
 if {$note ne ""} {
-    lappend extra "\"note\": [jstr $note]"
+    lappend extra "\"note\": [flow::jstr $note]"
     regsub {"match": true} $res {"match": false} res
 }
 set fh [open $json w]

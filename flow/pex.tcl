@@ -15,6 +15,7 @@ if {[llength $argv] != 3} {
 }
 lassign $argv gds cell rundir
 set flowdir [file dirname [file normalize [info script]]]
+source [file join $flowdir common.tcl]
 set root [file dirname $flowdir]
 set gds [file normalize $gds]
 file mkdir $rundir
@@ -28,11 +29,9 @@ proc die {msg} {
     puts stderr "pex: $cell FAIL: $msg"
     exit 1
 }
-proc jstr {s} { return "\"[string map {\\ \\\\ \" \\\"} $s]\"" }
 
 if {![file readable $gds]} { die "cannot read $gds" }
 # an unknown or missing kit stops here, naming it (nokit)
-source [file join [file dirname [file normalize [info script]]] common.tcl]
 flow::require_kit
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]
@@ -124,7 +123,7 @@ close $fh
 set dt_pex [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set fh [open $json w]
-puts $fh "{\"cell\": [jstr $cell], \"netlist\": [jstr $out], \"pins\": [jstr [join $schpins]], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap}"
+puts $fh "{\"cell\": [flow::jstr $cell], \"netlist\": [flow::jstr $out], \"pins\": [flow::jstr [join $schpins]], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap}"
 close $fh
 puts "pex: $cell -> $out ($ndev devices, $nres R, $ncap C; [format %.1f $dt_pex] s)"
 exit 0

@@ -78,8 +78,8 @@ def main(run_dir, mode):
         brief = "-" if r.brief_value is None else f"{r.brief_value:g} {r.unit}"
         if r.revised:
             lim += f" (revised: {r.revision_reason})"
-        L.append(f"| {r.id} | {r.cls} | {brief} | {lim} | {r.kind} | {check.fmt(vals['sch'])} | "
-                 f"{check.fmt(vals['pex'])} | {status}{' - ' + note if note else ''} |")
+        L.append(f"| {r.id} | {r.cls} | {brief} | {lim} | {r.kind} | {check.fmt(vals['sch'], r.unit)} | "
+                 f"{check.fmt(vals['pex'], r.unit)} | {status}{' - ' + note if note else ''} |")
     L.append("")
 
     L += ["## Figures per corner (schematic)", "",
