@@ -52,11 +52,10 @@ $(foreach k,square sine,$(eval $(call run,$(1),$(2),pd_modulator,tt,$(k).nom,CAR
 $(foreach k,square sine,$(foreach p,$(MC_PARTS),$(eval $(call run,$(1),$(2),pd_modulator,tt,$(k).mc$(p),CARRIER=$(k) mc=1 part=$(p)/4))))
 endef
 
-# schematic view: everything, plus the hand-analysis inputs (DC transfer, a known 1 mV offset)
+# schematic view: everything, plus a known 1 mV offset on V2 for the hand-analysis check
 $(eval $(call pd_core,sch,$(SCH)))
 $(eval $(call pd_modulator,sch,$(SCH)))
 $(eval $(call run,sch,$(SCH),pd_modulator,tt,square.vos,CARRIER=square VOS=1m))
-$(eval $(call run,sch,$(SCH),pd_dc_transfer,tt,nom,))
 # extracted view at tt: the binding PD and modulator figures again after RC extraction
 $(eval $(call run,pex,$(PEX),pd_phase_sweep,tt,nom,))
 $(eval $(call run,pex,$(PEX),pd_offset_mc,tt,nom,))

@@ -21,6 +21,7 @@ foreach seed @SEEDS@
     reset
   end
   set tag = seed=$seed
+  @CTL:pd_carrier_@CARRIER@.ctl@
   @CTL:pd_modulator.ctl@
 end
 quit

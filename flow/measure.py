@@ -13,6 +13,7 @@ import numpy as np
 
 PHI_LO, PHI_HI = 10.0, 170.0      # pd_linearity window of the brief (degrees)
 FC, FM = 100e3, 12.5e3            # modulator tones of benches/pd_modulator.ctl
+VM = 0.05                         # its modulating amplitude, V peak differential (pd_modulator.spice)
 
 
 def parse(path):
@@ -94,37 +95,52 @@ def offsets(recs):
     return out
 
 
-def spectrum(recs):
+def spectrum(recs, vm=VM):
     """Modulator lines per sample: amplitudes by frequency, carrier feedthrough in dB below the
-    weaker first sideband, and the third-to-first sideband ratio."""
+    weaker first sideband, the third-to-first sideband ratio, and the hand-analysis prediction of
+    the feedthrough from the same sample's DC transfer where the bench printed one."""
     out = {}
     for seed in sorted({r["seed"] for r in recs}):
-        amp = {round(r["f"]): r["amp"] for r in recs if r["seed"] == seed}
+        amp = {round(r["f"]): r["amp"] for r in recs if r["seed"] == seed and "f" in r}
+        dc = [r for r in recs if r["seed"] == seed and "vd" in r]
+        vos = next(r["vos"] for r in recs if r["seed"] == seed and "vos" in r)
         sb1 = min(amp[round(FC - FM)], amp[round(FC + FM)])
         sb3 = min(amp[round(3 * FC - FM)], amp[round(3 * FC + FM)])
         out[int(seed)] = {"amp": {str(k): v for k, v in amp.items()}, "sideband1": sb1,
                           "carrier": amp[round(FC)],
                           "feedthrough_db": float(20 * math.log10(sb1 / max(amp[round(FC)], 1e-30))),
-                          "third_to_first": sb3 / sb1}
+                          "third_to_first": sb3 / sb1,
+                          "vos": vos,
+                          "hand": hand_modulator(dc, vm, vos) if dc else None}
     return out
+
+
+def carrier_transfer(recs):
+    """The part of the quasi-static DC transfer that the carrier multiplies: half the difference
+    of the two carrier states (a load mismatch adds the same term to both and drops out)."""
+    out = {}
+    for state in (-1.0, 1.0):
+        pts = sorted((r["vd"], r["vod"]) for r in recs if r.get("v1") == state)
+        if not pts:
+            raise ValueError(f"DC transfer lacks carrier state {state}")
+        out[state] = (np.array([p for p, _ in pts]), np.array([v for _, v in pts]))
+    x = out[1.0][0]
+    return x, 0.5 * (out[1.0][1] - np.interp(x, *out[-1.0]))
 
 
 def hand_modulator(recs, vm, vos):
     """Hand analysis of a hard-switched balanced modulator from the quasi-static DC transfer f(V2d):
     the square carrier multiplies f by a +-1 wave whose fundamental is A1 = 4/pi (ref 000 eq. 9-34),
     so the carrier line is A1*|mean f(vos + vm sin)| and each first sideband A1/2*|1st harmonic|."""
-    pts = sorted((r["vd"], r["vod"]) for r in recs)
-    x = np.array([p for p, _ in pts]); y = np.array([v for _, v in pts])
+    x, y = carrier_transfer(recs)
     th = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
     f = np.interp(vos + vm * np.sin(th), x, y)
     a1 = 4.0 / math.pi
     carrier = a1 * abs(f.mean())
-    h1 = 2.0 * abs(np.mean(f * np.sin(th)))
-    sideband = a1 / 2.0 * h1
-    slope0 = float(np.gradient(y, x)[np.argmin(np.abs(x))])
+    sideband = a1 / 2.0 * 2.0 * abs(np.mean(f * np.sin(th)))
     return {"carrier": carrier, "sideband1": sideband,
             "feedthrough_db": 20 * math.log10(sideband / carrier) if carrier > 0 else math.inf,
-            "gain_at_zero": slope0}
+            "gain_at_zero": float(np.interp(0.0, x, np.gradient(y, x)))}
 
 
 def load(run_dir, view, bench, corner, tag):
@@ -166,13 +182,15 @@ def measure_view(run_dir, view):
             corner = os.path.basename(hits[0]).split(".")[1]
             sp = spectrum(load_parts(run_dir, view, "pd_modulator", corner, tag))
             entry = {"corner": corner, "samples": sp}
+            if kind == "vos" and carrier == "square":
+                # the nominal cell's DC transfer with the known injected offset, by hand
+                nom = load_parts(run_dir, view, "pd_modulator", corner, "square.nom")
+                entry["hand_from_nominal"] = hand_modulator([r for r in nom if "vd" in r], VM,
+                                                            sp[0]["vos"])
             if kind == "mc":
                 v = np.array([s["feedthrough_db"] for s in sp.values()])
                 entry.update(worst=float(v.min()), mean=float(v.mean()))
             out.setdefault("modulator", {}).setdefault(carrier, {})[kind] = entry
-    dc = glob.glob(os.path.join(run_dir, view, "pd_dc_transfer.*.nom"))
-    if dc:
-        out["dc_transfer"] = parse(os.path.join(dc[0], "results.txt"))
     return out
 
 

@@ -118,16 +118,24 @@ def main(run_dir, mode):
           "switching edges (column 'offset nominal' above). Residual = sim - hand - that nominal term.", ""]
 
     L += ["## Balanced modulator (carrier feedthrough)", "",
-          "| view | carrier | nominal [dB] | MC worst [dB] | MC mean [dB] | samples | third/first sideband |",
-          "|---|---|---|---|---|---|---|"]
+          "| view | carrier | nominal [dB] | MC worst [dB] | hand, same sample [dB] | MC mean [dB] | samples | "
+          "third/first sideband |",
+          "|---|---|---|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex), ("fault quad_half", meas.get("fault_quad_half", {}))):
         for carrier, e in view.get("modulator", {}).items():
             nom = e.get("nominal", {}).get("samples", {}).get("0")
             mc = e.get("mc")
+            worst = mc and min(mc["samples"].values(), key=lambda x: x["feedthrough_db"])
+            hand = worst and worst["hand"] and worst["hand"]["feedthrough_db"]
             L.append(f"| {name} | {carrier} | {check.fmt(nom and nom['feedthrough_db'])} | "
-                     f"{check.fmt(mc and mc['worst'])} | {check.fmt(mc and mc['mean'])} | "
+                     f"{check.fmt(mc and mc['worst'])} | {check.fmt(hand)} | {check.fmt(mc and mc['mean'])} | "
                      f"{len(mc['samples']) if mc else 0} | {check.fmt(nom and nom['third_to_first'])} |")
-    L.append("")
+    L += ["", "Hand analysis per sample: the sample's own DC transfer in both carrier states, half their "
+          "difference (the part the carrier multiplies) averaged over the modulating sine gives the "
+          "carrier line, its first harmonic the sidebands (A1 = 4/pi). A known 1 mV offset on V2: "
+          f"simulated {check.fmt(sch['modulator']['square']['vos']['samples']['0']['feedthrough_db'], 'dB')}, "
+          f"hand {check.fmt(sch['modulator']['square']['vos']['hand_from_nominal']['feedthrough_db'], 'dB')}.",
+          ""]
 
     L += ["## Planted faults", ""]
     for fault, (caught, vals) in check.fault_verdicts(meas).items():

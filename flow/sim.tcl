@@ -14,8 +14,8 @@ proc render {text subst} {
     # new circuit, so the snippets are pasted in); then the @KEY@ placeholders.
     set out {}
     foreach line [split $text \n] {
-        if {[regexp {^(\s*)@CTL:(\S+)@\s*$} $line -> indent file]} {
-            set f [open [file join $::flow::root benches $file]]
+        if {[regexp {^(\s*)@CTL:(\S+?)@\s*$} $line -> indent file]} {
+            set f [open [file join $::flow::root benches [string map $subst $file]]]
             foreach l [split [string trimright [read $f]] \n] { lappend out "$indent$l" }
             close $f
         } else {
@@ -80,9 +80,13 @@ proc main {argv} {
         puts stderr "sim: $bench: placeholder $miss left unfilled"; exit 1
     }
     set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$rundir' && ngspice -b deck.cir > ngspice.out 2>&1"} err]
+    # stdout and stderr apart: ngspice's notes on stderr would otherwise split RESULT lines
+    set rc [catch {exec sh -c "cd '$rundir' && ngspice -b deck.cir > ngspice.out 2> ngspice.err"} err]
     set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    set f [open [file join $rundir ngspice.out]]; set log [read $f]; close $f
+    set log ""
+    foreach out {ngspice.out ngspice.err} {
+        set f [open [file join $rundir $out]]; append log [read $f]; close $f
+    }
     set results {}
     set errors {}
     foreach line [split $log \n] {

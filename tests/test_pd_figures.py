@@ -2,6 +2,7 @@
 catch a factor of 2, a swapped sense and min for max; and the measurement code on known inputs."""
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -92,10 +93,11 @@ def test_offset_of_the_load_fault_against_hand_analysis(meas):
 
 def test_feedthrough_against_hand_analysis(meas):
     """A known 1 mV offset on V2 with a square carrier: the DFT bench's carrier line, first
-    sideband and their ratio against the hand analysis from the simulated DC transfer
+    sideband and their ratio against the hand analysis from the nominal cell's DC transfer
     (quasi-static f(V2d) times a +-1 carrier of fundamental 4/pi): 10 % and 1 dB."""
-    sp = meas["sch"]["modulator"]["square"]["vos"]["samples"]["0"]
-    hand = measure.hand_modulator(meas["sch"]["dc_transfer"], vm=0.05, vos=1e-3)
+    vos = meas["sch"]["modulator"]["square"]["vos"]
+    sp, hand = vos["samples"]["0"], vos["hand_from_nominal"]
+    assert sp["vos"] == pytest.approx(1e-3)
     assert sp["carrier"] == pytest.approx(hand["carrier"], rel=0.10)
     assert sp["sideband1"] == pytest.approx(hand["sideband1"], rel=0.10)
     assert sp["feedthrough_db"] == pytest.approx(hand["feedthrough_db"], abs=1.0)
@@ -129,3 +131,32 @@ def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
                    capture_output=True)
     alone = [r for r in measure.parse(str(out / "results.txt")) if r["seed"] == 3]
     assert alone and alone == split
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_feedthrough_per_sample_against_hand_analysis(meas, view):
+    """Every Monte Carlo sample's carrier feedthrough against the hand analysis from that same
+    sample's DC transfer (the static offset the carrier multiplies): 1.5 dB where that offset
+    dominates (hand < 36 dB), 3 dB up to 46 dB, where a second carrier term of about -45 dB
+    (switching, not static) already adds; beyond, both must be far below the carrier limit."""
+    samples = meas[view]["modulator"]["square"]["mc"]["samples"]
+    for seed, s in samples.items():
+        hand, sim = s["hand"]["feedthrough_db"], s["feedthrough_db"]
+        if hand < 36:
+            assert sim == pytest.approx(hand, abs=1.5), (view, seed)
+        elif hand < 46:
+            assert sim == pytest.approx(hand, abs=3.0), (view, seed)
+        else:
+            assert sim > 40, (view, seed)
+
+
+def test_bench_tones_match_the_measurement_code():
+    """The tones and amplitude measure.py assumes are the ones the modulator bench drives."""
+    deck = open(os.path.join(ROOT, "benches", "pd_modulator.spice")).read()
+    ctl = open(os.path.join(ROOT, "benches", "pd_modulator.ctl")).read()
+    sq = open(os.path.join(ROOT, "benches", "pd_carrier_square.inc")).read()
+    amp, fm = re.search(r"V2P v2p 0 sin\(\{[^}]*\} (\S+)m (\S+)k\)", deck).groups()
+    assert 2 * float(amp) * 1e-3 == pytest.approx(measure.VM)
+    assert float(fm) * 1e3 == pytest.approx(measure.FM)
+    assert "pulse(1.6 2.0 0 10n 10n 4.99u 10u)" in sq and measure.FC == pytest.approx(1 / 10e-6)
+    assert "from=80u to=240u" in ctl     # 2 periods of fm, 16 of fc: coherent

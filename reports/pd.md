@@ -11,9 +11,9 @@ Conditions: 3.3 V, 27 C, 0.5 uA into IBIAS (1 uA tail), inputs at 100 kHz, V1 1.
 | vco_f_low | binding | 50 kHz | 50 kHz | max | not measured | not measured | unmet - not measured |
 | vco_f_high | binding | 200 kHz | 200 kHz | min | not measured | not measured | unmet - not measured |
 | vco_linearity | binding | 5 % | 5 % | max | not measured | not measured | unmet - not measured |
-| pd_linearity | binding | 5 % FS | 5 % FS | max | 1.009 | 1.593 | met |
-| pd_offset | binding | 3 deg | 3 deg | max | 1.062 | 1.629 | met |
-| mod_feedthrough | binding | 24 dB | 24 dB | min | 27.85 | 27.89 | met |
+| pd_linearity | binding | 5 % FS | 5 % FS | max | 1.009 % FS | 1.593 % FS | met |
+| pd_offset | binding | 3 deg | 3 deg | max | 1.062 deg | 1.629 deg | met |
+| mod_feedthrough | binding | 24 dB | 24 dB | min | 27.85 dB | 27.89 dB | met |
 | ref_line_sensitivity | stretch | - | - | max | not measured | not measured | stretch - measured and printed, gates nothing |
 | vco_drift | stretch | - | - | max | not measured | not measured | stretch - measured and printed, gates nothing |
 | vco_jitter | stretch | - | - | max | not measured | not measured | stretch - measured and printed, gates nothing |
@@ -63,24 +63,30 @@ Hand analysis per sample: a hard-switched cell crosses zero where the two load d
 
 - DRC (kit KLayout deck, density and fill left out: they belong to the finished tile): 0 violations
 - LVS (kit KLayout deck, deep mode, judged from the .lvsdb): match
-- Matched devices are placed symmetrically; common-centroid quads with dummies are Milestone 2 work.
+- Matched devices: the lower pair side by side and mirrored, the quad as two mirrored halves, the eight load strips interleaved P N N P P N N P. The quad is not centred over the pair and X2 runs back over ML1 on its own track; common-centroid quads with dummies are Milestone 2 work.
+
+![layout](gilbert_pd_layout.png)
 
 ## Time per step (wall seconds of the newest run of each step; simulations: one thread per run, summed over the runs of a bench)
 
 | step | seconds |
 |---|---|
-| sim fault_quad_half pd_modulator | 142.3 |
-| sim fault_quad_half pd_offset_mc | 31.4 |
-| sim fault_quad_half pd_phase_sweep | 19.0 |
-| sim fault_rload_half pd_offset_mc | 31.3 |
-| sim fault_rload_half pd_phase_sweep | 20.9 |
-| sim pex pd_modulator | 357.5 |
-| sim pex pd_offset_mc | 132.9 |
-| sim pex pd_phase_sweep | 19.3 |
-| sim sch pd_dc_transfer | 0.3 |
-| sim sch pd_modulator | 166.7 |
-| sim sch pd_offset_mc | 28.8 |
-| sim sch pd_phase_sweep | 18.4 |
+| drc gilbert_pd | 12.9 |
+| layout gilbert_pd | 0.7 |
+| lvs gilbert_pd | 4.5 |
+| pex gilbert_pd | 0.6 |
+| sim fault_quad_half pd_modulator | 117.8 |
+| sim fault_quad_half pd_offset_mc | 21.8 |
+| sim fault_quad_half pd_phase_sweep | 14.0 |
+| sim fault_rload_half pd_offset_mc | 21.4 |
+| sim fault_rload_half pd_phase_sweep | 14.5 |
+| sim pex pd_modulator | 281.6 |
+| sim pex pd_offset_mc | 94.8 |
+| sim pex pd_phase_sweep | 13.8 |
+| sim sch pd_dc_transfer | 0.2 |
+| sim sch pd_modulator | 128.4 |
+| sim sch pd_offset_mc | 22.8 |
+| sim sch pd_phase_sweep | 14.4 |
 
 ## Unmet list
 
@@ -88,4 +94,4 @@ Hand analysis per sample: a hard-switched cell crosses zero where the two load d
 - vco_f_low: brief 50 kHz, limit max 50 kHz; measured sch not measured, pex not measured (not measured)
 - vco_f_high: brief 200 kHz, limit min 200 kHz; measured sch not measured, pex not measured (not measured)
 - vco_linearity: brief 5 %, limit max 5 %; measured sch not measured, pex not measured (not measured)
-- fault not caught: quad_half passes every binding row (pd_offset 1.056 deg, mod_feedthrough 27.78 dB)
+- fault not caught: quad_half passes every binding row: pd_offset 1.056 deg (good cell 1.062 deg), mod_feedthrough 27.78 dB (good cell 27.85 dB); nominal cell carrier line below the sideband: square carrier 65.42 dB, sine carrier 49.86 dB
