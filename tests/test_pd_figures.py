@@ -136,18 +136,15 @@ def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
 @pytest.mark.parametrize("view", ["sch", "pex"])
 def test_feedthrough_per_sample_against_hand_analysis(meas, view):
     """Every Monte Carlo sample's carrier feedthrough against the hand analysis from that same
-    sample's DC transfer (the static offset the carrier multiplies): 1.5 dB where that offset
-    dominates (hand < 36 dB), 3 dB up to 46 dB, where a second carrier term of about -45 dB
-    (switching, not static) already adds; beyond, both must be far below the carrier limit."""
+    sample's DC transfer (the static offset the carrier multiplies). Compared as carrier/sideband
+    amplitude ratios: they may differ by a second, switching term no larger than -46 dB (seen:
+    about -52 dB), which still catches a factor of 2 on the worst samples (~-28 dB) and a sign."""
     samples = meas[view]["modulator"]["square"]["mc"]["samples"]
     for seed, s in samples.items():
-        hand, sim = s["hand"]["feedthrough_db"], s["feedthrough_db"]
-        if hand < 36:
-            assert sim == pytest.approx(hand, abs=1.5), (view, seed)
-        elif hand < 46:
-            assert sim == pytest.approx(hand, abs=3.0), (view, seed)
-        else:
-            assert sim > 40, (view, seed)
+        sim, hand = (10 ** (-x / 20) for x in (s["feedthrough_db"], s["hand"]["feedthrough_db"]))
+        assert abs(sim - hand) < 10 ** (-46 / 20), (view, seed, s["feedthrough_db"], s["hand"]["feedthrough_db"])
+    worst = min(samples.values(), key=lambda x: x["feedthrough_db"])
+    assert worst["feedthrough_db"] == pytest.approx(worst["hand"]["feedthrough_db"], abs=1.5)
 
 
 def test_bench_tones_match_the_measurement_code():

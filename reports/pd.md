@@ -45,13 +45,15 @@ Hand analysis per sample: a hard-switched cell crosses zero where the two load d
 
 ## Balanced modulator (carrier feedthrough)
 
-| view | carrier | nominal [dB] | MC worst [dB] | MC mean [dB] | samples | third/first sideband |
-|---|---|---|---|---|---|---|
-| schematic | square | 259.9 | 27.85 | 37.4 | 40 | 0.3333 |
-| schematic | sine | 167.2 | 27.85 | 37.39 | 40 | 0.3008 |
-| extracted | square | not measured | 27.89 | 41.32 | 40 | not measured |
-| fault quad_half | square | 65.42 | 27.78 | 37.49 | 40 | 0.3333 |
-| fault quad_half | sine | 49.86 | 27.16 | 38.57 | 40 | 0.2981 |
+| view | carrier | nominal [dB] | MC worst [dB] | hand, same sample [dB] | MC mean [dB] | samples | third/first sideband |
+|---|---|---|---|---|---|---|---|
+| schematic | square | 259.9 | 27.85 | 28.35 | 37.4 | 40 | 0.3333 |
+| schematic | sine | 167.2 | 27.85 | not measured | 37.39 | 40 | 0.3008 |
+| extracted | square | not measured | 27.89 | 28.4 | 41.32 | 40 | not measured |
+| fault quad_half | square | 65.42 | 27.78 | 28.28 | 37.49 | 40 | 0.3333 |
+| fault quad_half | sine | 49.86 | 27.16 | not measured | 38.57 | 40 | 0.2981 |
+
+Hand analysis per sample: the sample's own DC transfer in both carrier states, half their difference (the part the carrier multiplies) averaged over the modulating sine gives the carrier line, its first harmonic the sidebands (A1 = 4/pi). A known 1 mV offset on V2: simulated 28.62 dB, hand 28.1 dB.
 
 ## Planted faults
 
@@ -71,22 +73,17 @@ Hand analysis per sample: a hard-switched cell crosses zero where the two load d
 
 | step | seconds |
 |---|---|
-| drc gilbert_pd | 12.9 |
-| layout gilbert_pd | 0.7 |
-| lvs gilbert_pd | 4.5 |
-| pex gilbert_pd | 0.6 |
-| sim fault_quad_half pd_modulator | 117.8 |
-| sim fault_quad_half pd_offset_mc | 21.8 |
-| sim fault_quad_half pd_phase_sweep | 14.0 |
-| sim fault_rload_half pd_offset_mc | 21.4 |
-| sim fault_rload_half pd_phase_sweep | 14.5 |
-| sim pex pd_modulator | 281.6 |
-| sim pex pd_offset_mc | 94.8 |
-| sim pex pd_phase_sweep | 13.8 |
-| sim sch pd_dc_transfer | 0.2 |
-| sim sch pd_modulator | 128.4 |
-| sim sch pd_offset_mc | 22.8 |
-| sim sch pd_phase_sweep | 14.4 |
+| sim fault_quad_half pd_modulator | 139.2 |
+| sim fault_quad_half pd_offset_mc | 25.7 |
+| sim fault_quad_half pd_phase_sweep | 14.9 |
+| sim fault_rload_half pd_offset_mc | 21.9 |
+| sim fault_rload_half pd_phase_sweep | 14.8 |
+| sim pex pd_modulator | 356.4 |
+| sim pex pd_offset_mc | 108.5 |
+| sim pex pd_phase_sweep | 16.2 |
+| sim sch pd_modulator | 138.6 |
+| sim sch pd_offset_mc | 27.3 |
+| sim sch pd_phase_sweep | 17.4 |
 
 ## Unmet list
 
