@@ -54,3 +54,19 @@ proc flow::runsize {item mode} {
 
 # A Tcl string as a JSON string literal (the flow steps write small JSON summaries).
 proc flow::jstr {s} { return [json::write string $s] }
+
+# An empty folder for a tool run: an old result in it must never be read as this run's.
+proc flow::fresh_dir {dir} {
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Run a command with all its output in a log file; return its exit status (-1: it did not run).
+proc flow::run_logged {log args} {
+    if {[catch {exec {*}$args >& $log} err opts]} {
+        set ec [dict get $opts -errorcode]
+        return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return 0
+}

@@ -41,19 +41,12 @@ flow::require_kit
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
 
-# fresh deck folder: an old database must never be read as this run's result
-set work [file join $rundir drc]
-file delete -force $work
-file mkdir $work
+set work [flow::fresh_dir [file join $rundir drc]]
 set log [file join $rundir drc.log]
-
 set t0 [clock seconds]
 set tms [clock milliseconds]
-set rc 0
-if {[catch {exec timeout 3600 $python $deck --path=$gds --topcell=$cell --run_dir=$work --no_density --density_thr=1 >& $log} err opts]} {
-    set ec [dict get $opts -errorcode]
-    set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-}
+set rc [flow::run_logged $log timeout 3600 $python $deck --path=$gds --topcell=$cell --run_dir=$work \
+    --no_density --density_thr=1]
 set dt [expr {([clock milliseconds] - $tms) / 1000.0}]
 
 set dbs [glob -nocomplain -directory $work *_full.lyrdb]

@@ -43,19 +43,12 @@ if {[catch {exec tclsh [file join $flowdir spice2cdl.tcl] $sch $cdl 2>@1} out]} 
     fail "spice2cdl: $out"
 }
 
-# fresh deck folder: an old .lvsdb must never be read as this run's result
-set work [file join $rundir lvs]
-file delete -force $work
-file mkdir $work
+set work [flow::fresh_dir [file join $rundir lvs]]
 set log [file join $rundir lvs.log]
 set t0 [clock seconds]
 set tms [clock milliseconds]
-set rc 0
-if {[catch {exec timeout 3600 $python $deck --layout=$gds --netlist=$cdl --topcell=$cell \
-                --run_dir=$work --run_mode=deep >& $log} err opts]} {
-    set ec [dict get $opts -errorcode]
-    set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-}
+set rc [flow::run_logged $log timeout 3600 $python $deck --layout=$gds --netlist=$cdl --topcell=$cell \
+    --run_dir=$work --run_mode=deep]
 set dt [expr {([clock milliseconds] - $tms) / 1000.0}]
 
 set dbs [glob -nocomplain -directory $work *.lvsdb]
