@@ -1,3 +1,3 @@
-* sine carrier on V1, 100 kHz, 1.8 V +-0.2 V per side (same swing as the square carrier)
-V1P v1p 0 sin(1.8 0.2 100k)
-V1N v1n 0 sin(1.8 -0.2 100k)
+* sine carrier on V1: waveform set from the .control section (pd_carrier_sine.ctl)
+V1P v1p 0 sin(0 0 1k)
+V1N v1n 0 sin(0 0 1k)

@@ -10,8 +10,7 @@ import sys
 
 import spec
 
-# row id -> (how the worst case is taken over samples/corners, views it must hold on)
-WORST = {"pd_linearity": "max", "pd_offset": "max_abs", "mod_feedthrough": "min"}
+# views a binding row must hold on: schematic (every corner set run) and extracted layout
 VIEWS = ("sch", "pex")
 # a planted netlist fault and the binding rows meant to catch it
 FAULT_ROWS = {"rload_half": ("pd_offset", "pd_linearity"), "quad_half": ("pd_offset", "mod_feedthrough")}

@@ -2,7 +2,6 @@
    klayout -zz -r flow/layout_png.py -rd gds=X.gds -rd png=X.png"""
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")

@@ -143,10 +143,6 @@ def hand_modulator(recs, vm, vos):
             "gain_at_zero": float(np.interp(0.0, x, np.gradient(y, x)))}
 
 
-def load(run_dir, view, bench, corner, tag):
-    return parse(os.path.join(run_dir, view, f"{bench}.{corner}.{tag}", "results.txt"))
-
-
 def load_parts(run_dir, view, bench, corner, tag):
     """All parts (mc1, mc2, ...) of a split Monte Carlo run, merged."""
     recs = []

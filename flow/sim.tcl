@@ -10,14 +10,15 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc render {text subst} {
-    # @CTL:file@ lines are replaced by that control snippet (ngspice's 'source' would load a
-    # new circuit, so the snippets are pasted in); then the @KEY@ placeholders.
+    # @CTL:file@ lines are replaced by that control snippet, itself rendered (a snippet may paste
+    # others); ngspice's own 'source' would load a new circuit. Then the @KEY@ placeholders.
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^(\s*)@CTL:(\S+?)@\s*$} $line -> indent file]} {
             set f [open [file join $::flow::root benches [string map $subst $file]]]
-            foreach l [split [string trimright [read $f]] \n] { lappend out "$indent$l" }
+            set snippet [render [string trimright [read $f]] $subst]
             close $f
+            foreach l [split $snippet \n] { lappend out "$indent$l" }
         } else {
             lappend out $line
         }

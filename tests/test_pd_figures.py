@@ -1,6 +1,5 @@
 """Each reported PD figure against an independent hand analysis or simulation, tightly enough to
 catch a factor of 2, a swapped sense and min for max; and the measurement code on known inputs."""
-import math
 import os
 import re
 import subprocess
@@ -151,9 +150,9 @@ def test_bench_tones_match_the_measurement_code():
     """The tones and amplitude measure.py assumes are the ones the modulator bench drives."""
     deck = open(os.path.join(ROOT, "benches", "pd_modulator.spice")).read()
     ctl = open(os.path.join(ROOT, "benches", "pd_modulator.ctl")).read()
-    sq = open(os.path.join(ROOT, "benches", "pd_carrier_square.inc")).read()
+    levels = open(os.path.join(ROOT, "benches", "pd_levels.ctl")).read()
     amp, fm = re.search(r"V2P v2p 0 sin\(\{[^}]*\} (\S+)m (\S+)k\)", deck).groups()
     assert 2 * float(amp) * 1e-3 == pytest.approx(measure.VM)
     assert float(fm) * 1e3 == pytest.approx(measure.FM)
-    assert "pulse(1.6 2.0 0 10n 10n 4.99u 10u)" in sq and measure.FC == pytest.approx(1 / 10e-6)
+    assert "set per = 10u\n" in levels and measure.FC == pytest.approx(1 / 10e-6)
     assert "from=80u to=240u" in ctl     # 2 periods of fm, 16 of fc: coherent

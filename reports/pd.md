@@ -47,7 +47,7 @@ Hand analysis per sample: a hard-switched cell crosses zero where the two load d
 
 | view | carrier | nominal [dB] | MC worst [dB] | hand, same sample [dB] | MC mean [dB] | samples | third/first sideband |
 |---|---|---|---|---|---|---|---|
-| schematic | square | 259.9 | 27.85 | 28.35 | 37.4 | 40 | 0.3333 |
+| schematic | square | 253.5 | 27.85 | 28.35 | 37.4 | 40 | 0.3333 |
 | schematic | sine | 167.2 | 27.85 | not measured | 37.39 | 40 | 0.3008 |
 | extracted | square | not measured | 27.89 | 28.4 | 41.32 | 40 | not measured |
 | fault quad_half | square | 65.42 | 27.78 | 28.28 | 37.49 | 40 | 0.3333 |
@@ -73,17 +73,17 @@ Hand analysis per sample: the sample's own DC transfer in both carrier states, h
 
 | step | seconds |
 |---|---|
-| sim fault_quad_half pd_modulator | 139.2 |
-| sim fault_quad_half pd_offset_mc | 25.7 |
-| sim fault_quad_half pd_phase_sweep | 14.9 |
-| sim fault_rload_half pd_offset_mc | 21.9 |
-| sim fault_rload_half pd_phase_sweep | 14.8 |
-| sim pex pd_modulator | 356.4 |
-| sim pex pd_offset_mc | 108.5 |
-| sim pex pd_phase_sweep | 16.2 |
-| sim sch pd_modulator | 138.6 |
-| sim sch pd_offset_mc | 27.3 |
-| sim sch pd_phase_sweep | 17.4 |
+| sim fault_quad_half pd_modulator | 112.0 |
+| sim fault_quad_half pd_offset_mc | 21.5 |
+| sim fault_quad_half pd_phase_sweep | 13.5 |
+| sim fault_rload_half pd_offset_mc | 18.6 |
+| sim fault_rload_half pd_phase_sweep | 13.3 |
+| sim pex pd_modulator | 265.8 |
+| sim pex pd_offset_mc | 79.6 |
+| sim pex pd_phase_sweep | 11.9 |
+| sim sch pd_modulator | 119.1 |
+| sim sch pd_offset_mc | 20.0 |
+| sim sch pd_phase_sweep | 12.5 |
 
 ## Unmet list
 
