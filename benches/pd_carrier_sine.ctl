@@ -1,10 +1,8 @@
-* Sine carrier with the square carrier's swing (pd_levels.ctl) and frequency. It has no static
-* state to hold, so no DC transfer is taken with it; its lines are compared with the square's.
+* Sine carrier with the square carrier's swing (pd_levels.ctl) and frequency: V1D = a1*sin(2 pi t/per).
 @CTL:pd_levels.ctl@
-let v1cm = ($v1lo + $v1hi)/2
-let v1amp = ($v1hi - $v1lo)/2
+let a1_v = $v1hi - $v1lo
+set a1 = "$&a1_v"
 let fc = 1/$per
-alter @v1p[sin] = [ $&v1cm $&v1amp $&fc ]
-alter @v1n[sin] = [ $&v1cm -$&v1amp $&fc ]
+alter @v1d[sin] = [ 0 $a1 $&fc ]
 let vos_known = @VOS@
 echo "RESULT $tag vos=$&vos_known"

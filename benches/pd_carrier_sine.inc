@@ -1,3 +1,3 @@
-* sine carrier on V1: waveform set from the .control section (pd_carrier_sine.ctl)
-V1P v1p 0 sin(0 0 1k)
-V1N v1n 0 sin(0 0 1k)
+* sine carrier V1D = V1P-V1N: waveform set from the .control section (pd_carrier_sine.ctl);
+* the DC value is what the DC transfers hold (pd_modulator_dc.ctl)
+V1D v1d 0 dc 0 sin(0 0 1k)

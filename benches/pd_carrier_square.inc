@@ -1,3 +1,3 @@
-* square carrier on V1: waveform set from the .control section (pd_carrier_square.ctl)
-V1P v1p 0 pulse(0 0 0 1n 1n 1u 2u)
-V1N v1n 0 pulse(0 0 0 1n 1n 1u 2u)
+* square carrier V1D = V1P-V1N: waveform set from the .control section (pd_carrier_square.ctl);
+* the DC value is what the DC transfers hold (pd_modulator_dc.ctl)
+V1D v1d 0 dc 0 pulse(0 0 0 1n 1n 1u 2u)

@@ -6,5 +6,5 @@
 VDD  vdd 0 @VDD@
 * bias current from its own supply so that i(VDD) is the cell's own current
 VIB  vib 0 @VDD@
-IB   vib ibias 0.5u
+IB   vib ibias @PD_IBIAS@
 XDUT vdd 0 ibias v1p v1n v2p v2n outp outn gilbert_pd

@@ -1,14 +1,22 @@
 * Balanced-modulator spectrum by coherent single-bin DFTs of V(OUTP)-V(OUTN) over a window of
-* whole periods of both tones: fc = 100 kHz carrier on V1, fm = 12.5 kHz on V2 (fc = 8 fm), window
-* 80..240 us = 2 periods of fm, 16 of fc. meas avg integrates over the simulator's own time points,
-* so no resampling is involved. Prints the amplitude (V peak) at fm, fc, fc-+fm, 3fc-fm, 3fc, 3fc+fm.
-tran 10n 240u 0 20n
+* whole periods of both tones: fm on V2, the carrier fc = 1/per on V1, with fc = 8*fm; window
+* 1/fm..3/fm = 2 periods of fm, 16 of fc. meas avg integrates over the simulator's own time points,
+* so no resampling is involved. Prints the amplitude (V peak) at m*fm for m = 1 (fm), 7, 8, 9
+* (fc-fm, fc, fc+fm), 23, 24, 25 (3fc-fm, 3fc, 3fc+fm).
+let fm_v = @MOD_FM@
+let t1_v = 1/fm_v
+let t2_v = 3/fm_v
+set fm = "$&fm_v"
+set t1 = "$&t1_v"
+set t2 = "$&t2_v"
+tran 10n $t2 0 20n
 let vd = v(outp)-v(outn)
-foreach fk 12.5e3 100e3 87.5e3 112.5e3 287.5e3 300e3 312.5e3
-  let vc = vd*cos(2*pi*$fk*time)
-  let vs = vd*sin(2*pi*$fk*time)
-  meas tran ac avg vc from=80u to=240u
-  meas tran as avg vs from=80u to=240u
+foreach m 1 7 8 9 23 24 25
+  let fk = $m*$fm
+  let vc = vd*cos(2*pi*fk*time)
+  let vs = vd*sin(2*pi*fk*time)
+  meas tran ac avg vc from=$t1 to=$t2
+  meas tran as avg vs from=$t1 to=$t2
   let amp = 2*sqrt(ac*ac+as*as)
-  echo "RESULT $tag f=$fk amp=$&amp"
+  echo "RESULT $tag f=$&fk amp=$&amp"
 end

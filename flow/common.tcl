@@ -21,6 +21,25 @@ proc flow::require_kit {} {
     return [file join $root $pdk]
 }
 
+# The Python that runs the kit's KLayout decks and the flow's klayout.db scripts: $KLAYOUT_PY
+# (exported by the Makefile), else the one flow/deps.sh chose (.venv/klayout_python), else
+# $PYTHON_EXE, else python3.
+proc flow::klayout_python {} {
+    variable root
+    if {[info exists ::env(KLAYOUT_PY)] && [string trim $::env(KLAYOUT_PY)] ne ""} {
+        return [string trim $::env(KLAYOUT_PY)]
+    }
+    set f [file join $root .venv klayout_python]
+    if {[file readable $f]} {
+        set fh [open $f]
+        set py [string trim [read $fh]]
+        close $fh
+        if {$py ne ""} { return $py }
+    }
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return python3
+}
+
 # Read a CSV table of the spec folder as a list of dicts keyed by its header.
 proc flow::table {name} {
     variable root

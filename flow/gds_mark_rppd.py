@@ -7,7 +7,8 @@ body in the cell that holds it, so the hierarchy stays intact and EXTB.a/b/c
 (width, space 0.31 um; body strips are 0.5 um at >= 0.48 um space) hold.
 
 Usage: gds_mark_rppd.py <in.gds> <out.gds>
-Prints one JSON line {"marked": n, "cells": {cell: n}}; exit 1 on error.
+Prints one JSON line {"marked": n, "cells": {cell: n}, "bbox_um": [w, h]} (bbox of the top
+cell, for the report); exit 1 on error.
 """
 import json
 import sys
@@ -41,7 +42,9 @@ def main(argv):
             cells[cell.name] = todo.count()
             total += todo.count()
     layout.write(argv[2])
-    print(json.dumps({"marked": total, "cells": cells}, sort_keys=True))
+    box = layout.top_cell().dbbox()
+    print(json.dumps({"marked": total, "cells": cells, "bbox_um": [round(box.width(), 3), round(box.height(), 3)]},
+                     sort_keys=True))
     return 0
 
 

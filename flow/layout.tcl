@@ -29,7 +29,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 flow::require_kit
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 if {![file readable $rcfile]} { die "no Magic rcfile $rcfile" }
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set python [flow::klayout_python]
 
 set t0 [clock milliseconds]
 file mkdir $rundir
@@ -75,6 +75,7 @@ if {[catch {exec $python [file join $flowdir gds_mark_rppd.py] $raw $gds 2>@1} o
     die "EXTBlock marker step failed: $out"
 }
 if {![file exists $gds] || [file size $gds] == 0} { die "marker step wrote no GDS" }
+set fh [open [file join $rundir layout.json] w]; puts $fh [string trim $out]; close $fh
 
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 set tag [expr {$fault eq "" ? "" : " fault=[file tail $fault]"}]

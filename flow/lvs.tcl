@@ -35,7 +35,7 @@ proc fail {why} {
 foreach f [list $gds $sch] { if {![file readable $f]} { fail "cannot read $f" } }
 # an unknown or missing kit stops here, naming it (nokit)
 flow::require_kit
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set python [flow::klayout_python]
 set deck [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
 
 set cdl [file join $rundir $cell.cdl]

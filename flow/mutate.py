@@ -1,4 +1,4 @@
-"""Plant a netlist fault of tests/cases/faults/netlist_faults.csv into a copy of a cell netlist.
+"""Plant a netlist fault of tests/cases/faults/faults.csv into a copy of a cell netlist.
    python3 flow/mutate.py <fault> <in.spice> <out.spice>
 A fault scales one parameter of the instances whose name matches; it must hit at least one."""
 import csv
@@ -7,7 +7,7 @@ import re
 import sys
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "faults",
-                     "netlist_faults.csv")
+                     "faults.csv")
 
 
 def fault(name):

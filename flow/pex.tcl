@@ -123,7 +123,8 @@ close $fh
 set dt_pex [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set fh [open $json w]
-puts $fh "{\"cell\": [flow::jstr $cell], \"netlist\": [flow::jstr $out], \"pins\": [flow::jstr [join $schpins]], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap}"
+set pj [join [lmap p $pins {flow::jstr $p}] {, }]
+puts $fh "{\"cell\": [flow::jstr $cell], \"netlist\": [flow::jstr $out], \"extracted_pins\": \[$pj\], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap}"
 close $fh
 puts "pex: $cell -> $out ($ndev devices, $nres R, $ncap C; [format %.1f $dt_pex] s)"
 exit 0

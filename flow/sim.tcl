@@ -7,6 +7,7 @@
 # mc=1: mismatch sections and the fixed seeds of spec/runs.csv; part k/n: this worker's share of
 # them (a sample is the same in any split). Without mc the deck runs once, nominal (seed 0).
 # KEY=value (upper case) fills a bench placeholder @KEY@; a bench gives defaults as '*@default K=v'.
+# Every row of spec/conditions.csv fills @NAME@ (its name upper case): the benches' one source.
 source [file join [file dirname [info script]] common.tcl]
 
 proc render {text subst} {
@@ -42,10 +43,8 @@ proc main {argv} {
     set dut [file normalize $dut]
     if {![file exists $dut]} { puts stderr "sim: no netlist $dut"; exit 1 }
 
-    # phases evenly spaced over 0..180 deg; seeds mc_seed0 .. +n-1, this part's share
-    set np [flow::runsize pd_phases $mode]
-    set phases {}
-    for {set i 0} {$i < $np} {incr i} { lappend phases [expr {180.0*$i/($np-1)}] }
+    # phases of the sweep (spec/runs.csv); seeds mc_seed0 .. +n-1, this part's share
+    set phases [flow::runsize pd_phases $mode]
     set n [flow::runsize mc_samples $mode]
     set s0 [flow::runsize mc_seed0 $mode]
     lassign [split [dict get $opts part] /] k parts
@@ -57,6 +56,10 @@ proc main {argv} {
     set subst [list @MOS@ [dict get $c mos] @RES@ [dict get $c res] @CAP@ [dict get $c cap] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @DUT@ $dut \
         @PHASES@ $phases @SEEDS@ $seeds @MISMATCH@ $mismatch]
+    # bench conditions of spec/conditions.csv: pd_ibias -> @PD_IBIAS@
+    foreach row [flow::table conditions] {
+        lappend subst @[string toupper [dict get $row name]]@ [dict get $row value]
+    }
     set f [open [file join $flow::root benches $bench.spice]]; set deck [read $f]; close $f
     # bench defaults first, then the run's own KEY=value: string map takes the first match
     set defaults {}

@@ -4,6 +4,11 @@ spec/spec.csv    every row of the brief: brief value, limit in force, kind (min/
 spec/corners.csv corner sets (kit library sections, temperature, supply); in_ci marks the short form
 spec/runs.csv    run sizes (phases, Monte Carlo samples, seeds) for the ci and full forms
 spec/release.csv whether a release has been cut (from then on an unmet binding row fails CI)
+spec/unmet.csv   the unmet ledger: every binding row not yet met and every planted fault not yet
+                 caught, with why and what will close it; CI fails when it differs from what is measured
+spec/conditions.csv  bench conditions (bias, drive levels, tones), read by the benches and the hand analysis
+tests/cases/faults/faults.csv  the planted faults, declared once: block, kind, the check meant to
+                 catch each, and the brief's words it answers
 """
 import csv
 import os
@@ -12,10 +17,11 @@ from dataclasses import dataclass
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SPEC = os.path.join(ROOT, "spec")
+FAULTS = os.path.join(ROOT, "tests", "cases", "faults", "faults.csv")
 
 
-def _rows(name):
-    with open(os.path.join(SPEC, name + ".csv"), newline="") as f:
+def _rows(name, folder=SPEC):
+    with open(os.path.join(folder, name + ".csv"), newline="") as f:
         return list(csv.DictReader(f))
 
 
@@ -77,6 +83,27 @@ def released():
     return {r["key"]: r["value"] for r in _rows("release")}["released"] == "yes"
 
 
+def ledger():
+    """spec/unmet.csv as {item: row}; an item is a spec row id or 'fault:<name>'."""
+    out = {}
+    for r in _rows("unmet"):
+        if r["item"] in out:
+            raise ValueError(f"spec/unmet.csv lists {r['item']} twice")
+        out[r["item"]] = r
+    return out
+
+
+def conditions():
+    """spec/conditions.csv as {name: float}: the one source of the bench conditions."""
+    return {r["name"]: float(r["value"]) for r in _rows("conditions")}
+
+
+def faults(kind=None, block=None):
+    """The planted faults of tests/cases/faults/faults.csv (kind: netlist, schematic, layout)."""
+    rows = _rows(os.path.splitext(os.path.basename(FAULTS))[0], os.path.dirname(FAULTS))
+    return [r for r in rows if (kind is None or r["kind"] == kind) and (block is None or r["block"] == block)]
+
+
 def passes(r, measured):
     """The gate: True when a measured value meets row r's limit in force. None: not measured."""
     if measured is None:
@@ -97,5 +124,10 @@ if __name__ == "__main__":
         print(" ".join(c["name"] for c in corners(sys.argv[2])))
     elif what == "runsize":
         print(runsize(sys.argv[2], sys.argv[3]))
+    elif what == "faults":
+        # faults KIND BLOCK -> names; fault NAME FIELD -> one field
+        print(" ".join(f["name"] for f in faults(sys.argv[2], sys.argv[3])))
+    elif what == "fault":
+        print(next(f[sys.argv[3]] for f in faults() if f["name"] == sys.argv[2]))
     else:
         sys.exit(f"spec.py: unknown query {what}")

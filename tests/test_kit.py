@@ -16,9 +16,10 @@ from conftest import ROOT, kit_env
     ["make", "-s", "sim"],
 ])
 def test_unknown_kit_name(cmd):
-    p = subprocess.run(cmd, cwd=ROOT, env=kit_env(PDK="foo"), capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=ROOT, env=kit_env(PDK="nokit"), capture_output=True, text=True)
     assert p.returncode != 0
-    assert "nokit: foo" in p.stderr + p.stdout
+    # the made-up kit is named nokit: the flow's line is exactly "nokit: nokit"
+    assert "nokit: nokit" in (p.stderr + p.stdout).splitlines()
 
 
 @pytest.mark.parametrize("cmd", [["tclsh", "flow/kit.tcl"], ["make", "-s", "sim"]])

@@ -1,35 +1,50 @@
-"""Each reported PD figure against an independent hand analysis or simulation, tightly enough to
-catch a factor of 2, a swapped sense and min for max; and the measurement code on known inputs."""
+"""Each reported PD figure against an independent hand analysis, tightly enough to catch a factor
+of 2, a swapped sense and min for max; and the measurement code on synthetic inputs.
+
+Independent means: the hand values take the bias from spec/conditions.csv, sizes from the cell
+netlist and resistor values from the kit's model files (flow/kit.py), or quasi-static DC transfers
+(a different analysis than the transient they check). The extracted view is held against the
+SCHEMATIC's hand values, so a layout that is not the schematic fails here even without LVS."""
+import math
 import os
-import re
 import subprocess
 
 import numpy as np
 import pytest
 
 import check
+import kit
 import measure
+import netlist
 import spec
-from conftest import ROOT, RUN, kit_env
+from conftest import MODE, ROOT, RUN, kit_env
 
-IBIAS, MIRROR = 0.5e-6, 2.0          # bench bias into IBIAS, tail mirror ratio of the schematic
+SECTION = {c["name"]: c["res"] for c in spec.corners("full")}
+
+
+# ---- the measurement code on synthetic inputs ----
+
+def sweep_recs(vav_of_phi, phases=np.arange(0, 181, 10.0), i=1e-6, r=1e5):
+    recs = [{"state": "A", "i_tail": i, "i_bias": i / 2, "r_a": r}, {"state": "B", "i_tail": i, "r_b": r}]
+    return recs + [{"phase": p, "vav": vav_of_phi(p)} for p in phases]
 
 
 def test_linearity_measure_on_a_known_bow():
-    """Synthetic sweep: the ideal line plus a 4 % FS bow peaking at 90 deg -> 4.000 %."""
+    """The ideal line plus a 4 % FS bow peaking at 90 deg -> 4.000 % at 90 deg."""
     i, r = 1e-6, 1e5
-    phi = np.linspace(0, 180, 19)
-    bow = 0.04 * i * r * np.sin(np.radians(phi))
-    recs = [{"state": "A", "i_tail": i, "i_bias": i / 2, "r_a": r}, {"state": "B", "i_tail": i, "r_b": r}]
-    recs += [{"phase": p, "vav": v} for p, v in zip(phi, measure.ideal_line(phi, i, r) + bow)]
-    s = measure.sweep(recs)
-    assert s["pd_linearity"] == pytest.approx(4.0, rel=1e-6)
-    assert s["worst_phase"] == 90.0
-    # a bow outside 10..170 deg does not count
-    recs2 = [x if "phase" not in x else {**x, "vav": measure.ideal_line(x["phase"], i, r)
-                                         + (0.2 * i * r if x["phase"] in (0.0, 180.0) else 0.0)}
-             for x in recs]
-    assert measure.sweep(recs2)["pd_linearity"] == pytest.approx(0.0, abs=1e-9)
+    s = measure.sweep(sweep_recs(lambda p: measure.ideal_line(p, i, r) + 0.04 * i * r * math.sin(math.radians(p))))
+    assert s["pd_linearity"] == pytest.approx(4.0, rel=1e-6) and s["worst_phase"] == 90.0
+
+
+@pytest.mark.parametrize("edge", [10.0, 170.0])
+def test_linearity_window_reaches_its_ends(edge):
+    """A 6 % FS error at exactly 10 or 170 deg counts (a narrowed window would miss it); the same
+    error at 0 or 180 deg, outside the brief's 10..170, does not."""
+    i, r = 1e-6, 1e5
+    bump = lambda at: (lambda p: measure.ideal_line(p, i, r) + (0.06 * i * r if p == at else 0.0))
+    s = measure.sweep(sweep_recs(bump(edge)))
+    assert s["pd_linearity"] == pytest.approx(6.0) and s["worst_phase"] == edge
+    assert measure.sweep(sweep_recs(bump(0.0 if edge == 10.0 else 180.0)))["pd_linearity"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ideal_line_sense():
@@ -37,88 +52,141 @@ def test_ideal_line_sense():
     assert measure.ideal_line(np.array([0.0, 90.0, 180.0]), 1e-6, 1e5) == pytest.approx([-0.1, 0.0, 0.1])
 
 
+def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=measure.A1):
+    """DC transfers of a tanh-law quad and a linear lower pair, and the spectrum lines a product
+    of the two must give: checks spectrum() and hand_modulator() on known numbers."""
+    nvt = n_slope * 0.025852
+    recs = [{"seed": 0.0, "vos": vos}]
+    for c in (-1.0, 1.0):
+        recs += [{"seed": 0.0, "port": "v2", "c": c, "x": x, "vod": c * gain * x} for x in np.linspace(-0.2, 0.2, 201)]
+        recs += [{"seed": 0.0, "port": "v1", "c": c, "x": x, "vod": c * math.tanh(x / (2 * nvt))}
+                 for x in np.linspace(-0.6, 0.6, 241)]
+    th = np.linspace(0, 2 * math.pi, 20000, endpoint=False)
+    v1 = a1 * (np.sign(np.sin(th)) if carrier == "square" else np.sin(th))
+    g = np.tanh(v1 / (2 * nvt)) / math.tanh(a1 / (2 * nvt))
+    c1, c3 = (2 * np.mean(g * np.sin(k * th)) for k in (1, 3))
+    sb1, sb3, car = abs(c1) / 2 * gain * measure.VM, abs(c3) / 2 * gain * measure.VM, abs(c1) * gain * vos
+    fc, fm = measure.FC, measure.FM
+    for f, a in ((fm, 0.0), (fc - fm, sb1), (fc, car), (fc + fm, sb1), (3 * fc - fm, sb3), (3 * fc, 0.0), (3 * fc + fm, sb3)):
+        recs.append({"seed": 0.0, "f": f, "amp": a})
+    return recs, c3 / c1
+
+
+@pytest.mark.parametrize("carrier", ["square", "sine"])
+def test_modulator_hand_on_known_transfers(carrier):
+    recs, ratio = synthetic_modulator(carrier)
+    s = measure.spectrum(recs, carrier)[0]
+    h = s["hand"]
+    assert s["third_to_first"] == pytest.approx(abs(ratio), rel=1e-3)
+    assert h["third_to_first"] == pytest.approx(abs(ratio), rel=1e-3)
+    assert h["sideband1"] == pytest.approx(s["sideband1"], rel=1e-3)
+    assert h["feedthrough_db"] == pytest.approx(s["feedthrough_db"], abs=0.01)
+    if carrier == "square":
+        assert h["carrier"] == pytest.approx(measure.square_harmonic(1) * 2.0 * 1e-3, rel=1e-3)
+        assert abs(ratio) == pytest.approx(1 / 3, rel=1e-3)
+    else:                       # a sine carrier of the same swing is not a square: third/first < 1/3
+        assert 0.25 < abs(ratio) < 0.32
+
+
+def test_sine_carrier_hand_sees_a_quarter_amplitude():
+    """Driven at a quarter of the spec amplitude, the quad no longer switches: the hand (spec
+    amplitude) and the lines (what was driven) disagree by far more than the tests allow."""
+    recs, _ = synthetic_modulator("sine", a1=measure.A1 / 4)
+    s = measure.spectrum(recs, "sine")[0]
+    assert s["third_to_first"] < 0.5 * s["hand"]["third_to_first"]
+
+
+def test_square_harmonics_formula():
+    """Ref 000 eq. (9-34): A_n = sin(n*pi/2)/(n*pi/4): 4/pi, 0, -4/(3 pi)."""
+    assert [measure.square_harmonic(n) for n in (1, 2, 3)] == pytest.approx([4 / math.pi, 0.0, -4 / (3 * math.pi)], abs=1e-12)
+
+
+# ---- full scale, tail and supply against the hand values ----
+
+def test_hand_values_read_the_netlist_and_the_kit():
+    insts = netlist.instances(measure.SCH, measure.CELL)
+    assert measure.mirror_ratio(insts) == pytest.approx(2.0)
+    # a res corner moves R by its sheet: wcs/typ = 286/260 on the body, heads unchanged
+    h = {s: measure.hand_full_scale(s)["r_load"] for s in ("res_typ", "res_wcs", "res_bcs")}
+    assert h["res_wcs"] / h["res_typ"] == pytest.approx(kit.rppd_sheet("res_wcs") / kit.rppd_sheet("res_typ"), rel=0.01)
+    assert h["res_bcs"] < h["res_typ"] < h["res_wcs"]
+
+
 @pytest.mark.parametrize("view", ["sch", "pex"])
-def test_switched_transfer_against_hand_analysis(meas, view):
-    """Full scale and slope of every simulated sweep against I*R and 2*I*R/pi per rad from the
-    corner's own operating point: 3 % (catches 2x and a swapped sense)."""
+def test_full_scale_against_hand_analysis(meas, view):
+    """Simulated full scale (half the swing of the sweep from 0 to 180 deg) against IBIAS x mirror
+    ratio x kit loads, at every corner: 3 % (a tail at 2x or 0.5x, a load at 2x, a swapped sense
+    or a wrong res section all fail)."""
     corners = meas[view]["corners"]
     assert corners, f"no sweeps in view {view}"
     for corner, c in corners.items():
-        s = c["sweep"]
-        assert s["sim_full_scale"] == pytest.approx(s["full_scale"], rel=0.03), corner
-        assert s["sim_slope"] == pytest.approx(s["hand_slope"], rel=0.03), corner
+        s, h = c["sweep"], measure.hand_full_scale(SECTION[corner])
+        assert s["sim_full_scale"] == pytest.approx(h["full_scale"], rel=0.03), corner
+        assert s["i_tail"] == pytest.approx(h["i_tail"], rel=0.03), corner
+        for side, node in (("r_a", "OUTP"), ("r_b", "OUTN")):
+            hand_r = measure.load_resistance(netlist.instances(measure.SCH, measure.CELL), node, SECTION[corner])
+            assert s[side] == pytest.approx(hand_r, rel=0.01 if view == "sch" else 0.03), (corner, side)
         assert s["vav"][0] < 0 < s["vav"][-1], corner
-        # the tail the bias mirror should give (hand: 1:2 mirror of 0.5 uA), 10 %
-        assert s["i_tail"] == pytest.approx(IBIAS * MIRROR, rel=0.10), corner
+        assert s["sim_slope"] == pytest.approx(2 * h["full_scale"] / 180.0, rel=0.03), corner
 
 
-def test_supply_current_against_the_load_drop(meas):
-    """Supply figure (current from VDD) against the drop over the loads it produces: an
-    independent reading of the same op (catches a factor of 2 and the wrong source)."""
+def test_supply_current_against_hand_analysis(meas):
+    """Supply = IBIAS + tail: the bias of spec/conditions.csv times (1 + mirror ratio), 3 %."""
     for corner, c in meas["sch"]["corners"].items():
-        s = c["sweep"]
-        assert s["drop_a"] / s["r_a"] == pytest.approx(s["i_tail"], rel=1e-3)
-        # supply = tail + bias; the bias is the 0.5 uA the bench forces, the tail twice it (hand)
-        assert s["i_bias"] == pytest.approx(IBIAS, rel=1e-3)
-        assert s["supply"] == pytest.approx(IBIAS * (1 + MIRROR), rel=0.10)
-        # the loads are ~100 kohm rppd strips: 4 x 48 um / 0.5 um at ~260 ohm/sq (+-10 % corner)
-        assert 0.85 * 99.8e3 < s["r_load"] < 1.15 * 99.8e3, corner
+        h = measure.hand_full_scale(SECTION[corner])
+        assert c["sweep"]["supply"] == pytest.approx(h["supply"], rel=0.03), corner
+        assert c["sweep"]["i_bias"] == pytest.approx(spec.conditions()["pd_ibias"], rel=1e-3), corner
 
 
-def test_offset_per_sample_against_hand_analysis(meas):
-    """Each Monte Carlo sample's offset against the load-drop hand formula plus the nominal
-    cell's systematic edge term: 0.1 deg."""
-    for view in ("sch", "pex"):
-        mc = meas[view]["offset_mc"]
-        sys_off = meas[view]["corners"][mc["corner"]]["offset_nominal"]["offset"]
-        for seed, s in mc["samples"].items():
-            assert s["offset"] == pytest.approx(s["hand"] + sys_off, abs=0.1), (view, seed)
-        v = [s["offset"] for s in mc["samples"].values()]
-        assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
-        assert check.figure(meas[view], "pd_offset") == max(abs(x) for x in v)
+# ---- static phase offset ----
+
+def edge_terms(meas):
+    return {k: c["offset_nominal"]["hand_edge"] for k, c in meas["sch"]["corners"].items()}
+
+
+def test_offset_against_hand_analysis_per_corner(meas):
+    """Nominal offset at every corner against the static term of the load drops plus the edge term
+    estimated from the operating point's capacitances: the estimate leaves out the tail node's
+    excursion while both gates cross, so it is allowed to fall short by 35 % of itself."""
+    for corner, c in meas["sch"]["corners"].items():
+        o, e = c["offset_nominal"], c["offset_nominal"]["hand_edge"]
+        assert e is not None and e["offset"] < 0, corner
+        assert o["offset"] == pytest.approx(o["hand"] + e["offset"], abs=0.35 * abs(e["offset"]) + 0.05), corner
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_offset_per_sample_against_hand_analysis(meas, view):
+    """Every Monte Carlo sample against the hand static term of its own load drops: what is left
+    (the edge term) is the same in every sample to 0.15 deg. On the schematic it agrees with the
+    sample's own edge estimate; after extraction it is larger (the layout's junction areas and wiring
+    add capacitance at X), between 1 and 2.5 times the schematic's estimate."""
+    mc = meas[view]["offset_mc"]
+    res = {k: s["offset"] - s["hand"] for k, s in mc["samples"].items()}
+    assert max(res.values()) - min(res.values()) < 0.15, res
+    for seed, s in mc["samples"].items():
+        e = s["hand_edge"] or meas["sch"]["corners"][mc["corner"]]["offset_nominal"]["hand_edge"]
+        if view == "sch":
+            assert res[seed] == pytest.approx(e["offset"], abs=0.35 * abs(e["offset"]) + 0.05), seed
+        else:
+            assert 1.0 <= res[seed] / e["offset"] <= 2.5, (seed, res[seed], e["offset"])
+    v = [s["offset"] for s in mc["samples"].values()]
+    assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
+    assert check.figure(meas[view], "pd_offset") == max(abs(x) for x in v)
+    assert len(v) == spec.runsize("mc_samples", MODE)
 
 
 def test_offset_of_the_load_fault_against_hand_analysis(meas):
-    """Half-length OUTP load: hand analysis says -30 deg (drop_a = drop_b/2 -> p = 1/3) and a
-    33 % FS deviation (0.25*I*R over the 0.75*I*R full scale); the switching-edge term of the
-    good cell (about -0.9 deg, -1 % FS at 100 kHz) rides on top."""
+    """Half-length OUTP load: the netlist's own loads say drop_a = drop_b/2 -> -30 deg and a
+    33 % FS deviation (0.25*I*R over the 0.75*I*R full scale); the edge term rides on top."""
     f = meas["fault_rload_half"]
+    insts = netlist.instances(os.path.join(ROOT, "run", "faults", "rload_half", "gilbert_pd.spice"), "gilbert_pd")
+    ra, rb = (measure.load_resistance(insts, n, "res_typ") for n in ("OUTP", "OUTN"))
+    hand = measure.hand_offset(ra, rb)
+    assert hand == pytest.approx(-30.0, abs=0.5)
     for seed, s in f["offset_mc"]["samples"].items():
-        assert s["offset"] == pytest.approx(-30.0, abs=1.5), seed
-        assert s["offset"] == pytest.approx(s["hand"], abs=1.5), seed
+        assert s["offset"] == pytest.approx(hand, abs=1.5), seed
     for corner, c in f["corners"].items():
         assert c["sweep"]["pd_linearity"] == pytest.approx(100 * 0.25 / 0.75, abs=2.0), corner
-
-
-def test_feedthrough_against_hand_analysis(meas):
-    """A known 1 mV offset on V2 with a square carrier: the DFT bench's carrier line, first
-    sideband and their ratio against the hand analysis from the nominal cell's DC transfer
-    (quasi-static f(V2d) times a +-1 carrier of fundamental 4/pi): 10 % and 1 dB."""
-    vos = meas["sch"]["modulator"]["square"]["vos"]
-    sp, hand = vos["samples"]["0"], vos["hand_from_nominal"]
-    assert sp["vos"] == pytest.approx(1e-3)
-    assert sp["carrier"] == pytest.approx(hand["carrier"], rel=0.10)
-    assert sp["sideband1"] == pytest.approx(hand["sideband1"], rel=0.10)
-    assert sp["feedthrough_db"] == pytest.approx(hand["feedthrough_db"], abs=1.0)
-    # and the lower pair's small-signal gain agrees with weak inversion: I*R/(2*n*VT), n 1.2..1.8
-    st = meas["sch"]["corners"]["tt"]["sweep"]
-    n = st["full_scale"] / abs(hand["gain_at_zero"]) / (2 * 0.02585)
-    assert 1.2 < n < 1.8
-
-
-def test_square_carrier_harmonics(meas):
-    """Ref 000 eq. (9-34): A_n = sin(n*pi/2)/(n*pi/4), so the third-to-first sideband ratio is 1/3
-    and the nominal cell puts no line at the carrier."""
-    nom = meas["sch"]["modulator"]["square"]["nominal"]["samples"]["0"]
-    assert nom["third_to_first"] == pytest.approx(1 / 3, rel=0.02)
-    assert nom["feedthrough_db"] > 60
-
-
-def test_feedthrough_worst_is_the_minimum(meas):
-    mc = meas["sch"]["modulator"]["square"]["mc"]
-    v = [s["feedthrough_db"] for s in mc["samples"].values()]
-    assert mc["worst"] == min(v) and check.figure(meas["sch"], "mod_feedthrough") == min(v)
-    assert len(v) == spec.runsize("mc_samples", os.environ.get("MODE", "ci"))
 
 
 def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
@@ -126,33 +194,87 @@ def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
     split = [r for r in measure.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc") if r["seed"] == 3]
     out = tmp_path / "seed3"
     subprocess.run(["tclsh", "flow/sim.tcl", "pd_offset_mc", "tt", "cells/gilbert_pd/gilbert_pd.spice",
-                    str(out), "mc=1", "part=3/8"], cwd=ROOT, env=kit_env(), check=True,
+                    str(out), "mc=1", "part=3/8", "XCAPS=sch"], cwd=ROOT, env=kit_env(), check=True,
                    capture_output=True)
     alone = [r for r in measure.parse(str(out / "results.txt")) if r["seed"] == 3]
     assert alone and alone == split
+    # and mismatch is really drawn: samples differ from each other
+    offs = {round(s["offset"], 6) for s in measure.offsets(measure.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc")).values()}
+    assert len(offs) > 1
 
 
-@pytest.mark.parametrize("view", ["sch", "pex"])
-def test_feedthrough_per_sample_against_hand_analysis(meas, view):
-    """Every Monte Carlo sample's carrier feedthrough against the hand analysis from that same
-    sample's DC transfer (the static offset the carrier multiplies). Compared as carrier/sideband
-    amplitude ratios: they may differ by a second, switching term no larger than -46 dB (seen:
-    about -52 dB), which still catches a factor of 2 on the worst samples (~-28 dB) and a sign."""
-    samples = meas[view]["modulator"]["square"]["mc"]["samples"]
-    for seed, s in samples.items():
-        sim, hand = (10 ** (-x / 20) for x in (s["feedthrough_db"], s["hand"]["feedthrough_db"]))
-        assert abs(sim - hand) < 10 ** (-46 / 20), (view, seed, s["feedthrough_db"], s["hand"]["feedthrough_db"])
-    worst = min(samples.values(), key=lambda x: x["feedthrough_db"])
-    assert worst["feedthrough_db"] == pytest.approx(worst["hand"]["feedthrough_db"], abs=1.5)
+# ---- balanced modulator ----
+
+def all_spectra(meas, views=("sch", "pex")):
+    for view in views:
+        for carrier, e in meas[view].get("modulator", {}).items():
+            for kind, entry in e.items():
+                for seed, s in entry["samples"].items():
+                    yield view, carrier, kind, seed, s
 
 
-def test_bench_tones_match_the_measurement_code():
-    """The tones and amplitude measure.py assumes are the ones the modulator bench drives."""
-    deck = open(os.path.join(ROOT, "benches", "pd_modulator.spice")).read()
-    ctl = open(os.path.join(ROOT, "benches", "pd_modulator.ctl")).read()
-    levels = open(os.path.join(ROOT, "benches", "pd_levels.ctl")).read()
-    amp, fm = re.search(r"V2P v2p 0 sin\(\{[^}]*\} (\S+)m (\S+)k\)", deck).groups()
-    assert 2 * float(amp) * 1e-3 == pytest.approx(measure.VM)
-    assert float(fm) * 1e3 == pytest.approx(measure.FM)
-    assert "set per = 10u\n" in levels and measure.FC == pytest.approx(1 / 10e-6)
-    assert "from=80u to=240u" in ctl     # 2 periods of fm, 16 of fc: coherent
+def test_feedthrough_per_sample_against_hand_analysis(meas):
+    """Every sample of the schematic and extracted views, both carriers, against the hand analysis
+    from that sample's own DC transfers, tiered: where the carrier line is within 60 dB of the
+    sideband, 0.1 dB (square carrier: the output only takes the two held states, so the hand is
+    exact) or 0.3 dB (sine: the bilinear model of the quad's transition); to 80 dB, 1 dB; beyond,
+    both must be past 80 dB (the nominal cell's DFT floor is about 250 dB down). A 40 dB
+    disagreement above 80 dB cannot pass."""
+    n = 0
+    for view, carrier, kind, seed, s in all_spectra(meas):
+        sim, hand = s["feedthrough_db"], s["hand"]["feedthrough_db"]
+        where = (view, carrier, kind, seed, sim, hand)
+        if min(sim, hand) < 60:
+            assert sim == pytest.approx(hand, abs=0.1 if carrier == "square" else 0.3), where
+        elif min(sim, hand) < 80:
+            assert sim == pytest.approx(hand, abs=1.0), where
+        else:
+            assert sim > 80 and hand > 80, where
+        n += 1
+    assert n >= 3 * spec.runsize("mc_samples", MODE)
+
+
+def test_sidebands_against_hand_analysis(meas):
+    """First sideband and third-to-first ratio of every sample (the fault views too) against the hand values: 1 %. The
+    square carrier's ratio is A3/A1 = 1/3 of eq. (9-34); the sine carrier's follows from the quad's
+    own DC transfer driven by the spec's sine (about 0.30)."""
+    views = [v for v in meas if v in ("sch", "pex") or v.startswith("fault_")]
+    for view, carrier, kind, seed, s in all_spectra(meas, views):
+        h = s["hand"]
+        assert s["sideband1"] == pytest.approx(h["sideband1"], rel=0.01), (view, carrier, kind, seed)
+        assert s["third_to_first"] == pytest.approx(h["third_to_first"], rel=0.01), (view, carrier, kind, seed)
+        if carrier == "square":
+            assert s["third_to_first"] == pytest.approx(
+                abs(measure.square_harmonic(3) / measure.square_harmonic(1)), rel=0.01)
+        else:
+            assert s["third_to_first"] < 0.32
+
+
+def test_known_offset_feedthrough_against_hand(meas):
+    """A known V2 offset, by the tanh law of the lower pair: the carrier line is
+    (4/pi)*I*R*mean(tanh((vos + vm*sin)/(2*n*VT))) with I*R the hand full scale and n from the DC
+    transfer's slope at zero (between 1.2 and 1.8 in weak inversion): 5 %."""
+    vos = meas["sch"]["modulator"]["square"]["vos"]["samples"]["0"]
+    assert vos["vos"] == pytest.approx(1e-3)
+    fs = measure.hand_full_scale("res_typ")["full_scale"]
+    n = fs / abs(vos["hand"]["gain_at_zero"]) / (2 * 0.025852)
+    assert 1.2 < n < 1.8
+    th = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    line = 4 / math.pi * fs * abs(np.mean(np.tanh((vos["vos"] + measure.VM * np.sin(th)) / (2 * n * 0.025852))))
+    assert vos["carrier"] == pytest.approx(line, rel=0.05)
+    assert vos["sideband1"] == pytest.approx(
+        2 / math.pi * fs * 2 * abs(np.mean(np.tanh(measure.VM * np.sin(th) / (2 * n * 0.025852)) * np.sin(th))), rel=0.05)
+
+
+def test_nominal_cell_has_no_carrier_line(meas):
+    for carrier in ("square", "sine"):
+        nom = meas["sch"]["modulator"][carrier]["nominal"]["samples"]["0"]
+        assert nom["feedthrough_db"] > 100, carrier
+
+
+def test_feedthrough_worst_is_the_minimum(meas):
+    for view in ("sch", "pex"):
+        mc = meas[view]["modulator"]["square"]["mc"]
+        v = [s["feedthrough_db"] for s in mc["samples"].values()]
+        assert mc["worst"] == min(v) and check.figure(meas[view], "mod_feedthrough") == min(v)
+        assert len(v) == spec.runsize("mc_samples", MODE)

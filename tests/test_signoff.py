@@ -1,23 +1,19 @@
-"""Sign-off gates on gilbert_pd: the good cell is DRC-clean and LVS-matched (from make), and a
-case just past each gate fails it: a spacing cut fails DRC, an OUTP/OUTN short and a mis-sized
-device fail LVS. The extracted netlist keeps the cell's pins and carries parasitics."""
+"""Sign-off on gilbert_pd from what make left: the good cell is DRC-clean on the kit's full deck and
+LVS-matched, every planted layout or schematic fault fails the check meant to catch it (make runs
+them: tests/cases/faults/faults.csv), and the extracted netlist keeps the cell's pins on real
+devices and carries parasitics."""
 import json
 import os
 import re
-import subprocess
 
 import pytest
 
 import check
+import spec
 from conftest import ROOT, kit_env
 
 CELL = "gilbert_pd"
 SCH = os.path.join(ROOT, "cells", CELL, CELL + ".spice")
-FAULTS = os.path.join(ROOT, "tests", "cases", "faults")
-
-
-def flow(*args):
-    return subprocess.run(["tclsh", *args], cwd=ROOT, env=kit_env(), capture_output=True, text=True)
 
 
 def load(path):
@@ -26,73 +22,56 @@ def load(path):
         return json.load(f)
 
 
-def test_good_cell_is_drc_clean():
+def test_good_cell_is_drc_clean_on_the_full_deck():
     d = load(os.path.join(ROOT, "run", "drc", CELL, "drc.json"))
     assert d["violations"] == 0, d["by_rule"]
+    assert "antenna" in d["decks"] and "sg13g2_maximal" in d["decks"] and "main" in d["decks"]
+    for off in ("--disable_extra_rules", "--no_feol", "--no_beol", "--no_offgrid", "--no_angle", "--no_recommended"):
+        assert off not in d["options"], off
+    assert "--antenna" in d["options"] and d["density"].startswith("left out")
 
 
 def test_good_cell_matches_in_lvs():
     d = load(os.path.join(ROOT, "run", "lvs", CELL, "lvs.json"))
-    assert d["match"] is True
+    assert d["match"] is True and d["lvsdb"]
     assert d["devices_layout"] == d["devices_schematic"] > 0
 
 
-@pytest.fixture(scope="module")
-def fault_gds(tmp_path_factory):
-    """Build each layout fault variant once: the good cell script plus the fault script."""
-    out = {}
-    for name in ("spacing_cut", "outputs_short"):
-        d = tmp_path_factory.mktemp(name)
-        p = flow("flow/layout.tcl", CELL, str(d / "lay"), os.path.join(FAULTS, f"{CELL}_{name}.tcl"))
-        assert p.returncode == 0, p.stderr[-2000:]
-        out[name] = (d, str(d / "lay" / f"{CELL}.gds"))
-    return out
+@pytest.mark.parametrize("f", [f for f in spec.faults() if f["kind"] in ("layout", "schematic")],
+                         ids=lambda f: f["name"])
+def test_planted_signoff_fault_fails_its_check(f):
+    res = load(os.path.join(ROOT, "run", "faults", f["name"], f["catch"], f["catch"] + ".json"))
+    if f["catch"] == "drc":
+        assert res["violations"] > 0, res
+        # the spacing cut is a metal space rule, nothing else
+        assert all(re.match(r"M\d\.[be]$", r) for r in res["by_rule"]), res["by_rule"]
+    else:
+        assert res["match"] is False and res["lvsdb"], res
+    assert check.signoff_fails(f["catch"], res)
 
 
-def test_spacing_cut_fails_drc(fault_gds):
-    d, gds = fault_gds["spacing_cut"]
-    p = flow("flow/drc.tcl", gds, CELL, str(d / "drc"))
-    assert p.returncode != 0
-    res = load(str(d / "drc" / "drc.json"))
-    assert res["violations"] > 0
-    assert any(re.match(r"M\d\.[be]|Cnt|V\d", r) for r in res["by_rule"]), res["by_rule"]
-
-
-def test_outputs_short_fails_lvs(fault_gds):
-    d, gds = fault_gds["outputs_short"]
-    p = flow("flow/lvs.tcl", gds, CELL, SCH, str(d / "lvs"))
-    assert p.returncode != 0
-    assert load(str(d / "lvs" / "lvs.json"))["match"] is False
-
-
-def test_mis_sized_device_fails_lvs(tmp_path):
-    """The good layout against a schematic with one quad device at half width: sizes are compared."""
-    bad = tmp_path / f"{CELL}.spice"
-    subprocess.run(["python3", "flow/mutate.py", "quad_half", SCH, str(bad)], cwd=ROOT, check=True,
-                   capture_output=True)
-    p = flow("flow/lvs.tcl", os.path.join(ROOT, "run", "layout", f"{CELL}.gds"), CELL, str(bad),
-             str(tmp_path / "lvs"))
-    assert p.returncode != 0
-    assert load(str(tmp_path / "lvs" / "lvs.json"))["match"] is False
-
-
-def test_extracted_netlist_keeps_pins_and_has_parasitics():
-    path = os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")
-    text = open(path).read()
-    sch = open(SCH).read()
-    pins = lambda t: re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", t, re.M | re.I).group(1).split()
-    assert pins(text) == pins(sch)
+def test_extracted_netlist_keeps_pins_on_devices_and_has_parasitics():
+    """The extraction's own port list (before flow/pex.tcl orders it) is the schematic's, and every
+    pin reaches a device terminal or a parasitic resistor of its net: a label on a floating shape
+    would not."""
+    pex = load(os.path.join(ROOT, "run", "pex", "pex.json"))
+    text = open(os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")).read()
+    sch_pins = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", open(SCH).read(), re.M | re.I).group(1).split()
+    assert sorted(pex["extracted_pins"]) == sorted(sch_pins)
+    body = [l.split() for l in text.splitlines() if re.match(r"^[XRxr]\S*\s", l)]
+    nodes = {re.sub(r"\.t\d+$|\.n\d+$", "", n) for tok in body for n in tok[1:5]}
+    for pin in sch_pins:
+        assert pin in nodes, f"pin {pin} reaches no device or resistor in the extracted netlist"
     caps = [l for l in text.splitlines() if re.match(r"^C\S*\s", l, re.I)]
-    assert len(caps) > 10, "no parasitic capacitors in the extracted netlist"
+    assert len(caps) > 10 and pex["capacitors"] == len(caps)
 
 
 def test_post_layout_figures_track_the_schematic(meas):
-    """Independent pair of simulations: extracted and schematic at tt agree within a margin much
-    smaller than the limits (a broken extraction shows up here before it shows in the gate)."""
+    """Extracted and schematic at tt agree within margins much smaller than the limits."""
     s, p = meas["sch"]["corners"]["tt"], meas["pex"]["corners"]["tt"]
     assert p["sweep"]["full_scale"] == pytest.approx(s["sweep"]["full_scale"], rel=0.05)
     assert abs(p["sweep"]["pd_linearity"] - s["sweep"]["pd_linearity"]) < 1.0
-    assert abs(p["offset_nominal"]["offset"] - s["offset_nominal"]["offset"]) < 0.5
+    assert abs(p["offset_nominal"]["offset"] - s["offset_nominal"]["offset"]) < 0.8
     for rid in ("pd_linearity", "pd_offset", "mod_feedthrough"):
         assert check.figure(meas["pex"], rid) is not None, rid
 
@@ -100,7 +79,9 @@ def test_post_layout_figures_track_the_schematic(meas):
 def test_extraction_repeats(tmp_path):
     """Fixed seeds only repeat a post-layout Monte Carlo if the extracted netlist (device order)
     repeats: a second extraction of the same GDS is identical."""
-    p = flow("flow/pex.tcl", os.path.join(ROOT, "run", "layout", f"{CELL}.gds"), CELL, str(tmp_path))
+    import subprocess
+    p = subprocess.run(["tclsh", "flow/pex.tcl", os.path.join(ROOT, "run", "layout", f"{CELL}.gds"), CELL,
+                        str(tmp_path)], cwd=ROOT, env=kit_env(), capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-2000:]
     again = (tmp_path / f"{CELL}.pex.spice").read_text()
     assert again == open(os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")).read()

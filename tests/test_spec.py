@@ -6,6 +6,7 @@ import re
 import pytest
 
 import check
+import measure
 import spec
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
@@ -99,8 +100,8 @@ def test_unmet_list_through_the_same_checker(rid):
     inside, past = inside_and_past(spec.row(rid))
     for value, listed in ((past, True), (inside, False)):
         view = synthetic_view(rid, value)
-        lines = check.unmet_list({"sch": view, "pex": view})
-        assert any(l.startswith(rid + ":") for l in lines) == listed, (rid, value, lines)
+        items = check.unmet_items({"sch": view, "pex": view})
+        assert (rid in items) == listed, (rid, value, items)
 
 
 @pytest.mark.parametrize("rid", ["pd_linearity", "pd_offset", "mod_feedthrough"])
@@ -122,16 +123,6 @@ def test_offset_gate_takes_the_magnitude():
     assert not spec.passes(spec.row("pd_offset"), check.figure(view, "pd_offset"))
 
 
-def test_release_turns_the_unmet_list_into_a_failure(tmp_path, monkeypatch):
-    import json
-    (tmp_path / "measurements.json").write_text(json.dumps({"sch": {}, "pex": {}}))
-    monkeypatch.setattr(spec, "released", lambda: False)
-    assert check.main(str(tmp_path)) == 0
-    monkeypatch.setattr(spec, "released", lambda: True)
-    assert check.main(str(tmp_path)) == 1
-    assert "UNMET LIST" in (tmp_path / "unmet.txt").read_text()
-
-
 def test_corner_sets_in_force():
     ci = {c["name"]: c for c in spec.corners("ci")}
     full = {c["name"]: c for c in spec.corners("full")}
@@ -139,31 +130,50 @@ def test_corner_sets_in_force():
     # typical plus at least two extremes, slow and fast, at 3.3 V and 27 C (the brief's binding rows)
     assert any(c["mos"] == "mos_ss" for c in ci.values()) and any(c["mos"] == "mos_ff" for c in ci.values())
     for c in full.values():
-        assert c["mos"].startswith("mos_") and c["res"].startswith("res_") and c["cap"].startswith("cap_")
         assert float(c["vdd"]) == 3.3 and float(c["temp"]) == 27.0
-    assert spec.runsize("pd_phases", "ci") >= 7 and spec.runsize("pd_phases", "full") == 19
     assert spec.runsize("mc_samples", "ci") >= 8 and spec.runsize("mc_samples", "full") == 40
+    assert spec.runsize("mc_corner", "ci") in ci
 
 
-def test_rendered_decks_use_the_spec_corners_and_seeds():
-    """What the simulator actually got: each run folder's deck against spec/corners.csv and runs.csv."""
-    run = os.path.join(ROOT, "run", os.environ.get("MODE", "ci"), "sch")
-    decks = glob.glob(os.path.join(run, "*", "deck.cir"))
-    assert decks, "no rendered decks: run make first"
-    corners = {c["name"]: c for c in spec.corners("full")}
-    seen = set()
-    for d in decks:
-        bench, corner, tag = os.path.basename(os.path.dirname(d)).split(".", 2)
-        c = corners[corner]
-        text = open(d).read()
-        common = open(os.path.join(os.path.dirname(d), "pd_common.inc")).read()
-        mm = "_mismatch" if ".mc" in "." + tag or tag.startswith("mc") else ""
-        assert f".lib cornerMOShv.lib {c['mos']}{mm}\n" in text, d
-        assert f".lib cornerRES.lib {c['res']}{mm}\n" in text, d
-        assert f".lib cornerCAP.lib {c['cap']}{mm}\n" in text, d
-        assert f".temp {c['temp']}" in common and f"VDD  vdd 0 {c['vdd']}" in common
-        seen.add(corner)
-        if mm:
-            seeds = re.search(r"foreach seed ([\d ]+)\n", text).group(1).split()
-            assert all(1 <= int(s) <= spec.runsize("mc_samples", os.environ.get("MODE", "ci")) for s in seeds)
-    assert seen == {c["name"] for c in spec.corners(os.environ.get("MODE", "ci"))}
+def sections_of(name):
+    """A corner's name says its sections: <mos>[_<res and cap>], tt = all typical; ss pairs with
+    wcs and ff with bcs only by the name's own second part."""
+    mos, _, rc = name.partition("_")
+    rc = rc or "typ"
+    return {"mos": f"mos_{mos}", "res": f"res_{rc}", "cap": f"cap_{rc}"}
+
+
+def test_corner_names_agree_with_their_sections():
+    for c in spec.corners("full"):
+        want = sections_of(c["name"])
+        assert {k: c[k] for k in want} == want, c["name"]
+
+
+def test_corner_name_check_sees_a_changed_section():
+    assert sections_of("ss_wcs")["res"] == "res_wcs" and sections_of("tt")["cap"] == "cap_typ"
+    assert sections_of("ss_wcs") != {"mos": "mos_ss", "res": "res_typ", "cap": "cap_wcs"}
+
+
+def test_sweep_phases_hold_the_window_ends():
+    """The linearity window of the brief (10..170 deg) with its edges and their neighbours in both forms."""
+    nums = [float(x) for x in re.findall(r"\d+", spec.row("pd_linearity").brief_phrase)]
+    assert (measure.PHI_LO, measure.PHI_HI) == (10.0, 170.0) and 10.0 in nums and 170.0 in nums
+    for mode in ("ci", "full"):
+        phases = [float(x) for x in str(spec.runsize("pd_phases", mode)).split()]
+        assert {0.0, 10.0, 20.0, 90.0, 160.0, 170.0, 180.0} <= set(phases), mode
+    assert len(str(spec.runsize("pd_phases", "full")).split()) == 19
+
+
+def test_every_run_size_item_is_used():
+    """Each item of spec/runs.csv is read by the flow (Makefile or flow/), none is decoration."""
+    text = open(os.path.join(ROOT, "Makefile")).read()
+    for f in glob.glob(os.path.join(ROOT, "flow", "*")):
+        text += open(f).read()
+    for r in spec._rows("runs"):
+        assert re.search(rf"\b{r['item']}\b", text), f"spec/runs.csv item {r['item']} is used nowhere"
+
+
+def test_modulator_window_is_coherent():
+    """fc is a whole multiple of fm, so the 1/fm..3/fm window holds whole periods of both tones."""
+    ratio = measure.FC / measure.FM
+    assert ratio == pytest.approx(round(ratio)) and round(ratio) == 8

@@ -1,0 +1,1 @@
+* (no device capacitances printed: the extracted netlist names its devices otherwise)

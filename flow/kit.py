@@ -1,0 +1,59 @@
+"""Values read from the kit's own model files, for the hand analysis: never typed in.
+
+rppd (poly resistor, ref: $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
+  cornerRES.lib      sheet resistance rsh_rppd of each section (res_typ, res_bcs, res_wcs, ..._mismatch)
+  resistors_mod.lib  the rppd subcircuit: weff = w + dw, head (contact) resistance rzspec/w at each
+                     end, and the r3_cmc card's own width offset xw (in um, as r3_cmc applies it)
+  R = rsh * l / (w + dw + xw) + 2 * rzspec / w
+"""
+import os
+import re
+
+KIT = "ihp-sg13g2"
+
+
+def models_dir():
+    pdk, root = os.environ.get("PDK", ""), os.environ.get("PDK_ROOT", "")
+    if pdk != KIT:
+        raise RuntimeError(f"nokit: {pdk or '(PDK unset)'}")
+    d = os.path.join(root, pdk, "libs.tech", "ngspice", "models")
+    if not os.path.isdir(d):
+        raise RuntimeError(f"nokit: {pdk} (not found under PDK_ROOT='{root}')")
+    return d
+
+
+def _read(name):
+    with open(os.path.join(models_dir(), name)) as f:
+        return f.read()
+
+
+def _num(s):
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s.strip())
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
+    return float(m.group(1)) * scale[m.group(2).lower()]
+
+
+def rppd_sheet(section):
+    """rsh_rppd [ohm/sq] of a cornerRES.lib section, e.g. res_typ or res_wcs_mismatch."""
+    text = _read("cornerRES.lib")
+    m = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not m:
+        raise KeyError(f"cornerRES.lib has no section {section}")
+    return float(re.search(r"rsh_rppd\s*=\s*([-+0-9.eE]+)", m.group(1)).group(1))
+
+
+def rppd_geometry():
+    """The rppd subcircuit's width offsets [m] and head resistance parameter [ohm*m]."""
+    text = _read("resistors_mod.lib")
+    sub = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S | re.I).group(1)
+    dw = _num(re.search(r"weff\s*=\s*w\s*\+\s*([-+0-9.eE]+[a-z]?)", sub).group(1))
+    rzspec = _num(re.search(r"rzspec\s*=\s*([-+0-9.eE]+[a-z]?)", sub).group(1))
+    card = re.search(r"^\.model\s+res_rppd\b(.*?)(?=^\s*\.|\Z)", text, re.M | re.S | re.I).group(1)
+    xw_um = float(re.search(r"\bxw\s*=\s*([-+0-9.eE]+)", card).group(1))
+    return {"dw": dw, "xw": xw_um * 1e-6, "rzspec": rzspec}
+
+
+def rppd_resistance(w, l, section):
+    """Resistance of one straight rppd strip (w, l in m) at a cornerRES.lib section."""
+    g = rppd_geometry()
+    return rppd_sheet(section) * l / (w + g["dw"] + g["xw"]) + 2.0 * g["rzspec"] / w

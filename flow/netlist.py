@@ -1,0 +1,54 @@
+"""Read a cell's ngspice netlist (X-form: kit devices called as subcircuits) into instances, so the
+hand analysis takes device sizes from the netlist itself, never from a typed copy."""
+import re
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def value(s):
+    """SPICE number -> float: 4u, 4e-6, 1.5meg, 10k."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-zA-Z]*", s.strip())
+    if not m:
+        raise ValueError(f"not a number: {s}")
+    return float(m.group(1)) * SUFFIX[(m.group(2) or "").lower()]
+
+
+def instances(path, subckt):
+    """[{name, nodes, model, params}] of the X-lines of .subckt <subckt> in path."""
+    with open(path) as f:
+        text = f.read()
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out, inside = [], False
+    for line in lines:
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = tok[1].lower() == subckt.lower()
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        params = {k.lower(): value(v) for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        out.append({"name": tok[0], "nodes": pos[:-1], "model": pos[-1].lower(), "params": params})
+    if not out:
+        raise ValueError(f"{path}: no instances in .subckt {subckt}")
+    return out
+
+
+def find(insts, name):
+    for i in insts:
+        if i["name"].lower() == name.lower():
+            return i
+    raise KeyError(name)

@@ -15,8 +15,12 @@ and post-layout benches, with every gate failing the build on a miss.
                                            # layout, DRC, LVS, extraction, post-layout benches, report
     export PDK=ihp-sg13g2 && make test     # all of the above, the planted faults and the pytest suite
 
-Both install what they need first (`flow/deps.sh`: pip packages of `requirements.txt`; apt-get
-only for a missing tool). `.ci/run` calls `make test` and prints the unmet list.
+Both install what they need first: `flow/deps.sh` makes the project's Python environment `.venv/`
+(with the `python3` first on PATH, pyenv's 3.11 or Debian's 3.13) holding the pins of
+`requirements.txt`, and takes a missing tool from Debian's packages (apt-get). make runs the
+flow's Python in `.venv/` (only the standard-library `flow/spec.py` questions at parse time run
+with plain `python3`). deps.sh is idempotent: about 1 s when all is there. `.ci/run` calls
+`flow/deps.sh` and `make test`, and prints the unmet list.
 `make MODE=full` runs the full form (19 phases, 40 Monte Carlo samples, five corner sets) and
 writes the committed report `reports/pd.md` with its plot.
 The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
@@ -41,10 +45,20 @@ Make targets: `sim`, `layout`, `drc`, `lvs`, `pex`, `signoff`, `postlayout`, `fa
 ## Tools and packages
 
 Everything the brief names is served on this machine kind: ngspice 45 (with the kit's OSDI
-models), Magic 8.3, KLayout 0.30 with the kit's DRC/LVS decks (run with `$PYTHON_EXE`, which has
-the klayout module), Tcl 8.6 with tcllib, OpenVAF, Verilator, Icarus, xschem. pytest and
-matplotlib are not on a new machine: they come from PyPI (`requirements.txt`). Nothing was
-substituted.
+models), Magic 8.3, KLayout 0.30 with the kit's DRC/LVS decks, Tcl 8.6 with tcllib, OpenVAF,
+Verilator, Icarus, xschem. Nothing was substituted. What `flow/deps.sh` does:
+
+- `.venv/` in the repository root (ignored), from PyPI: numpy 2.4.6, matplotlib 3.11.2,
+  pytest 9.2.0 (pinned in `requirements.txt`; pip runs only when an import shows another version).
+  A broken `.venv/` (say, of a python that is gone) is made anew.
+- The Python of the kit's KLayout DRC/LVS decks and of the flow's `klayout.db` scripts:
+  `$PYTHON_EXE` where it imports `klayout.db` (the machine image's), else `.venv/` with
+  klayout 0.30.12 from PyPI. Its path is written to `.venv/klayout_python`; make exports it as
+  `KLAYOUT_PY`.
+- Tools, checked at usable versions: klayout >= 0.29.11, ngspice >= 42 (it must load the kit's
+  OSDI models and solve one sg13_hv_nmos operating point), magic 8.3, tclsh 8.6 with tcllib. A
+  missing one comes from Debian (apt-get update, then install); one that cannot (Debian 13 has no
+  magic) or is too old stops it with one line naming the tool.
 
 ## Status
 
