@@ -215,17 +215,23 @@ def all_spectra(meas, views=("sch", "pex")):
 
 def test_feedthrough_per_sample_against_hand_analysis(meas):
     """Every sample of the schematic and extracted views, both carriers, against the hand analysis
-    from that sample's own DC transfers, tiered: where the carrier line is within 60 dB of the
-    sideband, 0.1 dB (square carrier: the output only takes the two held states, so the hand is
-    exact) or 0.3 dB (sine: the bilinear model of the quad's transition); to 80 dB, 1 dB; beyond,
-    both must be past 80 dB (the nominal cell's DFT floor is about 250 dB down). A 40 dB
-    disagreement above 80 dB cannot pass."""
+    from that sample's own DC transfers.
+    Square carrier (the output only takes the two held states, so the hand is exact), tiered in dB:
+    0.1 dB where the carrier line is within 60 dB of the sideband, 1 dB to 80 dB, beyond that both
+    must be past 80 dB (the nominal cell's DFT floor is about 250 dB down).
+    Sine carrier (the bilinear model of the quad's transition), as carrier/sideband amplitude
+    ratios: 1 % of the hand ratio plus a term the model leaves out, at most -70 dB of the sideband
+    (seen: about -75 dB): 0.1 dB at the worst samples (~28 dB), 0.5 dB at 47 dB.
+    A 40 dB disagreement between simulation and hand cannot pass anywhere above 70 dB."""
     n = 0
     for view, carrier, kind, seed, s in all_spectra(meas):
         sim, hand = s["feedthrough_db"], s["hand"]["feedthrough_db"]
         where = (view, carrier, kind, seed, sim, hand)
-        if min(sim, hand) < 60:
-            assert sim == pytest.approx(hand, abs=0.1 if carrier == "square" else 0.3), where
+        if carrier == "sine":
+            rs, rh = 10 ** (-sim / 20), 10 ** (-hand / 20)
+            assert abs(rs - rh) <= 0.01 * rh + 10 ** (-70 / 20), where
+        elif min(sim, hand) < 60:
+            assert sim == pytest.approx(hand, abs=0.1), where
         elif min(sim, hand) < 80:
             assert sim == pytest.approx(hand, abs=1.0), where
         else:

@@ -30,17 +30,18 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason), `corners.csv` corner sets, `runs.csv` run sizes and seeds, `release.csv` |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason), `corners.csv` corner sets, `runs.csv` run sizes, phases and seeds, `conditions.csv` bench conditions (bias, drive levels, tones: the benches and the hand analysis read them), `unmet.csv` the unmet ledger, `release.csv` |
 | `cells/gilbert_pd/` | schematic netlist (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off; `measure.py` figures and hand analysis; `check.py` the gate and the unmet list; `report.py` |
-| `tests/` | pytest; `tests/cases/` inputs the project writes (planted faults), `tests/fixtures/` files from elsewhere |
+| `flow/` | `sim.tcl` one ngspice run per folder; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off; `measure.py` figures and hand analysis; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
 
 Make targets: `sim`, `layout`, `drc`, `lvs`, `pex`, `signoff`, `postlayout`, `faults`, `report`,
-`test`, `clean`. Runs are single-threaded ngspice processes; parallelism comes from `make -j`.
+`test`, `clean`, `list-runs` (what every ngspice run is given). Runs are single-threaded ngspice
+processes; parallelism comes from `make -j`.
 
 ## Tools and packages
 
@@ -63,5 +64,8 @@ Verilator, Icarus, xschem. Nothing was substituted. What `flow/deps.sh` does:
 ## Status
 
 The unmet list (printed by CI, and at the end of `reports/pd.md`) holds every binding row not yet
-met, including the rows of blocks not yet built (VCO, reference). No release is cut while it holds
-a row (`spec/release.csv`).
+met, including the rows of blocks not yet built (VCO, reference), and every planted fault not yet
+caught. It must equal the committed ledger `spec/unmet.csv` (row or fault, brief value, limit, the
+shift a fault may cause, why, what will close it): `make report` fails on any difference, so a met
+row that regresses, a row met but still in the ledger, or a fault that moves a row more than its
+ledger entry says all fail CI. No release is cut while the ledger holds a row (`spec/release.csv`).
