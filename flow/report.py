@@ -4,7 +4,6 @@ planted faults, sign-off, time per step, a phase-sweep plot) and print the one u
 The full form (MODE=full) writes reports/pd.md and reports/pd_phase_sweep.png, the committed
 views; the short form writes them into RUN_DIR."""
 import csv
-import json
 import os
 import sys
 import time
@@ -15,13 +14,6 @@ import netlist
 import spec
 
 CELL = measure.CELL
-
-
-def load_json(path):
-    if not os.path.exists(path):
-        return None
-    with open(path) as f:
-        return json.load(f)
 
 
 def plot(meas, png):
@@ -74,7 +66,7 @@ def conditions_line(meas):
 
 
 def main(run_dir, mode):
-    meas = load_json(os.path.join(run_dir, "measurements.json"))
+    meas = measure.load_json(os.path.join(run_dir, "measurements.json"))
     so = meas.get("signoff") or {}
     drc, lvs, lay = so.get("drc"), so.get("lvs"), so.get("layout")
     out_dir = "reports" if mode == "full" else run_dir
