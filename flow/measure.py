@@ -79,7 +79,7 @@ def sweep(recs):
     return {**st, "r_load": r_load, "full_scale": fs,
             "pd_linearity": float(abs(dev[k])), "worst_phase": float(phi[win][k]),
             "sim_full_scale": float((vav[-1] - vav[0]) / 2.0) if phi[0] == 0 and phi[-1] == 180 else None,
-            "sim_slope": float(slope), "hand_slope": float(2.0 * fs / 180.0),
+            "sim_slope": float(slope),
             "phases": phi.tolist(), "vav": vav.tolist(), "ideal": ideal.tolist()}
 
 
