@@ -1,8 +1,12 @@
-# agate-lock: the Gilbert phase detector gilbert_pd from netlist to extracted layout.
-#   make          benches (short form), layout, DRC, LVS, extraction, post-layout benches, report
+# agate-lock: every block of spec/blocks.csv from netlist to extracted layout, one set of rules.
+#   make          benches (short form: tt + two extremes), layout, DRC, LVS, layout rule scripts,
+#                 extraction, post-layout benches, check and report, for every block
 #   make test     all of that, the planted faults, and the pytest suite (what .ci/run calls)
-#   make MODE=full ...   the full form: 19 phases, 40 Monte Carlo samples, five corner sets
-# Every step runs in its own folder under run/ (ignored); sizes and corners come from spec/.
+#   make BLOCK=vco ...   one block (its rows, faults and report only)
+#   make MODE=full ...   the full form: every corner of the block's matrix, 40 Monte Carlo samples
+# A block is its folder cells/<block>/, its rows in spec/spec.csv, its runs in spec/benches.csv,
+# its layout/<block>.tcl and its measurement functions (flow/block_<block>.py); nothing here
+# names a block. Every step runs in its own folder under run/ (ignored).
 SHELL := /bin/bash
 # ngspice runs are single-threaded: make runs as many at once as there are cores
 MAKEFLAGS += --jobs=$(shell nproc)
@@ -10,12 +14,7 @@ MAKEFLAGS += --jobs=$(shell nproc)
 PDK ?= ihp-sg13g2
 export PDK
 MODE ?= ci
-CELL := gilbert_pd
-SCH := cells/$(CELL)/$(CELL).spice
 R := run/$(MODE)
-LAY := run/layout
-GDS := $(LAY)/$(CELL).gds
-PEX := run/pex/$(CELL).pex.spice
 TIMES := $(R)/times.csv
 TIMED := tclsh flow/timed.tcl $(TIMES)
 # the project's Python: .venv/ that flow/deps.sh makes (the deps target, before every run)
@@ -26,19 +25,17 @@ KLAYOUT_PY ?= $(or $(strip $(file <$(CURDIR)/.venv/klayout_python)),$(PYTHON_EXE
 export KLAYOUT_PY
 # parse-time questions to spec/ (standard library only: any python3 answers them)
 SPEC_Q := python3 flow/spec.py
-CORNERS := $(shell $(SPEC_Q) corners $(MODE))
-MC_CORNER := $(shell $(SPEC_Q) runsize mc_corner $(MODE))
-MC_PARTS := 1 2 3 4
+BLOCKS := $(shell $(SPEC_Q) blocks)
+BLOCK ?= $(BLOCKS)
 BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(wildcard spec/*.csv)
-# the planted faults, declared once in tests/cases/faults/faults.csv
 FAULT_CSV := tests/cases/faults/faults.csv
-NETLIST_FAULTS := $(shell $(SPEC_Q) faults netlist $(CELL))
-LAYOUT_FAULTS := $(shell $(SPEC_Q) faults layout $(CELL))
-SCHEMATIC_FAULTS := $(shell $(SPEC_Q) faults schematic $(CELL))
+# the committed views come from the full form; the short form keeps its reports in its run folder
+REPORT_DIR := $(if $(filter full,$(MODE)),reports,$(R))
 comma := ,
 space := $(subst ,, )
+bar := |
 
-.PHONY: all deps kit sim layout drc lvs pex signoff postlayout faults report test clean list-runs
+.PHONY: all deps kit sim layout drc lvs rules pex signoff postlayout faults report test clean list-runs
 all: report
 
 # pip packages and any missing tool; then the kit check that every run waits for
@@ -47,97 +44,104 @@ deps:
 kit: deps
 	@tclsh flow/kit.tcl
 
-# $(call run,view,netlist,bench,corner,tag,extra args) -> one ngspice run folder; RUNLIST keeps
-# what each run is given (make list-runs prints it: tests/test_decks.py holds it against spec/)
+# needs: bench.tag of the same view and corner -> its results file
+needs = $(R)/$(1)/$(basename $(3)).$(2).$(subst .,,$(suffix $(3)))/results.txt
+# ---- simulations: every run of spec/benches.csv for the blocks asked for -------------------
+# One run: block view bench corner tag dut args(comma-joined) needs. A run that needs another
+# (bench.tag of the same view and corner) waits for its results, and the block's measurement
+# code turns them into this run's arguments (flow/bench_args.py: sizes read from the netlist,
+# the trim code, the linearity grid); a block without such code gets none.
 define run
-$(R)/$(1)/$(3).$(4).$(5)/results.txt: $(2) benches/$(3).spice $(BENCH_SRC) | kit
-	@$(TIMED) "sim $(1) $(3) $(4) $(5)" tclsh flow/sim.tcl $(3) $(4) $(2) $(R)/$(1)/$(3).$(4).$(5) mode=$(MODE) $(6)
-RUNS_$(1) += $(R)/$(1)/$(3).$(4).$(5)/results.txt
-RUNLIST += $(1)|$(3)|$(4)|$(5)|$(2)|$(subst $(space),$(comma),$(strip $(6)))
+$(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) benches/$(3).spice $(BENCH_SRC) flow/bench_args.py $(wildcard flow/block_$(1).py) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8))) | kit
+	@$(TIMED) "sim $(2) $(3) $(4) $(5)" tclsh flow/sim.tcl $(3) $(4) $(6) $(R)/$(2)/$(3).$(4).$(5) mode=$(MODE) $(subst $(comma),$(space),$(7)) $$$$($(PYTHON) flow/bench_args.py $(1) $(3) $(4) $(6) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8)),-))
+RUNS_$(1)_$(2) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
+RUNS_$(1) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
+RUNLIST += $(2)|$(3)|$(4)|$(5)|$(6)|$(7)
 endef
-# the PD bench set of a view: sweep and nominal offset per corner, Monte Carlo offset at the
-# Monte Carlo corner; $(3): extra arguments of the offset runs (XCAPS=sch: schematic device names)
-define pd_core
-$(foreach c,$(CORNERS),$(eval $(call run,$(1),$(2),pd_phase_sweep,$(c),nom)))
-$(foreach c,$(CORNERS),$(eval $(call run,$(1),$(2),pd_offset_mc,$(c),nom,$(3))))
-$(foreach p,$(MC_PARTS),$(eval $(call run,$(1),$(2),pd_offset_mc,$(MC_CORNER),mc$(p),mc=1 part=$(p)/4 $(3))))
-endef
-# the modulator set: nominal and Monte Carlo under square and sine carriers
-define pd_modulator
-$(foreach k,square sine,$(eval $(call run,$(1),$(2),pd_modulator,$(MC_CORNER),$(k).nom,CARRIER=$(k))))
-$(foreach k,square sine,$(foreach p,$(MC_PARTS),$(eval $(call run,$(1),$(2),pd_modulator,$(MC_CORNER),$(k).mc$(p),CARRIER=$(k) mc=1 part=$(p)/4))))
-endef
+w = $(word $(1),$(subst $(bar),$(space),$(2)))
+$(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCK)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)))))
 
-# schematic view: everything, plus a known 1 mV offset on V2 for the hand-analysis check
-$(eval $(call pd_core,sch,$(SCH),XCAPS=sch))
-$(eval $(call pd_modulator,sch,$(SCH)))
-$(eval $(call run,sch,$(SCH),pd_modulator,$(MC_CORNER),square.vos,CARRIER=square VOS=1m))
-# extracted view at tt: the binding PD and modulator figures again after RC extraction
-$(eval $(call run,pex,$(PEX),pd_phase_sweep,tt,nom,))
-$(eval $(call run,pex,$(PEX),pd_offset_mc,tt,nom,))
-$(foreach p,$(MC_PARTS),$(eval $(call run,pex,$(PEX),pd_offset_mc,$(MC_CORNER),mc$(p),mc=1 part=$(p)/4)))
-$(foreach p,$(MC_PARTS),$(eval $(call run,pex,$(PEX),pd_modulator,$(MC_CORNER),square.mc$(p),CARRIER=square mc=1 part=$(p)/4)))
-
-# planted faults of $(FAULT_CSV). Netlist faults: the schematic with one parameter scaled, run
-# through every PD bench; the check that must catch them is the spec rows (flow/check.py).
-run/faults/%/$(CELL).spice: $(SCH) $(FAULT_CSV) flow/mutate.py
-	python3 flow/mutate.py $* $(SCH) $@
-$(foreach f,$(NETLIST_FAULTS),$(eval $(call pd_core,fault_$(f),run/faults/$(f)/$(CELL).spice,XCAPS=sch)))
-$(foreach f,$(NETLIST_FAULTS),$(eval $(call pd_modulator,fault_$(f),run/faults/$(f)/$(CELL).spice)))
-# Layout faults: the good cell script plus the fault script, judged by the same DRC or LVS step
-# as the good cell. That step exits non-zero when it finds the fault, so its exit is not make's
-# verdict: flow/check.py reads the result it wrote (a crash writes none and catches nothing).
+# ---- planted faults of $(FAULT_CSV) ----------------------------------------------------------
+# Netlist faults: the block's schematic with one parameter scaled, run through the block's
+# benches (spec/benches.csv, column fault); the spec rows must catch them (flow/check.py).
+define netlist_fault
+run/faults/$(1)/$(2).spice: cells/$(2)/$(2).spice $(FAULT_CSV) flow/mutate.py
+	python3 flow/mutate.py $(1) cells/$(2)/$(2).spice $$@
+endef
+# Layout faults: the good cell script plus the fault script, judged by the same DRC, LVS or layout
+# rule step as the good cell. That step exits non-zero when it finds the fault, so its exit is not
+# make's verdict: flow/check.py reads the result it wrote (a crash writes none and catches nothing).
 define layout_fault
-run/faults/$(1)/lay/$(CELL).gds: layout/$(CELL).tcl $(wildcard layout/lib/*.tcl) tests/cases/faults/$(2) flow/layout.tcl flow/gds_mark_rppd.py | kit
-	@$(TIMED) "layout fault $(1)" tclsh flow/layout.tcl $(CELL) run/faults/$(1)/lay tests/cases/faults/$(2)
-FAULT_RESULTS += run/faults/$(1)/$(3)/$(3).json
+run/faults/$(1)/lay/$(2).gds: layout/$(2).tcl $(wildcard layout/lib/*.tcl) tests/cases/faults/$(3) flow/layout.tcl flow/gds_mark_rppd.py | kit
+	@$$(TIMED) "layout fault $(1)" tclsh flow/layout.tcl $(2) run/faults/$(1)/lay tests/cases/faults/$(3)
+$(call judge_$(if $(filter drc lvs,$(4)),$(4),rule),$(1),$(2),$(4))
+FAULT_RESULTS_$(2) += run/faults/$(1)/$(4)/$(4).json
 endef
-$(foreach f,$(LAYOUT_FAULTS),$(eval $(call layout_fault,$(f),$(shell $(SPEC_Q) fault $(f) script),$(shell $(SPEC_Q) fault $(f) catch))))
-run/faults/%/drc/drc.json: run/faults/%/lay/$(CELL).gds flow/drc.tcl flow/rdb_count.py
-	@$(TIMED) "drc fault $*" tclsh flow/drc.tcl $< $(CELL) $(@D) || true
-run/faults/%/lvs/lvs.json: run/faults/%/lay/$(CELL).gds $(SCH) flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
-	@$(TIMED) "lvs fault $*" tclsh flow/lvs.tcl $< $(CELL) $(SCH) $(@D) || true
+define judge_drc
+run/faults/$(1)/drc/drc.json: run/faults/$(1)/lay/$(2).gds flow/drc.tcl flow/rdb_count.py
+	@$$(TIMED) "drc fault $(1)" tclsh flow/drc.tcl $$< $(2) $$(@D) || true
+endef
+define judge_lvs
+run/faults/$(1)/lvs/lvs.json: run/faults/$(1)/lay/$(2).gds cells/$(2)/$(2).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
+	@$$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl $$< $(2) cells/$(2)/$(2).spice $$(@D) || true
+endef
+define judge_rule
+run/faults/$(1)/$(3)/$(3).json: run/faults/$(1)/lay/$(2).gds flow/$(3).py spec/layout_rules.csv
+	@mkdir -p $$(@D); $$(TIMED) "$(3) fault $(1)" $$(KLAYOUT_PY) flow/$(3).py $$< $(2) $$@ || true
+endef
 # Schematic faults: the good layout against a mis-sized schematic, through the same LVS step.
 define schematic_fault
-run/faults/$(1)/lvs/lvs.json: $(GDS) run/faults/$(1)/$(CELL).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
-	@$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl $(GDS) $(CELL) run/faults/$(1)/$(CELL).spice run/faults/$(1)/lvs || true
-FAULT_RESULTS += run/faults/$(1)/lvs/lvs.json
+run/faults/$(1)/lvs/lvs.json: run/layout/$(2)/$(2).gds run/faults/$(1)/$(2).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
+	@$$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl run/layout/$(2)/$(2).gds $(2) run/faults/$(1)/$(2).spice run/faults/$(1)/lvs || true
+FAULT_RESULTS_$(2) += run/faults/$(1)/lvs/lvs.json
 endef
-$(foreach f,$(SCHEMATIC_FAULTS),$(eval $(call schematic_fault,$(f))))
 
-sim: $(RUNS_sch)
-postlayout: $(RUNS_pex)
-faults: $(foreach f,$(NETLIST_FAULTS),$(RUNS_fault_$(f))) $(FAULT_RESULTS)
+# ---- sign-off chain of a block: Magic Tcl -> GDS (+ rppd marker) -> kit DRC -> kit LVS ->
+# the block's layout rule scripts -> Magic RC extraction -------------------------------------
+define block
+$(foreach f,$(shell $(SPEC_Q) faults netlist $(1)) $(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call netlist_fault,$(f),$(1))))
+$(foreach f,$(shell $(SPEC_Q) faults layout $(1)),$(eval $(call layout_fault,$(f),$(1),$(shell $(SPEC_Q) fault $(f) script),$(shell $(SPEC_Q) fault $(f) catch))))
+$(foreach f,$(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call schematic_fault,$(f),$(1))))
+RULES_$(1) := $(shell $(SPEC_Q) block $(1) layout_rules)
+GDS_$(1) := run/layout/$(1)/$(1).gds
+run/layout/$(1)/$(1).gds: layout/$(1).tcl $(wildcard layout/lib/*.tcl) flow/layout.tcl flow/gds_mark_rppd.py | kit
+	@$$(TIMED) "layout $(1)" tclsh flow/layout.tcl $(1) run/layout/$(1)
+run/drc/$(1)/drc.json: run/layout/$(1)/$(1).gds flow/drc.tcl flow/rdb_count.py
+	@$$(TIMED) "drc $(1)" tclsh flow/drc.tcl $$< $(1) run/drc/$(1)
+run/lvs/$(1)/lvs.json: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
+	@$$(TIMED) "lvs $(1)" tclsh flow/lvs.tcl $$< $(1) cells/$(1)/$(1).spice run/lvs/$(1)
+run/pex/$(1)/$(1).pex.spice: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/pex.tcl
+	@$$(TIMED) "pex $(1)" tclsh flow/pex.tcl $$< $(1) run/pex/$(1)
+# a layout rule script judges, it does not stop the flow: flow/check.py reads its JSON (the inner
+# eval runs while call expands this block, so its recipe takes single-escaped $$)
+$(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),$(eval run/$(k)/$(1)/$(k).json: run/layout/$(1)/$(1).gds flow/$(k).py spec/layout_rules.csv
+	@mkdir -p $$(@D); $$(TIMED) "$(k) $(1)" $$(KLAYOUT_PY) flow/$(k).py $$< $(1) $$@ || true))
+$(REPORT_DIR)/$(1)_layout.png: run/layout/$(1)/$(1).gds flow/layout_png.py
+	@mkdir -p $$(@D)
+	klayout -zz -r flow/layout_png.py -rd gds=$$< -rd png=$$@
+SIGNOFF_$(1) := run/drc/$(1)/drc.json run/lvs/$(1)/lvs.json run/pex/$(1)/$(1).pex.spice $(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),run/$(k)/$(1)/$(k).json)
+NETLIST_FAULTS_$(1) := $(shell $(SPEC_Q) faults netlist $(1))
+endef
+$(foreach b,$(BLOCK),$(eval $(call block,$(b))))
+
+sim: $(foreach b,$(BLOCK),$(RUNS_$(b)_sch))
+postlayout: $(foreach b,$(BLOCK),$(RUNS_$(b)_pex))
+faults: $(foreach b,$(BLOCK),$(foreach f,$(NETLIST_FAULTS_$(b)),$(RUNS_$(b)_fault_$(f))) $(FAULT_RESULTS_$(b)))
+layout: $(foreach b,$(BLOCK),run/layout/$(b)/$(b).gds)
+drc: $(foreach b,$(BLOCK),run/drc/$(b)/drc.json)
+lvs: $(foreach b,$(BLOCK),run/lvs/$(b)/lvs.json)
+rules: $(foreach b,$(BLOCK),$(foreach k,$(RULES_$(b)),run/$(k)/$(b)/$(k).json))
+pex: $(foreach b,$(BLOCK),run/pex/$(b)/$(b).pex.spice)
+signoff: $(foreach b,$(BLOCK),$(SIGNOFF_$(b)))
 list-runs:
 	@$(foreach r,$(RUNLIST),echo '$(r)';)
 
-# sign-off chain: Magic Tcl -> GDS (+ rppd marker) -> kit DRC -> kit LVS -> Magic RC extraction
-layout: $(GDS)
-$(GDS): layout/$(CELL).tcl $(wildcard layout/lib/*.tcl) flow/layout.tcl flow/gds_mark_rppd.py | kit
-	@$(TIMED) "layout $(CELL)" tclsh flow/layout.tcl $(CELL) $(LAY)
-drc: run/drc/$(CELL)/drc.json
-run/drc/$(CELL)/drc.json: $(GDS) flow/drc.tcl flow/rdb_count.py
-	@$(TIMED) "drc $(CELL)" tclsh flow/drc.tcl $(GDS) $(CELL) run/drc/$(CELL)
-lvs: run/lvs/$(CELL)/lvs.json
-run/lvs/$(CELL)/lvs.json: $(GDS) $(SCH) flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
-	@$(TIMED) "lvs $(CELL)" tclsh flow/lvs.tcl $(GDS) $(CELL) $(SCH) run/lvs/$(CELL)
-pex: $(PEX)
-$(PEX): $(GDS) $(SCH) flow/pex.tcl
-	@$(TIMED) "pex $(CELL)" tclsh flow/pex.tcl $(GDS) $(CELL) run/pex
-signoff: drc lvs pex
-
-# measurements -> spec check -> report and the one unmet list
-$(R)/measurements.json: $(RUNS_sch) $(RUNS_pex) $(foreach f,$(NETLIST_FAULTS),$(RUNS_fault_$(f))) \
-		$(FAULT_RESULTS) run/drc/$(CELL)/drc.json run/lvs/$(CELL)/lvs.json $(PEX) \
-		flow/measure.py flow/kit.py flow/netlist.py $(FAULT_CSV)
-	$(PYTHON) flow/measure.py $(R) sch pex $(foreach f,$(NETLIST_FAULTS),fault_$(f))
-# the committed views come from the full form; the short form keeps its report in its run folder
-REPORT_DIR := $(if $(filter full,$(MODE)),reports,$(R))
-$(REPORT_DIR)/$(CELL)_layout.png: $(GDS) flow/layout_png.py
-	@mkdir -p $(@D)
-	klayout -zz -r flow/layout_png.py -rd gds=$(GDS) -rd png=$@
-report: $(R)/measurements.json signoff $(REPORT_DIR)/$(CELL)_layout.png spec/unmet.csv
-	$(PYTHON) flow/report.py $(R) $(MODE)
+# ---- measurements -> spec check -> report and the one unmet list ---------------------------
+$(R)/measurements.json: $(foreach b,$(BLOCK),$(RUNS_$(b)) $(FAULT_RESULTS_$(b)) $(SIGNOFF_$(b))) \
+		flow/measure.py $(wildcard flow/block_*.py) flow/kit.py flow/netlist.py $(FAULT_CSV)
+	$(PYTHON) flow/measure.py $(R) $(BLOCK)
+report: $(R)/measurements.json $(foreach b,$(BLOCK),$(REPORT_DIR)/$(b)_layout.png) spec/unmet.csv
+	$(PYTHON) flow/report.py $(R) $(MODE) $(BLOCK)
 
 test: report
 	$(PYTHON) -m pytest -q tests

@@ -2,9 +2,8 @@
 * (spec row pd_offset). Each sample: setseed N, reset (new mismatch draw), the two switch
 * states' operating point, then the average output at phases around 90 deg; flow/measure.py
 * takes the zero crossing of the average output, minus 90 deg. Seed 0: nominal devices.
-* XCAPS=sch prints the capacitances at X1 for the hand estimate of the edge term (schematic runs).
+* NETKIND=sch (schematic and fault netlists) prints the capacitances at X1 for the hand estimate of the edge term (schematic runs).
 *@default MISMATCH=
-*@default XCAPS=none
 .lib cornerMOShv.lib @MOS@@MISMATCH@
 .lib cornerRES.lib @RES@@MISMATCH@
 .lib cornerCAP.lib @CAP@@MISMATCH@
@@ -20,7 +19,7 @@ foreach seed @SEEDS@
   set tag = seed=$seed
   @CTL:pd_drive.ctl@
   @CTL:pd_states.ctl@
-  @CTL:pd_xcaps_@XCAPS@.ctl@
+  @CTL:pd_xcaps_@NETKIND@.ctl@
   foreach ph 84 90 96
     @CTL:pd_phase_point.ctl@
   end

@@ -12,7 +12,7 @@ set num_threads=1
 set tag = run=sweep
 @CTL:pd_drive.ctl@
 @CTL:pd_states.ctl@
-foreach ph @PHASES@
+foreach ph @PD_PHASES@
   @CTL:pd_phase_point.ctl@
 end
 quit

@@ -18,37 +18,51 @@ import spec
 
 # views a binding row must hold on: schematic (every corner set run) and extracted layout
 VIEWS = ("sch", "pex")
+# rows of no single block (core_current: PD + VCO + reference together)
+CORE = "core"
 
 
-def figure(view, rid):
-    """Worst measured value of row rid in one view's measurements, or None if not measured."""
-    if rid == "pd_linearity":
-        v = [c["sweep"]["pd_linearity"] for c in view.get("corners", {}).values() if "sweep" in c]
-        return max(v) if v else None
-    if rid == "pd_offset":
-        mc = view.get("offset_mc")
-        return abs(mc["worst"]) if mc else None
-    if rid == "mod_feedthrough":
-        mc = view.get("modulator", {}).get("square", {}).get("mc")
-        return mc["worst"] if mc else None
-    return None
+def block_module(block):
+    import measure
+    return measure.block_module(block)
 
 
-def partial(meas, rid):
+def figure(meas, r, view):
+    """Worst measured value of row r in one view, from its block's own figure function, or None
+    if the block was not run (or not built)."""
+    b = meas.get(r.block)
+    if b is None or r.block not in spec.blocks():
+        return None
+    return block_module(r.block).figure(b.get(view, {}), r.id)
+
+
+def partial(meas, r):
     """What is measured of a row whose whole figure needs blocks not yet built."""
-    if rid == "core_current":
-        sw = [c["sweep"] for c in meas.get("sch", {}).get("corners", {}).values() if "supply" in c.get("sweep", {})]
-        if sw:
-            worst = max(s["supply"] for s in sw) * 1e6
-            return f"PD part {worst:.2f} uA at its worst corner, tail and bias; VCO and reference not built"
-    return ""
+    if r.block != CORE:
+        return ""
+    parts = []
+    for block in spec.blocks():
+        if block in meas and hasattr(block_module(block), "supply_part"):
+            parts.append(block_module(block).supply_part(meas[block]))
+    missing = [b for b in ("iref",) if b not in spec.blocks()]
+    return "; ".join(parts + [f"{', '.join(missing)} not built"] if parts else [])
+
+
+def in_scope(meas, block):
+    """A row or fault is judged when its block was run; a core row (or a row of a block not yet
+    built) only when every built block was run (make without BLOCK=)."""
+    if block in spec.blocks():
+        return block in meas
+    return set(spec.blocks()) <= set(meas)
 
 
 def evaluate(meas):
-    """[(row, {view: value}, status, note)] for every spec row; status met/unmet/stretch."""
+    """[(row, {view: value}, status, note)] for every spec row in scope; status met/unmet/stretch."""
     out = []
     for r in spec.rows():
-        vals = {v: figure(meas.get(v, {}), r.id) for v in VIEWS}
+        if not in_scope(meas, r.block):
+            continue
+        vals = {v: figure(meas, r, v) for v in VIEWS}
         if not r.binding:
             out.append((r, vals, "stretch", "measured and printed, gates nothing"))
             continue
@@ -58,8 +72,8 @@ def evaluate(meas):
             out.append((r, vals, "unmet", "fails on " + ", ".join(failing)))
         elif missing:
             what = "not measured" if len(missing) == len(VIEWS) else "not measured on " + ", ".join(missing)
-            if partial(meas, r.id):
-                what += "; " + partial(meas, r.id)
+            if partial(meas, r):
+                what += "; " + partial(meas, r)
             out.append((r, vals, "unmet", what))
         else:
             out.append((r, vals, "met", ""))
@@ -76,44 +90,60 @@ def signoff_fails(check, result):
         return isinstance(result.get("violations"), int) and result["violations"] > 0
     if check == "lvs":
         return result.get("match") is False and bool(result.get("lvsdb"))
-    raise ValueError(f"unknown sign-off check {check}")
+    # a layout rule script (spec/blocks.csv layout_rules): it judged the layout and said no
+    return result.get("pass") is False and not result.get("error")
+
+
+def signoff_passes(check, result):
+    """True when the good cell passes a sign-off check: DRC 0, LVS match, a rule script's pass."""
+    if not result:
+        return False
+    if check == "drc":
+        return result.get("violations") == 0
+    if check == "lvs":
+        return result.get("match") is True
+    return result.get("pass") is True
 
 
 def fault_verdicts(meas):
     """{fault: {"caught": bool, "status": caught/not caught/not run, "catch": [...],
     "values": {row: (good, fault)}, "detail": str}} for every declared fault."""
     out = {}
-    good = meas.get("sch", {})
-    signoff = meas.get("signoff") or {}
     for f in spec.faults():
-        name, catch = f["name"], f["catch"].split()
-        v = {"catch": catch, "values": {}, "detail": "", "kind": f["kind"], "block": f["block"]}
+        name, catch, block = f["name"], f["catch"].split(), f["block"]
+        if not in_scope(meas, block):
+            continue
+        bm = meas.get(block) or {}
+        good = bm.get("sch", {})
+        signoff = bm.get("signoff") or {}
+        v = {"catch": catch, "values": {}, "detail": "", "kind": f["kind"], "block": block}
         if f["kind"] == "netlist":
-            view = meas.get(f"fault_{name}")
-            if view is None:
-                v.update(caught=False, status="not run", detail=f"no fault_{name} runs (block {f['block']})")
+            view = bm.get(f"fault_{name}")
+            if view is None or block not in spec.blocks():
+                v.update(caught=False, status="not run", detail=f"no fault_{name} runs (block {block})")
             else:
-                vals = {rid: (figure(good, rid), figure(view, rid)) for rid in catch}
+                rows = {rid: spec.row(rid) for rid in catch}
+                vals = {rid: (figure(meas, rows[rid], "sch"), figure({block: {"sch": view}}, rows[rid], "sch"))
+                        for rid in catch}
                 v["values"] = vals
                 hit = [rid for rid, (g, x) in vals.items() if x is not None and g is not None
-                       and spec.passes(spec.row(rid), g) and not spec.passes(spec.row(rid), x)]
+                       and spec.passes(rows[rid], g) and not spec.passes(rows[rid], x)]
                 v.update(caught=bool(hit), status="caught" if hit else "not caught",
-                         detail=", ".join(f"{rid} {fmt(g, spec.row(rid).unit)} -> {fmt(x, spec.row(rid).unit)}"
+                         detail=", ".join(f"{rid} {fmt(g, rows[rid].unit)} -> {fmt(x, rows[rid].unit)}"
                                           for rid, (g, x) in vals.items()))
         else:
             (check,) = catch
             res = (signoff.get("faults") or {}).get(name)
-            good_res = signoff.get(check)
-            good_ok = good_res is not None and not signoff_fails(check, good_res) and (
-                good_res.get("violations") == 0 if check == "drc" else good_res.get("match") is True)
+            good_res = signoff.get(check) if check in ("drc", "lvs") else (signoff.get("rules") or {}).get(check)
+            good_ok = signoff_passes(check, good_res) and not signoff_fails(check, good_res)
             if res is None:
                 v.update(caught=False, status="not run", detail=f"no {check} result for the fault")
             else:
                 hit = good_ok and signoff_fails(check, res)
+                what = (f"{res.get('violations')} violations {res.get('by_rule')}" if check == "drc"
+                        else str(res.get("detail", "")))
                 v.update(caught=hit, status="caught" if hit else "not caught",
-                         detail=(f"{check}: " + (f"{res.get('violations')} violations {res.get('by_rule')}"
-                                                 if check == "drc" else str(res.get("detail", "")))
-                                 + ("" if good_ok else f"; the good cell does not pass {check}")))
+                         detail=f"{check}: {what}" + ("" if good_ok else f"; the good cell does not pass {check}"))
         out[name] = v
     return out
 
@@ -147,9 +177,17 @@ def shift_bounds(text):
     return out
 
 
+def item_block(item):
+    """The block a ledger item belongs to: its row's block, or its fault's block."""
+    if item.startswith("fault:"):
+        return next(f["block"] for f in spec.faults() if f["name"] == item[6:])
+    return spec.row(item).block
+
+
 def ledger_problems(meas, ledger=None):
     """Every difference between what is measured unmet and spec/unmet.csv (empty: the ledger is true)."""
     ledger = spec.ledger() if ledger is None else ledger
+    ledger = {k: v for k, v in ledger.items() if in_scope(meas, item_block(k))}
     items = unmet_items(meas)
     verdicts = fault_verdicts(meas)
     out = []
@@ -177,7 +215,7 @@ def ledger_problems(meas, ledger=None):
 
 def report_text(meas):
     items = unmet_items(meas)
-    ledger = spec.ledger()
+    ledger = {k: v for k, v in spec.ledger().items() if in_scope(meas, item_block(k))}
     lines = [f"UNMET LIST ({len(items)} rows; ledger spec/unmet.csv holds {len(ledger)})"]
     for item, text in items.items():
         why = ledger.get(item, {})
@@ -200,7 +238,7 @@ def main(run_dir):
     if problems:
         print("check: spec/unmet.csv differs from what was measured", file=sys.stderr)
         rc = 1
-    if spec.released() and (items or spec.ledger()):
+    if spec.released() and (items or any(in_scope(meas, item_block(k)) for k in spec.ledger())):
         print("check: a release has been cut, so an unmet row or a ledger entry fails", file=sys.stderr)
         rc = 1
     return rc

@@ -1,5 +1,10 @@
 """Values read from the kit's own model files, for the hand analysis: never typed in.
 
+cap_cmim (MIM capacitor, same folder):
+  cornerCAP.lib      cap_carea of each section (F/um^2; a product like 0.9*1.5E-15)
+  capacitors_mod.lib the cmim_core model card's CJSW (F/um of perimeter)
+  C = cap_carea * w * l + CJSW * 2 * (w + l)    (w, l in um)
+
 rppd (poly resistor, ref: $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
   cornerRES.lib      sheet resistance rsh_rppd of each section (res_typ, res_bcs, res_wcs, ..._mismatch)
   resistors_mod.lib  the rppd subcircuit: weff = w + dw, head (contact) resistance rzspec/w at each
@@ -57,3 +62,32 @@ def rppd_resistance(w, l, section):
     """Resistance of one straight rppd strip (w, l in m) at a cornerRES.lib section."""
     g = rppd_geometry()
     return rppd_sheet(section) * l / (w + g["dw"] + g["xw"]) + 2.0 * g["rzspec"] / w
+
+
+def _section(file, section):
+    text = _read(file)
+    m = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not m:
+        raise KeyError(f"{file} has no section {section}")
+    return m.group(1)
+
+
+def cmim_area_density(section):
+    """cap_carea [F/um^2] of a cornerCAP.lib section, e.g. cap_typ or cap_wcs_mismatch."""
+    expr = re.search(r"cap_carea\s*=\s*([-+0-9.eE*]+)", _section("cornerCAP.lib", section)).group(1)
+    out = 1.0
+    for factor in expr.split("*"):
+        out *= float(factor)
+    return out
+
+
+def cmim_perimeter_density():
+    """CJSW [F/um] of the cmim_core model card."""
+    card = re.search(r"^\.model\s+cmim_core\b.*$", _read("capacitors_mod.lib"), re.M | re.I).group(0)
+    return float(re.search(r"CJSW\s*=\s*([-+0-9.eE]+)", card, re.I).group(1))
+
+
+def cmim_capacitance(w, l, section):
+    """Capacitance [F] of one cap_cmim (w, l in m) at a cornerCAP.lib section."""
+    wu, lu = w * 1e6, l * 1e6
+    return cmim_area_density(section) * wu * lu + cmim_perimeter_density() * 2.0 * (wu + lu)

@@ -3,11 +3,12 @@
 # run ngspice there (one thread), keep the RESULT lines.
 #   tclsh flow/sim.tcl <bench> <corner> <dut.spice> <rundir> ?mode=ci|full? ?mc=1 part=k/n? ?KEY=value?
 # bench:  benches/<bench>.spice; corner: a name of spec/corners.csv; dut: the cell netlist
-# (schematic or extracted) that defines .subckt gilbert_pd.
+# of the block (schematic, extracted or fault netlist) that defines the bench's .subckt.
 # mc=1: mismatch sections and the fixed seeds of spec/runs.csv; part k/n: this worker's share of
 # them (a sample is the same in any split). Without mc the deck runs once, nominal (seed 0).
 # KEY=value (upper case) fills a bench placeholder @KEY@; a bench gives defaults as '*@default K=v'.
-# Every row of spec/conditions.csv fills @NAME@ (its name upper case): the benches' one source.
+# Every row of spec/conditions.csv fills @NAME@ (its name upper case), and every item of
+# spec/runs.csv its value for the mode (pd_phases -> @PD_PHASES@): the benches' one source.
 source [file join [file dirname [info script]] common.tcl]
 
 proc render {text subst} {
@@ -36,15 +37,15 @@ proc main {argv} {
     foreach kv [lrange $argv 4 end] {
         set k [lindex [split $kv =] 0]
         set v [join [lrange [split $kv =] 1 end] =]
-        if {[string is upper $k]} { lappend keys @$k@ $v } else { dict set opts $k $v }
+        # a list value comes comma-joined (one shell word): VCO_POINTS=1e-8,2e-8 -> "1e-8 2e-8"
+        if {[regexp {^[A-Z][A-Z0-9_]*$} $k]} { lappend keys @$k@ [string map {, " "} $v] } else { dict set opts $k $v }
     }
     set mode [dict get $opts mode]
     set c [flow::corner $cname]
     set dut [file normalize $dut]
     if {![file exists $dut]} { puts stderr "sim: no netlist $dut"; exit 1 }
 
-    # phases of the sweep (spec/runs.csv); seeds mc_seed0 .. +n-1, this part's share
-    set phases [flow::runsize pd_phases $mode]
+    # seeds mc_seed0 .. +n-1 (spec/runs.csv), this part's share
     set n [flow::runsize mc_samples $mode]
     set s0 [flow::runsize mc_seed0 $mode]
     lassign [split [dict get $opts part] /] k parts
@@ -55,10 +56,13 @@ proc main {argv} {
 
     set subst [list @MOS@ [dict get $c mos] @RES@ [dict get $c res] @CAP@ [dict get $c cap] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @DUT@ $dut \
-        @PHASES@ $phases @SEEDS@ $seeds @MISMATCH@ $mismatch]
+        @SEEDS@ $seeds @MISMATCH@ $mismatch]
     # bench conditions of spec/conditions.csv: pd_ibias -> @PD_IBIAS@
     foreach row [flow::table conditions] {
         lappend subst @[string toupper [dict get $row name]]@ [dict get $row value]
+    }
+    foreach row [flow::table runs] {
+        lappend subst @[string toupper [dict get $row item]]@ [dict get $row $mode]
     }
     set f [open [file join $flow::root benches $bench.spice]]; set deck [read $f]; close $f
     # bench defaults first, then the run's own KEY=value: string map takes the first match
@@ -71,13 +75,26 @@ proc main {argv} {
     file delete -force $rundir
     file mkdir $rundir
     file copy [file join $kit libs.tech ngspice .spiceinit] $rundir
-    foreach inc [glob -directory [file join $flow::root benches] *.inc] {
+    # the include files the deck names, and the ones they name, rendered into the run folder
+    set incs [regexp -all -inline -line {^\.include\s+(\S+\.inc)\s*$} [render $deck $subst]]
+    set todo {}
+    foreach {all name} $incs { lappend todo $name }
+    set done {}
+    while {[llength $todo]} {
+        set todo [lassign $todo name]
+        if {$name in $done} continue
+        lappend done $name
+        set f [open [file join $flow::root benches $name]]; set t [read $f]; close $f
+        foreach {all sub} [regexp -all -inline -line {^\.include\s+(\S+\.inc)\s*$} $t] { lappend todo $sub }
+    }
+    foreach inc $done {
+        set inc [file join $flow::root benches $inc]
         set f [open $inc]; set t [read $f]; close $f
         set o [open [file join $rundir [file tail $inc]] w]; puts -nonewline $o [render $t $subst]; close $o
     }
     set o [open [file join $rundir deck.cir] w]; puts -nonewline $o [render $deck $subst]; close $o
     set o [open [file join $rundir run.txt] w]
-    puts $o "bench=$bench corner=$cname mode=$mode dut=$dut seeds={$seeds} phases={$phases} keys={$keys}"
+    puts $o "bench=$bench corner=$cname mode=$mode dut=$dut seeds={$seeds} keys={$keys}"
     close $o
 
     if {[regexp {@[A-Z_]+@} [render $deck $subst] miss]} {

@@ -1,7 +1,13 @@
 """The one reader of the specification tables in spec/, and the one gate every check uses.
 
-spec/spec.csv    every row of the brief: brief value, limit in force, kind (min/max), unit, bench
-spec/corners.csv corner sets (kit library sections, temperature, supply); in_ci marks the short form
+spec/spec.csv    every row of the brief: brief value, limit in force, kind (min/max), unit, bench, block
+spec/blocks.csv  the blocks: cell, the kit corner axes its devices depend on, its layout rule scripts
+spec/benches.csv every bench run of a block: tag, arguments, Monte Carlo or not, the corners it runs
+                 at on the schematic, the extracted view and the planted netlist faults, and the
+                 run whose results give it its arguments (needs)
+spec/corners.csv corner sets (kit library sections, temperature, supply); in_ci marks the short form;
+                 set 'matrix' holds every mos x res/cap combination at 27 C, set 'temp' tt at -40 and 125 C
+spec/limits.csv  design limits of a block that are not rows of the brief (the issue's own gates)
 spec/runs.csv    run sizes (phases, Monte Carlo samples, seeds) for the ci and full forms
 spec/release.csv whether a release has been cut (from then on an unmet binding row fails CI)
 spec/unmet.csv   the unmet ledger: every binding row not yet met and every planted fault not yet
@@ -37,6 +43,7 @@ class Row:
     bench: str
     brief_phrase: str
     revision_reason: str
+    block: str          # the block whose benches measure it (core: several blocks together)
 
     @property
     def binding(self):
@@ -55,7 +62,8 @@ def rows():
     out = []
     for r in _rows("spec"):
         out.append(Row(r["id"], r["class"], r["quantity"], _num(r["brief_value"]), _num(r["limit"]),
-                       r["kind"], r["unit"], r["bench"], r["brief_phrase"], r["revision_reason"]))
+                       r["kind"], r["unit"], r["bench"], r["brief_phrase"], r["revision_reason"],
+                       r["block"]))
     return out
 
 
@@ -66,9 +74,96 @@ def row(rid):
     raise KeyError(f"no spec row '{rid}'")
 
 
-def corners(mode="full"):
-    """Corner sets in force: all for the full run, the in_ci ones for the short form."""
-    return [c for c in _rows("corners") if mode == "full" or c["in_ci"] == "1"]
+def corners(mode="full", selector="all"):
+    """Corner sets of a selector (space-separated, united in corners.csv order):
+    all    the matrix: every row of set 'matrix' in the full form, its in_ci rows in the short form
+    ci     the matrix's in_ci rows (tt and the two extremes) in both forms
+    temps  tt and the set 'temp' rows (-40 and 125 C)
+    mc     the Monte Carlo corner of spec/runs.csv
+    <name> one corner by name"""
+    rows = _rows("corners")
+    names = set()
+    for sel in selector.split():
+        if sel == "all":
+            names |= {c["name"] for c in rows if c["set"] == "matrix" and (mode == "full" or c["in_ci"] == "1")}
+        elif sel == "ci":
+            names |= {c["name"] for c in rows if c["set"] == "matrix" and c["in_ci"] == "1"}
+        elif sel == "temps":
+            names |= {c["name"] for c in rows if c["set"] == "temp"} | {"tt"}
+        elif sel == "mc":
+            names.add(runsize("mc_corner", mode))
+        elif sel in {c["name"] for c in rows}:
+            names.add(sel)
+        else:
+            raise KeyError(f"unknown corner selector '{sel}'")
+    return [c for c in rows if c["name"] in names]
+
+
+def corner(name):
+    return next(c for c in _rows("corners") if c["name"] == name)
+
+
+def blocks():
+    """spec/blocks.csv as {block: row}, in file order."""
+    return {b["block"]: b for b in _rows("blocks")}
+
+
+def benches(block=None):
+    return [b for b in _rows("benches") if block is None or b["block"] == block]
+
+
+def limits(block=None):
+    """spec/limits.csv as {name: row with value float}: the issue gates that are not brief rows."""
+    out = {}
+    for r in _rows("limits"):
+        if block is None or r["block"] == block:
+            out[r["name"]] = dict(r, value=float(r["value"]))
+    return out
+
+
+def limit_passes(name, measured):
+    """The gate of a spec/limits.csv row: min or max, like a spec row."""
+    r = limits()[name]
+    if measured is None:
+        return False
+    return measured <= r["value"] if r["kind"] == "max" else measured >= r["value"]
+
+
+def dut(block, view):
+    """The netlist a view of a block simulates: schematic, extraction output, or a fault netlist."""
+    cell = blocks()[block]["cell"]
+    if view == "sch":
+        return f"cells/{cell}/{cell}.spice"
+    if view == "pex":
+        return f"run/pex/{cell}/{cell}.pex.spice"
+    if view.startswith("fault_"):
+        return f"run/faults/{view[6:]}/{cell}.spice"
+    raise KeyError(view)
+
+
+def runs(mode, block_names=None):
+    """Every ngspice run of the blocks: dicts view, bench, corner, tag, dut, args (list), needs, block.
+    Monte Carlo rows split into mc_parts workers (tag mc -> mc1..mcN)."""
+    out = []
+    for name in (block_names or list(blocks())):
+        views = [("sch", "sch"), ("pex", "pex")] + [(f"fault_{f['name']}", "fault")
+                                                    for f in faults("netlist", name)]
+        for b in benches(name):
+            for view, col in views:
+                if not b[col].strip():
+                    continue
+                netkind = "pex" if view == "pex" else "sch"
+                for c in corners(mode, b[col]):
+                    base = b["args"].split() + [f"NETKIND={netkind}"]
+                    if b["mc"] == "1":
+                        n = runsize("mc_parts", mode)
+                        jobs = [(f"{b['tag']}{k}", base + ["mc=1", f"part={k}/{n}"]) for k in range(1, n + 1)]
+                    else:
+                        jobs = [(b["tag"], base)]
+                    for tag, args in jobs:
+                        out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
+                                    "tag": tag, "dut": dut(name, view), "args": args, "needs": b["needs"]})
+    return out
 
 
 def runsize(item, mode):
@@ -121,7 +216,16 @@ if __name__ == "__main__":
     # make asks: python3 flow/spec.py corners ci|full  /  runsize ITEM ci|full
     what = sys.argv[1]
     if what == "corners":
-        print(" ".join(c["name"] for c in corners(sys.argv[2])))
+        print(" ".join(c["name"] for c in corners(sys.argv[2], " ".join(sys.argv[3:]) or "all")))
+    elif what == "blocks":
+        print(" ".join(blocks()))
+    elif what == "block":
+        print(blocks()[sys.argv[2]][sys.argv[3]])
+    elif what == "runs":
+        # runs MODE BLOCK... -> block|view|bench|corner|tag|dut|args(comma-joined)|needs, one per line
+        for r in runs(sys.argv[2], sys.argv[3:] or None):
+            print("|".join([r["block"], r["view"], r["bench"], r["corner"], r["tag"], r["dut"],
+                            ",".join(r["args"]), r["needs"] or "-"]))
     elif what == "runsize":
         print(runsize(sys.argv[2], sys.argv[3]))
     elif what == "faults":

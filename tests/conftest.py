@@ -17,7 +17,8 @@ def root():
 
 
 @pytest.fixture(scope="session")
-def meas():
+def measurements():
+    """measurements.json of the run: {block: {view: ..., "signoff": ...}} for every block make ran."""
     path = os.path.join(RUN, "measurements.json")
     if not os.path.exists(path):
         pytest.fail(f"{path} missing: run 'make MODE={MODE}' (make test does) before pytest")

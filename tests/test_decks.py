@@ -10,9 +10,7 @@ import pytest
 import spec
 from conftest import MODE, ROOT, RUN, kit_env
 
-CELL = "gilbert_pd"
-DUTS = {"sch": os.path.join(ROOT, "cells", CELL, CELL + ".spice"),
-        "pex": os.path.join(ROOT, "run", "pex", CELL + ".pex.spice")}
+BLOCK_OF = {b["bench"]: b["block"] for b in spec.benches()}
 
 
 def runs():
@@ -21,7 +19,7 @@ def runs():
     out = []
     for line in p.stdout.split():
         v, bench, corner, tag, dut, args = line.split("|")
-        out.append({"view": v, "bench": bench, "corner": corner, "tag": tag, "dut": dut,
+        out.append({"view": v, "bench": bench, "corner": corner, "tag": tag, "dut": dut, "block": BLOCK_OF[bench],
                     "args": dict(a.split("=", 1) for a in args.split(",") if a)})
     return out
 
@@ -33,42 +31,72 @@ def folder(r):
     return os.path.join(RUN, r["view"], f"{r['bench']}.{r['corner']}.{r['tag']}")
 
 
+def dut_of(block, view):
+    cell = spec.blocks()[block]["cell"]
+    return os.path.join(ROOT, spec.dut(block, view))
+
+
 def test_the_makefile_runs_every_view_and_bench():
-    views = {r["view"] for r in RUNS}
-    assert {"sch", "pex"} <= views
-    netlist_faults = [f["name"] for f in spec.faults("netlist") if f["block"] == CELL]
-    assert {f"fault_{n}" for n in netlist_faults} <= views
+    views = {(r["block"], r["view"]) for r in RUNS}
+    for block in spec.blocks():
+        assert {(block, "sch"), (block, "pex")} <= views, block
+        netlist_faults = [f["name"] for f in spec.faults("netlist", block)]
+        assert {(block, f"fault_{n}") for n in netlist_faults} <= views
     # the binding rows' benches run on the schematic AND the extracted view
     for v in ("sch", "pex"):
         benches = {(r["bench"], r["args"].get("CARRIER")) for r in RUNS if r["view"] == v}
         assert {("pd_phase_sweep", None), ("pd_offset_mc", None), ("pd_modulator", "square")} <= benches, v
+        assert {("vco_sweep", None), ("vco_linearity", None), ("vco_tuning", None)} <= benches, v
+    # every row of spec/benches.csv runs, at the corners its selectors name
+    for b in spec.benches():
+        for col, view in (("sch", "sch"), ("pex", "pex")):
+            want = {c["name"] for c in spec.corners(MODE, b[col])} if b[col].strip() else set()
+            got = {r["corner"] for r in RUNS if r["bench"] == b["bench"] and r["view"] == view
+                   and r["tag"].rstrip("0123456789") == b["tag"]}
+            assert got == want, (b["bench"], b["tag"], view)
+
+
+def included(d, deck):
+    """The deck and the include files it names (rendered into the run folder), as one text."""
+    text = deck
+    for name in re.findall(r"^\.include (\S+\.inc)$", deck, re.M):
+        text += open(os.path.join(d, name)).read()
+    return text
 
 
 @pytest.mark.parametrize("r", RUNS, ids=lambda r: f"{r['view']}/{r['bench']}.{r['corner']}.{r['tag']}")
 def test_rendered_deck(r):
     d = folder(r)
     deck = open(os.path.join(d, "deck.cir")).read()
-    common = open(os.path.join(d, "pd_common.inc")).read()
-    c = {x["name"]: x for x in spec.corners("full")}[r["corner"]]
+    text = included(d, deck)
+    c = spec.corner(r["corner"])
     mc = r["args"].get("mc") == "1"
     mm = "_mismatch" if mc else ""
-    # the corner's own sections of the kit, with the mismatch sections exactly on Monte Carlo runs
-    for lib, key in (("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
-        assert re.findall(rf"^\.lib {lib} (\S+)$", deck, re.M) == [c[key] + mm], (lib, d)
-    assert f".temp {c['temp']}\n" in common and f"VDD  vdd 0 {c['vdd']}\n" in common
-    # the bias of spec/conditions.csv
-    ib = re.search(r"^IB\s+vib ibias (\S+)$", common, re.M).group(1)
-    assert float(ib) == spec.conditions()["pd_ibias"]
+    # the corner's own sections of the kit, with the mismatch sections exactly on Monte Carlo runs;
+    # a cell bench loads every axis its block depends on (spec/blocks.csv), a device bench its device's
+    libs = {"mos": "cornerMOShv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+    need = ["mos"] if r["bench"] == "vco_clamp_dc" else spec.blocks()[r["block"]]["axes"].split()
+    for key, lib in libs.items():
+        got = re.findall(rf"^\.lib {lib} (\S+)$", deck, re.M)
+        assert got in ([c[key] + mm], []) and (got or key not in need), (lib, d)
+    assert f".temp {c['temp']}\n" in text
+    if r["bench"] != "vco_clamp_dc":
+        assert re.search(rf"^VDD\s+vdd 0 (pwl\(0 0 \S+ )?{re.escape(c['vdd'])}\)?$", text, re.M), d
+    cond = spec.conditions()
+    if r["block"] == "gilbert_pd":
+        # the bias of spec/conditions.csv
+        ib = re.search(r"^IB\s+vib ibias (\S+)$", text, re.M).group(1)
+        assert float(ib) == cond["pd_ibias"]
     # the netlist of the view: the schematic, the extraction output, or the fault's own netlist
-    dut = re.search(r"^\.include (\S+)$", common, re.M).group(1)
-    if r["view"] in DUTS:
-        assert os.path.samefile(dut, DUTS[r["view"]]), (dut, r["view"])
+    if r["bench"] == "vco_clamp_dc":
+        assert not re.search(r"^\.include \S+\.spice$", text, re.M)
     else:
-        name = r["view"][len("fault_"):]
-        assert os.path.samefile(dut, os.path.join(ROOT, "run", "faults", name, CELL + ".spice"))
-        assert open(dut).readline().startswith(f"* planted fault '{name}'")
-    if r["view"] == "pex":
-        assert "Magic RC extraction" in open(dut).readline()
+        dut = re.search(r"^\.include (\S+\.spice)$", text, re.M).group(1)
+        assert os.path.samefile(dut, dut_of(r["block"], r["view"])), (dut, r["view"])
+        if r["view"].startswith("fault_"):
+            assert open(dut).readline().startswith(f"* planted fault '{r['view'][6:]}'")
+        if r["view"] == "pex":
+            assert "Magic RC extraction" in open(dut).readline()
     # seeds: the run's share of mc_seed0 .. mc_seed0+n-1, or the nominal 0
     found = re.search(r"^foreach seed ([\d ]+)$", deck, re.M)
     seeds = [int(x) for x in found.group(1).split()] if found else [0]

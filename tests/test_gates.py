@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+import block_gilbert_pd
+import block_vco
 import check
 import spec
 
@@ -16,20 +18,38 @@ def view(lin=1.0, off=1.0, ft=30.0, corners=("tt", "ss_wcs", "ff_bcs")):
             "offset_mc": {"worst": off}, "modulator": {"square": {"mc": {"worst": ft}}}}
 
 
-def good_signoff():
+def vview(flo=40.0, fhi=240.0, lin=2.0, corners=("tt", "ss_wcs", "ff_bcs")):
+    """One view of the VCO with its rows measured: f at the trimmed range ends per corner, linearity."""
+    return {"corners": {c: {"tuning": {"f_lo": flo * 1e3, "f_hi": fhi * 1e3},
+                            "linearity": {"linearity": lin, "supply_200k": 0.4e-6}} for c in corners}}
+
+
+FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
+          "lvs": {"match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"},
+          "guard_ring": {"pass": False, "closed": False, "detail": "ring not closed"}}
+
+
+def good_signoff(block):
+    rules = spec.blocks()[block]["layout_rules"].split()
     return {"drc": {"violations": 0, "by_rule": {}}, "lvs": {"match": True, "lvsdb": "x.lvsdb", "detail": "Match"},
-            "faults": {f["name"]: ({"violations": 3, "by_rule": {"M3.b": 3}} if f["catch"] == "drc"
-                                   else {"match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"})
-                       for f in spec.faults() if f["kind"] in ("layout", "schematic")}}
+            "rules": {k: {"pass": True, "closed": True, "detail": "ok"} for k in rules},
+            "faults": {f["name"]: FAILED[f["catch"]] for f in spec.faults(block=block)
+                       if f["kind"] in ("layout", "schematic")}}
 
 
 def measured(**faults):
-    """A full synthetic measurement: good views, every netlist fault of a built block as given."""
-    m = {"sch": view(), "pex": view(), "signoff": good_signoff()}
+    """A full synthetic measurement of every block: good views, every netlist fault as given (by
+    default a fault that breaks its rows)."""
+    m = {"gilbert_pd": {"sch": view(), "pex": view(), "signoff": good_signoff("gilbert_pd")},
+         "vco": {"sch": vview(), "pex": vview(), "signoff": good_signoff("vco")}}
+    broken = {"gilbert_pd": view(off=30.0, lin=34.0), "vco": vview(flo=80.0, fhi=400.0)}
     for f in spec.faults("netlist"):
-        if f["block"] == "gilbert_pd":
-            m[f"fault_{f['name']}"] = faults.get(f["name"], view(off=30.0, lin=34.0))
+        m[f["block"]][f"fault_{f['name']}"] = faults.get(f["name"], broken[f["block"]])
     return m
+
+
+def pd(m):
+    return m["gilbert_pd"]
 
 
 # ---- worst over corners and the gate sense ----
@@ -37,17 +57,18 @@ def measured(**faults):
 def test_worst_over_corners_is_the_worst():
     v = view()
     v["corners"]["ss_wcs"]["sweep"]["pd_linearity"] = 5.2          # one failing corner among passing
-    assert check.figure(v, "pd_linearity") == 5.2
-    status = {r.id: st for r, _, st, _ in check.evaluate({"sch": v, "pex": view()})}
+    assert block_gilbert_pd.figure(v, "pd_linearity") == 5.2
+    status = {r.id: st for r, _, st, _ in check.evaluate({"gilbert_pd": {"sch": v, "pex": view()}})}
     assert status["pd_linearity"] == "unmet"
     v["corners"]["ss_wcs"]["sweep"]["pd_linearity"] = 4.9
-    assert {r.id: st for r, _, st, _ in check.evaluate({"sch": v, "pex": view()})}["pd_linearity"] == "met"
+    status = {r.id: st for r, _, st, _ in check.evaluate({"gilbert_pd": {"sch": v, "pex": view()}})}
+    assert status["pd_linearity"] == "met"
 
 
 def test_feedthrough_worst_is_the_lowest_and_offset_the_largest_magnitude():
-    assert check.figure(view(ft=23.9), "mod_feedthrough") == 23.9
-    assert check.figure(view(off=-3.1), "pd_offset") == pytest.approx(3.1)
-    status = {r.id: st for r, _, st, _ in check.evaluate({"sch": view(off=-3.1, ft=23.9), "pex": view()})}
+    assert block_gilbert_pd.figure(view(ft=23.9), "mod_feedthrough") == 23.9
+    assert block_gilbert_pd.figure(view(off=-3.1), "pd_offset") == pytest.approx(3.1)
+    status = {r.id: st for r, _, st, _ in check.evaluate({"gilbert_pd": {"sch": view(off=-3.1, ft=23.9), "pex": view()}})}
     assert status["pd_offset"] == status["mod_feedthrough"] == "unmet"
 
 
@@ -65,9 +86,32 @@ def test_a_fault_that_breaks_its_row_is_caught():
     assert v["quad_half"]["caught"] and v["rload_half"]["caught"]
 
 
+def test_vco_range_ends_worst_over_corners():
+    """vco_f_low is the highest f(k*I_lo) over corners (max row), vco_f_high the lowest f(k*I_hi)."""
+    v = vview()
+    v["corners"]["ss_wcs"]["tuning"]["f_lo"] = 50.1e3
+    v["corners"]["ff_bcs"]["tuning"]["f_hi"] = 199.9e3
+    assert block_vco.figure(v, "vco_f_low") == pytest.approx(50.1)
+    assert block_vco.figure(v, "vco_f_high") == pytest.approx(199.9)
+    status = {r.id: st for r, _, st, _ in check.evaluate({"vco": {"sch": v, "pex": vview()}})}
+    assert status["vco_f_low"] == status["vco_f_high"] == "unmet" and status["vco_linearity"] == "met"
+    status = {r.id: st for r, _, st, _ in check.evaluate({"vco": {"sch": vview(flo=49.9, fhi=200.1, lin=4.99),
+                                                                  "pex": vview()}})}
+    assert status["vco_f_low"] == status["vco_f_high"] == status["vco_linearity"] == "met"
+    status = {r.id: st for r, _, st, _ in check.evaluate({"vco": {"sch": vview(lin=5.01), "pex": vview()}})}
+    assert status["vco_linearity"] == "unmet"
+
+
+def test_c_timing_half_is_caught_when_it_pushes_f_out_of_range():
+    v = check.fault_verdicts(measured(c_timing_half=vview(flo=81.0, fhi=470.0)))
+    assert v["c_timing_half"]["caught"]
+    v = check.fault_verdicts(measured(c_timing_half=vview(flo=45.0, fhi=300.0)))
+    assert not v["c_timing_half"]["caught"]
+
+
 def test_a_row_the_good_cell_already_fails_catches_nothing():
     m = measured(quad_half=view(off=5.0))
-    m["sch"] = view(off=4.0)
+    pd(m)["sch"] = view(off=4.0)
     assert not check.fault_verdicts(m)["quad_half"]["caught"]
 
 
@@ -78,7 +122,8 @@ def test_a_fault_on_a_row_it_is_not_declared_for_is_not_caught():
 
 def test_a_fault_not_run_is_not_caught():
     m = measured()
-    del m["fault_rload_half"]
+    del pd(m)["fault_rload_half"]
+    del m["vco"]["fault_c_timing_half"]
     v = check.fault_verdicts(m)
     assert v["rload_half"]["status"] == "not run" and v["c_timing_half"]["status"] == "not run"
 
@@ -90,10 +135,14 @@ def test_a_fault_not_run_is_not_caught():
     ("outputs_short", {"match": False, "detail": "cannot read the GDS"}),  # LVS never compared
     ("outputs_short", {"match": True, "lvsdb": "x.lvsdb"}),             # matched: not caught
     ("quad_half_lvs", {"match": True, "lvsdb": "x.lvsdb"}),
+    ("vco_ring_gap", None),                                             # the rule script crashed
+    ("vco_ring_gap", {"pass": False, "error": "cannot read the GDS"}),  # it never judged
+    ("vco_ring_gap", {"pass": True, "closed": True, "detail": "ok"}),   # passed: not caught
 ])
 def test_signoff_fault_verdicts_need_a_real_finding(name, result):
     m = measured()
-    m["signoff"]["faults"][name] = result
+    block = next(f["block"] for f in spec.faults() if f["name"] == name)
+    m[block]["signoff"]["faults"][name] = result
     assert not check.fault_verdicts(m)[name]["caught"]
 
 
@@ -101,10 +150,13 @@ def test_signoff_faults_caught_only_when_the_good_cell_passes():
     m = measured()
     v = check.fault_verdicts(m)
     assert v["spacing_cut"]["caught"] and v["outputs_short"]["caught"] and v["quad_half_lvs"]["caught"]
-    m["signoff"]["drc"] = {"violations": 2, "by_rule": {"M1.b": 2}}
-    m["signoff"]["lvs"] = {"match": False, "lvsdb": "x.lvsdb"}
+    assert v["vco_ring_gap"]["caught"]
+    pd(m)["signoff"]["drc"] = {"violations": 2, "by_rule": {"M1.b": 2}}
+    pd(m)["signoff"]["lvs"] = {"match": False, "lvsdb": "x.lvsdb"}
+    m["vco"]["signoff"]["rules"]["guard_ring"] = {"pass": False, "closed": True, "detail": "too close"}
     v = check.fault_verdicts(m)
     assert not (v["spacing_cut"]["caught"] or v["outputs_short"]["caught"] or v["quad_half_lvs"]["caught"])
+    assert not v["vco_ring_gap"]["caught"]
 
 
 # ---- the unmet ledger ----
@@ -128,7 +180,7 @@ def test_the_ledger_is_true_when_it_holds_the_unmet_set():
 def test_a_met_row_that_regresses_fails_the_ledger():
     m = measured(quad_half=view())
     led = ledger_for(m)
-    m["pex"] = view(off=3.2)
+    pd(m)["pex"] = view(off=3.2)
     assert any(p.startswith("pd_offset is unmet but not in") for p in check.ledger_problems(m, led))
 
 
@@ -142,7 +194,7 @@ def test_a_row_that_becomes_met_fails_until_it_leaves_the_ledger():
 def test_a_caught_fault_left_in_the_ledger_fails():
     m = measured(quad_half=view())
     led = ledger_for(m)
-    m["fault_quad_half"] = view(ft=20.0)
+    pd(m)["fault_quad_half"] = view(ft=20.0)
     assert any(p.startswith("fault:quad_half is met now") for p in check.ledger_problems(m, led))
 
 
@@ -151,7 +203,7 @@ def test_a_fault_that_moves_more_than_its_ledger_says_fails():
     led = ledger_for(m)
     led["fault:quad_half"] = dict(led["fault:quad_half"], shift="pd_offset<0.1 mod_feedthrough<1.0")
     assert check.ledger_problems(m, led) == []
-    m["fault_quad_half"] = view(off=1.2)                     # moved 0.2 deg, still passing the row
+    pd(m)["fault_quad_half"] = view(off=1.2)                 # moved 0.2 deg, still passing the row
     assert any("moved by 0.2" in p for p in check.ledger_problems(m, led))
 
 
@@ -171,7 +223,7 @@ def test_check_main_fails_on_a_ledger_difference_and_after_a_release(tmp_path, m
     assert check.main(str(tmp_path)) == 0
     assert "UNMET LIST" in (tmp_path / "unmet.txt").read_text()
     m2 = copy.deepcopy(m)
-    m2["pex"] = view(off=3.2)
+    pd(m2)["pex"] = view(off=3.2)
     (tmp_path / "measurements.json").write_text(json.dumps(m2))
     assert check.main(str(tmp_path)) == 1
     (tmp_path / "measurements.json").write_text(json.dumps(m))
@@ -224,5 +276,16 @@ def test_declared_faults_name_real_checks():
             assert catch and set(catch) <= rows, f["name"]
             assert f["instances"] and f["param"] and 0 < float(f["factor"]) != 1.0, f["name"]
         else:
-            assert catch in (["drc"], ["lvs"]), f["name"]
+            rules = spec.blocks()[f["block"]]["layout_rules"].split()
+            assert len(catch) == 1 and catch[0] in ["drc", "lvs"] + rules, f["name"]
         assert f["kind"] in ("netlist", "schematic", "layout"), f["name"]
+
+
+def test_one_block_alone_is_judged_on_its_own_rows_and_faults():
+    """make BLOCK=vco: the PD's rows and faults and the core row are out of scope, not unmet."""
+    m = measured()
+    only = {"vco": m["vco"]}
+    rows = {r.id for r, *_ in check.evaluate(only)}
+    assert rows == {r.id for r in spec.rows() if r.block == "vco"}
+    assert set(check.fault_verdicts(only)) == {f["name"] for f in spec.faults(block="vco")}
+    assert not any(i.startswith("pd_") or i == "core_current" for i in check.unmet_items(only))

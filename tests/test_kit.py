@@ -10,9 +10,9 @@ from conftest import ROOT, kit_env
     ["tclsh", "flow/kit.tcl"],
     ["tclsh", "flow/sim.tcl", "pd_phase_sweep", "tt", "cells/gilbert_pd/gilbert_pd.spice", "run/nokit"],
     ["tclsh", "flow/layout.tcl", "gilbert_pd", "run/nokit"],
-    ["tclsh", "flow/drc.tcl", "run/layout/gilbert_pd.gds", "gilbert_pd", "run/nokit"],
-    ["tclsh", "flow/lvs.tcl", "run/layout/gilbert_pd.gds", "gilbert_pd", "cells/gilbert_pd/gilbert_pd.spice", "run/nokit"],
-    ["tclsh", "flow/pex.tcl", "run/layout/gilbert_pd.gds", "gilbert_pd", "run/nokit"],
+    ["tclsh", "flow/drc.tcl", "run/layout/gilbert_pd/gilbert_pd.gds", "gilbert_pd", "run/nokit"],
+    ["tclsh", "flow/lvs.tcl", "run/layout/gilbert_pd/gilbert_pd.gds", "gilbert_pd", "cells/gilbert_pd/gilbert_pd.spice", "run/nokit"],
+    ["tclsh", "flow/pex.tcl", "run/layout/gilbert_pd/gilbert_pd.gds", "gilbert_pd", "run/nokit"],
     ["make", "-s", "sim"],
 ])
 def test_unknown_kit_name(cmd):

@@ -14,12 +14,18 @@ import pytest
 
 import check
 import kit
-import measure
+import block_gilbert_pd as pd
 import netlist
 import spec
 from conftest import MODE, ROOT, RUN, kit_env
 
-SECTION = {c["name"]: c["res"] for c in spec.corners("full")}
+
+@pytest.fixture(scope="module")
+def meas(measurements):
+    """The phase detector's measurements."""
+    return measurements["gilbert_pd"]
+
+SECTION = {c["name"]: c["res"] for c in spec.corners("full", "all")}
 
 
 # ---- the measurement code on synthetic inputs ----
@@ -32,7 +38,7 @@ def sweep_recs(vav_of_phi, phases=np.arange(0, 181, 10.0), i=1e-6, r=1e5):
 def test_linearity_measure_on_a_known_bow():
     """The ideal line plus a 4 % FS bow peaking at 90 deg -> 4.000 % at 90 deg."""
     i, r = 1e-6, 1e5
-    s = measure.sweep(sweep_recs(lambda p: measure.ideal_line(p, i, r) + 0.04 * i * r * math.sin(math.radians(p))))
+    s = pd.sweep(sweep_recs(lambda p: pd.ideal_line(p, i, r) + 0.04 * i * r * math.sin(math.radians(p))))
     assert s["pd_linearity"] == pytest.approx(4.0, rel=1e-6) and s["worst_phase"] == 90.0
 
 
@@ -41,18 +47,18 @@ def test_linearity_window_reaches_its_ends(edge):
     """A 6 % FS error at exactly 10 or 170 deg counts (a narrowed window would miss it); the same
     error at 0 or 180 deg, outside the brief's 10..170, does not."""
     i, r = 1e-6, 1e5
-    bump = lambda at: (lambda p: measure.ideal_line(p, i, r) + (0.06 * i * r if p == at else 0.0))
-    s = measure.sweep(sweep_recs(bump(edge)))
+    bump = lambda at: (lambda p: pd.ideal_line(p, i, r) + (0.06 * i * r if p == at else 0.0))
+    s = pd.sweep(sweep_recs(bump(edge)))
     assert s["pd_linearity"] == pytest.approx(6.0) and s["worst_phase"] == edge
-    assert measure.sweep(sweep_recs(bump(0.0 if edge == 10.0 else 180.0)))["pd_linearity"] == pytest.approx(0.0, abs=1e-9)
+    assert pd.sweep(sweep_recs(bump(0.0 if edge == 10.0 else 180.0)))["pd_linearity"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ideal_line_sense():
     """Eq. (9-39): -I*R at 0 deg (inputs in phase), 0 at 90, +I*R at 180."""
-    assert measure.ideal_line(np.array([0.0, 90.0, 180.0]), 1e-6, 1e5) == pytest.approx([-0.1, 0.0, 0.1])
+    assert pd.ideal_line(np.array([0.0, 90.0, 180.0]), 1e-6, 1e5) == pytest.approx([-0.1, 0.0, 0.1])
 
 
-def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=measure.A1):
+def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=pd.A1):
     """DC transfers of a tanh-law quad and a linear lower pair, and the spectrum lines a product
     of the two must give: checks spectrum() and hand_modulator() on known numbers."""
     nvt = n_slope * 0.025852
@@ -65,8 +71,8 @@ def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=measure.A1
     v1 = a1 * (np.sign(np.sin(th)) if carrier == "square" else np.sin(th))
     g = np.tanh(v1 / (2 * nvt)) / math.tanh(a1 / (2 * nvt))
     c1, c3 = (2 * np.mean(g * np.sin(k * th)) for k in (1, 3))
-    sb1, sb3, car = abs(c1) / 2 * gain * measure.VM, abs(c3) / 2 * gain * measure.VM, abs(c1) * gain * vos
-    fc, fm = measure.FC, measure.FM
+    sb1, sb3, car = abs(c1) / 2 * gain * pd.VM, abs(c3) / 2 * gain * pd.VM, abs(c1) * gain * vos
+    fc, fm = pd.FC, pd.FM
     for f, a in ((fm, 0.0), (fc - fm, sb1), (fc, car), (fc + fm, sb1), (3 * fc - fm, sb3), (3 * fc, 0.0), (3 * fc + fm, sb3)):
         recs.append({"seed": 0.0, "f": f, "amp": a})
     return recs, c3 / c1
@@ -75,14 +81,14 @@ def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=measure.A1
 @pytest.mark.parametrize("carrier", ["square", "sine"])
 def test_modulator_hand_on_known_transfers(carrier):
     recs, ratio = synthetic_modulator(carrier)
-    s = measure.spectrum(recs, carrier)[0]
+    s = pd.spectrum(recs, carrier)[0]
     h = s["hand"]
     assert s["third_to_first"] == pytest.approx(abs(ratio), rel=1e-3)
     assert h["third_to_first"] == pytest.approx(abs(ratio), rel=1e-3)
     assert h["sideband1"] == pytest.approx(s["sideband1"], rel=1e-3)
     assert h["feedthrough_db"] == pytest.approx(s["feedthrough_db"], abs=0.01)
     if carrier == "square":
-        assert h["carrier"] == pytest.approx(measure.square_harmonic(1) * 2.0 * 1e-3, rel=1e-3)
+        assert h["carrier"] == pytest.approx(pd.square_harmonic(1) * 2.0 * 1e-3, rel=1e-3)
         assert abs(ratio) == pytest.approx(1 / 3, rel=1e-3)
     else:                       # a sine carrier of the same swing is not a square: third/first < 1/3
         assert 0.25 < abs(ratio) < 0.32
@@ -91,23 +97,23 @@ def test_modulator_hand_on_known_transfers(carrier):
 def test_sine_carrier_hand_sees_a_quarter_amplitude():
     """Driven at a quarter of the spec amplitude, the quad no longer switches: the hand (spec
     amplitude) and the lines (what was driven) disagree by far more than the tests allow."""
-    recs, _ = synthetic_modulator("sine", a1=measure.A1 / 4)
-    s = measure.spectrum(recs, "sine")[0]
+    recs, _ = synthetic_modulator("sine", a1=pd.A1 / 4)
+    s = pd.spectrum(recs, "sine")[0]
     assert s["third_to_first"] < 0.5 * s["hand"]["third_to_first"]
 
 
 def test_square_harmonics_formula():
     """Ref 000 eq. (9-34): A_n = sin(n*pi/2)/(n*pi/4): 4/pi, 0, -4/(3 pi)."""
-    assert [measure.square_harmonic(n) for n in (1, 2, 3)] == pytest.approx([4 / math.pi, 0.0, -4 / (3 * math.pi)], abs=1e-12)
+    assert [pd.square_harmonic(n) for n in (1, 2, 3)] == pytest.approx([4 / math.pi, 0.0, -4 / (3 * math.pi)], abs=1e-12)
 
 
 # ---- full scale, tail and supply against the hand values ----
 
 def test_hand_values_read_the_netlist_and_the_kit():
-    insts = netlist.instances(measure.SCH, measure.CELL)
-    assert measure.mirror_ratio(insts) == pytest.approx(2.0)
+    insts = netlist.instances(pd.SCH, pd.CELL)
+    assert pd.mirror_ratio(insts) == pytest.approx(2.0)
     # a res corner moves R by its sheet: wcs/typ = 286/260 on the body, heads unchanged
-    h = {s: measure.hand_full_scale(s)["r_load"] for s in ("res_typ", "res_wcs", "res_bcs")}
+    h = {s: pd.hand_full_scale(s)["r_load"] for s in ("res_typ", "res_wcs", "res_bcs")}
     assert h["res_wcs"] / h["res_typ"] == pytest.approx(kit.rppd_sheet("res_wcs") / kit.rppd_sheet("res_typ"), rel=0.01)
     assert h["res_bcs"] < h["res_typ"] < h["res_wcs"]
 
@@ -120,11 +126,11 @@ def test_full_scale_against_hand_analysis(meas, view):
     corners = meas[view]["corners"]
     assert corners, f"no sweeps in view {view}"
     for corner, c in corners.items():
-        s, h = c["sweep"], measure.hand_full_scale(SECTION[corner])
+        s, h = c["sweep"], pd.hand_full_scale(SECTION[corner])
         assert s["sim_full_scale"] == pytest.approx(h["full_scale"], rel=0.03), corner
         assert s["i_tail"] == pytest.approx(h["i_tail"], rel=0.03), corner
         for side, node in (("r_a", "OUTP"), ("r_b", "OUTN")):
-            hand_r = measure.load_resistance(netlist.instances(measure.SCH, measure.CELL), node, SECTION[corner])
+            hand_r = pd.load_resistance(netlist.instances(pd.SCH, pd.CELL), node, SECTION[corner])
             assert s[side] == pytest.approx(hand_r, rel=0.01 if view == "sch" else 0.03), (corner, side)
         assert s["vav"][0] < 0 < s["vav"][-1], corner
         assert s["sim_slope"] == pytest.approx(2 * h["full_scale"] / 180.0, rel=0.03), corner
@@ -133,7 +139,7 @@ def test_full_scale_against_hand_analysis(meas, view):
 def test_supply_current_against_hand_analysis(meas):
     """Supply = IBIAS + tail: the bias of spec/conditions.csv times (1 + mirror ratio), 3 %."""
     for corner, c in meas["sch"]["corners"].items():
-        h = measure.hand_full_scale(SECTION[corner])
+        h = pd.hand_full_scale(SECTION[corner])
         assert c["sweep"]["supply"] == pytest.approx(h["supply"], rel=0.03), corner
         assert c["sweep"]["i_bias"] == pytest.approx(spec.conditions()["pd_ibias"], rel=1e-3), corner
 
@@ -171,7 +177,7 @@ def test_offset_per_sample_against_hand_analysis(meas, view):
             assert 1.0 <= res[seed] / e["offset"] <= 2.5, (seed, res[seed], e["offset"])
     v = [s["offset"] for s in mc["samples"].values()]
     assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
-    assert check.figure(meas[view], "pd_offset") == max(abs(x) for x in v)
+    assert pd.figure(meas[view], "pd_offset") == max(abs(x) for x in v)
     assert len(v) == spec.runsize("mc_samples", MODE)
 
 
@@ -180,8 +186,8 @@ def test_offset_of_the_load_fault_against_hand_analysis(meas):
     33 % FS deviation (0.25*I*R over the 0.75*I*R full scale); the edge term rides on top."""
     f = meas["fault_rload_half"]
     insts = netlist.instances(os.path.join(ROOT, "run", "faults", "rload_half", "gilbert_pd.spice"), "gilbert_pd")
-    ra, rb = (measure.load_resistance(insts, n, "res_typ") for n in ("OUTP", "OUTN"))
-    hand = measure.hand_offset(ra, rb)
+    ra, rb = (pd.load_resistance(insts, n, "res_typ") for n in ("OUTP", "OUTN"))
+    hand = pd.hand_offset(ra, rb)
     assert hand == pytest.approx(-30.0, abs=0.5)
     for seed, s in f["offset_mc"]["samples"].items():
         assert s["offset"] == pytest.approx(hand, abs=1.5), seed
@@ -191,15 +197,15 @@ def test_offset_of_the_load_fault_against_hand_analysis(meas):
 
 def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
     """Fixed seeds: seed 3 run alone equals seed 3 of the four-way split make ran."""
-    split = [r for r in measure.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc") if r["seed"] == 3]
+    split = [r for r in pd.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc") if r["seed"] == 3]
     out = tmp_path / "seed3"
     subprocess.run(["tclsh", "flow/sim.tcl", "pd_offset_mc", "tt", "cells/gilbert_pd/gilbert_pd.spice",
-                    str(out), "mc=1", "part=3/8", "XCAPS=sch"], cwd=ROOT, env=kit_env(), check=True,
+                    str(out), "mc=1", "part=3/8", "NETKIND=sch"], cwd=ROOT, env=kit_env(), check=True,
                    capture_output=True)
-    alone = [r for r in measure.parse(str(out / "results.txt")) if r["seed"] == 3]
+    alone = [r for r in pd.parse(str(out / "results.txt")) if r["seed"] == 3]
     assert alone and alone == split
     # and mismatch is really drawn: samples differ from each other
-    offs = {round(s["offset"], 6) for s in measure.offsets(measure.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc")).values()}
+    offs = {round(s["offset"], 6) for s in pd.offsets(pd.load_parts(RUN, "sch", "pd_offset_mc", "tt", "mc")).values()}
     assert len(offs) > 1
 
 
@@ -251,7 +257,7 @@ def test_sidebands_against_hand_analysis(meas):
         assert s["third_to_first"] == pytest.approx(h["third_to_first"], rel=0.01), (view, carrier, kind, seed)
         if carrier == "square":
             assert s["third_to_first"] == pytest.approx(
-                abs(measure.square_harmonic(3) / measure.square_harmonic(1)), rel=0.01)
+                abs(pd.square_harmonic(3) / pd.square_harmonic(1)), rel=0.01)
         else:
             assert s["third_to_first"] < 0.32
 
@@ -262,14 +268,14 @@ def test_known_offset_feedthrough_against_hand(meas):
     transfer's slope at zero (between 1.2 and 1.8 in weak inversion): 5 %."""
     vos = meas["sch"]["modulator"]["square"]["vos"]["samples"]["0"]
     assert vos["vos"] == pytest.approx(1e-3)
-    fs = measure.hand_full_scale("res_typ")["full_scale"]
+    fs = pd.hand_full_scale("res_typ")["full_scale"]
     n = fs / abs(vos["hand"]["gain_at_zero"]) / (2 * 0.025852)
     assert 1.2 < n < 1.8
     th = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
-    line = 4 / math.pi * fs * abs(np.mean(np.tanh((vos["vos"] + measure.VM * np.sin(th)) / (2 * n * 0.025852))))
+    line = 4 / math.pi * fs * abs(np.mean(np.tanh((vos["vos"] + pd.VM * np.sin(th)) / (2 * n * 0.025852))))
     assert vos["carrier"] == pytest.approx(line, rel=0.05)
     assert vos["sideband1"] == pytest.approx(
-        2 / math.pi * fs * 2 * abs(np.mean(np.tanh(measure.VM * np.sin(th) / (2 * n * 0.025852)) * np.sin(th))), rel=0.05)
+        2 / math.pi * fs * 2 * abs(np.mean(np.tanh(pd.VM * np.sin(th) / (2 * n * 0.025852)) * np.sin(th))), rel=0.05)
 
 
 def test_nominal_cell_has_no_carrier_line(meas):
@@ -282,5 +288,5 @@ def test_feedthrough_worst_is_the_minimum(meas):
     for view in ("sch", "pex"):
         mc = meas[view]["modulator"]["square"]["mc"]
         v = [s["feedthrough_db"] for s in mc["samples"].values()]
-        assert mc["worst"] == min(v) and check.figure(meas[view], "mod_feedthrough") == min(v)
+        assert mc["worst"] == min(v) and pd.figure(meas[view], "mod_feedthrough") == min(v)
         assert len(v) == spec.runsize("mc_samples", MODE)

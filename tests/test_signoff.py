@@ -1,7 +1,7 @@
-"""Sign-off on gilbert_pd from what make left: the good cell is DRC-clean on the kit's full deck and
-LVS-matched, every planted layout or schematic fault fails the check meant to catch it (make runs
-them: tests/cases/faults/faults.csv), and the extracted netlist keeps the cell's pins on real
-devices and carries parasitics."""
+"""Sign-off of every block from what make left: each good cell is DRC-clean on the kit's full deck,
+LVS-matched and passes its layout rule scripts, every planted layout or schematic fault fails the
+check meant to catch it (make runs them: tests/cases/faults/faults.csv), and each extracted
+netlist keeps the cell's pins on real devices and carries parasitics."""
 import json
 import os
 import re
@@ -12,8 +12,16 @@ import check
 import spec
 from conftest import ROOT, kit_env
 
-CELL = "gilbert_pd"
-SCH = os.path.join(ROOT, "cells", CELL, CELL + ".spice")
+BLOCKS = list(spec.blocks())
+
+
+@pytest.fixture(scope="module")
+def meas(measurements):
+    return measurements["gilbert_pd"]
+
+
+def sch(cell):
+    return os.path.join(ROOT, "cells", cell, cell + ".spice")
 
 
 def load(path):
@@ -22,7 +30,8 @@ def load(path):
         return json.load(f)
 
 
-def test_good_cell_is_drc_clean_on_the_full_deck():
+@pytest.mark.parametrize("CELL", BLOCKS)
+def test_good_cell_is_drc_clean_on_the_full_deck(CELL):
     d = load(os.path.join(ROOT, "run", "drc", CELL, "drc.json"))
     assert d["violations"] == 0, d["by_rule"]
     assert "antenna" in d["decks"] and "sg13g2_maximal" in d["decks"] and "main" in d["decks"]
@@ -31,7 +40,8 @@ def test_good_cell_is_drc_clean_on_the_full_deck():
     assert "--antenna" in d["options"] and d["density"].startswith("left out")
 
 
-def test_good_cell_matches_in_lvs():
+@pytest.mark.parametrize("CELL", BLOCKS)
+def test_good_cell_matches_in_lvs(CELL):
     d = load(os.path.join(ROOT, "run", "lvs", CELL, "lvs.json"))
     assert d["match"] is True and d["lvsdb"]
     assert d["devices_layout"] == d["devices_schematic"] > 0
@@ -45,18 +55,27 @@ def test_planted_signoff_fault_fails_its_check(f):
         assert res["violations"] > 0, res
         # the spacing cut is a metal space rule, nothing else
         assert all(re.match(r"M\d\.[be]$", r) for r in res["by_rule"]), res["by_rule"]
-    else:
+    elif f["catch"] == "lvs":
         assert res["match"] is False and res["lvsdb"], res
+    else:
+        assert res["pass"] is False and not res.get("error"), res
     assert check.signoff_fails(f["catch"], res)
 
 
-def test_extracted_netlist_keeps_pins_on_devices_and_has_parasitics():
+@pytest.mark.parametrize("rule,CELL", [(k, b) for b, v in spec.blocks().items() for k in v["layout_rules"].split()])
+def test_good_cell_passes_its_layout_rule_scripts(rule, CELL):
+    res = load(os.path.join(ROOT, "run", rule, CELL, rule + ".json"))
+    assert res["pass"] is True, res
+
+
+@pytest.mark.parametrize("CELL", BLOCKS)
+def test_extracted_netlist_keeps_pins_on_devices_and_has_parasitics(CELL):
     """The extraction's own port list (before flow/pex.tcl orders it) is the schematic's, and every
     pin reaches a device terminal or a parasitic resistor of its net: a label on a floating shape
     would not."""
-    pex = load(os.path.join(ROOT, "run", "pex", "pex.json"))
-    text = open(os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")).read()
-    sch_pins = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", open(SCH).read(), re.M | re.I).group(1).split()
+    pex = load(os.path.join(ROOT, "run", "pex", CELL, "pex.json"))
+    text = open(os.path.join(ROOT, "run", "pex", CELL, f"{CELL}.pex.spice")).read()
+    sch_pins = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", open(sch(CELL)).read(), re.M | re.I).group(1).split()
     assert sorted(pex["extracted_pins"]) == sorted(sch_pins)
     body = [l.split() for l in text.splitlines() if re.match(r"^[XRxr]\S*\s", l)]
     nodes = {re.sub(r"\.t\d+$|\.n\d+$", "", n) for tok in body for n in tok[1:5]}
@@ -73,15 +92,16 @@ def test_post_layout_figures_track_the_schematic(meas):
     assert abs(p["sweep"]["pd_linearity"] - s["sweep"]["pd_linearity"]) < 1.0
     assert abs(p["offset_nominal"]["offset"] - s["offset_nominal"]["offset"]) < 0.8
     for rid in ("pd_linearity", "pd_offset", "mod_feedthrough"):
-        assert check.figure(meas["pex"], rid) is not None, rid
+        assert check.block_module("gilbert_pd").figure(meas["pex"], rid) is not None, rid
 
 
-def test_extraction_repeats(tmp_path):
+@pytest.mark.parametrize("CELL", BLOCKS)
+def test_extraction_repeats(tmp_path, CELL):
     """Fixed seeds only repeat a post-layout Monte Carlo if the extracted netlist (device order)
     repeats: a second extraction of the same GDS is identical."""
     import subprocess
-    p = subprocess.run(["tclsh", "flow/pex.tcl", os.path.join(ROOT, "run", "layout", f"{CELL}.gds"), CELL,
+    p = subprocess.run(["tclsh", "flow/pex.tcl", os.path.join(ROOT, "run", "layout", CELL, f"{CELL}.gds"), CELL,
                         str(tmp_path)], cwd=ROOT, env=kit_env(), capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-2000:]
     again = (tmp_path / f"{CELL}.pex.spice").read_text()
-    assert again == open(os.path.join(ROOT, "run", "pex", f"{CELL}.pex.spice")).read()
+    assert again == open(os.path.join(ROOT, "run", "pex", CELL, f"{CELL}.pex.spice")).read()

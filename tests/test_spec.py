@@ -5,8 +5,9 @@ import re
 
 import pytest
 
+import block_gilbert_pd as pd
+import block_vco
 import check
-import measure
 import spec
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
@@ -83,10 +84,23 @@ def test_gate_just_past_the_limit_fails_and_just_inside_passes(r):
 
 
 def synthetic_view(rid, v):
-    """Measurements of one view where row rid reads v and the other PD rows pass."""
-    return {"corners": {"tt": {"sweep": {"pd_linearity": v if rid == "pd_linearity" else 0.0}}},
-            "offset_mc": {"worst": v if rid == "pd_offset" else 0.0},
-            "modulator": {"square": {"mc": {"worst": v if rid == "mod_feedthrough" else 99.0}}}}
+    """Measurements of one view of the row's block where row rid reads v and the block's other rows pass."""
+    if spec.row(rid).block == "vco":
+        return {"vco": {"corners": {"tt": {
+            "tuning": {"f_lo": (v if rid == "vco_f_low" else 40.0) * 1e3, "f_hi": (v if rid == "vco_f_high" else 240.0) * 1e3},
+            "linearity": {"linearity": v if rid == "vco_linearity" else 1.0}}}}}
+    return {"gilbert_pd": {"corners": {"tt": {"sweep": {"pd_linearity": v if rid == "pd_linearity" else 0.0}}},
+                           "offset_mc": {"worst": v if rid == "pd_offset" else 0.0},
+                           "modulator": {"square": {"mc": {"worst": v if rid == "mod_feedthrough" else 99.0}}}}}
+
+
+def views(sch, pex):
+    """{block: {"sch": ..., "pex": ...}} from two synthetic views of one block."""
+    (block, a), = sch.items()
+    return {block: {"sch": a, "pex": pex[block]}}
+
+
+GATED = ["pd_linearity", "pd_offset", "mod_feedthrough", "vco_f_low", "vco_f_high", "vco_linearity"]
 
 
 def inside_and_past(r):
@@ -94,24 +108,28 @@ def inside_and_past(r):
     return (r.limit - eps, r.limit + eps) if r.kind == "max" else (r.limit + eps, r.limit - eps)
 
 
-@pytest.mark.parametrize("rid", ["pd_linearity", "pd_offset", "mod_feedthrough"])
+def test_every_binding_row_of_a_built_block_has_its_synthetic_gate_case():
+    assert set(GATED) == {r.id for r in spec.rows() if r.binding and r.block in spec.blocks()}
+
+
+@pytest.mark.parametrize("rid", GATED)
 def test_unmet_list_through_the_same_checker(rid):
-    """A synthetic measurement just past a PD limit lands in the unmet list, just inside leaves it."""
+    """A synthetic measurement just past a limit lands in the unmet list, just inside leaves it."""
     inside, past = inside_and_past(spec.row(rid))
     for value, listed in ((past, True), (inside, False)):
         view = synthetic_view(rid, value)
-        items = check.unmet_items({"sch": view, "pex": view})
+        items = check.unmet_items(views(view, view))
         assert (rid in items) == listed, (rid, value, items)
 
 
-@pytest.mark.parametrize("rid", ["pd_linearity", "pd_offset", "mod_feedthrough"])
+@pytest.mark.parametrize("rid", GATED)
 def test_post_extraction_gate(rid):
     """Met on the schematic, just past the limit after extraction: the row is unmet ('fails on pex')."""
     inside, past = inside_and_past(spec.row(rid))
-    ev = {"sch": synthetic_view(rid, inside), "pex": synthetic_view(rid, past)}
+    ev = views(synthetic_view(rid, inside), synthetic_view(rid, past))
     status = {e[0].id: e for e in check.evaluate(ev)}[rid]
     assert status[2] == "unmet" and "fails on pex" in status[3]
-    ev["pex"] = synthetic_view(rid, inside)
+    ev = views(synthetic_view(rid, inside), synthetic_view(rid, inside))
     status = {e[0].id: e for e in check.evaluate(ev)}[rid]
     assert status[2] == "met"
 
@@ -119,8 +137,8 @@ def test_post_extraction_gate(rid):
 def test_offset_gate_takes_the_magnitude():
     """A negative offset past the limit must fail too (min for max / sense check)."""
     view = {"offset_mc": {"worst": -3.01}}
-    assert check.figure(view, "pd_offset") == pytest.approx(3.01)
-    assert not spec.passes(spec.row("pd_offset"), check.figure(view, "pd_offset"))
+    assert pd.figure(view, "pd_offset") == pytest.approx(3.01)
+    assert not spec.passes(spec.row("pd_offset"), pd.figure(view, "pd_offset"))
 
 
 def test_corner_sets_in_force():
@@ -144,8 +162,8 @@ def sections_of(name):
 
 
 def test_corner_names_agree_with_their_sections():
-    for c in spec.corners("full"):
-        want = sections_of(c["name"])
+    for c in spec.corners("full", "all temps"):
+        want = sections_of(c["name"].replace("_m40", "").replace("_125", ""))
         assert {k: c[k] for k in want} == want, c["name"]
 
 
@@ -157,7 +175,7 @@ def test_corner_name_check_sees_a_changed_section():
 def test_sweep_phases_hold_the_window_ends():
     """The linearity window of the brief (10..170 deg) with its edges and their neighbours in both forms."""
     nums = [float(x) for x in re.findall(r"\d+", spec.row("pd_linearity").brief_phrase)]
-    assert (measure.PHI_LO, measure.PHI_HI) == (10.0, 170.0) and 10.0 in nums and 170.0 in nums
+    assert (pd.PHI_LO, pd.PHI_HI) == (10.0, 170.0) and 10.0 in nums and 170.0 in nums
     for mode in ("ci", "full"):
         phases = [float(x) for x in str(spec.runsize("pd_phases", mode)).split()]
         assert {0.0, 10.0, 20.0, 90.0, 160.0, 170.0, 180.0} <= set(phases), mode
@@ -167,13 +185,40 @@ def test_sweep_phases_hold_the_window_ends():
 def test_every_run_size_item_is_used():
     """Each item of spec/runs.csv is read by the flow (Makefile or flow/), none is decoration."""
     text = open(os.path.join(ROOT, "Makefile")).read()
-    for f in glob.glob(os.path.join(ROOT, "flow", "*")):
+    for f in glob.glob(os.path.join(ROOT, "flow", "*.*")) + glob.glob(os.path.join(ROOT, "benches", "*")):
         text += open(f).read()
     for r in spec._rows("runs"):
-        assert re.search(rf"\b{r['item']}\b", text), f"spec/runs.csv item {r['item']} is used nowhere"
+        # the flow names it, or a bench takes it as its placeholder @ITEM@ (flow/sim.tcl fills every item)
+        assert re.search(rf"\b{r['item']}\b", text) or f"@{r['item'].upper()}@" in text, \
+            f"spec/runs.csv item {r['item']} is used nowhere"
+
+
+def test_every_condition_is_used():
+    """Each row of spec/conditions.csv is read by a bench (@NAME@) or by the flow's code."""
+    text = ""
+    for f in glob.glob(os.path.join(ROOT, "flow", "*.py")) + glob.glob(os.path.join(ROOT, "benches", "*")):
+        text += open(f).read()
+    for name in spec.conditions():
+        assert f"@{name.upper()}@" in text or f'"{name}"' in text, f"spec/conditions.csv {name} is used nowhere"
+
+
+def test_each_block_runs_its_whole_corner_matrix_in_the_full_form():
+    """The full form holds every combination of the kit axes a block's devices depend on (mos x res for
+    the PD, mos x cap for the VCO) at 27 C, and the short form tt and a slow and a fast extreme."""
+    for name, b in spec.blocks().items():
+        axes = b["axes"].split()
+        got = {tuple(c[a] for a in axes) for c in spec.corners("full", "all")}
+        want = 1
+        for a in axes:
+            want *= len({c[a] for c in spec.corners("full", "all")})
+        assert len(got) == want == 15, name
+    ci = spec.corners("ci", "all")
+    assert [c["name"] for c in ci] == ["tt", "ss_wcs", "ff_bcs"]
+    assert {c["name"] for c in spec.corners("ci", "temps")} == {"tt", "tt_m40", "tt_125"}
+    assert sorted(float(c["temp"]) for c in spec.corners("ci", "temps")) == [-40.0, 27.0, 125.0]
 
 
 def test_modulator_window_is_coherent():
     """fc is a whole multiple of fm, so the 1/fm..3/fm window holds whole periods of both tones."""
-    ratio = measure.FC / measure.FM
+    ratio = pd.FC / pd.FM
     assert ratio == pytest.approx(round(ratio)) and round(ratio) == 8

@@ -8,7 +8,7 @@ namespace eval lay {
     # (V1.c1, V2.c1, M2.c1, M3.c1) without orientation bookkeeping.
     variable via_size 0.2
     variable pad_size 0.3
-    variable vialayers {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+    variable vialayers {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
 }
 
 proc lay::g {v} {
@@ -58,6 +58,28 @@ proc lay::ptap {x1 y1 x2 y2} {
     lay::rect psc $x1 $y1 $x2 $y2
     lay::rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     lay::rect m1 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+}
+
+# N-well tie strip (inside an nwell the caller paints): contact core, n+ activ
+# 0.07 around it, Metal1 on the activ.
+proc lay::ntap {x1 y1 x2 y2} {
+    lay::rect nsc $x1 $y1 $x2 $y2
+    lay::rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    lay::rect m1 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+}
+
+# Via stack at (x, y) from metal lo to metal hi (1..5: via1..via4), square pads of
+# side pad on every metal: 0.4 keeps a lone intermediate pad above the Mn.d area 0.144.
+proc lay::stack {x y lo hi {pad 0.4}} {
+    variable via_size
+    set v [expr {$via_size / 2.0}]
+    set p [expr {$pad / 2.0}]
+    for {set m $lo} {$m <= $hi} {incr m} {
+        lay::rect m$m [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        lay::rect via$m [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
 }
 
 # Pin: metal box plus a port label (text lands on <metal>/25, box on <metal>/2).

@@ -1,0 +1,1 @@
+* (no internal waveforms: the extracted netlist names its nodes otherwise)

@@ -1,0 +1,532 @@
+"""vco: the source-coupled multivibrator's own measurement functions, trim procedure and hand analysis.
+
+The benches print one RESULT line per frequency point (vco_point.ctl): the 3rd and 11th rising and
+the 3rd falling zero crossing of V(OUTP)-V(OUTN), the mean VDD current over those 8 periods and
+the OUTP extremes. This file turns them into f, duty cycle and supply current; picks the trim
+code per corner (the trim procedure); builds the arguments of the runs that need another run's
+results (flow/bench_args.py); and computes the hand law f = I1/(4*C*dV) of ref
+000_683f865c993cb302.txt eq. (9-43) with I1 from the control current and the netlist's mirror
+ratios, C from the netlist's w and l and the kit's cmim densities, and dV from the clamp's
+weak-inversion law with n and I0 fitted to a single-device DC bench: none of them read back from
+the frequency simulation it is held against.
+"""
+import glob
+import math
+import os
+
+import numpy as np
+
+import kit
+import netlist
+import spec
+from measure import load_parts, mc_corner, parse
+
+COND = spec.conditions()
+CELL = "vco"
+SCH = os.path.join(spec.ROOT, "cells", CELL, CELL + ".spice")
+F_LOW = spec.row("vco_f_low").limit * 1e3      # Hz: the rows' range ends (limits in force)
+F_HIGH = spec.row("vco_f_high").limit * 1e3
+K_BOLTZ_Q = 1.380649e-23 / 1.602176634e-19    # UT = k*T/q, V/K
+
+
+# ---- trim law and procedure (design values of spec/conditions.csv) -------------------------------
+
+def trim_k(code, lsb=COND["vco_trim_lsb"], nom=COND["vco_trim_code_nom"]):
+    """k(code) = (1+lsb)^(code-nom): the factor the 4-bit trim puts on the control range."""
+    return (1.0 + lsb) ** (code - nom)
+
+
+def codes():
+    return list(range(int(COND["vco_trim_codes"])))
+
+
+def f_at(curve, i):
+    """f at control current i from a measured f(I) curve [(I, f)], log-log linear between its
+    points, extended along its end segments outside them."""
+    c = sorted(curve)
+    li, lf = np.log([p[0] for p in c]), np.log([p[1] for p in c])
+    x = math.log(i)
+    k = int(np.clip(np.searchsorted(li, x) - 1, 0, len(c) - 2))
+    return float(math.exp(lf[k] + (lf[k + 1] - lf[k]) * (x - li[k]) / (li[k + 1] - li[k])))
+
+
+def i_at(curve, f):
+    """The control current that gives f, by the same interpolation (f rises with I)."""
+    return f_at([(q, p) for p, q in curve], f)
+
+
+def trim(curve, i_lo=COND["vco_i_lo"], i_hi=COND["vco_i_hi"], f_low=F_LOW, f_high=F_HIGH):
+    """The trim procedure: the code whose control range [k*I_lo, k*I_hi] best covers f_low..f_high,
+    i.e. maximises the smaller of the two log margins ln(f_low/f(k*I_lo)) and ln(f(k*I_hi)/f_high).
+    Returns code, its margins and whether the code meets both ends (predicted from the curve)."""
+    best = None
+    for code in codes():
+        k = trim_k(code)
+        flo, fhi = f_at(curve, k * i_lo), f_at(curve, k * i_hi)
+        m = min(math.log(f_low / flo), math.log(fhi / f_high))
+        key = (m, -abs(code - COND["vco_trim_code_nom"]))
+        if best is None or key > best[0]:
+            best = (key, {"code": code, "k": k, "f_lo": flo, "f_hi": fhi, "margin": m, "ok": m >= 0})
+    return best[1]
+
+
+def trimmable_codes(curve):
+    """Every code whose range meets both ends, from the curve."""
+    return [c for c in codes() if f_at(curve, trim_k(c) * COND["vco_i_lo"]) <= F_LOW
+            and f_at(curve, trim_k(c) * COND["vco_i_hi"]) >= F_HIGH]
+
+
+# ---- arguments of the runs (flow/bench_args.py) -------------------------------------------------
+
+def clamp_instance(insts):
+    """The clamp: a diode-connected nmos (gate on its drain) whose source is VSS, not the control
+    mirror's input diode on ICTL."""
+    cl = [i for i in insts if i["model"].endswith("nmos") and i["nodes"][0] == i["nodes"][1] != "ICTL"
+          and i["nodes"][2] == "VSS"]
+    if not cl:
+        raise ValueError("no clamp (diode-connected nmos to VSS) in the vco netlist")
+    return cl[0]
+
+
+def bench_args(bench, corner, dut, needs):
+    """Extra KEY=value arguments of a run: sizes read from the netlist, or the grid and trim code
+    from the results of the run it needs."""
+    if bench == "vco_clamp_dc":
+        p = clamp_instance(netlist.instances(SCH, CELL))["params"]
+        return [f"VCO_CLAMP_W={p['w']:g}", f"VCO_CLAMP_L={p['l']:g}"]
+    if bench == "vco_startup":
+        lo, hi = trim_k(codes()[0]) * COND["vco_i_lo"], trim_k(codes()[-1]) * COND["vco_i_hi"]
+        return [f"VCO_I_STARTUP={lo:.6g},{hi:.6g}"]
+    if bench in ("vco_linearity", "vco_tuning"):
+        curve = sweep_curve(parse(needs))
+        if bench == "vco_linearity":
+            a, b = i_at(curve, F_LOW), i_at(curve, F_HIGH)
+            n = spec.runsize("vco_lin_points", os.environ.get("MODE", "ci"))
+            return ["VCO_POINTS=" + ",".join(f"{x:.6g}" for x in np.linspace(a, b, n))]
+        t = trim(curve)
+        k = t["k"]
+        return [f"VCO_CODE={t['code']}",
+                f"VCO_POINTS={k * COND['vco_i_lo']:.6g},{k * COND['vco_i_hi']:.6g}"]
+    return []
+
+
+# ---- measurements -------------------------------------------------------------------------------
+
+def point(r):
+    """One frequency point: f over 8 periods, duty cycle of V(OUTP) > V(OUTN), the whole VCO's
+    current (VDD plus the control current), OUTP's swing."""
+    t = (r["tr8"] - r["tr0"]) / 8.0
+    return {"i": r["i"], "f": 1.0 / t, "duty": float(((r["tf0"] - r["tr0"]) / t) % 1.0),
+            "supply": -r["i_vdd"] + r["i"], "swing": r["vhi"] - r["vlo"], "seed": int(r["seed"])}
+
+
+def sweep_curve(recs, run="sweep", seed=0):
+    return sorted((p["i"], p["f"]) for p in (point(r) for r in recs if r.get("run") == run and r["seed"] == seed))
+
+
+def linearity(pts):
+    """Least-squares straight line of f against I_ctl; the worst deviation from it in % of the
+    local f (gated) and in % of the range's top (printed)."""
+    i = np.array([p[0] for p in pts])
+    f = np.array([p[1] for p in pts])
+    b, a = np.polyfit(i, f, 1)
+    dev = f - (a + b * i)
+    k = int(np.argmax(np.abs(dev / f)))
+    return {"linearity": float(abs(dev[k] / f[k]) * 100.0), "at_i": float(i[k]),
+            "of_top": float(np.max(np.abs(dev)) / F_HIGH * 100.0), "slope": float(b), "intercept": float(a)}
+
+
+def clamp_law(recs, temp):
+    """n and I0 of the clamp's weak-inversion law V = n*UT*ln(I/I0), fitted to the DC bench."""
+    pts = sorted((r["i"], r["v"]) for r in recs if r.get("run") == "clamp")
+    li = np.log([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    s, b = np.polyfit(li, v, 1)
+    ut = K_BOLTZ_Q * (temp + 273.15)
+    return {"n": float(s / ut), "i0": float(math.exp(-b / s)), "ut": ut,
+            "fit_residual_mv": float(np.max(np.abs(v - (s * li + b))) * 1e3)}
+
+
+def mirror_ratios(insts):
+    """From the netlist: I1/I_ctl (charging source) and Ip/I_ctl (pull-down), through the ICTL
+    diode, the nmos that feeds the pmos diode, and the pmos whose drain is a timing-cap plate."""
+    def wl(i):
+        p = i["params"]
+        return p["w"] * p.get("m", 1.0) / p["l"]
+    nmos = [i for i in insts if i["model"].endswith("nmos")]
+    pmos = [i for i in insts if i["model"].endswith("pmos")]
+    cap = next(i for i in insts if i["model"] == "cap_cmim")
+    diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] == "ICTL")
+    pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
+    feed = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == pdiode["nodes"][0])
+    src = next(i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i["nodes"][0] in cap["nodes"][:2])
+    clamp = clamp_instance(insts)
+    pull = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == clamp["nodes"][0])
+    return {"i1": wl(feed) / wl(diode) * wl(src) / wl(pdiode), "ip": wl(pull) / wl(diode),
+            "cap_w": cap["params"]["w"], "cap_l": cap["params"]["l"]}
+
+
+def hand_supply(i_ctl, path=SCH):
+    """The whole VCO's current by hand: I_ctl into the pin, the leg that feeds the pmos diode, and
+    every pmos current source the diode mirrors (the charging sources and the followers' sources),
+    each at its W/L ratio in the netlist. The switches and pull-downs only pass these on."""
+    insts = netlist.instances(path, CELL)
+
+    def wl(i):
+        p = i["params"]
+        return p["w"] * p.get("m", 1.0) / p["l"]
+    nmos = [i for i in insts if i["model"].endswith("nmos")]
+    pmos = [i for i in insts if i["model"].endswith("pmos")]
+    diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] == "ICTL")
+    pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
+    feed = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == pdiode["nodes"][0])
+    i_pb = i_ctl * wl(feed) / wl(diode)
+    mirrored = [i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i is not pdiode and i["nodes"][2] == "VDD"]
+    return i_ctl + i_pb + sum(i_pb * wl(i) / wl(pdiode) for i in mirrored)
+
+
+def hand_f(i_ctl, cap_section, law, path=SCH):
+    """f = I1/(4*C*dV) for the MOS clamp: I1 = I_ctl * ratio (netlist), C from the kit's cmim
+    densities and the netlist's w, l; dV = n*UT*ln(I_clamp/I0) with the on-side clamp current
+    I_clamp = 2*I1 - Ip (the on switch carries its own I1 and the other side's through C, the
+    pull-down takes Ip) and n, I0 of the clamp's DC bench (law)."""
+    m = mirror_ratios(netlist.instances(path, CELL))
+    i1, ip = i_ctl * m["i1"], i_ctl * m["ip"]
+    c = kit.cmim_capacitance(m["cap_w"], m["cap_l"], cap_section)
+    dv = law["n"] * law["ut"] * math.log((2 * i1 - ip) / law["i0"])
+    return {"f": i1 / (4.0 * c * dv), "i1": i1, "c": c, "dv": dv, "i_clamp": 2 * i1 - ip}
+
+
+def startup(path, t_ramp):
+    """Periods from the end of the ramp until every half period of V(OUTP)-V(OUTN) reaches 90 %
+    of the settled amplitude (None: no oscillation)."""
+    d = np.loadtxt(path)
+    t, v = d[:, 0], d[:, 1]
+    up = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if len(up) < 8:
+        return None
+    tc = t[up]
+    period = float(np.mean(np.diff(tc[-5:])))
+    settled = float(np.max(np.abs(v[t > tc[-5]])))
+    # half-period extremes between zero crossings
+    zc = np.where(np.sign(v[:-1]) != np.sign(v[1:]))[0]
+    ext = [(t[b], float(np.max(np.abs(v[a:b + 1])))) for a, b in zip(zc[:-1], zc[1:])]
+    bad = [te for te, e in ext if e < 0.9 * settled]     # end of each half period short of full swing
+    t_full = max(bad) if bad else t_ramp
+    return {"periods": max(0.0, (t_full - t_ramp) / period), "period": period, "amplitude": settled,
+            "t_full": float(t_full)}
+
+
+def wave_terms(path, i1, c_hand):
+    """Size the terms between the textbook law and the simulation from the schematic's internal
+    waveforms at one point: the clamp swing at D, the follower swing at the switch gates, the
+    switching threshold offset, the ramp's effective capacitance, the plate swing per half period."""
+    d = np.loadtxt(path)
+    t, s1, s2, d1, g2, g1 = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 9], d[:, 11]
+    keep = t > t[-1] * 0.4
+    t, s1, s2, d1, g1, g2 = t[keep], s1[keep], s2[keep], d1[keep], g1[keep], g2[keep]
+    dv_d = float(np.max(d1) - np.min(d1))
+    dv_g = float(np.max(g1) - np.min(g1))
+    # switching instants: OUTP-OUTN crossings; just before one, the rising plate is the off side
+    z = np.where(np.sign(g2[:-1] - g1[:-1]) != np.sign(g2[1:] - g1[1:]))[0]
+    vsg_on, vsg_sw, slopes, vc_jump = [], [], [], []
+    vc = s1 - s2
+    for a, b in zip(z[:-1], z[1:]):
+        seg = slice(a + (b - a) // 5, b - (b - a) // 5)
+        # during the ramp one plate holds (on side), the other rises at I1/C_eff
+        r1, r2 = np.ptp(s1[seg]), np.ptp(s2[seg])
+        on, off, g_on, g_off = (s1, s2, g1, g2) if r1 < r2 else (s2, s1, g2, g1)
+        vsg_on.append(float(np.median(on[seg] - g_on[seg])))
+        vsg_sw.append(float(np.max(off[a:b]) - np.median(g_off[seg])))
+        slopes.append(float(np.polyfit(t[seg], off[seg], 1)[0]))
+    half = float(np.median(np.diff(t[z])))
+    vc_pp = float(np.max(vc) - np.min(vc))
+    slope = float(np.median(slopes))
+    return {"dv_d": dv_d, "dv_g": dv_g, "vsg_on": float(np.median(vsg_on)), "vsg_switch": float(np.median(vsg_sw)),
+            "delta": float(np.median(vsg_on) - np.median(vsg_sw)), "c_eff": i1 / slope, "c_hand": c_hand,
+            "vc_pp": vc_pp, "ramp": slope * half, "half_period": half}
+
+
+def measure_view(run_dir, view):
+    """Every figure a view's runs support; absent benches are simply not in the result."""
+    out = {"corners": {}}
+    corners = {c["name"]: c for c in spec.corners("full", "all temps")}
+
+    def each(bench, tag="nom"):
+        for d in sorted(glob.glob(os.path.join(run_dir, view, f"{bench}.*.{tag}"))):
+            yield os.path.basename(d).split(".")[1], d, parse(os.path.join(d, "results.txt"))
+
+    # the clamp's law per corner: a single-device bench, the same device model for every view
+    laws = {}
+    for d in sorted(glob.glob(os.path.join(run_dir, "sch", "vco_clamp_dc.*.nom"))):
+        c = os.path.basename(d).split(".")[1]
+        laws[c] = clamp_law(parse(os.path.join(d, "results.txt")), float(corners[c]["temp"]))
+        if view == "sch":
+            out["corners"].setdefault(c, {})["clamp"] = laws[c]
+    for c, d, recs in each("vco_sweep"):
+        e = out["corners"].setdefault(c, {})
+        pts = [point(r) for r in recs if r.get("run") == "sweep"]
+        rep = [point(r) for r in recs if r.get("run") == "repeat"]
+        base = next((p for p in pts if abs(p["i"] - rep[0]["i"]) < 1e-15), None) if rep else None
+        if base is None and rep:
+            base = {"f": f_at([(p["i"], p["f"]) for p in pts], rep[0]["i"])}
+        e["sweep"] = {"points": pts, "trim": trim([(p["i"], p["f"]) for p in pts]),
+                      "trimmable_codes": trimmable_codes([(p["i"], p["f"]) for p in pts])}
+        if rep:
+            e["sweep"]["repeat"] = {"i": rep[0]["i"], "f_fine": rep[0]["f"], "f": base["f"],
+                                    "error_pct": abs(base["f"] / rep[0]["f"] - 1.0) * 100.0}
+        w = next((r for r in recs if r.get("run") == "wave"), None)
+        if w and c in laws:
+            h = hand_f(w["i"], corners[c]["cap"], laws[c])
+            e["sweep"]["terms"] = wave_terms(os.path.join(d, w["file"]), h["i1"], h["c"])
+            e["sweep"]["terms"].update(dv_hand=h["dv"], f_hand=h["f"], f_sim=rep[0]["f"] if rep else None)
+    for c, d, recs in each("vco_linearity"):
+        pts = [point(r) for r in recs if r.get("run") == "lin"]
+        lin = linearity([(p["i"], p["f"]) for p in pts])
+        lo, hi = pts[0], pts[-1]
+        out["corners"].setdefault(c, {})["linearity"] = {
+            "points": pts, **lin, "f_first": lo["f"], "f_last": hi["f"],
+            "supply_50k": lo["supply"], "supply_200k": hi["supply"],
+            "nw_per_khz_200k": hi["supply"] * float(corners[c]["vdd"]) / (hi["f"] * 1e-3) * 1e9}
+    for c, d, recs in each("vco_tuning"):
+        pts = sorted((point(r) for r in recs if r.get("run") == "tuning"), key=lambda p: p["i"])
+        code = int(next(r["code"] for r in recs if r.get("run") == "tuning"))
+        out["corners"].setdefault(c, {})["tuning"] = {"code": code, "k": trim_k(code), "i_lo": pts[0]["i"],
+                                                     "i_hi": pts[1]["i"], "f_lo": pts[0]["f"], "f_hi": pts[1]["f"]}
+    for c, d, recs in each("vco_startup"):
+        res = {}
+        for r in recs:
+            if r.get("run") == "startup":
+                res[f"{r['i']:.6g}"] = startup(os.path.join(d, r["file"]), r["t_ramp"])
+        out["corners"].setdefault(c, {})["startup"] = res
+    for c, d, recs in each("vco_drift"):
+        p = point(next(r for r in recs if r.get("run") == "drift"))
+        out["corners"].setdefault(c, {})["drift"] = {"temp": float(corners[c]["temp"]), **p}
+    # hand law beside every sweep point of the schematic corners that have their clamp law
+    for c, e in out["corners"].items():
+        if "sweep" in e:
+            law = laws.get(c)
+            if law:
+                for p in e["sweep"]["points"]:
+                    p["f_hand"] = hand_f(p["i"], corners[c]["cap"], law)["f"]
+    drift = {e["drift"]["temp"]: e["drift"]["f"] for e in out["corners"].values() if "drift" in e}
+    if {-40.0, 27.0, 125.0} <= set(drift):
+        out["drift"] = {"f": drift, "pct": (max(drift.values()) - min(drift.values())) / drift[27.0] * 100.0,
+                        "sense": "rises" if drift[125.0] > drift[-40.0] else "falls"}
+    corner = mc_corner(run_dir, view, "vco_linearity", "mc")
+    if corner:
+        recs = load_parts(run_dir, view, "vco_linearity", corner, "mc")
+        samples = {}
+        for seed in sorted({int(r["seed"]) for r in recs}):
+            pts = sorted((point(r) for r in recs if r.get("run") == "lin" and int(r["seed"]) == seed),
+                         key=lambda p: p["i"])
+            curve = [(p["i"], p["f"]) for p in pts]
+            samples[seed] = {**linearity(curve), "f_mid": pts[len(pts) // 2]["f"],
+                             "duty": float(np.mean([p["duty"] for p in pts])),
+                             "trimmable_codes": trimmable_codes(curve), "trim": trim(curve)}
+        fm = np.array([s["f_mid"] for s in samples.values()])
+        out["mc"] = {"corner": corner, "samples": samples, "f_mid_mean": float(fm.mean()),
+                     "f_mid_sigma_pct": float(fm.std(ddof=1) / fm.mean() * 100.0) if len(fm) > 1 else 0.0,
+                     "linearity_worst": max(s["linearity"] for s in samples.values()),
+                     "duty_worst": max(abs(s["duty"] - 0.5) for s in samples.values()) + 0.5,
+                     "all_trimmable": all(s["trimmable_codes"] for s in samples.values())}
+    return out
+
+
+def figure(view, rid):
+    """Worst measured value of a vco row in one view's measurements, or None."""
+    cs = view.get("corners", {})
+    if rid == "vco_f_low":
+        v = [e["tuning"]["f_lo"] * 1e-3 for e in cs.values() if "tuning" in e]
+        return max(v) if v else None
+    if rid == "vco_f_high":
+        v = [e["tuning"]["f_hi"] * 1e-3 for e in cs.values() if "tuning" in e]
+        return min(v) if v else None
+    if rid == "vco_linearity":
+        v = [e["linearity"]["linearity"] for e in cs.values() if "linearity" in e]
+        if view.get("mc"):
+            v.append(view["mc"]["linearity_worst"])
+        return max(v) if v else None
+    if rid == "vco_drift":
+        return view["drift"]["pct"] if view.get("drift") else None
+    return None
+
+
+def supply_part(block_meas):
+    """The VCO's share of core_current: its worst whole current at 200 kHz over the schematic corners."""
+    v = [e["linearity"]["supply_200k"] for e in block_meas.get("sch", {}).get("corners", {}).values()
+         if "linearity" in e]
+    return f"VCO {max(v) * 1e6:.3f} uA at 200 kHz at its worst corner (control current included)" if v else ""
+
+
+# ---- report sections ----------------------------------------------------------------------------
+
+def plot(bm, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.6))
+    for view, style in (("sch", "o-"), ("pex", "x--")):
+        for c, e in sorted(bm.get(view, {}).get("corners", {}).items()):
+            s = e.get("sweep")
+            if not s:
+                continue
+            i = [p["i"] * 1e9 for p in s["points"]]
+            line, = ax.plot(i, [p["f"] * 1e-3 for p in s["points"]], style, ms=3, lw=1, label=f"{view} {c}")
+            if view == "sch" and all("f_hand" in p for p in s["points"]):
+                ax.plot(i, [p["f_hand"] * 1e-3 for p in s["points"]], ":", color=line.get_color(), lw=1)
+    for f in (F_LOW, F_HIGH):
+        ax.axhline(f * 1e-3, color="r", lw=0.8)
+    for i in (COND["vco_i_lo"], COND["vco_i_hi"]):
+        ax.axvline(i * 1e9, color="0.5", lw=0.8)
+    ax.set_xscale("log"); ax.set_yscale("log")
+    ax.set_xlabel("control current I_ctl [nA]  (grey: I_lo, I_hi at code 8)")
+    ax.set_ylabel("f [kHz]  (red: 50, 200 kHz; dotted: hand I1/(4*C*dV))")
+    ax.grid(alpha=.3, which="both")
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("vco: f against control current")
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def _f(x, scale=1.0, fmt="{:.1f}"):
+    return "-" if x is None else fmt.format(x * scale)
+
+
+def report(bm, run_dir, out_dir, mode):
+    """vco's own report sections (markdown lines) and its plot, from its measurements bm."""
+    png = os.path.join(out_dir, "vco_f_vs_i.png")
+    plot(bm, png)
+    sch, pex = bm["sch"], bm.get("pex", {})
+    m = mirror_ratios(netlist.instances(SCH, CELL))
+    lim = spec.limits("vco")
+    L = [f"Conditions (spec/conditions.csv, spec/corners.csv): VDD 3.3 V, 27 C; control range at code 8 "
+         f"[{COND['vco_i_lo']*1e9:g}, {COND['vco_i_hi']*1e9:g}] nA, trim k(code) = (1+{COND['vco_trim_lsb']:g})^(code-"
+         f"{COND['vco_trim_code_nom']:g}) over codes 0..{len(codes())-1} (design values until the reference's trim "
+         f"replaces them); netlist: I1 = {m['i1']:g} x I_ctl, pull-down Ip = {m['ip']:g} x I_ctl, "
+         f"C_timing cap_cmim {m['cap_w']*1e6:g} x {m['cap_l']*1e6:g} um. Each frequency point: 8 periods from the "
+         f"3rd rising zero crossing of V(OUTP)-V(OUTN), max step 1/{COND['vco_steps_per_period']:g} of the slowest "
+         f"expected period, reltol {COND['vco_reltol']:g}. The cell's devices depend on cornerMOShv and cornerCAP "
+         "(no rppd): its corner matrix is mos x cap (spec/blocks.csv).", ""]
+    L += ["## f against control current, with the hand law", "",
+          "Hand: f = I1/(4*C*dV) (ref 000_683f865c993cb302.txt eq. 9-43) with I1 from I_ctl and the netlist's "
+          "mirror ratios, C from the netlist's w, l and the corner's cmim densities (flow/kit.py), and "
+          "dV = n*UT*ln(I_clamp/I0), I_clamp = 2*I1 - Ip, n and I0 fitted to the clamp device alone "
+          "(benches/vco_clamp_dc.spice) at that corner.", "",
+          "| view | corner | n | I0 [A] | f at each I_ctl [kHz] (sim / hand) | sim/hand min..max | repeat error [%] |",
+          "|---|---|---|---|---|---|---|"]
+    for view, name in ((sch, "sch"), (pex, "pex")):
+        for c, e in sorted(view.get("corners", {}).items()):
+            s = e.get("sweep")
+            if not s:
+                continue
+            law = (sch["corners"].get(c) or {}).get("clamp") or {}
+            r = [p["f"] / p["f_hand"] for p in s["points"] if "f_hand" in p]
+            pts = ", ".join(f"{p['i']*1e9:g} nA: {p['f']*1e-3:.1f}" + (f"/{p['f_hand']*1e-3:.1f}" if "f_hand" in p else "")
+                            for p in s["points"])
+            L.append(f"| {name} | {c} | {_f(law.get('n'), 1, '{:.3f}')} | {_f(law.get('i0'), 1, '{:.3g}')} | {pts} | "
+                     f"{(f'{min(r):.3f}..{max(r):.3f}') if r else '-'} | "
+                     f"{_f((s.get('repeat') or {}).get('error_pct'), 1, '{:.3f}')} |")
+    L += ["", f"![f against I_ctl]({os.path.basename(png)})", ""]
+    if pex.get("corners"):
+        L += ["### Schematic against extracted layout (Magic RC extraction)", "",
+              "| corner | I_ctl [nA] | f schematic [kHz] | f extracted [kHz] | shift [%] |", "|---|---|---|---|---|"]
+        for c, e in sorted(pex["corners"].items()):
+            s0 = (sch["corners"].get(c) or {}).get("sweep")
+            if not (s0 and e.get("sweep")):
+                continue
+            for p, q in zip(s0["points"], e["sweep"]["points"]):
+                L.append(f"| {c} | {p['i']*1e9:g} | {p['f']*1e-3:.2f} | {q['f']*1e-3:.2f} | {(q['f']/p['f']-1)*100:+.2f} |")
+        L.append("")
+    t = (sch["corners"].get("tt") or {}).get("sweep", {}).get("terms")
+    if t:
+        fac = {"clamp drop (hand dV / clamp swing at D)": t["dv_hand"] / t["dv_d"],
+               "level shift (clamp swing / follower swing at the switch gates; the followers' and switches' "
+               "wells are tied to their sources, so the switch's body effect is designed out: this is what is left)":
+                   t["dv_d"] / t["dv_g"],
+               "switching threshold offset (follower swing / the timing capacitor's half swing: the off switch "
+               "starts to conduct before its Vsg reaches the on switch's, lifts its own drain off the pull-down "
+               "and with it, through the follower, the on switch's gate and source, so the capacitor turns "
+               "short of the full swing)": t["dv_g"] / (t["vc_pp"] / 2.0),
+               "parasitic capacitance (C / the ramp's effective C = I1 / slope)": t["c_hand"] / t["c_eff"],
+               "transition (capacitor swing / ramp over a half period)": t["vc_pp"] / t["ramp"]}
+        prod = 1.0
+        for v in fac.values():
+            prod *= v
+        L += ["### Why simulation and hand differ (tt, schematic, at the repeat point "
+              f"{(sch['corners']['tt']['sweep']['repeat']['i'])*1e9:g} nA)", "",
+              f"Sized from the cell's internal waveforms (benches/vco_wave_sch.ctl): clamp swing {t['dv_d']*1e3:.1f} mV "
+              f"(hand dV {t['dv_hand']*1e3:.1f} mV), follower swing {t['dv_g']*1e3:.1f} mV, on-switch Vsg "
+              f"{t['vsg_on']*1e3:.0f} mV against {t['vsg_switch']*1e3:.0f} mV at the take-over, capacitor swing "
+              f"{t['vc_pp']*1e3:.0f} mV pp, effective C {t['c_eff']*1e15:.1f} fF against {t['c_hand']*1e15:.1f} fF.", "",
+              "| term | factor on f (sim / hand) |", "|---|---|"]
+        L += [f"| {k} | {v:.4f} |" for k, v in fac.items()]
+        L += [f"| product of the terms | {prod:.4f} |",
+              f"| simulated / hand | {t['f_sim'] / t['f_hand']:.4f} |", ""]
+    L += ["## Linearity, trim and tuning per corner", "",
+          f"Linearity: least-squares line of f against I_ctl on {spec.runsize('vco_lin_points', mode)} points uniform "
+          "between the corner's I(50 kHz) and I(200 kHz) (from the corner's sweep); worst deviation in % of the "
+          "local f (gated by vco_linearity) and in % of 200 kHz. Trim: the code whose range [k*I_lo, k*I_hi] "
+          "best covers 50..200 kHz on the corner's sweep (flow/block_vco.py trim); vco_f_low and vco_f_high are "
+          "simulated at that code's currents.", "",
+          "| view | corner | grid f ends [kHz] | linearity [% local f] | [% of 200 kHz] | trim code (k) | codes that "
+          "cover | f(k*I_lo) [kHz] | f(k*I_hi) [kHz] | supply at 50 / 200 kHz [nA] | nW/kHz at 200 kHz |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for view, name in ((sch, "sch"), (pex, "pex")):
+        for c, e in sorted(view.get("corners", {}).items()):
+            li, tu, sw = e.get("linearity"), e.get("tuning"), e.get("sweep")
+            if not (li or tu):
+                continue
+            cov = sw["trimmable_codes"] if sw else []
+            L.append(f"| {name} | {c} | {_f(li and li['f_first'], 1e-3)} .. {_f(li and li['f_last'], 1e-3)} | "
+                     f"{_f(li and li['linearity'], 1, '{:.2f}')} | {_f(li and li['of_top'], 1, '{:.2f}')} | "
+                     f"{tu['code'] if tu else '-'} ({_f(tu and tu['k'], 1, '{:.3f}')}) | "
+                     f"{(str(min(cov)) + '..' + str(max(cov))) if cov else 'none'} | {_f(tu and tu['f_lo'], 1e-3)} | "
+                     f"{_f(tu and tu['f_hi'], 1e-3)} | {_f(li and li['supply_50k'], 1e9, '{:.0f}')} / "
+                     f"{_f(li and li['supply_200k'], 1e9, '{:.0f}')} | {_f(li and li['nw_per_khz_200k'], 1, '{:.2f}')} |")
+    codes_used = [e["tuning"]["code"] for e in sch.get("corners", {}).values() if "tuning" in e]
+    if codes_used:
+        L += ["", f"Process needs codes {min(codes_used)}..{max(codes_used)} of 0..{len(codes())-1} on the schematic corners run."]
+    mc = sch.get("mc")
+    if mc:
+        sig = mc["f_mid_sigma_pct"] / 100.0
+        span = 3 * sig / math.log(1 + COND["vco_trim_lsb"])
+        seeds = sorted(int(k) for k in mc["samples"])
+        L += [f"Monte Carlo at {mc['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, kit *_mismatch "
+              f"sections): f at the grid's middle point mean {mc['f_mid_mean']*1e-3:.2f} kHz, sigma "
+              f"{mc['f_mid_sigma_pct']:.2f} %; 3 sigma of mismatch needs +-{span:.2f} codes on top of process; worst "
+              f"linearity {mc['linearity_worst']:.2f} %; worst duty cycle {mc['duty_worst']*100:.2f} %; every sample "
+              f"trimmable into range (from its own f(I), extended log-log below the grid): "
+              f"{'yes' if mc['all_trimmable'] else 'NO'}.", ""]
+        L += ["| seed | linearity [%] | f mid [kHz] | duty [%] | trim code | codes that cover |", "|---|---|---|---|---|---|"]
+        for k in seeds:
+            s = mc["samples"][k] if k in mc["samples"] else mc["samples"][str(k)]
+            cov = s["trimmable_codes"]
+            L.append(f"| {k} | {s['linearity']:.2f} | {s['f_mid']*1e-3:.2f} | {s['duty']*100:.2f} | {s['trim']['code']} | "
+                     f"{(str(min(cov)) + '..' + str(max(cov))) if cov else 'none'} |")
+        L.append("")
+    L += ["## Start-up, supply, drift", "",
+          f"Start-up: VDD and I_ctl ramp from 0 in {COND['vco_t_ramp']*1e6:g} us, no initial condition, no kick; "
+          f"periods after the ramp until every half period reaches 90 % of the settled swing (limit "
+          f"{lim['vco_startup_periods']['value']:g}, spec/limits.csv), at k(0)*I_lo and k(15)*I_hi.", "",
+          "| view | corner | I_ctl [nA]: periods to full swing (settled differential amplitude [mV]) |", "|---|---|---|"]
+    for view, name in ((sch, "sch"), (pex, "pex")):
+        for c, e in sorted(view.get("corners", {}).items()):
+            if "startup" in e:
+                L.append(f"| {name} | {c} | " + "; ".join(
+                    f"{float(i)*1e9:.1f}: " + ("no oscillation" if r is None else f"{r['periods']:.2f} ({r['amplitude']*1e3:.0f})")
+                    for i, r in e["startup"].items()) + " |")
+    sup = [(c, e["linearity"]["supply_200k"]) for c, e in sch.get("corners", {}).items() if "linearity" in e]
+    if sup:
+        c, w = max(sup, key=lambda x: x[1])
+        L += ["", f"Supply at 200 kHz (whole VCO, control current included): worst {w*1e9:.0f} nA at {c} "
+              f"(limit {lim['vco_supply_200k']['value']*1e9:g} nA, goal 500 nA). The VCO's part of core_current."]
+    dr = sch.get("drift")
+    if dr:
+        L += ["", f"Drift at I_ctl = {COND['vco_i_drift']*1e9:g} nA, code 8: "
+              + ", ".join(f"{t:g} C {f*1e-3:.2f} kHz" for t, f in sorted((float(a), b) for a, b in dr["f"].items()))
+              + f"; (max - min)/f(27 C) = {dr['pct']:.2f} % (f {dr['sense']} with temperature: the clamp's dV "
+              "falls with temperature, since its Vgs at fixed current has a negative tempco)."]
+    L.append("")
+    return L

@@ -4,16 +4,30 @@ A test-chip tile on IHP SG13G2 for a sub-10 uA loop front end (3.3 V devices onl
 with its binding specification table, is `../shared/BRIEF.md`; its reference documents are in
 `../shared/refs/` (index `INDEX.md`).
 
-This landing carries the spine of the flow on the first block, `gilbert_pd`, the CMOS Gilbert-cell
-phase detector / balanced modulator in weak inversion: schematic, benches over corners and Monte
-Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS, Magic RC extraction
-and post-layout benches, with every gate failing the build on a miss.
+Two blocks run through one flow, each from netlist to extracted layout: schematic, benches over
+corners and Monte Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS,
+layout rule scripts, Magic RC extraction and post-layout benches, with every gate failing the
+build on a miss:
+
+| block | what | report |
+|---|---|---|
+| `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion | `reports/pd.md` |
+| `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz, about 0.4 uA | `reports/vco.md` |
+
+A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
+corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
+`block`), its runs in `spec/benches.csv`, its benches in `benches/`, its `layout/<block>.tcl`, and
+its own measurement code `flow/block_<block>.py` (figures, hand analysis, report sections).
+Nothing else in the flow names a block.
 
 ## Two commands (a fresh machine of the `chip` kind)
 
-    export PDK=ihp-sg13g2 && make          # the main job: PD benches (short form: tt + two extremes),
-                                           # layout, DRC, LVS, extraction, post-layout benches, report
+    export PDK=ihp-sg13g2 && make          # the main job, every block: benches (short form: tt + two
+                                           # extremes), layout, DRC, LVS, layout rules, extraction,
+                                           # post-layout benches, reports
     export PDK=ihp-sg13g2 && make test     # all of the above, the planted faults and the pytest suite
+
+`make BLOCK=vco ...` runs one block (its rows, faults and report only).
 
 Both install what they need first: `flow/deps.sh` makes the project's Python environment `.venv/`
 (with the `python3` first on PATH, pyenv's 3.11 or Debian's 3.13) holding the pins of
@@ -21,8 +35,9 @@ Both install what they need first: `flow/deps.sh` makes the project's Python env
 flow's Python in `.venv/` (only the standard-library `flow/spec.py` questions at parse time run
 with plain `python3`). deps.sh is idempotent: about 1 s when all is there. `.ci/run` calls
 `flow/deps.sh` and `make test`, and prints the unmet list.
-`make MODE=full` runs the full form (19 phases, 40 Monte Carlo samples, five corner sets) and
-writes the committed report `reports/pd.md` with its plot.
+`make MODE=full` runs the full form (every mos x res or mos x cap corner a block depends on: 15
+sets at 27 C, plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples) and
+writes the committed reports `reports/*.md` with their plots.
 The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
 missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
@@ -30,11 +45,11 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason), `corners.csv` corner sets, `runs.csv` run sizes, phases and seeds, `conditions.csv` bench conditions (bias, drive levels, tones: the benches and the hand analysis read them), `unmet.csv` the unmet ledger, `release.csv` |
-| `cells/gilbert_pd/` | schematic netlist (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments, Monte Carlo, corner selectors per view, the run whose results it needs), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds and sweep grids, `conditions.csv` bench conditions and design values (bias, drive levels, tones, the VCO's control range and trim law: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `unmet.csv` the unmet ledger, `release.csv` |
+| `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off; `measure.py` figures and hand analysis; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
@@ -63,8 +78,8 @@ Verilator, Icarus, xschem. Nothing was substituted. What `flow/deps.sh` does:
 
 ## Status
 
-The unmet list (printed by CI, and at the end of `reports/pd.md`) holds every binding row not yet
-met, including the rows of blocks not yet built (VCO, reference), and every planted fault not yet
+The unmet list (printed by CI, and at the end of every report) holds every binding row not yet
+met, including the rows of blocks not yet built (the reference), and every planted fault not yet
 caught. It must equal the committed ledger `spec/unmet.csv` (row or fault, brief value, limit, the
 shift a fault may cause, why, what will close it): `make report` fails on any difference, so a met
 row that regresses, a row met but still in the ledger, or a fault that moves a row more than its
