@@ -1,5 +1,5 @@
 # vco -- Magic Tcl layout of the source-coupled multivibrator VCO.
-# Schematic: cells/vco/vco.spice (pins VDD VSS ICTL OUTP OUTN; 14 hv MOS + cap_cmim XCT).
+# Schematic: cells/vco/vco.spice (pins VDD VSS ICTL OUTP OUTN; 15 hv MOS + cap_cmim XCT).
 # Run inside Magic with the kit rcfile (flow/layout.tcl does that). Leaves the cell
 # "vco" loaded and its key coordinates in ::vco::geom, so fault scripts need not
 # hard-code numbers.
@@ -16,8 +16,12 @@
 #              tied to its source S1 / OUTP) and the clamp MC1; right column mirrored (MS2, MF2,
 #              MC2). MS and MF have gate contacts at both ends; the upper one of MS rises on
 #              Metal2 to the cross-coupling track, the lower one of MF drops to the D riser.
-#   bottom     VSS tie strip, row N1 = MD1 | MN1 | MD2, row N2 (flipped, gates up) = MN0 (nf 2),
-#              their ICTL gate straps joined by one Metal1 plate, VSS tie strip (VSS pin).
+#   bottom     VSS tie strip, row N1 = MD1 | MN1 | MD2 (MD W 1 L 8 at x = -/+13.18, drains
+#              outermost at -/+17.37; MN1 W 2 L 16 centred, 0.5 um higher so all three gate
+#              straps line up), row N2 (flipped, gates up) = MN0 (nf 2 x W 2, L 16, centred,
+#              drains at -/+16.38), their ICTL gate straps joined by one Metal1 plate, VSS tie
+#              strip (VSS pin). The mid and bottom VSS strips are joined by one Metal3 wire at
+#              x = 0 (via MN0's source). Cell 35.86 x 35.87 um (y -17.47 .. 18.4).
 #   Device S/D strips are Metal1+Metal2 (kit generator); nets run on Metal3 tracks (horizontal)
 #   and Metal4 risers (vertical). S1 / S2 risers at x = -/+10 land on the plate tabs
 #   (TopMetal1 tab west through TopVia1, Metal5 tab east). PB rises at the west edge.
@@ -65,8 +69,9 @@ proc vco::draw {} {
     set P8b [mos pmos 2 8 2]          ;# MI1, MI2: W 4 = 2 x 2, L 8
     set PS  [mos pmos 4 1 1 1]        ;# MS1, MS2: W 4 L 1, own guard ring / n-well
     set PF  [mos pmos 1 0.5 1 1]      ;# MF1, MF2: W 1 L 0.5, own guard ring / n-well
-    set N8a [mos nmos 1 8 1]          ;# MN1, MD1, MD2: W 1 L 8
-    set N8b [mos nmos 1 8 2]          ;# MN0: W 2 = 2 x 1, L 8
+    set N8a [mos nmos 1 8 1]          ;# MD1, MD2: W 1 L 8
+    set N16a [mos nmos 2 16 1]        ;# MN1: W 2 L 16
+    set N16b [mos nmos 2 16 2]        ;# MN0: W 4 = 2 x 2, L 16
     set NC  [mos nmos 4 1 1]          ;# MC1, MC2: W 4 L 1
     set CAP [cell cap_cmim w 12 l 12] ;# XCT
 
@@ -78,8 +83,9 @@ proc vco::draw {} {
     # rows (device centre lines)
     set yP1 15.75                 ;# P1: strips y-0.835..y+1.025, gate strap below
     set yP2 12.45                 ;# P2 flipped: strap above, 0.95 um of ThickGateOx gap to P1
-    set yN1 -11.4                 ;# N1: gate strap below
-    set yN2 -13.7                 ;# N2 flipped: strap above
+    set yN1 -12.4                 ;# N1 (MD1/MD2, W 1): gate strap below; MN1 (W 2) sits 0.5
+    set yMN1 [expr {$yN1 + 0.5}]  ;#   higher so that all three straps line up
+    set yN2 -15.2                 ;# N2 flipped (W 2): strap above
     # middle block
     set ys 5.35                   ;# MS1/MS2: n-well 1.99..8.71, 2.0 below the VDD well
     set yf -1.87                  ;# MF1/MF2: n-well -3.73..-0.01, 2.0 below the MS wells
@@ -102,7 +108,7 @@ proc vco::draw {} {
     set xE 17.93                  ;# cell half width (VDD well edge)
     set ymid_t -9.56              ;# mid VSS tie strip activ -10.0..-9.56
     set ymid [expr {$ymid_t - 0.22}]
-    set ybot_t -15.0              ;# bottom VSS tie strip activ -15.44..-15.0
+    set ybot_t -17.0              ;# bottom VSS tie strip activ -17.44..-17.0
     set ybot [expr {$ybot_t - 0.22}]
 
     # ---------------- devices ----------------
@@ -113,11 +119,11 @@ proc vco::draw {} {
     lay::place $P8a MI4 -9.18 $yP2 v
     lay::place $P8a MP0  0.0  $yP2 v
     lay::place $P8a MI3  9.18 $yP2 180
-    # bottom rows: MD1 -13.37 D, -4.99 S; MN1 -4.19 D, 4.19 S; MN0 -8.38 D, 0 S, 8.38 D
-    lay::place $N8a MD1 -9.18 $yN1
-    lay::place $N8a MN1  0.0  $yN1
-    lay::place $N8a MD2  9.18 $yN1 h
-    lay::place $N8b MN0  0.0  $yN2 v
+    # bottom rows: MD1 -17.37 D, -8.99 S; MN1 -8.19 D, 8.19 S; MN0 -16.38 D, 0 S, 16.38 D
+    lay::place $N8a MD1 -13.18 $yN1
+    lay::place $N16a MN1  0.0  $yMN1
+    lay::place $N8a MD2  13.18 $yN1 h
+    lay::place $N16b MN0  0.0  $yN2 v
     # middle: left side as drawn, right side mirrored
     foreach {sx n mir} {-1 1 0 1 2 1} {
         lay::place $PS MS$n [expr {$sx * $xs}] $ys [orient $mir -1]
@@ -246,7 +252,7 @@ proc vco::draw {} {
         lay::via via3 $x_o $ytrk
         # D riser: MD drain (row N1) up to the MS drain
         set ydn [expr {$yN1 - 0.15}]  ;# via pad 0.21 clear of the gate strap corner (M2.b)
-        set mdD [expr {$sx * 13.37}]
+        set mdD [expr {$sx * 17.37}]
         lay::via via2 $mdD $ydn
         lay::hwire m3 $mdD $x_d $ydn 0.3
         lay::via via3 $x_d $ydn
@@ -262,28 +268,28 @@ proc vco::draw {} {
     # guard ring to the mid strip
     foreach x {-3.0 3.0} { lay::vwire m1 $x $ymid_t [expr {-$ro + 0.01}] 0.3 }
     # N1 sources (VSS) up to the mid strip; MN0 source down to the bottom strip
-    foreach x {-4.99 4.19 4.99} {
+    foreach x {-8.99 8.19 8.99} {
         lay::rect m1 [expr {$x - 0.15}] [expr {$yN1 + 0.5}] [expr {$x + 0.15}] [expr {$ymid_t - 0.44}]
     }
-    lay::rect m1 -0.15 [expr {$ybot_t}] 0.15 [expr {$yN2 - 0.5}]
-    # strips joined at both edges on Metal2
-    foreach x {-17.4 17.4} {
-        lay::via via1 $x $ymid
-        lay::via via1 $x $ybot
-        lay::vwire m2 $x [expr {$ybot - 0.15}] [expr {$ymid + 0.15}] 0.3
-    }
+    lay::rect m1 -0.15 [expr {$ybot_t}] 0.15 [expr {$yN2 - 1.0}]
+    # mid strip joined to MN0's source (and so to the bottom strip) by one Metal3 wire at
+    # x = 0 over the MN1 gate and the ICTL plate (the MD drain strips now sit at the edges)
+    set yS0 [expr {$yN2 - 0.3}]
+    lay::stack 0 $ymid 1 3
+    lay::vwire m3 0 $yS0 $ymid 0.3
+    lay::via via2 0 $yS0
     # ICTL plate: the N1 straps (below N1) and the flipped N2 straps (above N2)
-    set ic_y1 [expr {$yN2 + 0.52}]
+    set ic_y1 [expr {$yN2 + 1.02}]
     set ic_y2 [expr {$yN1 - 0.52}]
-    lay::rect m1 -$xE $ic_y1 13.12 $ic_y2
+    lay::rect m1 -$xE $ic_y1 16.53 $ic_y2
     # MN0 is the diode: both drain strips join the plate
-    foreach x {-8.38 8.38} {
-        lay::rect m1 [expr {$x - 0.15}] [expr {$yN2 + 0.3}] [expr {$x + 0.15}] $ic_y1
+    foreach x {-16.38 16.38} {
+        lay::rect m1 [expr {$x - 0.15}] [expr {$yN2 + 0.8}] [expr {$x + 0.15}] $ic_y1
     }
     # PB: MN1 drain -> Metal3 west -> Metal4 riser -> the PB plate between P1 and P2
     set tPB [expr {$yN1 + 0.42}]
-    lay::via via2 -4.19 $tPB
-    lay::hwire m3 [expr {$xPB - 0.15}] -4.04 $tPB 0.3
+    lay::via via2 -8.19 $tPB
+    lay::hwire m3 [expr {$xPB - 0.15}] -8.04 $tPB 0.3
     lay::via via3 $xPB $tPB
     set ypb [expr {$pb_y1 + 0.38}]   ;# pads 0.43 below the P1 Metal2 gate straps
     lay::vwire m4 $xPB [expr {$tPB - 0.15}] [expr {$ypb + 0.2}] 0.3
@@ -302,7 +308,7 @@ proc vco::draw {} {
         s_riser_x $xS d_riser_x $xD out_riser_x $xO pb_x $xPB \
         outp_y $yOUTP outn_y $yOUTN half_width $xE \
         top [expr {$ytap2 + 0.43}] bottom [expr {$ybot_t - 0.44}] \
-        yP1 $yP1 yP2 $yP2 yN1 $yN1 yN2 $yN2]
+        yP1 $yP1 yP2 $yP2 yN1 $yN1 yMN1 $yMN1 yN2 $yN2]
 
     select top cell
     lay::setbox 0 0 0 0

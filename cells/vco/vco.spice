@@ -22,9 +22,12 @@
 *                | D1                                   | D2
 *              MC1 || MD1                             MC2 || MD2        ICTL -> MN0 (diode)
 .subckt vco VDD VSS ICTL OUTP OUTN
-* nmos mirror from the control pin: unit W=1 L=8 (weak inversion over the whole control range)
-XMN0 ICTL ICTL VSS VSS sg13_hv_nmos w=2u l=8u ng=2 m=1
-XMN1 PB   ICTL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
+* nmos mirror from the control pin. MN0/MN1 set I1 (the charging current) and dominate the
+* frequency's mismatch: at W=2 L=8 per unit they gave sigma(f) 4.6 % over 8 seeds, at 4x the area
+* (W=2 L=16 per finger) 2.5 %, which keeps 3 sigma of mismatch within about 1.3 trim codes.
+* The pull-downs MD1/MD2 only set the clamp current's share (0.1 % of f per % of Ip): W=1 L=8.
+XMN0 ICTL ICTL VSS VSS sg13_hv_nmos w=4u l=16u ng=2 m=1
+XMN1 PB   ICTL VSS VSS sg13_hv_nmos w=2u l=16u ng=1 m=1
 XMD1 D1   ICTL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
 XMD2 D2   ICTL VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
 * pmos mirror: MP0 carries I_ctl/2; the charging sources I1 = I_ctl (two units), followers I_ctl/2
