@@ -2,7 +2,7 @@
 #   make          benches (short form: tt + two extremes), layout, DRC, LVS, layout rule scripts,
 #                 extraction, post-layout benches, check and report, for every block
 #   make test     all of that, the planted faults, and the pytest suite (what .ci/run calls)
-#   make BLOCK=vco ...   one block (its rows, faults and report only)
+#   make BLOCK=vco ...   one block (its rows, faults and report only; make test always runs all)
 #   make MODE=full ...   the full form: every corner of the block's matrix, 40 Monte Carlo samples
 # A block is its folder cells/<block>/, its rows in spec/spec.csv, its runs in spec/benches.csv,
 # its layout/<block>.tcl and its measurement functions (flow/block_<block>.py); nothing here
@@ -137,13 +137,20 @@ list-runs:
 	@$(foreach r,$(RUNLIST),echo '$(r)';)
 
 # ---- measurements -> spec check -> report and the one unmet list ---------------------------
-$(R)/measurements.json: $(foreach b,$(BLOCK),$(RUNS_$(b)) $(FAULT_RESULTS_$(b)) $(SIGNOFF_$(b))) \
-		flow/measure.py $(wildcard flow/block_*.py) flow/kit.py flow/netlist.py $(FAULT_CSV)
-	$(PYTHON) flow/measure.py $(R) $(BLOCK)
-report: $(R)/measurements.json $(foreach b,$(BLOCK),$(REPORT_DIR)/$(b)_layout.png) spec/unmet.csv
+# one measurement file per block (make BLOCK=x leaves the others as they are); flow/report.py
+# merges those of the blocks asked into $(R)/measurements.json, which the check and the tests read
+define measure_block
+$(R)/measure/$(1).json: $(RUNS_$(1)) $(FAULT_RESULTS_$(1)) $(SIGNOFF_$(1)) flow/measure.py flow/block_$(1).py \
+		flow/kit.py flow/netlist.py $(FAULT_CSV)
+	$(PYTHON) flow/measure.py $(R) $(1)
+endef
+$(foreach b,$(BLOCK),$(eval $(call measure_block,$(b))))
+report: $(foreach b,$(BLOCK),$(R)/measure/$(b).json) $(foreach b,$(BLOCK),$(REPORT_DIR)/$(b)_layout.png) spec/unmet.csv
 	$(PYTHON) flow/report.py $(R) $(MODE) $(BLOCK)
 
-test: report
+# the suite holds every block: make test runs them all whatever BLOCK says
+test:
+	@$(MAKE) --no-print-directory report BLOCK="$(BLOCKS)"
 	$(PYTHON) -m pytest -q tests
 
 clean:

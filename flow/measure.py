@@ -3,7 +3,7 @@
 Generic readers live here (parse, load_parts, mc_corner, load_json, the sign-off results); the
 figures and hand analysis of a block are its own module flow/block_<block>.py, which provides
 measure_view(run_dir, view) (and figure(), report() for flow/check.py and flow/report.py).
-   python3 flow/measure.py RUN_DIR BLOCK... -> RUN_DIR/measurements.json
+   python3 flow/measure.py RUN_DIR BLOCK... -> RUN_DIR/measure/<block>.json each
 """
 import glob
 import importlib
@@ -96,9 +96,22 @@ def measure_block(run_dir, block):
     return out
 
 
-if __name__ == "__main__":
-    run_dir, blocks = sys.argv[1], sys.argv[2:] or list(spec.blocks())
-    res = {b: measure_block(run_dir, b) for b in blocks}
+def merge(run_dir, blocks):
+    """RUN_DIR/measurements.json: {block: measurements} of the blocks asked, from their files."""
+    res = {}
+    for b in blocks:
+        res[b] = load_json(os.path.join(run_dir, "measure", b + ".json"))
+        if res[b] is None:
+            raise FileNotFoundError(f"{run_dir}/measure/{b}.json: block {b} not measured")
     with open(os.path.join(run_dir, "measurements.json"), "w") as f:
         json.dump(res, f, indent=1)
-    print(f"measure: {', '.join(blocks)} -> {run_dir}/measurements.json")
+    return res
+
+
+if __name__ == "__main__":
+    run_dir, blocks = sys.argv[1], sys.argv[2:] or list(spec.blocks())
+    os.makedirs(os.path.join(run_dir, "measure"), exist_ok=True)
+    for b in blocks:
+        with open(os.path.join(run_dir, "measure", b + ".json"), "w") as f:
+            json.dump(measure_block(run_dir, b), f, indent=1)
+    print(f"measure: {', '.join(blocks)} -> {run_dir}/measure/")

@@ -14,7 +14,7 @@ import spec
 
 
 def main(run_dir, mode, blocks):
-    meas = measure.load_json(os.path.join(run_dir, "measurements.json"))
+    meas = measure.merge(run_dir, blocks)
     out_dir = "reports" if mode == "full" else run_dir
     os.makedirs(out_dir, exist_ok=True)
     for block in blocks:

@@ -14,8 +14,10 @@ BLOCK_OF = {b["bench"]: b["block"] for b in spec.benches()}
 
 
 def runs():
-    p = subprocess.run(["make", "-s", "list-runs", f"MODE={MODE}"], cwd=ROOT, env=kit_env(),
-                       capture_output=True, text=True, check=True)
+    # every block, whatever the make that runs pytest was told (its MAKEFLAGS would pass BLOCK on)
+    env = {k: v for k, v in kit_env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    p = subprocess.run(["make", "-s", "list-runs", f"MODE={MODE}", "BLOCK=" + " ".join(spec.blocks())],
+                       cwd=ROOT, env=env, capture_output=True, text=True, check=True)
     out = []
     for line in p.stdout.split():
         v, bench, corner, tag, dut, args = line.split("|")

@@ -27,7 +27,8 @@ Nothing else in the flow names a block.
                                            # post-layout benches, reports
     export PDK=ihp-sg13g2 && make test     # all of the above, the planted faults and the pytest suite
 
-`make BLOCK=vco ...` runs one block (its rows, faults and report only).
+`make BLOCK=vco ...` runs one block (its rows, faults and report only); `make test` always runs
+every block, since the suite holds them all.
 
 Both install what they need first: `flow/deps.sh` makes the project's Python environment `.venv/`
 (with the `python3` first on PATH, pyenv's 3.11 or Debian's 3.13) holding the pins of
