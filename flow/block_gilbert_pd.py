@@ -194,9 +194,7 @@ def spectrum(recs, carrier):
 def mirror_ratio(insts):
     """Tail mirror ratio from the netlist: the (W*m/L) of the device that drives TAIL from the
     IBIAS diode, over that of the diode (drain and gate on IBIAS)."""
-    def wl(i):
-        p = i["params"]
-        return p["w"] * p.get("m", 1.0) / p["l"]
+    wl = netlist.w_over_l
     diode = [i for i in insts if i["model"].endswith("nmos") and i["nodes"][0] == i["nodes"][1] == "IBIAS"]
     out = [i for i in insts if i["model"].endswith("nmos") and i["nodes"][1] == "IBIAS" and i["nodes"][0] == "TAIL"]
     if len(diode) != 1 or len(out) != 1:

@@ -10,6 +10,7 @@ ratios, C from the netlist's w and l and the kit's cmim densities, and dV from t
 weak-inversion law with n and I0 fitted to a single-device DC bench: none of them read back from
 the frequency simulation it is held against.
 """
+import functools
 import glob
 import math
 import os
@@ -92,7 +93,7 @@ def bench_args(bench, corner, dut, needs):
     """Extra KEY=value arguments of a run: sizes read from the netlist, or the grid and trim code
     from the results of the run it needs."""
     if bench == "vco_clamp_dc":
-        p = clamp_instance(netlist.instances(SCH, CELL))["params"]
+        p = bias_tree()["clamp"]["params"]
         return [f"VCO_CLAMP_W={p['w']:g}", f"VCO_CLAMP_L={p['l']:g}"]
     if bench == "vco_startup":
         lo, hi = trim_k(codes()[0]) * COND["vco_i_lo"], trim_k(codes()[-1]) * COND["vco_i_hi"]
@@ -147,42 +148,41 @@ def clamp_law(recs, temp):
             "fit_residual_mv": float(np.max(np.abs(v - (s * li + b))) * 1e3)}
 
 
-def mirror_ratios(insts):
-    """From the netlist: I1/I_ctl (charging source) and Ip/I_ctl (pull-down), through the ICTL
-    diode, the nmos that feeds the pmos diode, and the pmos whose drain is a timing-cap plate."""
-    def wl(i):
-        p = i["params"]
-        return p["w"] * p.get("m", 1.0) / p["l"]
+@functools.lru_cache(maxsize=None)
+def bias_tree(path=SCH):
+    """The VCO's bias devices found in its netlist by their connections (not by name): the ICTL
+    diode, the nmos that feeds the pmos diode, the pmos diode, the pmos sources it mirrors (the
+    charging source is the one whose drain is a timing-cap plate), the clamp and its pull-down,
+    and the timing capacitor. Read once per netlist."""
+    insts = netlist.instances(path, CELL)
     nmos = [i for i in insts if i["model"].endswith("nmos")]
     pmos = [i for i in insts if i["model"].endswith("pmos")]
     cap = next(i for i in insts if i["model"] == "cap_cmim")
     diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] == "ICTL")
     pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
-    feed = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == pdiode["nodes"][0])
-    src = next(i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i["nodes"][0] in cap["nodes"][:2])
+    mirrored = [i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i is not pdiode and i["nodes"][2] == "VDD"]
     clamp = clamp_instance(insts)
-    pull = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == clamp["nodes"][0])
-    return {"i1": wl(feed) / wl(diode) * wl(src) / wl(pdiode), "ip": wl(pull) / wl(diode),
-            "cap_w": cap["params"]["w"], "cap_l": cap["params"]["l"]}
+    return {"diode": diode, "pdiode": pdiode, "mirrored": mirrored, "cap": cap, "clamp": clamp,
+            "feed": next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == pdiode["nodes"][0]),
+            "source": next(i for i in mirrored if i["nodes"][0] in cap["nodes"][:2]),
+            "pull": next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == clamp["nodes"][0])}
+
+
+def mirror_ratios(path=SCH):
+    """From the netlist: I1/I_ctl (charging source) and Ip/I_ctl (pull-down), and the timing cap's w, l."""
+    t, wl = bias_tree(path), netlist.w_over_l
+    return {"i1": wl(t["feed"]) / wl(t["diode"]) * wl(t["source"]) / wl(t["pdiode"]),
+            "ip": wl(t["pull"]) / wl(t["diode"]),
+            "cap_w": t["cap"]["params"]["w"], "cap_l": t["cap"]["params"]["l"]}
 
 
 def hand_supply(i_ctl, path=SCH):
     """The whole VCO's current by hand: I_ctl into the pin, the leg that feeds the pmos diode, and
     every pmos current source the diode mirrors (the charging sources and the followers' sources),
     each at its W/L ratio in the netlist. The switches and pull-downs only pass these on."""
-    insts = netlist.instances(path, CELL)
-
-    def wl(i):
-        p = i["params"]
-        return p["w"] * p.get("m", 1.0) / p["l"]
-    nmos = [i for i in insts if i["model"].endswith("nmos")]
-    pmos = [i for i in insts if i["model"].endswith("pmos")]
-    diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] == "ICTL")
-    pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
-    feed = next(i for i in nmos if i["nodes"][1] == "ICTL" and i["nodes"][0] == pdiode["nodes"][0])
-    i_pb = i_ctl * wl(feed) / wl(diode)
-    mirrored = [i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i is not pdiode and i["nodes"][2] == "VDD"]
-    return i_ctl + i_pb + sum(i_pb * wl(i) / wl(pdiode) for i in mirrored)
+    t, wl = bias_tree(path), netlist.w_over_l
+    i_pb = i_ctl * wl(t["feed"]) / wl(t["diode"])
+    return i_ctl + i_pb + sum(i_pb * wl(i) / wl(t["pdiode"]) for i in t["mirrored"])
 
 
 def hand_f(i_ctl, cap_section, law, path=SCH):
@@ -190,7 +190,7 @@ def hand_f(i_ctl, cap_section, law, path=SCH):
     densities and the netlist's w, l; dV = n*UT*ln(I_clamp/I0) with the on-side clamp current
     I_clamp = 2*I1 - Ip (the on switch carries its own I1 and the other side's through C, the
     pull-down takes Ip) and n, I0 of the clamp's DC bench (law)."""
-    m = mirror_ratios(netlist.instances(path, CELL))
+    m = mirror_ratios(path)
     i1, ip = i_ctl * m["i1"], i_ctl * m["ip"]
     c = kit.cmim_capacitance(m["cap_w"], m["cap_l"], cap_section)
     dv = law["n"] * law["ut"] * math.log((2 * i1 - ip) / law["i0"])
@@ -399,7 +399,7 @@ def report(bm, run_dir, out_dir, mode):
     png = os.path.join(out_dir, "vco_f_vs_i.png")
     plot(bm, png)
     sch, pex = bm["sch"], bm.get("pex", {})
-    m = mirror_ratios(netlist.instances(SCH, CELL))
+    m = mirror_ratios()
     lim = spec.limits("vco")
     L = [f"Conditions (spec/conditions.csv, spec/corners.csv): VDD 3.3 V, 27 C; control range at code 8 "
          f"[{COND['vco_i_lo']*1e9:g}, {COND['vco_i_hi']*1e9:g}] nA, trim k(code) = (1+{COND['vco_trim_lsb']:g})^(code-"

@@ -44,8 +44,7 @@ def partial(meas, r):
     for block in spec.blocks():
         if block in meas and hasattr(block_module(block), "supply_part"):
             parts.append(block_module(block).supply_part(meas[block]))
-    missing = [b for b in ("iref",) if b not in spec.blocks()]
-    return "; ".join(parts + [f"{', '.join(missing)} not built"] if parts else [])
+    return "; ".join(parts + ["the rest of the core is not built"]) if parts else ""
 
 
 def in_scope(meas, block):

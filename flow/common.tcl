@@ -74,6 +74,21 @@ proc flow::runsize {item mode} {
 # A Tcl string as a JSON string literal (the flow steps write small JSON summaries).
 proc flow::jstr {s} { return [json::write string $s] }
 
+# The arguments of a sign-off step (drc, lvs, pex): exit 2 with the usage line unless argv holds
+# one per name; each is set in the caller, every file name but the cell's normalized, and the run
+# folder (the last) made.
+proc flow::step_args {script names} {
+    if {[llength $::argv] != [llength $names]} {
+        puts stderr "usage: tclsh flow/$script <[join $names {> <}]>"
+        exit 2
+    }
+    foreach n $names v $::argv {
+        upvar 1 $n var
+        set var [expr {$n eq "cell" ? $v : [file normalize $v]}]
+    }
+    file mkdir $var
+}
+
 # An empty folder for a tool run: an old result in it must never be read as this run's.
 proc flow::fresh_dir {dir} {
     file delete -force $dir

@@ -10,16 +10,9 @@
 # Writes <rundir>/drc.json {"cell","violations","by_rule","note","decks","options","density",
 # "seconds"}; exit 1 if violations > 0 or the deck produced no usable result.
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh flow/drc.tcl <gds> <topcell> <rundir>"
-    exit 2
-}
-lassign $argv gds cell rundir
 set flowdir [file dirname [file normalize [info script]]]
 source [file join $flowdir common.tcl]
-set gds [file normalize $gds]
-file mkdir $rundir
-set rundir [file normalize $rundir]
+flow::step_args drc.tcl {gds cell rundir}
 set json [file join $rundir drc.json]
 file delete -force $json
 

@@ -11,6 +11,7 @@ rppd (poly resistor, ref: $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
                      end, and the r3_cmc card's own width offset xw (in um, as r3_cmc applies it)
   R = rsh * l / (w + dw + xw) + 2 * rzspec / w
 """
+import functools
 import os
 import re
 
@@ -28,7 +29,13 @@ def models_dir():
 
 
 def _read(name):
-    with open(os.path.join(models_dir(), name)) as f:
+    # the kit is checked on every read (nokit); the file itself is read once
+    return _read_file(os.path.join(models_dir(), name))
+
+
+@functools.lru_cache(maxsize=None)
+def _read_file(path):
+    with open(path) as f:
         return f.read()
 
 

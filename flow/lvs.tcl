@@ -8,17 +8,9 @@
 # Writes <rundir>/lvs.json {"cell","match","devices_layout","devices_schematic","detail",...};
 # exit 1 on mismatch or on any failure.
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh flow/lvs.tcl <gds> <topcell> <schematic.spice> <rundir>"
-    exit 2
-}
-lassign $argv gds cell sch rundir
 set flowdir [file dirname [file normalize [info script]]]
 source [file join $flowdir common.tcl]
-set gds [file normalize $gds]
-set sch [file normalize $sch]
-file mkdir $rundir
-set rundir [file normalize $rundir]
+flow::step_args lvs.tcl {gds cell sch rundir}
 set json [file join $rundir lvs.json]
 file delete -force $json
 

@@ -52,3 +52,9 @@ def find(insts, name):
         if i["name"].lower() == name.lower():
             return i
     raise KeyError(name)
+
+
+def w_over_l(inst):
+    """A MOS instance's total W*m/L from its netlist parameters (mirror ratios by hand)."""
+    p = inst["params"]
+    return p["w"] * p.get("m", 1.0) / p["l"]

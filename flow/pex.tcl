@@ -9,17 +9,10 @@
 # <rundir>/pex.json holds the counts; the post-layout benches (make postlayout)
 # judge the extracted netlist. Exit non-zero on any failure.
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh flow/pex.tcl <gds> <topcell> <rundir>"
-    exit 2
-}
-lassign $argv gds cell rundir
 set flowdir [file dirname [file normalize [info script]]]
 source [file join $flowdir common.tcl]
+flow::step_args pex.tcl {gds cell rundir}
 set root [file dirname $flowdir]
-set gds [file normalize $gds]
-file mkdir $rundir
-set rundir [file normalize $rundir]
 set out [file join $rundir $cell.pex.spice]
 set json [file join $rundir pex.json]
 file delete -force $out $json

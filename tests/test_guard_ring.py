@@ -178,3 +178,13 @@ def test_the_planted_gap_fails_as_not_closed():
     res = load(GAP)
     assert res["pass"] is False and res["error"] == "", res
     assert res["closed"] is False
+
+
+def test_the_measured_distance_is_the_drawn_one():
+    """The script's distance against the layout script's own ring gap (layout/vco.tcl): a
+    measurement off by a factor, or taken to the wrong edge, fails."""
+    import re
+    text = open(os.path.join(ROOT, "layout", "vco.tcl")).read()
+    drawn = float(re.search(r"^\s*set ring_gap ([0-9.]+)", text, re.M).group(1))
+    res = load(GOOD)
+    assert res["distance_um"] == pytest.approx(drawn, abs=0.01)

@@ -133,6 +133,8 @@ def test_supply_against_the_netlist_mirror_ratios(meas):
 # ---- linearity, grid and trim ----
 
 def test_linearity_grid_reaches_50_and_200_khz(meas):
+    # the issue's "at least 13 points" in both forms
+    assert min(spec.runsize("vco_lin_points", m) for m in ("ci", "full")) >= 13
     for view in ("sch", "pex"):
         for c, e in corners(meas, view, "linearity").items():
             li = e["linearity"]
@@ -234,3 +236,40 @@ def test_extracted_f_tracks_the_schematic(meas):
     for c, e in corners(meas, "pex").items():
         for p, q in zip(corners(meas)[c]["sweep"]["points"], e["sweep"]["points"]):
             assert p["i"] == q["i"] and abs(q["f"] / p["f"] - 1) < 0.10, (c, p["i"])
+
+
+# ---- more independent cross-checks and the remaining gates ----
+
+def test_linearity_against_the_hand_law(meas):
+    """The bow of f(I) comes from the clamp's dV growing as ln(I): the hand law on the same grid
+    bows as much, within a factor 1.5 (a factor of 2 or a flat hand fails)."""
+    for c, e in corners(meas, what="linearity").items():
+        law = meas["sch"]["corners"][c]["clamp"]
+        pts = [(p["i"], vco.hand_f(p["i"], spec.corner(c)["cap"], law)["f"]) for p in e["linearity"]["points"]]
+        hand = vco.linearity(pts)["linearity"]
+        assert 1 / 1.5 < e["linearity"]["linearity"] / hand < 1.5, (c, e["linearity"]["linearity"], hand)
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_settled_swing_against_the_clamp_law(meas, view):
+    """The settled differential amplitude of the start-up runs is the follower swing, i.e. the
+    clamp's dV at the on-side clamp current (hand: n*UT*ln(I_clamp/I0), clamp DC bench): within 15 %."""
+    m = vco.mirror_ratios()
+    for c, e in corners(meas, view, "startup").items():
+        law = meas["sch"]["corners"][c]["clamp"]
+        for i, r in e["startup"].items():
+            i_clamp = float(i) * (2 * m["i1"] - m["ip"])
+            dv = law["n"] * law["ut"] * math.log(i_clamp / law["i0"])
+            assert r["amplitude"] == pytest.approx(dv, rel=0.15), (view, c, i, r["amplitude"], dv)
+
+
+def test_linearity_grid_gate_just_past_its_limit():
+    lim = LIM["vco_lin_grid_cover"]["value"]
+    assert spec.limit_passes("vco_lin_grid_cover", lim - 0.01) and not spec.limit_passes("vco_lin_grid_cover", lim + 0.01)
+
+
+def test_the_issue_limits_are_the_ones_in_force():
+    """spec/limits.csv holds the issue's own numbers: 1 uA at 200 kHz, 0.1 % repeatability."""
+    assert LIM["vco_supply_200k"]["value"] == 1e-6 and LIM["vco_supply_200k"]["kind"] == "max"
+    assert LIM["vco_period_repeat"]["value"] == 0.1 and LIM["vco_period_repeat"]["kind"] == "max"
+    assert LIM["vco_startup_periods"]["kind"] == "max" and LIM["vco_hand_ratio_min"]["kind"] == "min"
