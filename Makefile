@@ -47,19 +47,20 @@ kit: deps
 # needs: bench.tag of the same view and corner -> its results file
 needs = $(R)/$(1)/$(basename $(3)).$(2).$(subst .,,$(suffix $(3)))/results.txt
 # ---- simulations: every run of spec/benches.csv for the blocks asked for -------------------
-# One run: block view bench corner tag dut args(comma-joined) needs. A run that needs another
+# One run: block view bench corner tag dut args(comma-joined) needs deps. deps: the netlists of the
+# other blocks' cells the deck holds (spec/benches.csv uses), in the same view. A run that needs another
 # (bench.tag of the same view and corner) waits for its results, and the block's measurement
 # code turns them into this run's arguments (flow/bench_args.py: sizes read from the netlist,
 # the trim code, the linearity grid); a block without such code gets none.
 define run
-$(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) benches/$(3).spice $(BENCH_SRC) flow/bench_args.py $(wildcard flow/block_$(1).py) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8))) | kit
+$(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) $(if $(filter-out -,$(9)),$(subst $(comma),$(space),$(9))) benches/$(3).spice $(BENCH_SRC) flow/bench_args.py $(wildcard flow/block_$(1).py) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8))) | kit
 	@$(TIMED) "sim $(2) $(3) $(4) $(5)" tclsh flow/sim.tcl $(3) $(4) $(6) $(R)/$(2)/$(3).$(4).$(5) mode=$(MODE) $(subst $(comma),$(space),$(7)) $$$$($(PYTHON) flow/bench_args.py $(1) $(3) $(4) $(6) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8)),-))
 RUNS_$(1)_$(2) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
 RUNS_$(1) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
 RUNLIST += $(2)|$(3)|$(4)|$(5)|$(6)|$(7)
 endef
 w = $(word $(1),$(subst $(bar),$(space),$(2)))
-$(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCK)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)))))
+$(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCK)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)),$(call w,9,$(r)))))
 
 # ---- planted faults of $(FAULT_CSV) ----------------------------------------------------------
 # Netlist faults: the block's schematic with one parameter scaled, run through the block's
@@ -99,7 +100,6 @@ endef
 # ---- sign-off chain of a block: Magic Tcl -> GDS (+ rppd marker) -> kit DRC -> kit LVS ->
 # the block's layout rule scripts -> Magic RC extraction -------------------------------------
 define block
-$(foreach f,$(shell $(SPEC_Q) faults netlist $(1)) $(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call netlist_fault,$(f),$(1))))
 $(foreach f,$(shell $(SPEC_Q) faults layout $(1)),$(eval $(call layout_fault,$(f),$(1),$(shell $(SPEC_Q) fault $(f) script),$(shell $(SPEC_Q) fault $(f) catch))))
 $(foreach f,$(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call schematic_fault,$(f),$(1))))
 RULES_$(1) := $(shell $(SPEC_Q) block $(1) layout_rules)
@@ -120,9 +120,14 @@ $(REPORT_DIR)/$(1)_layout.png: run/layout/$(1)/$(1).gds flow/layout_png.py
 	@mkdir -p $$(@D)
 	klayout -zz -r flow/layout_png.py -rd gds=$$< -rd png=$$@
 SIGNOFF_$(1) := run/drc/$(1)/drc.json run/lvs/$(1)/lvs.json run/pex/$(1)/$(1).pex.spice $(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),run/$(k)/$(1)/$(k).json)
-NETLIST_FAULTS_$(1) := $(shell $(SPEC_Q) faults netlist $(1))
+# the fault views of the block's runs: its own netlist faults and those of the blocks it uses
+NETLIST_FAULTS_$(1) := $(shell $(SPEC_Q) faultviews $(1))
 endef
-$(foreach b,$(BLOCK),$(eval $(call block,$(b))))
+# every block's rules, whatever BLOCK says: a deck of one block may hold another block's cell
+# (its extraction) or fault netlist; only the targets of the blocks asked are made
+$(foreach b,$(BLOCKS),$(eval $(call block,$(b))))
+# fault netlists of every block: a deck of one block may hold another block's fault netlist
+$(foreach b,$(BLOCKS),$(foreach f,$(shell $(SPEC_Q) faults netlist $(b)) $(shell $(SPEC_Q) faults schematic $(b)),$(eval $(call netlist_fault,$(f),$(b)))))
 
 sim: $(foreach b,$(BLOCK),$(RUNS_$(b)_sch))
 postlayout: $(foreach b,$(BLOCK),$(RUNS_$(b)_pex))
@@ -140,7 +145,7 @@ list-runs:
 # one measurement file per block (make BLOCK=x leaves the others as they are); flow/report.py
 # merges those of the blocks asked into $(R)/measurements.json, which the check and the tests read
 define measure_block
-$(R)/measure/$(1).json: $(RUNS_$(1)) $(FAULT_RESULTS_$(1)) $(SIGNOFF_$(1)) flow/measure.py flow/block_$(1).py \
+$(R)/measure/$(1).json: $(RUNS_$(1)) $(FAULT_RESULTS_$(1)) $(SIGNOFF_$(1)) flow/measure.py $(wildcard flow/block_*.py) \
 		flow/kit.py flow/netlist.py $(FAULT_CSV)
 	$(PYTHON) flow/measure.py $(R) $(1)
 endef

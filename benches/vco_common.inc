@@ -7,5 +7,5 @@ VDD  vdd 0 @VDD@
 * control current into ICTL from its own supply, so that i(VDD) is the cell's own current and
 * the whole VCO's current is i(VDD) plus I_ctl
 VIC  vic 0 @VDD@
-ICTL vic ictl dc @VCO_I_LO@
+ICTL vic ictl dc 0
 XDUT vdd 0 ictl outp outn vco

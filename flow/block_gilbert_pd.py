@@ -277,12 +277,6 @@ def figure(view, rid):
     return None
 
 
-def supply_part(block_meas):
-    """The PD's share of core_current: its worst supply (tail + bias) over the schematic corners."""
-    sw = [c["sweep"] for c in block_meas.get("sch", {}).get("corners", {}).values() if "supply" in c.get("sweep", {})]
-    return f"PD {max(s['supply'] for s in sw) * 1e6:.2f} uA at its worst corner (tail and bias)" if sw else ""
-
-
 # ---- the report's block sections (flow/report.py writes the header, rows, faults, sign-off) ----
 
 def plot(meas, png):

@@ -30,16 +30,7 @@ F_HIGH = spec.row("vco_f_high").limit * 1e3
 K_BOLTZ_Q = 1.380649e-23 / 1.602176634e-19    # UT = k*T/q, V/K
 
 
-# ---- trim law and procedure (design values of spec/conditions.csv) -------------------------------
-
-def trim_k(code, lsb=COND["vco_trim_lsb"], nom=COND["vco_trim_code_nom"]):
-    """k(code) = (1+lsb)^(code-nom): the factor the 4-bit trim puts on the control range."""
-    return (1.0 + lsb) ** (code - nom)
-
-
-def codes():
-    return list(range(int(COND["vco_trim_codes"])))
-
+# ---- f(I) curves and the trim procedure on the real chain (reference -> range -> VCO) ----------
 
 def f_at(curve, i):
     """f at control current i from a measured f(I) curve [(I, f)], log-log linear between its
@@ -56,25 +47,59 @@ def i_at(curve, f):
     return f_at([(q, p) for p, q in curve], f)
 
 
-def trim(curve, i_lo=COND["vco_i_lo"], i_hi=COND["vco_i_hi"], f_low=F_LOW, f_high=F_HIGH):
-    """The trim procedure: the code whose control range [k*I_lo, k*I_hi] best covers f_low..f_high,
-    i.e. maximises the smaller of the two log margins ln(f_low/f(k*I_lo)) and ln(f(k*I_hi)/f_high).
-    Returns code, its margins and whether the code meets both ends (predicted from the curve)."""
-    best = None
-    for code in codes():
-        k = trim_k(code)
-        flo, fhi = f_at(curve, k * i_lo), f_at(curve, k * i_hi)
+def chain_codes(recs, seed=0):
+    """The reference's range ends at every code, as the chain's first pass measured them
+    (both ends into their sinks): {code: (I_lo, I_hi)}."""
+    return {int(r["code"]): (r["ilo"], r["ihi"]) for r in recs if r.get("run") == "codes" and int(r["seed"]) == seed}
+
+
+def chain_points(recs, pass_, seed=0):
+    """f at the range's two ends of one pass and seed: {"lo": point, "hi": point, "code": code}."""
+    out = {}
+    for r in recs:
+        if r.get("run") == "tuning" and int(r["pass"]) == pass_ and int(r["seed"]) == seed:
+            out["lo" if int(r["end"]) == 1 else "hi"] = point(r)
+            out["code"] = int(r["code"])
+    return out
+
+
+def trim(table, f_lo0, f_hi0, code0, f_low=F_LOW, f_high=F_HIGH):
+    """The trim procedure, as a tester runs it on the chain: f at both ends of the range measured
+    at the untrimmed code code0 (f_lo0, f_hi0), and the reference's range ends at every code
+    (table {code: (I_lo, I_hi)}); f is taken to scale with each end's current (f against I is
+    straight within a few %, vco_linearity), and the code is the one that maximises the smaller of
+    the two log margins ln(f_low/f_lo(code)) and ln(f_hi(code)/f_high). Returns the code, the
+    predicted f at its ends and margin, and every code predicted to cover the range."""
+    lo0, hi0 = table[code0]
+    best, cover = None, []
+    for code, (lo, hi) in sorted(table.items()):
+        flo, fhi = f_lo0 * lo / lo0, f_hi0 * hi / hi0
         m = min(math.log(f_low / flo), math.log(fhi / f_high))
-        key = (m, -abs(code - COND["vco_trim_code_nom"]))
+        if m >= 0:
+            cover.append(code)
+        key = (m, -abs(code - code0))
         if best is None or key > best[0]:
-            best = (key, {"code": code, "k": k, "f_lo": flo, "f_hi": fhi, "margin": m, "ok": m >= 0})
-    return best[1]
+            best = (key, {"code": code, "f_lo": flo, "f_hi": fhi, "margin": m, "ok": m >= 0})
+    return {**best[1], "cover": cover}
 
 
-def trimmable_codes(curve):
-    """Every code whose range meets both ends, from the curve."""
-    return [c for c in codes() if f_at(curve, trim_k(c) * COND["vco_i_lo"]) <= F_LOW
-            and f_at(curve, trim_k(c) * COND["vco_i_hi"]) >= F_HIGH]
+def seeds_in_order(recs):
+    out = []
+    for r in recs:
+        s = int(r["seed"])
+        if s not in out:
+            out.append(s)
+    return out
+
+
+def trim_codes(recs):
+    """The code the procedure picks for each seed of a first-pass run, in the run's seed order."""
+    import block_iref
+    out = []
+    for s in seeds_in_order(recs):
+        p = chain_points(recs, 0, s)
+        out.append(trim(chain_codes(recs, s), p["lo"]["f"], p["hi"]["f"], block_iref.code_nom())["code"])
+    return out
 
 
 # ---- arguments of the runs (flow/bench_args.py) -------------------------------------------------
@@ -96,18 +121,20 @@ def bench_args(bench, corner, dut, needs):
         p = bias_tree()["clamp"]["params"]
         return [f"VCO_CLAMP_W={p['w']:g}", f"VCO_CLAMP_L={p['l']:g}"]
     if bench == "vco_startup":
-        lo, hi = trim_k(codes()[0]) * COND["vco_i_lo"], trim_k(codes()[-1]) * COND["vco_i_hi"]
-        return [f"VCO_I_STARTUP={lo:.6g},{hi:.6g}"]
-    if bench in ("vco_linearity", "vco_tuning"):
+        # the sweep grid's ends: below the reference's lowest I_lo and above its highest I_hi
+        grid = str(spec.runsize("vco_sweep_currents", os.environ.get("MODE", "ci"))).split()
+        return [f"VCO_I_STARTUP={float(grid[0]):.6g},{float(grid[-1]):.6g}"]
+    if bench == "vco_linearity":
         curve = sweep_curve(parse(needs))
-        if bench == "vco_linearity":
-            a, b = i_at(curve, F_LOW), i_at(curve, F_HIGH)
-            n = spec.runsize("vco_lin_points", os.environ.get("MODE", "ci"))
-            return ["VCO_POINTS=" + ",".join(f"{x:.6g}" for x in np.linspace(a, b, n))]
-        t = trim(curve)
-        k = t["k"]
-        return [f"VCO_CODE={t['code']}",
-                f"VCO_POINTS={k * COND['vco_i_lo']:.6g},{k * COND['vco_i_hi']:.6g}"]
+        a, b = i_at(curve, F_LOW), i_at(curve, F_HIGH)
+        n = spec.runsize("vco_lin_points", os.environ.get("MODE", "ci"))
+        return ["VCO_POINTS=" + ",".join(f"{x:.6g}" for x in np.linspace(a, b, n))]
+    if bench == "vco_tuning":
+        import block_iref
+        args = ["IREF_CODE_LIST=" + ",".join(str(c) for c in block_iref.codes())]
+        if needs:
+            args.append("VCO_TRIM_CODES=" + ",".join(str(c) for c in trim_codes(parse(needs))))
+        return args
     return []
 
 
@@ -247,6 +274,23 @@ def wave_terms(path, i1, c_hand):
             "vc_pp": vc_pp, "ramp": slope * half, "half_period": half}
 
 
+def tuning_untrimmed(recs, seed):
+    """The chain's first pass for one seed: the range ends per code, f at both ends at the
+    untrimmed code, and the code the trim procedure picks from them (with its prediction)."""
+    import block_iref
+    p, table = chain_points(recs, 0, seed), chain_codes(recs, seed)
+    t = trim(table, p["lo"]["f"], p["hi"]["f"], block_iref.code_nom())
+    return {"code0": p["code"], "f_lo": p["lo"]["f"], "f_hi": p["hi"]["f"], "i_lo": p["lo"]["i"], "i_hi": p["hi"]["i"],
+            "codes": {str(k): {"i_lo": v[0], "i_hi": v[1]} for k, v in sorted(table.items())}, "trim": t}
+
+
+def tuning_trim(recs, seed):
+    """The chain's second pass for one seed: f at both ends with the picked code (vco_f_low, vco_f_high)."""
+    p = chain_points(recs, 1, seed)
+    return {"code": p["code"], "i_lo": p["lo"]["i"], "i_hi": p["hi"]["i"], "f_lo": p["lo"]["f"], "f_hi": p["hi"]["f"],
+            "supply_hi": p["hi"]["supply"]}
+
+
 def measure_view(run_dir, view):
     """Every figure a view's runs support; absent benches are simply not in the result."""
     out = {"corners": {}}
@@ -270,8 +314,7 @@ def measure_view(run_dir, view):
         base = next((p for p in pts if abs(p["i"] - rep[0]["i"]) < 1e-15), None) if rep else None
         if base is None and rep:
             base = {"f": f_at([(p["i"], p["f"]) for p in pts], rep[0]["i"])}
-        e["sweep"] = {"points": pts, "trim": trim([(p["i"], p["f"]) for p in pts]),
-                      "trimmable_codes": trimmable_codes([(p["i"], p["f"]) for p in pts])}
+        e["sweep"] = {"points": pts}
         if rep:
             e["sweep"]["repeat"] = {"i": rep[0]["i"], "f_fine": rep[0]["f"], "f": base["f"],
                                     "error_pct": abs(base["f"] / rep[0]["f"] - 1.0) * 100.0}
@@ -288,11 +331,10 @@ def measure_view(run_dir, view):
             "points": pts, **lin, "f_first": lo["f"], "f_last": hi["f"],
             "supply_50k": lo["supply"], "supply_200k": hi["supply"],
             "nw_per_khz_200k": hi["supply"] * float(corners[c]["vdd"]) / (hi["f"] * 1e-3) * 1e9}
-    for c, d, recs in each("vco_tuning"):
-        pts = sorted((point(r) for r in recs if r.get("run") == "tuning"), key=lambda p: p["i"])
-        code = int(next(r["code"] for r in recs if r.get("run") == "tuning"))
-        out["corners"].setdefault(c, {})["tuning"] = {"code": code, "k": trim_k(code), "i_lo": pts[0]["i"],
-                                                     "i_hi": pts[1]["i"], "f_lo": pts[0]["f"], "f_hi": pts[1]["f"]}
+    for c, d, recs in each("vco_tuning", "untrimmed"):
+        out["corners"].setdefault(c, {})["tuning_untrimmed"] = tuning_untrimmed(recs, 0)
+    for c, d, recs in each("vco_tuning", "trim"):
+        out["corners"].setdefault(c, {})["tuning"] = tuning_trim(recs, 0)
     for c, d, recs in each("vco_startup"):
         res = {}
         for r in recs:
@@ -322,14 +364,25 @@ def measure_view(run_dir, view):
                          key=lambda p: p["i"])
             curve = [(p["i"], p["f"]) for p in pts]
             samples[seed] = {**linearity(curve), "f_mid": pts[len(pts) // 2]["f"],
-                             "duty": float(np.mean([p["duty"] for p in pts])),
-                             "trimmable_codes": trimmable_codes(curve), "trim": trim(curve)}
+                             "duty": float(np.mean([p["duty"] for p in pts]))}
         fm = np.array([s["f_mid"] for s in samples.values()])
         out["mc"] = {"corner": corner, "samples": samples, "f_mid_mean": float(fm.mean()),
                      "f_mid_sigma_pct": float(fm.std(ddof=1) / fm.mean() * 100.0) if len(fm) > 1 else 0.0,
                      "linearity_worst": max(s["linearity"] for s in samples.values()),
-                     "duty_worst": max(abs(s["duty"] - 0.5) for s in samples.values()) + 0.5,
-                     "all_trimmable": all(s["trimmable_codes"] for s in samples.values())}
+                     "duty_worst": max(abs(s["duty"] - 0.5) for s in samples.values()) + 0.5}
+    # the chain over the Monte Carlo: the same samples in both passes (reference and VCO mismatch)
+    corner = mc_corner(run_dir, view, "vco_tuning", "trimmc")
+    if corner:
+        first = load_parts(run_dir, view, "vco_tuning", corner, "untrimmedmc")
+        second = load_parts(run_dir, view, "vco_tuning", corner, "trimmc")
+        samples = {s: {**tuning_untrimmed(first, s), **{"trimmed": tuning_trim(second, s)}}
+                   for s in seeds_in_order(second)}
+        lo = [x["trimmed"]["f_lo"] for x in samples.values()]
+        hi = [x["trimmed"]["f_hi"] for x in samples.values()]
+        f8 = np.array([x["f_lo"] for x in samples.values()])
+        out["tuning_mc"] = {"corner": corner, "samples": samples, "f_lo_worst": max(lo), "f_hi_worst": min(hi),
+                            "codes": sorted({x["trimmed"]["code"] for x in samples.values()}),
+                            "f_lo8_sigma_pct": float(f8.std(ddof=1) / f8.mean() * 100.0) if len(f8) > 1 else 0.0}
     return out
 
 
@@ -338,9 +391,13 @@ def figure(view, rid):
     cs = view.get("corners", {})
     if rid == "vco_f_low":
         v = [e["tuning"]["f_lo"] * 1e-3 for e in cs.values() if "tuning" in e]
+        if view.get("tuning_mc"):
+            v.append(view["tuning_mc"]["f_lo_worst"] * 1e-3)
         return max(v) if v else None
     if rid == "vco_f_high":
         v = [e["tuning"]["f_hi"] * 1e-3 for e in cs.values() if "tuning" in e]
+        if view.get("tuning_mc"):
+            v.append(view["tuning_mc"]["f_hi_worst"] * 1e-3)
         return min(v) if v else None
     if rid == "vco_linearity":
         v = [e["linearity"]["linearity"] for e in cs.values() if "linearity" in e]
@@ -350,13 +407,6 @@ def figure(view, rid):
     if rid == "vco_drift":
         return view["drift"]["pct"] if view.get("drift") else None
     return None
-
-
-def supply_part(block_meas):
-    """The VCO's share of core_current: its worst whole current at 200 kHz over the schematic corners."""
-    v = [e["linearity"]["supply_200k"] for e in block_meas.get("sch", {}).get("corners", {}).values()
-         if "linearity" in e]
-    return f"VCO {max(v) * 1e6:.3f} uA at 200 kHz at its worst corner (control current included)" if v else ""
 
 
 # ---- report sections ----------------------------------------------------------------------------
@@ -377,10 +427,8 @@ def plot(bm, png):
                 ax.plot(i, [p["f_hand"] * 1e-3 for p in s["points"]], ":", color=line.get_color(), lw=1)
     for f in (F_LOW, F_HIGH):
         ax.axhline(f * 1e-3, color="r", lw=0.8)
-    for i in (COND["vco_i_lo"], COND["vco_i_hi"]):
-        ax.axvline(i * 1e9, color="0.5", lw=0.8)
     ax.set_xscale("log"); ax.set_yscale("log")
-    ax.set_xlabel("control current I_ctl [nA]  (grey: I_lo, I_hi at code 8)")
+    ax.set_xlabel("control current I_ctl [nA]")
     ax.set_ylabel("f [kHz]  (red: 50, 200 kHz; dotted: hand I1/(4*C*dV))")
     ax.grid(alpha=.3, which="both")
     ax.legend(fontsize=7, ncol=2)
@@ -401,14 +449,13 @@ def report(bm, run_dir, out_dir, mode):
     sch, pex = bm["sch"], bm.get("pex", {})
     m = mirror_ratios()
     lim = spec.limits("vco")
-    L = [f"Conditions (spec/conditions.csv, spec/corners.csv): VDD 3.3 V, 27 C; control range at code 8 "
-         f"[{COND['vco_i_lo']*1e9:g}, {COND['vco_i_hi']*1e9:g}] nA, trim k(code) = (1+{COND['vco_trim_lsb']:g})^(code-"
-         f"{COND['vco_trim_code_nom']:g}) over codes 0..{len(codes())-1} (design values until the reference's trim "
-         f"replaces them); netlist: I1 = {m['i1']:g} x I_ctl, pull-down Ip = {m['ip']:g} x I_ctl, "
+    L = [f"Conditions (spec/conditions.csv, spec/corners.csv): VDD 3.3 V, 27 C; the control range comes from "
+         f"the reference cell (cells/iref): I_lo from its ILO output, I_hi from IHI, both trimmed by its 4-bit "
+         f"code; netlist: I1 = {m['i1']:g} x I_ctl, pull-down Ip = {m['ip']:g} x I_ctl, "
          f"C_timing cap_cmim {m['cap_w']*1e6:g} x {m['cap_l']*1e6:g} um. Each frequency point: 8 periods from the "
          f"3rd rising zero crossing of V(OUTP)-V(OUTN), max step 1/{COND['vco_steps_per_period']:g} of the slowest "
-         f"expected period, reltol {COND['vco_reltol']:g}. The cell's devices depend on cornerMOShv and cornerCAP "
-         "(no rppd): its corner matrix is mos x cap (spec/blocks.csv).", ""]
+         f"expected period, reltol {COND['vco_reltol']:g}. The VCO's devices depend on cornerMOShv and cornerCAP; "
+         "on the chain the reference's rppd adds cornerRES (spec/corners.csv sets res and cap together).", ""]
     L += ["## f against control current, with the hand law", "",
           "Hand: f = I1/(4*C*dV) (ref 000_683f865c993cb302.txt eq. 9-43) with I1 from I_ctl and the netlist's "
           "mirror ratios, C from the netlist's w, l and the corner's cmim densities (flow/kit.py), and "
@@ -464,52 +511,73 @@ def report(bm, run_dir, out_dir, mode):
         L += [f"| {k} | {v:.4f} |" for k, v in fac.items()]
         L += [f"| product of the terms | {prod:.4f} |",
               f"| simulated / hand | {t['f_sim'] / t['f_hand']:.4f} |", ""]
-    L += ["## Linearity, trim and tuning per corner", "",
-          f"Linearity: least-squares line of f against I_ctl on {spec.runsize('vco_lin_points', mode)} points uniform "
+    L += ["## Linearity per corner", "",
+          f"Least-squares line of f against I_ctl on {spec.runsize('vco_lin_points', mode)} points uniform "
           "between the corner's I(50 kHz) and I(200 kHz) (from the corner's sweep); worst deviation in % of the "
-          "local f (gated by vco_linearity) and in % of 200 kHz. Trim: the code whose range [k*I_lo, k*I_hi] "
-          "best covers 50..200 kHz on the corner's sweep (flow/block_vco.py trim); vco_f_low and vco_f_high are "
-          "simulated at that code's currents.", "",
-          "| view | corner | grid f ends [kHz] | linearity [% local f] | [% of 200 kHz] | trim code (k) | codes that "
-          "cover | f(k*I_lo) [kHz] | f(k*I_hi) [kHz] | supply at 50 / 200 kHz [nA] | nW/kHz at 200 kHz |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "local f (gated by vco_linearity) and in % of 200 kHz.", "",
+          "| view | corner | grid f ends [kHz] | linearity [% local f] | [% of 200 kHz] | supply at 50 / 200 kHz [nA] "
+          "| nW/kHz at 200 kHz |", "|---|---|---|---|---|---|---|"]
     for view, name in ((sch, "sch"), (pex, "pex")):
         for c, e in sorted(view.get("corners", {}).items()):
-            li, tu, sw = e.get("linearity"), e.get("tuning"), e.get("sweep")
-            if not (li or tu):
+            li = e.get("linearity")
+            if not li:
                 continue
-            cov = sw["trimmable_codes"] if sw else []
-            L.append(f"| {name} | {c} | {_f(li and li['f_first'], 1e-3)} .. {_f(li and li['f_last'], 1e-3)} | "
-                     f"{_f(li and li['linearity'], 1, '{:.2f}')} | {_f(li and li['of_top'], 1, '{:.2f}')} | "
-                     f"{tu['code'] if tu else '-'} ({_f(tu and tu['k'], 1, '{:.3f}')}) | "
-                     f"{(str(min(cov)) + '..' + str(max(cov))) if cov else 'none'} | {_f(tu and tu['f_lo'], 1e-3)} | "
-                     f"{_f(tu and tu['f_hi'], 1e-3)} | {_f(li and li['supply_50k'], 1e9, '{:.0f}')} / "
-                     f"{_f(li and li['supply_200k'], 1e9, '{:.0f}')} | {_f(li and li['nw_per_khz_200k'], 1, '{:.2f}')} |")
+            L.append(f"| {name} | {c} | {_f(li['f_first'], 1e-3)} .. {_f(li['f_last'], 1e-3)} | "
+                     f"{li['linearity']:.2f} | {li['of_top']:.2f} | {li['supply_50k']*1e9:.0f} / "
+                     f"{li['supply_200k']*1e9:.0f} | {li['nw_per_khz_200k']:.2f} |")
+    L += ["", "## Tuning after trim on the real chain (vco_f_low, vco_f_high)", "",
+          "benches/vco_tuning.spice holds the reference cell and the VCO. First pass (the tester's "
+          "measurement before trim): the reference's two range ends at every code, each into a sink at the "
+          "ICTL pin's voltage, and f at both ends at the untrimmed code. The trim procedure "
+          "(flow/block_vco.py trim) scales each end's f with its current and picks the code with the "
+          "largest smaller log margin to 50 and 200 kHz. Second pass: f at both ends at that code: the "
+          "rows' figures.", "",
+          "| view | corner | code 8: I_lo / I_hi [nA] | code 8: f_lo / f_hi [kHz] | picked code (predicted "
+          "f_lo / f_hi) | codes predicted to cover | trimmed I_lo / I_hi [nA] | f_lo [kHz] | f_hi [kHz] |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for view, name in ((sch, "sch"), (pex, "pex")):
+        for c, e in sorted(view.get("corners", {}).items()):
+            t8, tu = e.get("tuning_untrimmed"), e.get("tuning")
+            if not (t8 and tu):
+                continue
+            cov = t8["trim"]["cover"]
+            L.append(f"| {name} | {c} | {t8['i_lo']*1e9:.2f} / {t8['i_hi']*1e9:.1f} | {t8['f_lo']*1e-3:.1f} / "
+                     f"{t8['f_hi']*1e-3:.1f} | {t8['trim']['code']} ({t8['trim']['f_lo']*1e-3:.1f} / "
+                     f"{t8['trim']['f_hi']*1e-3:.1f}) | {(str(min(cov)) + '..' + str(max(cov))) if cov else 'none'} | "
+                     f"{tu['i_lo']*1e9:.2f} / {tu['i_hi']*1e9:.1f} | {tu['f_lo']*1e-3:.2f} | {tu['f_hi']*1e-3:.2f} |")
     codes_used = [e["tuning"]["code"] for e in sch.get("corners", {}).values() if "tuning" in e]
     if codes_used:
-        L += ["", f"Process needs codes {min(codes_used)}..{max(codes_used)} of 0..{len(codes())-1} on the schematic corners run."]
+        L += ["", f"Process needs codes {min(codes_used)}..{max(codes_used)} of the reference's 0..15 on the "
+              "schematic corners run."]
+    tm = sch.get("tuning_mc")
+    if tm:
+        seeds = sorted(int(k) for k in tm["samples"])
+        L += ["", f"Monte Carlo of the chain at {tm['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, "
+              f"reference and VCO mismatch together): f_lo at code 8 sigma {tm['f_lo8_sigma_pct']:.2f} %; codes "
+              f"picked {tm['codes']}; after trim worst f_lo {tm['f_lo_worst']*1e-3:.2f} kHz, worst f_hi "
+              f"{tm['f_hi_worst']*1e-3:.2f} kHz.", "",
+              "| seed | code 8 f_lo / f_hi [kHz] | picked code | f_lo [kHz] | f_hi [kHz] |", "|---|---|---|---|---|"]
+        for k in seeds:
+            x = tm["samples"][k] if k in tm["samples"] else tm["samples"][str(k)]
+            L.append(f"| {k} | {x['f_lo']*1e-3:.1f} / {x['f_hi']*1e-3:.1f} | {x['trimmed']['code']} | "
+                     f"{x['trimmed']['f_lo']*1e-3:.2f} | {x['trimmed']['f_hi']*1e-3:.2f} |")
     mc = sch.get("mc")
     if mc:
-        sig = mc["f_mid_sigma_pct"] / 100.0
-        span = 3 * sig / math.log(1 + COND["vco_trim_lsb"])
         seeds = sorted(int(k) for k in mc["samples"])
-        L += [f"Monte Carlo at {mc['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, kit *_mismatch "
-              f"sections): f at the grid's middle point mean {mc['f_mid_mean']*1e-3:.2f} kHz, sigma "
-              f"{mc['f_mid_sigma_pct']:.2f} %; 3 sigma of mismatch needs +-{span:.2f} codes on top of process; worst "
-              f"linearity {mc['linearity_worst']:.2f} %; worst duty cycle {mc['duty_worst']*100:.2f} %; every sample "
-              f"trimmable into range (from its own f(I), extended log-log below the grid): "
-              f"{'yes' if mc['all_trimmable'] else 'NO'}.", ""]
-        L += ["| seed | linearity [%] | f mid [kHz] | duty [%] | trim code | codes that cover |", "|---|---|---|---|---|---|"]
+        L += ["", f"Monte Carlo of the VCO alone at {mc['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, "
+              f"kit *_mismatch sections): f at the grid's middle point mean {mc['f_mid_mean']*1e-3:.2f} kHz, sigma "
+              f"{mc['f_mid_sigma_pct']:.2f} %; worst linearity {mc['linearity_worst']:.2f} %; worst duty cycle "
+              f"{mc['duty_worst']*100:.2f} %.", ""]
+        L += ["| seed | linearity [%] | f mid [kHz] | duty [%] |", "|---|---|---|---|"]
         for k in seeds:
-            s = mc["samples"][k] if k in mc["samples"] else mc["samples"][str(k)]
-            cov = s["trimmable_codes"]
-            L.append(f"| {k} | {s['linearity']:.2f} | {s['f_mid']*1e-3:.2f} | {s['duty']*100:.2f} | {s['trim']['code']} | "
-                     f"{(str(min(cov)) + '..' + str(max(cov))) if cov else 'none'} |")
-        L.append("")
+            x = mc["samples"][k] if k in mc["samples"] else mc["samples"][str(k)]
+            L.append(f"| {k} | {x['linearity']:.2f} | {x['f_mid']*1e-3:.2f} | {x['duty']*100:.2f} |")
+    L.append("")
     L += ["## Start-up, supply, drift", "",
           f"Start-up: VDD and I_ctl ramp from 0 in {COND['vco_t_ramp']*1e6:g} us, no initial condition, no kick; "
           f"periods after the ramp until every half period reaches 90 % of the settled swing (limit "
-          f"{lim['vco_startup_periods']['value']:g}, spec/limits.csv), at k(0)*I_lo and k(15)*I_hi.", "",
+          f"{lim['vco_startup_periods']['value']:g}, spec/limits.csv), at the sweep grid's two ends (below the "
+          "reference's lowest I_lo and above its highest I_hi).", "",
           "| view | corner | I_ctl [nA]: periods to full swing (settled differential amplitude [mV]) |", "|---|---|---|"]
     for view, name in ((sch, "sch"), (pex, "pex")):
         for c, e in sorted(view.get("corners", {}).items()):
@@ -524,7 +592,7 @@ def report(bm, run_dir, out_dir, mode):
               f"(limit {lim['vco_supply_200k']['value']*1e9:g} nA, goal 500 nA). The VCO's part of core_current."]
     dr = sch.get("drift")
     if dr:
-        L += ["", f"Drift at I_ctl = {COND['vco_i_drift']*1e9:g} nA, code 8: "
+        L += ["", f"Drift at a fixed I_ctl = {COND['vco_i_drift']*1e9:g} nA (bench source): "
               + ", ".join(f"{t:g} C {f*1e-3:.2f} kHz" for t, f in sorted((float(a), b) for a, b in dr["f"].items()))
               + f"; (max - min)/f(27 C) = {dr['pct']:.2f} % (f {dr['sense']} with temperature: the clamp's dV "
               "falls with temperature, since its Vgs at fixed current has a negative tempco)."]

@@ -18,7 +18,8 @@ import spec
 
 # views a binding row must hold on: schematic (every corner set run) and extracted layout
 VIEWS = ("sch", "pex")
-# rows of no single block (core_current: PD + VCO + reference together)
+# rows of no single block (core_current: PD + VCO + reference together, measured by the
+# reference's core bench) are printed in every block's report
 CORE = "core"
 
 
@@ -28,23 +29,27 @@ def block_module(block):
 
 
 def figure(meas, r, view):
-    """Worst measured value of row r in one view, from its block's own figure function, or None
-    if the block was not run (or not built)."""
-    b = meas.get(r.block)
-    if b is None or r.block not in spec.blocks():
+    """Worst measured value of row r in one view, from the figure function of the block whose
+    bench measures it (spec.row_block: core_current comes from the reference's core bench), or
+    None if that block was not run."""
+    block = spec.row_block(r)
+    b = meas.get(block)
+    if b is None or block not in spec.blocks():
         return None
-    return block_module(r.block).figure(b.get(view, {}), r.id)
+    return block_module(block).figure(b.get(view, {}), r.id)
 
 
-def partial(meas, r):
-    """What is measured of a row whose whole figure needs blocks not yet built."""
-    if r.block != CORE:
-        return ""
-    parts = []
-    for block in spec.blocks():
-        if block in meas and hasattr(block_module(block), "supply_part"):
-            parts.append(block_module(block).supply_part(meas[block]))
-    return "; ".join(parts + ["the rest of the core is not built"]) if parts else ""
+def gate(name):
+    """What a planted fault's check names: a spec row or a gate of spec/limits.csv, as the block
+    whose runs measure it, its pass test and its unit."""
+    try:
+        r = spec.row(name)
+        return {"block": spec.row_block(r), "passes": lambda v: spec.passes(r, v), "unit": r.unit}
+    except KeyError:
+        lim = spec.limits().get(name)
+        if lim is None:
+            raise KeyError(f"'{name}' is neither a spec row nor a spec/limits.csv gate")
+        return {"block": lim["block"], "passes": lambda v: spec.limit_passes(name, v), "unit": lim["unit"]}
 
 
 def in_scope(meas, block):
@@ -59,7 +64,7 @@ def evaluate(meas):
     """[(row, {view: value}, status, note)] for every spec row in scope; status met/unmet/stretch."""
     out = []
     for r in spec.rows():
-        if not in_scope(meas, r.block):
+        if not in_scope(meas, spec.row_block(r)):
             continue
         vals = {v: figure(meas, r, v) for v in VIEWS}
         if not r.binding:
@@ -71,8 +76,6 @@ def evaluate(meas):
             out.append((r, vals, "unmet", "fails on " + ", ".join(failing)))
         elif missing:
             what = "not measured" if len(missing) == len(VIEWS) else "not measured on " + ", ".join(missing)
-            if partial(meas, r):
-                what += "; " + partial(meas, r)
             out.append((r, vals, "unmet", what))
         else:
             out.append((r, vals, "met", ""))
@@ -113,23 +116,27 @@ def fault_verdicts(meas):
         if not in_scope(meas, block):
             continue
         bm = meas.get(block) or {}
-        good = bm.get("sch", {})
         signoff = bm.get("signoff") or {}
         v = {"catch": catch, "values": {}, "detail": "", "kind": f["kind"], "block": block}
         if f["kind"] == "netlist":
-            view = bm.get(f"fault_{name}")
-            if view is None or block not in spec.blocks():
+            # each check is read where it is measured: a row of another block (the VCO's range
+            # from the reference's fault) comes from that block's runs of the fault view
+            gates = {g: gate(g) for g in catch}
+            if not all(in_scope(meas, x["block"]) for x in gates.values()):
+                continue
+            views = {g: (meas.get(x["block"]) or {}).get(f"fault_{name}") for g, x in gates.items()}
+            if block not in spec.blocks() or all(x is None for x in views.values()):
                 v.update(caught=False, status="not run", detail=f"no fault_{name} runs (block {block})")
             else:
-                rows = {rid: spec.row(rid) for rid in catch}
-                vals = {rid: (figure(meas, rows[rid], "sch"), figure({block: {"sch": view}}, rows[rid], "sch"))
-                        for rid in catch}
+                mod = {g: block_module(x["block"]) for g, x in gates.items()}
+                vals = {g: (mod[g].figure(meas[gates[g]["block"]].get("sch", {}), g),
+                            mod[g].figure(views[g], g) if views[g] is not None else None) for g in catch}
                 v["values"] = vals
-                hit = [rid for rid, (g, x) in vals.items() if x is not None and g is not None
-                       and spec.passes(rows[rid], g) and not spec.passes(rows[rid], x)]
+                hit = [g for g, (a, x) in vals.items() if x is not None and a is not None
+                       and gates[g]["passes"](a) and not gates[g]["passes"](x)]
                 v.update(caught=bool(hit), status="caught" if hit else "not caught",
-                         detail=", ".join(f"{rid} {fmt(g, rows[rid].unit)} -> {fmt(x, rows[rid].unit)}"
-                                          for rid, (g, x) in vals.items()))
+                         detail=", ".join(f"{g} {fmt(a, gates[g]['unit'])} -> {fmt(x, gates[g]['unit'])}"
+                                          for g, (a, x) in vals.items()))
         else:
             (check,) = catch
             res = (signoff.get("faults") or {}).get(name)

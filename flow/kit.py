@@ -9,7 +9,7 @@ rppd (poly resistor, ref: $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
   cornerRES.lib      sheet resistance rsh_rppd of each section (res_typ, res_bcs, res_wcs, ..._mismatch)
   resistors_mod.lib  the rppd subcircuit: weff = w + dw, head (contact) resistance rzspec/w at each
                      end, and the r3_cmc card's own width offset xw (in um, as r3_cmc applies it)
-  R = rsh * l / (w + dw + xw) + 2 * rzspec / w
+  R = rsh * l / (w + dw + xw) + 2 * rzspec / w,  each term with its temperature coefficients
 """
 import functools
 import os
@@ -65,10 +65,20 @@ def rppd_geometry():
     return {"dw": dw, "xw": xw_um * 1e-6, "rzspec": rzspec}
 
 
-def rppd_resistance(w, l, section):
-    """Resistance of one straight rppd strip (w, l in m) at a cornerRES.lib section."""
+def rppd_tempco():
+    """The r3_cmc card's temperature coefficients: tc1, tc2 of the body, tc1rc of the heads."""
+    text = _read("resistors_mod.lib")
+    card = re.search(r"^\.model\s+res_rppd\b(.*?)(?=^\s*\.|\Z)", text, re.M | re.S | re.I).group(1)
+    return {k: float(re.search(rf"\b{k}\s*=\s*([-+0-9.eE]+)", card).group(1)) for k in ("tc1", "tc2", "tc1rc")}
+
+
+def rppd_resistance(w, l, section, temp=27.0):
+    """Resistance of one straight rppd strip (w, l in m) at a cornerRES.lib section and a
+    temperature (C; the card's coefficients from 27 C: body tc1, tc2, heads tc1rc)."""
     g = rppd_geometry()
-    return rppd_sheet(section) * l / (w + g["dw"] + g["xw"]) + 2.0 * g["rzspec"] / w
+    t, dt = rppd_tempco(), temp - 27.0
+    body = rppd_sheet(section) * l / (w + g["dw"] + g["xw"]) * (1.0 + t["tc1"] * dt + t["tc2"] * dt * dt)
+    return body + 2.0 * g["rzspec"] / w * (1.0 + t["tc1rc"] * dt)
 
 
 def _section(file, section):

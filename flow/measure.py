@@ -66,8 +66,9 @@ def block_module(block):
 
 
 def views(block):
-    """The views a block's runs have: schematic, extracted, and one per planted netlist fault."""
-    return ["sch", "pex"] + [f"fault_{f['name']}" for f in spec.faults("netlist", block)]
+    """The views a block's runs have: schematic, extracted, and one per planted netlist fault of
+    the block or of a block whose cell its benches hold (spec.fault_views)."""
+    return ["sch", "pex"] + spec.fault_views(block)
 
 
 def measure_signoff(block, root=spec.ROOT):

@@ -1,6 +1,9 @@
 """Plant a netlist fault of tests/cases/faults/faults.csv into a copy of a cell netlist.
    python3 flow/mutate.py <fault> <in.spice> <out.spice>
-A fault scales one parameter of the instances whose name matches; it must hit at least one."""
+A fault changes the instances whose name matches; it must hit at least one:
+  param p, factor x     scale parameter p by x (w, l)
+  param remove          take the instance out (a device left out of the cell)
+  param node, factor A:B  connect the instance's terminal on net A to net B instead (a pin stuck)"""
 import csv
 import os
 import re
@@ -20,18 +23,32 @@ def fault(name):
 
 def mutate(text, name):
     fl = fault(name)
-    pat, par, fac = re.compile(fl["instances"], re.I), fl["param"], float(fl["factor"])
+    pat, par = re.compile(fl["instances"], re.I), fl["param"]
     hits, out = 0, []
     for line in text.splitlines():
         tok = line.split()
+        if tok and pat.match(tok[0]) and par == "remove":
+            out.append("* removed by the fault: " + line)
+            hits += 1
+            continue
+        if tok and pat.match(tok[0]) and par == "node":
+            old, new = fl["factor"].split(":")
+            nodes = [i for i, t in enumerate(tok[1:], 1) if "=" not in t][:-1]
+            idx = [i for i in nodes if tok[i] == old]
+            for i in idx:
+                tok[i] = new
+            hits += len(idx)
+            out.append(" ".join(tok))
+            continue
         if tok and pat.match(tok[0]):
+            fac = float(fl["factor"])
             def scale(m):
                 return f"{m.group(1)}={float(m.group(2)) * fac:g}{m.group(3)}"
             line, n = re.subn(rf"\b({par})=([0-9.eE+-]+)([munpf]?)\b", scale, line)
             hits += n
         out.append(line)
     if not hits:
-        raise ValueError(f"fault {name}: no instance matches {fl['instances']} with {par}=")
+        raise ValueError(f"fault {name}: no instance matches {fl['instances']} with {par}")
     return "\n".join(out) + "\n", hits
 
 
@@ -40,6 +57,6 @@ if __name__ == "__main__":
     text, hits = mutate(open(src).read(), name)
     os.makedirs(os.path.dirname(dst) or ".", exist_ok=True)
     with open(dst, "w") as f:
-        f.write(f"* planted fault '{name}': {fault(name)['description']} ({hits} parameters scaled)\n")
+        f.write(f"* planted fault '{name}': {fault(name)['description']} ({hits} changes)\n")
         f.write(text)
-    print(f"mutate: {name} -> {dst} ({hits} parameters scaled)")
+    print(f"mutate: {name} -> {dst} ({hits} changes)")

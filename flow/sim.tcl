@@ -38,6 +38,11 @@ proc main {argv} {
         set k [lindex [split $kv =] 0]
         set v [join [lrange [split $kv =] 1 end] =]
         # a list value comes comma-joined (one shell word): VCO_POINTS=1e-8,2e-8 -> "1e-8 2e-8"
+        # another block's cell in the deck (DUT_<BLOCK>, spec/benches.csv uses): a path like @DUT@
+        if {[string match DUT_* $k]} {
+            set v [file normalize $v]
+            if {![file exists $v]} { puts stderr "sim: no netlist $v ($k)"; exit 1 }
+        }
         if {[regexp {^[A-Z][A-Z0-9_]*$} $k]} { lappend keys @$k@ [string map {, " "} $v] } else { dict set opts $k $v }
     }
     set mode [dict get $opts mode]
@@ -91,6 +96,9 @@ proc main {argv} {
         set inc [file join $flow::root benches $inc]
         set f [open $inc]; set t [read $f]; close $f
         set o [open [file join $rundir [file tail $inc]] w]; puts -nonewline $o [render $t $subst]; close $o
+        if {[regexp {@[A-Z_]+@} [render $t $subst] miss]} {
+            puts stderr "sim: $bench: placeholder $miss left unfilled in [file tail $inc]"; exit 1
+        }
     }
     set o [open [file join $rundir deck.cir] w]; puts -nonewline $o [render $deck $subst]; close $o
     set o [open [file join $rundir run.txt] w]

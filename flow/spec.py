@@ -3,8 +3,9 @@
 spec/spec.csv    every row of the brief: brief value, limit in force, kind (min/max), unit, bench, block
 spec/blocks.csv  the blocks: cell, the kit corner axes its devices depend on, its layout rule scripts
 spec/benches.csv every bench run of a block: tag, arguments, Monte Carlo or not, the corners it runs
-                 at on the schematic, the extracted view and the planted netlist faults, and the
-                 run whose results give it its arguments (needs)
+                 at on the schematic, the extracted view and the planted netlist faults, the run
+                 whose results give it its arguments (needs), and the other blocks whose cells the
+                 deck holds beside its own (uses: the reference feeding the VCO, the whole core)
 spec/corners.csv corner sets (kit library sections, temperature, supply); in_ci marks the short form;
                  set 'matrix' holds every mos x res/cap combination at 27 C, set 'temp' tt at -40 and 125 C
 spec/limits.csv  design limits of a block that are not rows of the brief (the issue's own gates)
@@ -130,15 +131,54 @@ def limit_passes(name, measured):
 
 
 def dut(block, view):
-    """The netlist a view of a block simulates: schematic, extraction output, or a fault netlist."""
+    """The netlist a view of a block simulates: schematic, extraction output, or a fault netlist.
+    A fault view of another block's fault (a deck that uses that block) keeps this block's schematic."""
     cell = blocks()[block]["cell"]
     if view == "sch":
         return f"cells/{cell}/{cell}.spice"
     if view == "pex":
         return f"run/pex/{cell}/{cell}.pex.spice"
     if view.startswith("fault_"):
-        return f"run/faults/{view[6:]}/{cell}.spice"
+        f = next((f for f in faults("netlist") if f["name"] == view[6:]), None)
+        if f is None:
+            raise KeyError(view)
+        return f"run/faults/{view[6:]}/{cell}.spice" if f["block"] == block else dut(block, "sch")
     raise KeyError(view)
+
+
+def uses(bench_row):
+    """The other blocks whose cells a bench's deck includes (column uses of spec/benches.csv)."""
+    out = bench_row.get("uses", "").split()
+    for u in out:
+        if u not in blocks():
+            raise KeyError(f"spec/benches.csv: {bench_row['bench']} uses unknown block '{u}'")
+    return out
+
+
+def bench_faults(bench_row):
+    """The netlist faults a bench runs on: every fault of its own block, and a fault of a block it
+    uses only when that fault is meant to be caught by a row this bench measures (the reference's
+    half resistor by the VCO's range on the chain), not every fault of every cell in the deck."""
+    used = uses(bench_row)
+    out = []
+    for f in faults("netlist"):
+        if f["block"] == bench_row["block"]:
+            out.append(f)
+        elif f["block"] in used and any(r.bench == bench_row["bench"] for r in rows() if r.id in f["catch"].split()):
+            out.append(f)
+    return out
+
+
+def fault_views(block):
+    """The fault views of a block's runs (see bench_faults), in faults.csv order."""
+    names = {f["name"] for b in benches(block) for f in bench_faults(b)}
+    return [f"fault_{f['name']}" for f in faults("netlist") if f["name"] in names]
+
+
+def row_block(r):
+    """The block whose runs measure a row: the block of the row's bench in spec/benches.csv
+    (core_current: the reference's core bench), else the row's own block."""
+    return next((b["block"] for b in benches() if b["bench"] == r.bench), r.block)
 
 
 def runs(mode, block_names=None):
@@ -146,23 +186,31 @@ def runs(mode, block_names=None):
     Monte Carlo rows split into mc_parts workers (tag mc -> mc1..mcN)."""
     out = []
     for name in (block_names or list(blocks())):
-        views = [("sch", "sch"), ("pex", "pex")] + [(f"fault_{f['name']}", "fault")
-                                                    for f in faults("netlist", name)]
         for b in benches(name):
+            used = uses(b)
+            views = [("sch", "sch"), ("pex", "pex")] + [(f"fault_{f['name']}", "fault") for f in bench_faults(b)]
+            mc_needs = b["needs"] and any(x["mc"] == "1" and f"{x['bench']}.{x['tag']}" == b["needs"]
+                                          for x in benches(name))
             for view, col in views:
                 if not b[col].strip():
                     continue
                 netkind = "pex" if view == "pex" else "sch"
+                # the cells of the other blocks the deck holds, in the same view (@DUT_<BLOCK>@)
+                others = {u: dut(u, view) for u in used}
                 for c in corners(mode, b[col]):
-                    base = b["args"].split() + [f"NETKIND={netkind}"]
+                    base = b["args"].split() + [f"NETKIND={netkind}"] + [
+                        f"DUT_{u.upper()}={p}" for u, p in others.items()]
                     if b["mc"] == "1":
                         n = runsize("mc_parts", mode)
-                        jobs = [(f"{b['tag']}{k}", base + ["mc=1", f"part={k}/{n}"]) for k in range(1, n + 1)]
+                        # a Monte Carlo run that needs another splits like it: part k needs part k
+                        jobs = [(f"{b['tag']}{k}", base + ["mc=1", f"part={k}/{n}"],
+                                 f"{b['needs']}{k}" if mc_needs else b["needs"]) for k in range(1, n + 1)]
                     else:
-                        jobs = [(b["tag"], base)]
-                    for tag, args in jobs:
+                        jobs = [(b["tag"], base, b["needs"])]
+                    for tag, args, needs in jobs:
                         out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
-                                    "tag": tag, "dut": dut(name, view), "args": args, "needs": b["needs"]})
+                                    "tag": tag, "dut": dut(name, view), "args": args, "needs": needs,
+                                    "deps": list(others.values()) + [f"flow/block_{u}.py" for u in used]})
     return out
 
 
@@ -225,12 +273,15 @@ if __name__ == "__main__":
         # runs MODE BLOCK... -> block|view|bench|corner|tag|dut|args(comma-joined)|needs, one per line
         for r in runs(sys.argv[2], sys.argv[3:] or None):
             print("|".join([r["block"], r["view"], r["bench"], r["corner"], r["tag"], r["dut"],
-                            ",".join(r["args"]), r["needs"] or "-"]))
+                            ",".join(r["args"]), r["needs"] or "-", ",".join(r["deps"]) or "-"]))
     elif what == "runsize":
         print(runsize(sys.argv[2], sys.argv[3]))
     elif what == "faults":
         # faults KIND BLOCK -> names; fault NAME FIELD -> one field
         print(" ".join(f["name"] for f in faults(sys.argv[2], sys.argv[3])))
+    elif what == "faultviews":
+        # faultviews BLOCK -> the netlist faults whose views the block's runs have
+        print(" ".join(v[6:] for v in fault_views(sys.argv[2])))
     elif what == "fault":
         print(next(f[sys.argv[3]] for f in faults() if f["name"] == sys.argv[2]))
     else:

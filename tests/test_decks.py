@@ -83,7 +83,11 @@ def test_rendered_deck(r):
         assert got in ([c[key] + mm], []) and (got or key not in need), (lib, d)
     assert f".temp {c['temp']}\n" in text
     if r["bench"] != "vco_clamp_dc":
-        assert re.search(rf"^VDD\s+vdd 0 (pwl\(0 0 \S+ )?{re.escape(c['vdd'])}\)?$", text, re.M), d
+        # every supply source of the deck (one per cell where a bench splits the budget) at the corner's VDD
+        supplies = re.findall(r"^VDD\w*\s+vdd\w* 0 (.+)$", text, re.M)
+        assert supplies, d
+        for v in supplies:
+            assert re.fullmatch(rf"(pwl\(0 0 \S+ )?{re.escape(c['vdd'])}\)?", v), (d, v)
     cond = spec.conditions()
     if r["block"] == "gilbert_pd":
         # the bias of spec/conditions.csv
@@ -93,12 +97,19 @@ def test_rendered_deck(r):
     if r["bench"] == "vco_clamp_dc":
         assert not re.search(r"^\.include \S+\.spice$", text, re.M)
     else:
-        dut = re.search(r"^\.include (\S+\.spice)$", text, re.M).group(1)
-        assert os.path.samefile(dut, dut_of(r["block"], r["view"])), (dut, r["view"])
+        # the block's own cell first, then the cells of the blocks the bench uses, each in the view:
+        # a fault view holds exactly one planted netlist, the fault's
+        duts = re.findall(r"^\.include (\S+\.spice)$", text, re.M)
+        bench = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"])
+        cells = [r["block"]] + spec.uses(bench)
+        assert len(duts) == len(cells), (duts, cells)
+        for path, block in zip(duts, cells):
+            assert os.path.samefile(path, dut_of(block, r["view"])), (path, r["view"])
+            if r["view"] == "pex":
+                assert "Magic RC extraction" in open(path).readline()
         if r["view"].startswith("fault_"):
-            assert open(dut).readline().startswith(f"* planted fault '{r['view'][6:]}'")
-        if r["view"] == "pex":
-            assert "Magic RC extraction" in open(dut).readline()
+            planted = [p for p in duts if open(p).readline().startswith(f"* planted fault '{r['view'][6:]}'")]
+            assert len(planted) == 1, duts
     # seeds: the run's share of mc_seed0 .. mc_seed0+n-1, or the nominal 0
     found = re.search(r"^foreach seed ([\d ]+)$", deck, re.M)
     seeds = [int(x) for x in found.group(1).split()] if found else [0]
@@ -116,7 +127,7 @@ def test_monte_carlo_parts_cover_every_seed_once():
     groups = {}
     for r in RUNS:
         if r["args"].get("mc") == "1":
-            key = (r["view"], r["bench"], r["corner"], r["args"].get("CARRIER"))
+            key = (r["view"], r["bench"], r["corner"], r["args"].get("CARRIER"), r["tag"].rstrip("0123456789"))
             deck = open(os.path.join(folder(r), "deck.cir")).read()
             groups.setdefault(key, []).extend(
                 int(x) for x in re.search(r"^foreach seed ([\d ]+)$", deck, re.M).group(1).split())

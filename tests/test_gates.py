@@ -7,8 +7,10 @@ import re
 import pytest
 
 import block_gilbert_pd
+import block_iref
 import block_vco
 import check
+import measure
 import spec
 
 
@@ -22,6 +24,15 @@ def vview(flo=40.0, fhi=240.0, lin=2.0, corners=("tt", "ss_wcs", "ff_bcs")):
     """One view of the VCO with its rows measured: f at the trimmed range ends per corner, linearity."""
     return {"corners": {c: {"tuning": {"f_lo": flo * 1e3, "f_hi": fhi * 1e3},
                             "linearity": {"linearity": lin, "supply_200k": 0.4e-6}} for c in corners}}
+
+
+def iview(core=3.2e-6, step_min=3.8, settle=8e-6, corners=("tt", "ss_wcs", "ff_bcs")):
+    """One view of the reference with its rows and gates measured: the core budget per corner, the
+    steps of the trim, the start-up settling time."""
+    return {"corners": {c: {"core": {15: {"total": core}},
+                            "codes": {"step_min": step_min, "step_max": 8.6, "own_max": 0.5e-6,
+                                      "ratio_min": 1.07, "ratio_max": 1.11, "law_err_max": 2.0},
+                            "startup": [{"settle": settle}], "line": {"ilo": 2.8}} for c in corners}}
 
 
 FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
@@ -41,10 +52,24 @@ def measured(**faults):
     """A full synthetic measurement of every block: good views, every netlist fault as given (by
     default a fault that breaks its rows)."""
     m = {"gilbert_pd": {"sch": view(), "pex": view(), "signoff": good_signoff("gilbert_pd")},
-         "vco": {"sch": vview(), "pex": vview(), "signoff": good_signoff("vco")}}
-    broken = {"gilbert_pd": view(off=30.0, lin=34.0), "vco": vview(flo=80.0, fhi=400.0)}
+         "vco": {"sch": vview(), "pex": vview(), "signoff": good_signoff("vco")},
+         "iref": {"sch": iview(), "pex": iview(), "signoff": good_signoff("iref")}}
+    broken = {"gilbert_pd": view(off=30.0, lin=34.0), "vco": vview(flo=80.0, fhi=400.0),
+              "iref": iview(core=9e-6, step_min=-16.0, settle=float("inf"))}
+    # each fault's view in every block whose runs hold it (the reference's half resistor also
+    # runs on the VCO's chain bench): a fault given as {block: view} sets those
     for f in spec.faults("netlist"):
-        m[f["block"]][f"fault_{f['name']}"] = faults.get(f["name"], broken[f["block"]])
+        given = faults.get(f["name"])
+        for b in m:
+            if f"fault_{f['name']}" not in measure.views(b):
+                continue
+            if given is None:
+                v = broken[b]
+            elif "corners" in given:
+                v = given if b == f["block"] else broken[b]
+            else:
+                v = given.get(b, broken[b])
+            m[b][f"fault_{f['name']}"] = v
     return m
 
 
@@ -209,7 +234,10 @@ def test_a_fault_that_moves_more_than_its_ledger_says_fails():
 
 def test_the_ledger_limit_must_match_the_spec():
     m = measured(quad_half=view())
+    m["iref"]["pex"] = iview(core=8.1e-6)
     led = ledger_for(m)
+    assert "core_current" in led
+    assert check.ledger_problems(m, led) == []
     led["core_current"] = dict(led["core_current"], limit="16")
     assert any(p.startswith("core_current: the ledger's") for p in check.ledger_problems(m, led))
 
@@ -269,12 +297,16 @@ def test_every_planted_fault_of_the_brief_is_declared(brief):
 
 
 def test_declared_faults_name_real_checks():
-    rows = {r.id for r in spec.rows() if r.binding}
+    rows = {r.id for r in spec.rows() if r.binding} | set(spec.limits())
     for f in spec.faults():
         catch = f["catch"].split()
         if f["kind"] == "netlist":
             assert catch and set(catch) <= rows, f["name"]
-            assert f["instances"] and f["param"] and 0 < float(f["factor"]) != 1.0, f["name"]
+            assert f["instances"] and f["param"], f["name"]
+            if f["param"] == "node":
+                assert re.fullmatch(r"\w+:\w+", f["factor"]), f["name"]
+            elif f["param"] != "remove":
+                assert 0 < float(f["factor"]) != 1.0, f["name"]
         else:
             rules = spec.blocks()[f["block"]]["layout_rules"].split()
             assert len(catch) == 1 and catch[0] in ["drc", "lvs"] + rules, f["name"]
@@ -282,10 +314,67 @@ def test_declared_faults_name_real_checks():
 
 
 def test_one_block_alone_is_judged_on_its_own_rows_and_faults():
-    """make BLOCK=vco: the PD's rows and faults and the core row are out of scope, not unmet."""
+    """make BLOCK=vco: the PD's rows and faults and the core row are out of scope, not unmet; the
+    reference's faults need the VCO too (its half resistor is caught on the chain)."""
     m = measured()
     only = {"vco": m["vco"]}
     rows = {r.id for r, *_ in check.evaluate(only)}
-    assert rows == {r.id for r in spec.rows() if r.block == "vco"}
+    assert rows == {r.id for r in spec.rows() if spec.row_block(r) == "vco"}
     assert set(check.fault_verdicts(only)) == {f["name"] for f in spec.faults(block="vco")}
     assert not any(i.startswith("pd_") or i == "core_current" for i in check.unmet_items(only))
+    alone = {"iref": m["iref"]}
+    assert {r.id for r, *_ in check.evaluate(alone)} == {"core_current", "ref_line_sensitivity"}
+    assert set(check.fault_verdicts(alone)) == {"iref_startup_removed", "iref_bit2_stuck"}
+
+
+# ---- the reference's gates and faults ----
+
+def test_core_current_is_the_worst_total_over_corners_and_samples():
+    v = iview()
+    v["corners"]["ss_wcs"]["core"][15]["total"] = 8.01e-6
+    assert block_iref.figure(v, "core_current") == pytest.approx(8.01)
+    status = {r.id: st for r, _, st, _ in check.evaluate({"iref": {"sch": v, "pex": iview()}})}
+    assert status["core_current"] == "unmet"
+    v = iview(core=7.99e-6)
+    v["core_mc"] = {"worst": {"total": 8.02e-6}}
+    assert block_iref.figure(v, "core_current") == pytest.approx(8.02)
+    status = {r.id: st for r, _, st, _ in check.evaluate({"iref": {"sch": iview(core=7.99e-6), "pex": iview()}})}
+    assert status["core_current"] == "met"
+
+
+@pytest.mark.parametrize("gate,key,ok,bad", [
+    ("iref_step_min", "step_min", 1.01, 0.99), ("iref_step_max", "step_max", 11.99, 12.01),
+    ("iref_own_current", "own_max", 0.999e-6, 1.001e-6), ("iref_hand_ratio_min", "ratio_min", 0.901, 0.899),
+    ("iref_hand_ratio_max", "ratio_max", 1.249, 1.251), ("iref_law_error", "law_err_max", 4.99, 5.01)])
+def test_reference_gates_just_past_their_limits(gate, key, ok, bad):
+    """Each of the reference's gates (spec/limits.csv) through its figure: worst over corners, just
+    inside passes, just past fails."""
+    assert spec.limits()[gate]["value"] in (1, 12, 1e-6, 0.9, 1.25, 5)
+    for value, passes in ((ok, True), (bad, False)):
+        v = iview()
+        v["corners"]["ff_bcs"]["codes"][key] = value
+        assert block_iref.figure(v, gate) == pytest.approx(value)
+        assert spec.limit_passes(gate, block_iref.figure(v, gate)) is passes, (gate, value)
+
+
+def test_settle_gate_takes_the_slowest_and_a_dead_reference_fails():
+    v = iview()
+    v["corners"]["tt"]["startup"].append({"settle": 20.01e-6})
+    assert block_iref.figure(v, "iref_settle_time") == pytest.approx(20.01e-6)
+    assert not spec.limit_passes("iref_settle_time", 20.01e-6) and spec.limit_passes("iref_settle_time", 19.99e-6)
+    v["corners"]["tt"]["startup"].append({"settle": float("inf")})
+    assert not spec.limit_passes("iref_settle_time", block_iref.figure(v, "iref_settle_time"))
+
+
+def test_reference_faults_are_caught_through_the_same_checker():
+    v = check.fault_verdicts(measured())
+    assert v["iref_startup_removed"]["caught"] and v["iref_bit2_stuck"]["caught"] and v["iref_r_half"]["caught"]
+    # a start-up fault that still settles in time, a stuck bit that stays monotonic: not caught
+    v = check.fault_verdicts(measured(iref_startup_removed=iview(settle=19e-6), iref_bit2_stuck=iview(step_min=1.5)))
+    assert not v["iref_startup_removed"]["caught"] and not v["iref_bit2_stuck"]["caught"]
+    # the half resistor caught by the VCO's range alone (the core current still within 8 uA) ...
+    v = check.fault_verdicts(measured(iref_r_half={"iref": iview(core=5e-6), "vco": vview(flo=55.0, fhi=480.0)}))
+    assert v["iref_r_half"]["caught"]
+    # ... and not when neither its range nor the core current breaks
+    v = check.fault_verdicts(measured(iref_r_half={"iref": iview(core=5e-6), "vco": vview(flo=45.0, fhi=480.0)}))
+    assert not v["iref_r_half"]["caught"]

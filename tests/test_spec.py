@@ -85,6 +85,8 @@ def test_gate_just_past_the_limit_fails_and_just_inside_passes(r):
 
 def synthetic_view(rid, v):
     """Measurements of one view of the row's block where row rid reads v and the block's other rows pass."""
+    if spec.row_block(spec.row(rid)) == "iref":
+        return {"iref": {"corners": {"tt": {"core": {15: {"total": v * 1e-6}}}}}}
     if spec.row(rid).block == "vco":
         return {"vco": {"corners": {"tt": {
             "tuning": {"f_lo": (v if rid == "vco_f_low" else 40.0) * 1e3, "f_hi": (v if rid == "vco_f_high" else 240.0) * 1e3},
@@ -100,7 +102,7 @@ def views(sch, pex):
     return {block: {"sch": a, "pex": pex[block]}}
 
 
-GATED = ["pd_linearity", "pd_offset", "mod_feedthrough", "vco_f_low", "vco_f_high", "vco_linearity"]
+GATED = ["pd_linearity", "pd_offset", "mod_feedthrough", "vco_f_low", "vco_f_high", "vco_linearity", "core_current"]
 
 
 def inside_and_past(r):
@@ -109,7 +111,7 @@ def inside_and_past(r):
 
 
 def test_every_binding_row_of_a_built_block_has_its_synthetic_gate_case():
-    assert set(GATED) == {r.id for r in spec.rows() if r.binding and r.block in spec.blocks()}
+    assert set(GATED) == {r.id for r in spec.rows() if r.binding and spec.row_block(r) in spec.blocks()}
 
 
 @pytest.mark.parametrize("rid", GATED)
@@ -204,7 +206,8 @@ def test_every_condition_is_used():
 
 def test_each_block_runs_its_whole_corner_matrix_in_the_full_form():
     """The full form holds every combination of the kit axes a block's devices depend on (mos x res for
-    the PD, mos x cap for the VCO) at 27 C, and the short form tt and a slow and a fast extreme."""
+    the PD and the reference, mos x cap for the VCO) at 27 C, and the short form tt and a slow and a
+    fast extreme."""
     for name, b in spec.blocks().items():
         axes = b["axes"].split()
         got = {tuple(c[a] for a in axes) for c in spec.corners("full", "all")}

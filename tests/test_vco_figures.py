@@ -1,6 +1,6 @@
 """The VCO's figures against independent numbers: the hand law f = I1/(4*C*dV) at every corner and
 point, the supply current from the netlist's mirror ratios, the linearity from a second fit, the
-tuning runs against the sweep they were picked from, the drift's sense against the clamp law's
+tuning on the real chain against the VCO alone, the trim procedure, the drift's sense against the clamp law's
 temperature dependence, the C/2 fault against the hand's 1/C; and each of the block's own gates
 (spec/limits.csv) on synthetic values just inside and just past its limit."""
 import math
@@ -164,33 +164,50 @@ def test_linearity_of_a_known_bow():
     assert vco.linearity(list(zip(i, f)))["linearity"] == pytest.approx(want) and 1.0 < want < 4.0
 
 
-def test_tuning_runs_agree_with_the_sweep_they_were_picked_from(meas):
-    """f at the chosen code's range ends, simulated, against the same f read off the corner's sweep
-    (a second simulation at other currents): within 2 %."""
+def test_tuning_on_the_chain_agrees_with_the_vco_alone(meas):
+    """f at the trimmed range's ends on the chain, at the control current the reference really
+    delivered, against the same f read off the corner's sweep of the VCO alone on a bench source (a
+    second simulation): within 2 %. The second pass ran the code the procedure picked from the
+    first, its currents are the first pass's table at that code (within 3 %: there the ends sat on
+    a sink at the ICTL pin's voltage), and the procedure's prediction is within 5 %."""
+    n = 0
     for view in ("sch", "pex"):
         for c, e in corners(meas, view, "tuning").items():
-            tu, sw = e["tuning"], e["sweep"]
+            tu, t8, sw = e["tuning"], e["tuning_untrimmed"], e["sweep"]
             curve = [(p["i"], p["f"]) for p in sw["points"]]
-            assert tu["code"] == sw["trim"]["code"]
-            assert tu["i_lo"] == pytest.approx(vco.trim_k(tu["code"]) * COND["vco_i_lo"], rel=1e-4)
-            assert tu["i_hi"] == pytest.approx(vco.trim_k(tu["code"]) * COND["vco_i_hi"], rel=1e-4)
+            assert tu["code"] == t8["trim"]["code"], (view, c)
             assert tu["f_lo"] == pytest.approx(vco.f_at(curve, tu["i_lo"]), rel=0.02), (view, c)
             assert tu["f_hi"] == pytest.approx(vco.f_at(curve, tu["i_hi"]), rel=0.02), (view, c)
+            tab = t8["codes"][str(tu["code"])]
+            assert tu["i_lo"] == pytest.approx(tab["i_lo"], rel=0.03) and tu["i_hi"] == pytest.approx(tab["i_hi"], rel=0.03)
+            assert tu["f_lo"] == pytest.approx(t8["trim"]["f_lo"], rel=0.05) and tu["f_hi"] == pytest.approx(t8["trim"]["f_hi"], rel=0.05)
+            n += 1
+    assert n >= 6
 
 
-def test_trim_procedure_on_synthetic_curves():
-    """A curve 20 % fast needs a lower code, one 20 % slow a higher one; one that no code can bring
-    into range says so; f_at and i_at are inverse."""
-    base = [(i, 2.6e12 * i) for i in np.geomspace(5e-9, 300e-9, 12)]
-    nominal = vco.trim(base)
-    fast = vco.trim([(i, 1.2 * f) for i, f in base])
-    slow = vco.trim([(i, f / 1.2) for i, f in base])
+def table(scale=1.0):
+    """A reference's range ends per code like the cell's: I ~ 1/(27 - code) strips."""
+    return {c: (scale * 14e-9 * 19 / (27 - c), scale * 98e-9 * 19 / (27 - c)) for c in range(16)}
+
+
+def test_trim_procedure_on_synthetic_chains():
+    """A chain 20 % fast needs a lower code, one 20 % slow a higher one; one 2.5x fast cannot be
+    brought into range and says so at code 0; the picked code's predicted ends scale with its
+    currents."""
+    t = table()
+    f_per_a = 2.9e12
+    lo8, hi8 = t[8]
+
+    def pick(k):
+        return vco.trim(t, k * f_per_a * lo8, k * f_per_a * hi8, 8)
+    nominal, fast, slow = pick(1.0), pick(1.2), pick(1 / 1.2)
     assert fast["code"] < nominal["code"] < slow["code"] and nominal["ok"] and fast["ok"] and slow["ok"]
-    # a curve 2.5x fast is out of reach: k(0)*I_lo still gives more than 50 kHz
-    assert not vco.trim([(i, 2.5 * f) for i, f in base])["ok"]
-    assert vco.trim([(i, 2.5 * f) for i, f in base])["code"] == 0
-    assert vco.i_at(base, vco.f_at(base, 33e-9)) == pytest.approx(33e-9)
-    assert vco.trim_k(8) == 1.0 and vco.trim_k(9) == pytest.approx(1 + COND["vco_trim_lsb"])
+    assert nominal["code"] in nominal["cover"] and len(nominal["cover"]) >= 4
+    assert not pick(2.5)["ok"] and pick(2.5)["code"] == 0 and not pick(2.5)["cover"]
+    c = nominal["code"]
+    assert nominal["f_lo"] == pytest.approx(f_per_a * t[c][0]) and nominal["f_hi"] == pytest.approx(f_per_a * t[c][1])
+    assert vco.i_at([(i, f_per_a * i) for i in (1e-8, 1e-7)], vco.f_at([(i, f_per_a * i) for i in (1e-8, 1e-7)], 33e-9)) \
+        == pytest.approx(33e-9)
 
 
 def test_trim_code_sense_across_corners(meas):
@@ -214,13 +231,27 @@ def test_drift_sense_agrees_with_the_clamp_law(meas):
     assert ds * dh > 0 and 0.5 < ds / dh < 2.0, (ds, dh)
 
 
-def test_monte_carlo_draws_mismatch_and_every_sample_trims(meas):
+def test_monte_carlo_draws_mismatch(meas):
     mc = meas["sch"]["mc"]
     assert len(mc["samples"]) == spec.runsize("mc_samples", MODE) and mc["corner"] == spec.runsize("mc_corner", MODE)
     f = [s["f_mid"] for s in mc["samples"].values()]
     assert np.std(f) > 0 and mc["f_mid_sigma_pct"] > 0.05       # the kit's mismatch really drawn
-    assert mc["all_trimmable"]
     assert all(0.45 < s["duty"] < 0.55 for s in mc["samples"].values())
+
+
+def test_every_monte_carlo_chain_is_trimmed_into_range(meas):
+    """The chain over the Monte Carlo: each sample trimmed by the procedure from its own first pass
+    (the same sample in both passes: its code-8 currents agree with the second pass's table), and
+    every sample covers 50..200 kHz; the samples differ (mismatch drawn in both cells)."""
+    tm = meas["sch"]["tuning_mc"]
+    assert len(tm["samples"]) == spec.runsize("mc_samples", MODE) and tm["corner"] == spec.runsize("mc_corner", MODE)
+    assert tm["f_lo8_sigma_pct"] > 0.3
+    for s, x in tm["samples"].items():
+        assert x["trimmed"]["code"] == x["trim"]["code"], s
+        assert x["trimmed"]["i_lo"] == pytest.approx(x["codes"][str(x["trimmed"]["code"])]["i_lo"], rel=0.03), s
+        assert x["trimmed"]["f_lo"] <= vco.F_LOW and x["trimmed"]["f_hi"] >= vco.F_HIGH, s
+    assert tm["f_lo_worst"] == max(x["trimmed"]["f_lo"] for x in tm["samples"].values())
+    assert tm["f_hi_worst"] == min(x["trimmed"]["f_hi"] for x in tm["samples"].values())
 
 
 def test_the_c_half_fault_doubles_f_as_the_hand_says(meas):
@@ -273,3 +304,14 @@ def test_the_issue_limits_are_the_ones_in_force():
     assert LIM["vco_supply_200k"]["value"] == 1e-6 and LIM["vco_supply_200k"]["kind"] == "max"
     assert LIM["vco_period_repeat"]["value"] == 0.1 and LIM["vco_period_repeat"]["kind"] == "max"
     assert LIM["vco_startup_periods"]["kind"] == "max" and LIM["vco_hand_ratio_min"]["kind"] == "min"
+
+
+def test_startup_currents_bracket_the_reference_range(measurements):
+    """The start-up bench runs at the sweep grid's ends: below the lowest I_lo and above the highest
+    I_hi the reference delivers at any code of any 27 C corner it ran (its codes bench)."""
+    grid = [float(x) for x in str(spec.runsize("vco_sweep_currents", MODE)).split()]
+    pts = [p for c, e in measurements["iref"]["sch"]["corners"].items() if "codes" in e
+           and float(spec.corner(c)["temp"]) == 27.0 for p in e["codes"]["points"]]
+    assert pts
+    assert grid[0] < min(p["ilo"] for p in pts) and grid[-1] > max(p["ihi"] for p in pts)
+

@@ -1,0 +1,252 @@
+"""The reference's figures against independent numbers: the hand law I = UT*ln(K)/R(code) at every
+code, corner and temperature (and the same law with n, which must fail), the trim law code by code,
+the outputs against the netlist's mirror ratios, the start-up's end against the dc operating point,
+the PD's full scale and the core budget against hand sums of the blocks, the planted faults
+against what they do to the circuit; each gate on synthetic values just inside and just past."""
+import math
+
+import numpy as np
+import pytest
+
+import block_gilbert_pd as pd
+import block_iref as iref
+import block_vco as vco
+import kit
+import netlist
+import spec
+from conftest import MODE
+
+LIM = spec.limits("iref")
+COND = spec.conditions()
+
+
+@pytest.fixture(scope="module")
+def meas(measurements):
+    return measurements["iref"]
+
+
+def corners(meas, view="sch", what="codes"):
+    return {c: e for c, e in meas[view]["corners"].items() if what in e}
+
+
+def ratio_passes(r):
+    return spec.limit_passes("iref_hand_ratio_min", r) and spec.limit_passes("iref_hand_ratio_max", r)
+
+
+# ---- the hand law ----
+
+def test_hand_law_at_every_code_corner_and_temperature(meas):
+    """Simulated core current over UT*ln(K)/R(code) inside the gates everywhere, schematic and
+    extracted; the same point with the hand off by 2 either way fails."""
+    n = 0
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view).items():
+            for p in e["codes"]["points"]:
+                r = p["core"] / p["hand"]
+                assert ratio_passes(r), (view, c, p["code"], r)
+                assert not ratio_passes(r / 2) and not ratio_passes(r * 2)
+                n += 1
+    assert n >= 16 * 3 * 2
+
+
+def test_n_cancels_and_the_law_with_n_fails(meas, measurements):
+    """Both K-pair bulks on VSS: I*R = UT*ln(K), not n*UT*ln(K). With n of the same hv nmos (fitted
+    by the VCO's clamp bench at that corner) the hand would be n times higher and fail the gate."""
+    clamp = measurements["vco"]["sch"]["corners"]
+    for c, e in corners(meas).items():
+        nval = clamp[c]["clamp"]["n"]
+        assert 1.2 < nval < 1.6
+        for p in e["codes"]["points"]:
+            assert ratio_passes(p["core"] / p["hand"])
+            assert not ratio_passes(p["core"] / (nval * p["hand"])), (c, p["code"])
+
+
+def test_the_netlist_walk_finds_the_cell():
+    """K from the widths, 27 equal strips, bits 0..3 shorting 1, 2, 4, 8 of them: R(code) is then
+    (27 - code) strips, whatever order the netlist lists them in."""
+    st = iref.structure()
+    assert st["K"] == pytest.approx(8.0)
+    assert len(st["chain"]) == 27
+    assert [len(st["switches"][b]["strips"]) for b in range(4)] == [1, 2, 4, 8]
+    one = kit.rppd_resistance(0.5e-6, 56e-6, "res_typ")
+    for code in iref.codes():
+        assert iref.hand_r(code, "res_typ") == pytest.approx((27 - code) * one, rel=1e-9)
+    assert iref.codes() == list(range(16)) and iref.trim_bits() == ["T0", "T1", "T2", "T3"]
+
+
+def test_trim_law_code_by_code(meas):
+    """I(code)/I(8) simulated against R(8)/R(code) by hand within the gate; with bits 0 and 1
+    swapped in the hand law the error is far past it (the check can tell a swapped bit)."""
+    def swapped(code):
+        b0, b1 = code & 1, (code >> 1) & 1
+        return (code & ~3) | (b0 << 1) | b1
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view).items():
+            cs = e["codes"]
+            assert spec.limit_passes("iref_law_error", cs["law_err_max"]), (view, c)
+            corner = spec.corner(c)
+            nom = iref.hand_current(8, corner["res"], float(corner["temp"]))
+            worst = max(abs(p["law_sim"] / (iref.hand_current(swapped(p["code"]), corner["res"],
+                                                              float(corner["temp"])) / nom) - 1) * 100
+                        for p in cs["points"])
+            assert not spec.limit_passes("iref_law_error", worst), (view, c, worst)
+
+
+# ---- steps, range, outputs, own current ----
+
+def test_every_code_step_is_monotonic_and_resolves(meas):
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view).items():
+            cs = e["codes"]
+            assert spec.limit_passes("iref_step_min", cs["step_min"]), (view, c)
+            assert spec.limit_passes("iref_step_max", cs["step_max"]), (view, c)
+            # the range by hand: R(0)/R(15) = 27/12, the K pair's I*R rising with current adds a little
+            assert cs["range"]["ihi"] == pytest.approx(27 / 12, rel=0.06), (view, c)
+    mc = meas["sch"].get("codes_mc")
+    assert mc and spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_step_max", mc["step_max"])
+
+
+def test_outputs_follow_the_netlist_mirror_ratios(meas):
+    """ILO, IHI, IPD over the core branch against the pmos W/L ratios of the netlist, within 6 %
+    (each output sits at its input's voltage, the diode at its own Vsg)."""
+    m = iref.mirror()
+    assert (m["ilo"], m["ihi"], m["ipd"]) == pytest.approx((1 / 8, 7 / 8, 4.0))
+    for c, e in corners(meas).items():
+        for p in e["codes"]["points"]:
+            for k in iref.OUTPUTS:
+                assert p[k] / p["core"] == pytest.approx(m[k], rel=0.06), (c, p["code"], k)
+
+
+def test_own_current_against_its_parts(meas):
+    """The cell's own current is its two branches plus ILO and IHI (no start-up current once it
+    runs): 2*(UT*ln(K)/R)*(sim/hand) + ILO + IHI, and within the gate."""
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view).items():
+            for p in e["codes"]["points"]:
+                assert p["own"] == pytest.approx(2 * p["core"] + p["ilo"] + p["ihi"], rel=1e-9)
+                assert p["own"] == pytest.approx((2 + iref.mirror()["ilo"] + iref.mirror()["ihi"]) * p["core"], rel=0.02)
+            assert spec.limit_passes("iref_own_current", e["codes"]["own_max"]), (view, c)
+
+
+# ---- start-up ----
+
+def test_startup_settles_and_ends_on_the_operating_point(meas):
+    """Every ramp and code settles within the gate, and the transient's end value is the dc
+    operating point of the codes bench (a second simulation) within 1 %."""
+    n = 0
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view, "startup").items():
+            for r in e["startup"]:
+                assert spec.limit_passes("iref_settle_time", r["settle"]), (view, c, r)
+                assert r["i_end"] == pytest.approx(r["target"], rel=0.01)
+                n += 1
+    assert n >= 4 * 3
+
+
+def test_settle_on_synthetic_waveforms(tmp_path):
+    """A first-order rise from t0 with time constant tau enters the 1 % band tau*ln(100) later; a
+    reference that never starts never settles."""
+    t = np.linspace(0, 60e-6, 60001)
+    t0, tau, target, ramp = 12e-6, 2e-6, 14e-9, 10e-6
+    i = np.where(t < t0, 0.0, target * (1 - np.exp(-(t - t0) / tau)))
+    path = tmp_path / "w.txt"
+    np.savetxt(path, np.column_stack([t, i, np.full_like(t, 3.3)]))
+    s = iref.settle(str(path), ramp, target)
+    assert s["settle"] == pytest.approx(t0 + tau * math.log(100) - ramp, rel=1e-3)
+    assert s["t_start"] == pytest.approx(t0 + tau * math.log(2), rel=1e-3)
+    np.savetxt(path, np.column_stack([t, np.full_like(t, 1e-13), np.full_like(t, 3.3)]))
+    assert math.isinf(iref.settle(str(path), ramp, target)["settle"])
+
+
+def test_without_its_start_up_the_reference_stays_at_zero(measurements):
+    """The start-up removed: at some corner and ramp the reference stays in its zero-current state
+    (the state exists: the start-up is needed)."""
+    runs = [r for e in measurements["iref"]["fault_iref_startup_removed"]["corners"].values() for r in e.get("startup", [])]
+    assert runs and any(abs(r["i_end"]) < 0.01 * r["target"] for r in runs)
+
+
+# ---- line and temperature ----
+
+def test_line_and_temperature_sweeps_agree_with_the_codes_bench(meas):
+    """The temperature sweep's 27 C point and the codes bench at code 8 are the same operating point
+    from two decks; the line sensitivity is a few %/V, not a sign error of tens."""
+    for c, e in corners(meas, what="temp").items():
+        nom = next(p for p in e["codes"]["points"] if p["code"] == iref.code_nom())
+        t = e["temp"]
+        i27 = float(np.interp(27.0, [p["temp"] for p in t["points"]], [p["ilo"] for p in t["points"]]))
+        assert i27 == pytest.approx(nom["ilo"], rel=0.01), c
+    for c, e in corners(meas, what="line").items():
+        for k, v in e["line"].items():
+            assert 0 < v < 10, (c, k, v)
+
+
+def test_temperature_is_ptat_like_the_hand(meas):
+    """The current rises with temperature in simulation and by hand (UT*ln(K)/R with rppd's tempco),
+    and the two rises agree within 10 %."""
+    for c, e in corners(meas, what="temp").items():
+        t = e["temp"]
+        assert t["ratio_hot_cold"] > 1 and t["hand_ratio_hot_cold"] > 1
+        assert t["ratio_hot_cold"] == pytest.approx(t["hand_ratio_hot_cold"], rel=0.10), c
+    tt = {c: e["codes"]["points"][8]["core"] for c, e in corners(meas).items() if c in ("tt_m40", "tt", "tt_125")}
+    assert tt["tt_m40"] < tt["tt"] < tt["tt_125"]
+
+
+# ---- the PD from the reference, the core budget ----
+
+def test_pd_full_scale_against_the_hand(meas):
+    """From the reference: 2*IPD (the PD's 1:2 tail mirror from its netlist) times its loads by hand;
+    from the bench source: the PD's own hand full scale. Within 3 %, and the reference's spread over
+    the corners is a fraction of the source's."""
+    insts = netlist.instances(pd.SCH, pd.CELL)
+    for c, e in corners(meas, what="pd_fs").items():
+        res = spec.corner(c)["res"]
+        r = 0.5 * (pd.load_resistance(insts, "OUTP", res) + pd.load_resistance(insts, "OUTN", res))
+        x = e["pd_fs"]
+        assert x["ref"] == pytest.approx(x["ipd"] * pd.mirror_ratio(insts) * r, rel=0.03), c
+        assert x["src"] == pytest.approx(pd.hand_full_scale(res)["full_scale"], rel=0.03), c
+    s = meas["sch"]["pd_fs_spread"]
+    assert s["ref"]["spread_pct"] < s["src"]["spread_pct"] / 4
+
+
+def test_core_budget_against_the_blocks_by_hand(meas):
+    """Each block's part of the core current against a hand sum: the PD takes IPD and its tail
+    (1 + the netlist's mirror ratio times IPD); the VCO its hand supply at its control current
+    (flow/block_vco.py hand_supply); the reference its own current less IHI from the codes bench (a
+    second simulation) at the same corner and code. And the total is the three."""
+    ratio = pd.mirror_ratio(netlist.instances(pd.SCH, pd.CELL))
+    n = 0
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view, "core").items():
+            # the reference's part: its own current less IHI, which the VCO part counts
+            own = {p["code"]: p["own"] - p["ihi"] for p in (e.get("codes") or {}).get("points", [])}
+            for code, p in e["core"].items():
+                assert p["total"] == pytest.approx(p["pd"] + p["vco"] + p["iref"], rel=1e-9)
+                assert p["pd"] == pytest.approx((1 + ratio) * p["ipd"], rel=0.03), (view, c, code)
+                assert p["vco"] == pytest.approx(vco.hand_supply(p["ihi"]), rel=0.05), (view, c, code)
+                if own:
+                    assert p["iref"] == pytest.approx(own[int(code)], rel=0.03), (view, c, code)
+                n += 1
+    assert n >= 2 * 3
+
+
+def test_core_monte_carlo_draws_mismatch(meas):
+    cm = meas["sch"]["core_mc"]
+    assert cm["n"] == spec.runsize("mc_samples", MODE) and cm["corner"] == spec.runsize("mc_corner", MODE)
+    assert cm["worst"]["total"] > cm["mean_top"]
+
+
+# ---- the planted faults do what they say ----
+
+def test_half_resistor_doubles_the_current(measurements):
+    good = measurements["iref"]["sch"]["corners"]["tt"]["codes"]["points"]
+    bad = measurements["iref"]["fault_iref_r_half"]["corners"]["tt"]["codes"]["points"]
+    for p, q in zip(good, bad):
+        assert q["core"] / p["core"] == pytest.approx(2.0, rel=0.08), p["code"]
+
+
+def test_stuck_bit_repeats_the_lower_codes(measurements):
+    """Bit 2 stuck low: codes 4..7 give the currents of 0..3, so the step 3 -> 4 falls."""
+    pts = measurements["iref"]["fault_iref_bit2_stuck"]["corners"]["tt"]["codes"]["points"]
+    for c in range(4, 8):
+        assert pts[c]["ihi"] == pytest.approx(pts[c - 4]["ihi"], rel=0.005)
+    assert pts[4]["ihi"] < pts[3]["ihi"]

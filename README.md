@@ -4,7 +4,7 @@ A test-chip tile on IHP SG13G2 for a sub-10 uA loop front end (3.3 V devices onl
 with its binding specification table, is `../shared/BRIEF.md`; its reference documents are in
 `../shared/refs/` (index `INDEX.md`).
 
-Two blocks run through one flow, each from netlist to extracted layout: schematic, benches over
+Three blocks run through one flow, each from netlist to extracted layout: schematic, benches over
 corners and Monte Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS,
 layout rule scripts, Magic RC extraction and post-layout benches, with every gate failing the
 build on a miss:
@@ -12,13 +12,17 @@ build on a miss:
 | block | what | report |
 |---|---|---|
 | `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion | `reports/pd.md` |
-| `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz, about 0.4 uA | `reports/vco.md` |
+| `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA | `reports/vco.md` |
+| `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
 
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
 corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
 `block`), its runs in `spec/benches.csv`, its benches in `benches/`, its `layout/<block>.tcl`, and
 its own measurement code `flow/block_<block>.py` (figures, hand analysis, report sections).
-Nothing else in the flow names a block.
+Nothing else in the flow names a block. A bench may hold other blocks' cells beside its own
+(`spec/benches.csv` column `uses`): the VCO's tuning bench runs on the reference's real trim chain
+and the reference's core bench holds all three cells; they run in the same view (schematic,
+extracted, or a planted fault's netlist in its block's place).
 
 ## Two commands (a fresh machine of the `chip` kind)
 
@@ -37,7 +41,7 @@ flow's Python in `.venv/` (only the standard-library `flow/spec.py` questions at
 with plain `python3`). deps.sh is idempotent: about 1 s when all is there. `.ci/run` calls
 `flow/deps.sh` and `make test`, and prints the unmet list.
 `make MODE=full` runs the full form (every mos x res or mos x cap corner a block depends on: 15
-sets at 27 C, plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples) and
+sets at 27 C (res and cap share a row's bcs/typ/wcs), plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples) and
 writes the committed reports `reports/*.md` with their plots.
 The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
 missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
@@ -46,11 +50,11 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments, Monte Carlo, corner selectors per view, the run whose results it needs), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds and sweep grids, `conditions.csv` bench conditions and design values (bias, drive levels, tones, the VCO's control range and trim law: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `unmet.csv` the unmet ledger, `release.csv` |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments, Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds and sweep grids, `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `unmet.csv` the unmet ledger, `release.csv` |
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
@@ -80,8 +84,7 @@ Verilator, Icarus, xschem. Nothing was substituted. What `flow/deps.sh` does:
 ## Status
 
 The unmet list (printed by CI, and at the end of every report) holds every binding row not yet
-met, including the rows of blocks not yet built (the reference), and every planted fault not yet
-caught. It must equal the committed ledger `spec/unmet.csv` (row or fault, brief value, limit, the
+met and every planted fault not yet caught. It must equal the committed ledger `spec/unmet.csv` (row or fault, brief value, limit, the
 shift a fault may cause, why, what will close it): `make report` fails on any difference, so a met
 row that regresses, a row met but still in the ledger, or a fault that moves a row more than its
 ledger entry says all fail CI. No release is cut while the ledger holds a row (`spec/release.csv`).
