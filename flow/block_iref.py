@@ -244,6 +244,8 @@ def measure_view(run_dir, view):
         out["corners"].setdefault(c, {})["startup"] = res
     for c, d, recs in each("iref_line"):
         out["corners"].setdefault(c, {})["line"] = line(recs)
+        mid = next(r for r in recs if r.get("run") == "line" and r["vdd"] not in (COND["iref_line_v_lo"], COND["iref_line_v_hi"]))
+        out["corners"][c]["line_mid"] = {k: mid[k] for k in OUTPUTS}
     for c, d, recs in each("iref_temp"):
         out["corners"].setdefault(c, {})["temp"] = temp_sweep(recs, corners[c]["res"])
     for c, d, recs in each("iref_pd_fs"):
@@ -457,11 +459,21 @@ def report(bm, run_dir, out_dir, mode):
             L.append(f"- {c}: ILO from {t['points'][0]['ilo']*1e9:.2f} nA at {t['points'][0]['temp']:g} C to "
                      f"{t['points'][-1]['ilo']*1e9:.2f} nA at {t['points'][-1]['temp']:g} C: x{t['ratio_hot_cold']:.3f} "
                      f"(hand PTAT law with rppd's tempco x{t['hand_ratio_hot_cold']:.3f}), {t['tc_ppm']:.0f} ppm/K at 27 C.")
-    drift = {c: e["core"][code_nom()]["f_vco"] for c, e in sch.get("corners", {}).items()
-             if code_nom() in e.get("core", {})}
+    # the measurement file's keys are strings (JSON)
+    drift = {c: e["core"][str(code_nom())]["f_vco"] for c, e in sch.get("corners", {}).items()
+             if str(code_nom()) in e.get("core", {})}
     L += ["", "PTAT by design (I = UT*ln(K)/R). What it does: the PD's full scale I*R_load goes as T (its "
           "input's n*UT scale goes as T too, so gm*R = I*R/(2*n*UT) stays flat); the VCO's f at a range end "
           "rises with T both through the current and through the clamp's falling dV."]
+    t = (sch.get("corners", {}).get("tt") or {}).get("temp")
+    if t:
+        lo, hi = t["points"][0], t["points"][-1]
+        load = next(i for i in netlist.instances(os.path.join(spec.ROOT, "cells", "gilbert_pd", "gilbert_pd.spice"),
+                                                 "gilbert_pd") if i["model"] == "rppd")["params"]
+        r = [kit.rppd_resistance(load["w"], load["l"], "res_typ", x["temp"]) for x in (lo, hi)]
+        L.append(f"PD full scale from the reference (IPD times the PD's rppd loads with the kit's tempco), tt: "
+                 f"x{hi['ipd'] * r[1] / (lo['ipd'] * r[0]):.3f} from {lo['temp']:g} to {hi['temp']:g} C, against "
+                 f"T's own x{(hi['temp'] + 273.15) / (lo['temp'] + 273.15):.3f}.")
     if {"tt", "tt_m40", "tt_125"} <= set(drift):
         L.append(f"VCO f at IHI, code {code_nom()}, on the reference (core bench): -40 C {drift['tt_m40']*1e-3:.1f} kHz, "
                  f"27 C {drift['tt']*1e-3:.1f} kHz, 125 C {drift['tt_125']*1e-3:.1f} kHz: "

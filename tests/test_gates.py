@@ -127,6 +127,17 @@ def test_vco_range_ends_worst_over_corners():
     assert status["vco_linearity"] == "unmet"
 
 
+def test_vco_range_ends_take_the_worst_monte_carlo_sample():
+    """The chain's Monte Carlo counts: a sample past either end makes the row unmet."""
+    v = vview()
+    v["tuning_mc"] = {"f_lo_worst": 50.1e3, "f_hi_worst": 240e3}
+    assert block_vco.figure(v, "vco_f_low") == pytest.approx(50.1)
+    v["tuning_mc"] = {"f_lo_worst": 40e3, "f_hi_worst": 199.9e3}
+    assert block_vco.figure(v, "vco_f_high") == pytest.approx(199.9)
+    status = {r.id: st for r, _, st, _ in check.evaluate({"vco": {"sch": v, "pex": vview()}})}
+    assert status["vco_f_high"] == "unmet" and status["vco_f_low"] == "met"
+
+
 def test_c_timing_half_is_caught_when_it_pushes_f_out_of_range():
     v = check.fault_verdicts(measured(c_timing_half=vview(flo=81.0, fhi=470.0)))
     assert v["c_timing_half"]["caught"]

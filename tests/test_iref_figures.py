@@ -178,6 +178,10 @@ def test_line_and_temperature_sweeps_agree_with_the_codes_bench(meas):
     for c, e in corners(meas, what="line").items():
         for k, v in e["line"].items():
             assert 0 < v < 10, (c, k, v)
+    for view in ("sch", "pex"):
+        for c, e in corners(meas, view, "line").items():
+            nom = next(p for p in e["codes"]["points"] if p["code"] == iref.code_nom())
+            assert e["line_mid"]["ilo"] == pytest.approx(nom["ilo"], rel=1e-3), (view, c)
 
 
 def test_temperature_is_ptat_like_the_hand(meas):
