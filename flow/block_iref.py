@@ -106,14 +106,21 @@ def hand_current(code, section, temp=27.0, path=SCH):
     return ut * math.log(structure(path)["K"]) / hand_r(code, section, temp, path)
 
 
+@functools.lru_cache(maxsize=None)
 def mirror(path=SCH):
     """Each output's ratio to the core branch from the netlist: W/L of the pmos that drives the
-    output pin from the pmos diode's gate, over the diode's."""
+    output pin from the pmos diode's gate, over the diode's; and "inner", the sum of the ratios
+    of every other pmos on that gate (the two core branches and the cascode's bias leg): the
+    cell's own current less the outputs is inner times the core current."""
     insts = netlist.instances(path, CELL)
     pmos = [i for i in insts if i["model"].endswith("pmos")]
     pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
-    return {o: netlist.w_over_l(next(i for i in pmos if i["nodes"][0] == o.upper() and i["nodes"][1] == pdiode["nodes"][0]))
-            / netlist.w_over_l(pdiode) for o in OUTPUTS}
+    on_gate = [i for i in pmos if i["nodes"][1] == pdiode["nodes"][0]]
+    out = {o: netlist.w_over_l(next(i for i in on_gate if i["nodes"][0] == o.upper())) / netlist.w_over_l(pdiode)
+           for o in OUTPUTS}
+    out["inner"] = sum(netlist.w_over_l(i) for i in on_gate if i["nodes"][0] not in {o.upper() for o in OUTPUTS}) \
+        / netlist.w_over_l(pdiode)
+    return out
 
 
 # ---- arguments of the runs (flow/bench_args.py) -------------------------------------------------
@@ -127,10 +134,12 @@ def bench_args(bench, corner, dut, needs):
 
 def code_point(r):
     """One code's operating point: the outputs, the cell's own current (VDD less what IPD delivers
-    to the PD) and the core branch current (own less ILO and IHI, over the two branches)."""
+    to the PD) and the core branch current (own less ILO and IHI, over the inner branches: the two
+    core branches and the cascode's bias leg at its netlist ratio)."""
     own = -r["i_vdd"] - r["ipd"]
     return {"code": int(r["code"]), "ilo": r["ilo"], "ihi": r["ihi"], "ipd": r["ipd"], "own": own,
-            "core": (own - r["ilo"] - r["ihi"]) / 2.0, "vr": r.get("vr"), "seed": int(r["seed"])}
+            "core": (own - r["ilo"] - r["ihi"]) / mirror()["inner"], "vr": r.get("vr"), "vkick": r.get("vkick"),
+            "seed": int(r["seed"])}
 
 
 def steps(points, key):
@@ -390,7 +399,8 @@ def report(bm, run_dir, out_dir, mode):
          "Hand: I = UT*ln(K)/R(code) (both K-pair bulks on VSS, so n cancels: I*R = UT*ln(K) exactly in weak "
          "inversion); R(code) = the strips a high bit does not short, each at the kit's sheet resistance, heads "
          "and temperature coefficients for the corner (flow/kit.py). Simulated core current = (the cell's own "
-         "current - ILO - IHI)/2. Trim law: I(code)/I(8) by hand (R(8)/R(code)) against simulation.", "",
+         f"current - ILO - IHI)/{mirror()['inner']:g} (two core branches and the cascode's bias leg, netlist "
+         "ratios). Trim law: I(code)/I(8) by hand (R(8)/R(code)) against simulation.", "",
          "| view | corner | I(0) .. I(8) .. I(15) core [nA] | sim/hand min..max | I*R at code 8 [mV] (UT*ln K) | "
          "trim law error max [%] | step min..max [%] | range I(15)/I(0) | own current max [nA] |",
          "|---|---|---|---|---|---|---|---|---|"]

@@ -20,7 +20,6 @@ source [file join [file dirname [file normalize [info script]]] lib route.tcl]
 
 namespace eval gilbert_pd {
     variable geom [dict create]
-    variable cells [dict create]
 }
 
 # Kit hv nmos with gate contacts only at the bottom (topc 0), finger width wf,
@@ -28,13 +27,7 @@ namespace eval gilbert_pd {
 # M2 S/D strips y -wf/2+0.125 .. wf/2+0.065, gate pads y -wf/2-0.23 .. -wf/2-0.02 (M1),
 # -wf/2-0.27 .. -wf/2+0.02 (M2); strip pitch l+0.38; M1 strip outer edge = strip +- 0.15.
 proc gilbert_pd::nmos_cell {wf l nf} {
-    variable cells
-    set key "$wf/$l/$nf"
-    if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-            w $wf l $l nf $nf topc 0 botc 1]
-    }
-    return [dict get $cells $key]
+    return [lay::kitcell sg13_hv_nmos w $wf l $l nf $nf topc 0 botc 1]
 }
 
 # Place a row of devices. devs: name nf l mirrored Dnet Snet Gnet (D = even strips),

@@ -1,7 +1,9 @@
 # iref -- Magic Tcl layout of the self-biased weak-inversion beta-multiplier current reference.
 # Schematic: cells/iref/iref.spice (pins VDD VSS T0 T1 T2 T3 ILO IHI IPD; MN1/MN2 K = 8 pair,
-# pmos mirror MP1/MP2 and outputs MLO/MHI/MPD, 27 rppd strips with 4 nmos trim switches,
-# start-up XCK/XMS1/XMSD). Run inside Magic with the kit rcfile (flow/layout.tcl does that).
+# MN2's cascode MC2 (drain N2, source D2 = MN2's drain) with its bias leg MPB (pmos, drain VB)
+# and diode stack MB1 (VB -> VX) / MB2 (VX -> VSS), pmos mirror MP1/MP2 and outputs
+# MLO/MHI/MPD, 27 rppd strips with 4 nmos trim switches, start-up XCK/XMS1/XMSD; 23 devices).
+# Run inside Magic with the kit rcfile (flow/layout.tcl does that).
 # Leaves the cell "iref" loaded and its key coordinates in ::iref::geom.
 #
 # Floorplan (um; origin = centre of the resistor array):
@@ -14,10 +16,20 @@
 #              r6  P P P P        r5  P P P P        r4  P H H P
 #              r3  A B B A        r2  B A A B        (MP1/MP2 common centroid, middle rows)
 #              r1  L P H P H  (drain strips at both row ends: single fingers)   r0  P P P P
+#            Every finger of the rows is used, so MPB (one W 2 L 8 finger) stands upright in a
+#            west bay of the same n-well (x -38.85..-35, beside r0/r1): gate pad on the r0/r1
+#            N2 plate, source bar on the lower n-tap strip, drain bar on the VB riser.
 #   middle   K-ratio row: MN2a (nf 4) | MN1 | MN2b (nf 4), W 16 L 4 per finger (B B B B A B B B B),
 #            MN1 at x = 0 and the MN2 halves at x = -/+11.75: both centroids at (0, yN = 23).
-#            Room for end dummies at -/+23.5 (off: see iref::dummies).
-#            East of it the start-up: MS1, MSD and the 6x6 MIM (top plate = VDD by a
+#            Room for end dummies at -/+23.5 (off: see iref::dummies). The MN2 drains are net
+#            D2 (own Metal3 track 0.6 above the N2 track) and end on the cascode's source.
+#            West of it, past the dummy room: the cascode MC2 (W 16 L 2) in line with the row
+#            at x = -27.5 (drain on the N2 track, source on the D2 track) and the bias column at
+#            x = -34: MB1 over MB2 (W 2 L 8, flipped: gate pads on top, diodes by Metal1), the
+#            VX link down their east strips, MB2's source on a substrate tie strip joined to the
+#            resistor guard ring. VB: a Metal2 riser at the west edge from MPB's drain down to
+#            MB1's drain and, under the column, to MC2's gate pad.
+#            East of the row the start-up: MS1, MSD and the 6x6 MIM (top plate = VDD by a
 #            TopMetal1 tab to the lower n-tap strip).
 #   bottom   27 rppd strips 0.5 x 56 along x (one kit array, own VSS guard ring, p = 0 at the
 #            top): segments spread with every segment's centroid on the middle strip p = 13
@@ -27,28 +39,19 @@
 #            the T pins at the east edge). The chain start S2 rises on Metal4 to the MN2
 #            sources; the chain end (VSS) is tied to the guard ring.
 #   Nets of the upper blocks run on Metal3 tracks over the rows and Metal4 risers at the
-#   west edge (N2 N1 VDD IPD IHI); ILO IHI IPD pins at the west edge on Metal3.
+#   west edge (N2 N1 VDD IPD IHI); ILO IHI IPD pins at the west edge on Metal3. Over the K row
+#   the tracks are, bottom up: S2, N1, N2 (riser -> MC2's drain -> MS1's drain), D2.
 
 source [file join [file dirname [file normalize [info script]]] lib route.tcl]
 
 namespace eval iref {
     variable geom [dict create]
-    variable cells [dict create]
     # strip segment by position p (0 = top): F fixed, 3/2/1/0 = trim bit
     variable order {F 3 F 2 F 3 F 3 1 F 2 3 F 0 F 3 2 F 1 3 F 3 F 2 F 3 F}
     # end dummies of the K-ratio row: real dummy transistors (all terminals on VSS) are NOT
     # purged by the kit's KLayout LVS (an extra sg13_hv_nmos W 32 L 4 VSS/VSS/VSS), so they stay
     # out; set to 1 to draw them (the row keeps room for them either way)
     variable dummies 0
-}
-
-proc iref::cell {dev args} {
-    variable cells
-    set key "$dev/$args"
-    if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sg13g2::$dev {*}$args]
-    }
-    return [dict get $cells $key]
 }
 
 # series chain of strip positions: F top->bottom, then bit 3 back up, bit 2 down, bit 1 up, bit 0
@@ -86,14 +89,17 @@ proc iref::draw {} {
     variable dummies
 
     # ---------------- kit cells (all before the top cell is opened) ----------------
-    set N16a [cell sg13_hv_nmos w 16 l 4 nf 1 topc 0 botc 1]
-    set N16d [cell sg13_hv_nmos w 16 l 4 nf 4 topc 0 botc 1]
-    set P8   [cell sg13_hv_pmos w 2 l 8 nf 8 topc 0 botc 1]
-    set NT   [cell sg13_hv_nmos w 4 l 1 nf 1 topc 0 botc 1]
-    set NS1  [cell sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
-    set NSD  [cell sg13_hv_nmos w 2 l 1 nf 1 topc 1 botc 0]
-    set RP   [cell rppd w 0.5 l 56 nx 27]
-    set CAP  [cell cap_cmim w 6 l 6]
+    set N16a [lay::kitcell sg13_hv_nmos w 16 l 4 nf 1 topc 0 botc 1]
+    set N16d [lay::kitcell sg13_hv_nmos w 16 l 4 nf 4 topc 0 botc 1]
+    set P8   [lay::kitcell sg13_hv_pmos w 2 l 8 nf 8 topc 0 botc 1]
+    set NT   [lay::kitcell sg13_hv_nmos w 4 l 1 nf 1 topc 0 botc 1]
+    set NS1  [lay::kitcell sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
+    set NSD  [lay::kitcell sg13_hv_nmos w 2 l 1 nf 1 topc 1 botc 0]
+    set RP   [lay::kitcell rppd w 0.5 l 56 nx 27]
+    set CAP  [lay::kitcell cap_cmim w 6 l 6]
+    set NC   [lay::kitcell sg13_hv_nmos w 16 l 2 nf 1 topc 0 botc 1]
+    set NB   [lay::kitcell sg13_hv_nmos w 2 l 8 nf 1 topc 0 botc 1]
+    set P1   [lay::kitcell sg13_hv_pmos w 2 l 8 nf 1 topc 0 botc 1]
 
     cellname create iref
     load iref
@@ -229,13 +235,18 @@ proc iref::draw {} {
     set yN2t [expr {$yN + 7.7}]
     set yN1t [expr {$yN + 7.1}]
     set yS2t [expr {$yN + 6.5}]
-    # strips: MN2 halves D S D S D (D = N2), MN1 drain -2.19 (N1), source 2.19 (VSS)
+    set yD2t [expr {$yN + 8.3}]
+    # strips: MN2 halves D S D S D (D = D2), MN1 drain -2.19 (N1), source 2.19 (VSS)
     set n2x {}; set s2x {}
     foreach xc [list [expr {-$xm2}] $xm2] {
         foreach o {-8.76 0 8.76} { lappend n2x [expr {$xc + $o}] }
         foreach o {-4.38 4.38} { lappend s2x [expr {$xc + $o}] }
     }
-    foreach x $n2x { lay::via via2 $x $yN2t }
+    # (the strips' Metal2 ends 0.09 below the pad: a 0.3 um wide bridge joins them)
+    foreach x $n2x {
+        lay::via via2 $x $yD2t
+        lay::rect m2 [expr {$x - 0.15}] [expr {$yD2t - 0.4}] [expr {$x + 0.15}] $yD2t
+    }
     foreach x $s2x { lay::via via2 $x $yS2t }
     lay::via via2 -2.19 $yN1t
     # N1 gate strap under the row, MN1 drain joins it (diode)
@@ -271,6 +282,44 @@ proc iref::draw {} {
     lay::hwire m3 [lindex [lsort -real $s2x] 0] [expr {$xS2 + 0.15}] $yS2t 0.3
     lay::via via3 $xS2 $yS2t
     lay::vwire m4 $xS2 [expr {$yS2r - 0.15}] [expr {$yS2t + 0.15}] 0.3
+
+    # =====================================================================================
+    # cascode and its bias, west of the K row (clear of the end-dummy room at -23.5):
+    # MC2 (D N2, G VB, S D2) in line with the row; the diode stack MB1 (D=G VB, S VX) over
+    # MB2 (D=G VX, S VSS), both flipped (gate pad on top), in one column at xB
+    # =====================================================================================
+    set xC2 -27.5
+    lay::place $NC XMC2 $xC2 $yN
+    set xC2n [expr {$xC2 - 1.19}]        ;# west strip: drain N2
+    set xC2d [expr {$xC2 + 1.19}]        ;# east strip: source D2
+    lay::via via2 $xC2n $yN2t
+    lay::via via2 $xC2d $yD2t
+    lay::rect m2 [expr {$xC2d - 0.15}] [expr {$yD2t - 0.4}] [expr {$xC2d + 0.15}] $yD2t
+    # D2: its own track over the row, from MC2's source to the east MN2 drain
+    lay::hwire m3 [expr {$xC2d - 0.15}] [expr {[lindex [lsort -real $n2x] end] + 0.15}] $yD2t 0.3
+    set xB -34.0
+    set yB2 16.0
+    set yB1 19.5
+    set xBl [expr {$xB - 4.19}]          ;# west strips
+    set xBr [expr {$xB + 4.19}]          ;# east strips
+    lay::place $NB XMB2 $xB $yB2 v
+    lay::place $NB XMB1 $xB $yB1 v
+    # VSS: substrate tie strip under the column, joined to the resistor guard ring's corner
+    lay::ptap [expr {$xBl - 0.21}] 13.9 -30.0 14.2
+    lay::rect m1 -30.07 13.47 -28.91 14.0
+    # MB2: source (west strip) down to the tie; drain (east strip) to its gate pad (VX)
+    lay::rect m1 [expr {$xBl - 0.15}] 13.9 [expr {$xBl + 0.15}] [expr {$yB2 - 0.9}]
+    lay::rect m1 [expr {$xBr - 0.29}] [expr {$yB2 + 0.7}] [expr {$xBr + 0.15}] [expr {$yB2 + 1.23}]
+    # MB1: drain (west strip) to its gate pad (VB); source (east strip) down to MB2's drain (VX)
+    lay::rect m1 [expr {$xBl - 0.15}] [expr {$yB1 + 0.7}] [expr {$xBl + 0.29}] [expr {$yB1 + 1.23}]
+    lay::rect m1 [expr {$xBr - 0.15}] [expr {$yB2 + 0.9}] [expr {$xBr + 0.15}] [expr {$yB1 - 0.9}]
+    # VB: Metal2 riser at the west edge (up to MPB's drain in the pmos block), a branch to
+    # MB1's drain and a Metal2 run under the column to MC2's gate pad
+    set xVB -38.65
+    set yVBb 14.3
+    lay::hwire m2 [expr {$xVB - 0.15}] [expr {$xBl + 0.1}] [expr {$yB1 - 0.05}] 0.3
+    lay::hwire m2 [expr {$xVB - 0.15}] [expr {$xC2 + 0.2}] $yVBb 0.3
+    lay::rect m2 [expr {$xC2 - 0.2}] [expr {$yVBb - 0.15}] [expr {$xC2 + 0.2}] [expr {$yN - 8.1}]
 
     # =====================================================================================
     # start-up: MS1 (D N2, G KICK, S VSS), MSD (D KICK, G N1, S VSS), XCK (VDD, KICK)
@@ -394,6 +443,20 @@ proc iref::draw {} {
     lay::via via3 $xN1r $yN1t
     lay::vwire m4 $xPDr [expr {[dict get $tracky 0 IPD] - 0.15}] [expr {[dict get $tracky 6 IPD] + 0.15}] 0.3
     lay::vwire m4 $xHIr [expr {[dict get $tracky 1 IHI] - 0.15}] [expr {[dict get $tracky 4 IHI] + 0.15}] 0.3
+    # MPB: one W 2 L 8 finger turned upright west of the rows, in a west bay of the VDD well
+    # (gate pad east, on the r0/r1 N2 plate; source bar south to the lower n-tap strip;
+    # drain bar north, on the VB riser)
+    set xPB -37.135
+    set yPB 38.64
+    lay::place $P1 XMPB $xPB $yPB 270
+    lay::rect nwell -38.85 [expr {$tb1 - 0.07 - 0.36}] -35.0 [expr {$yPB + 4.96}]
+    set yp0 [lindex $plates 0]
+    lay::rect m1 [expr {$xPB + 1.02}] [expr {[lindex $rows 0] + 1.02}] \
+        [expr {$xN2r - 0.2}] [expr {[lindex $rows 1] - 1.02}]
+    lay::rect m2 [expr {$xPB + 1.2}] [expr {$yp0 - 0.2}] [expr {$xN2r - 0.1}] [expr {$yp0 + 0.2}]
+    lay::rect m1 -37.2 [expr {$tb2 - 0.1}] -36.6 [expr {$yPB - 4.19}]
+    lay::rect m2 [expr {$xVB - 0.15}] [expr {$yPB + 4.09}] [expr {$xPB - 0.9}] [expr {$yPB + 4.29}]
+    lay::vwire m2 $xVB [expr {$yVBb - 0.15}] [expr {$yPB + 4.29}] 0.3
     # cap top plate (TopMetal1) -> tab north -> TopVia1 -> stack down to the lower n-tap strip
     lay::rect m6 [expr {$xcap - 0.82}] [expr {$ycap + 2.0}] [expr {$xcap + 0.82}] [expr {$ytb + 0.82}]
     lay::rect m5 [expr {$xcap - 0.4}] [expr {$ytb - 0.4}] [expr {$xcap + 0.4}] [expr {$ytb + 0.4}]
@@ -409,7 +472,8 @@ proc iref::draw {} {
     }
 
     set geom [dict create yN $yN mn1_x 0 mn2_x [list [expr {-$xm2}] $xm2] order $order chain $chain \
-        switches $sws xsw $xsw xA $xA nE $nE nW $nW rows $rows]
+        switches $sws xsw $xsw xA $xA nE $nE nW $nW rows $rows \
+        mc2 [list $xC2 $yN] mb1 [list $xB $yB1] mb2 [list $xB $yB2] mpb [list $xPB $yPB]]
     puts "IREF-GEOM: $geom"
     select top cell
     lay::setbox 0 0 0 0

@@ -30,18 +30,6 @@ source [file join [file dirname [file normalize [info script]]] lib route.tcl]
 
 namespace eval vco {
     variable geom [dict create]
-    variable cells [dict create]
-}
-
-# One kit cell per parameter set (gencell_makecell edits through the cell stack, so all
-# cells are made before the top cell is opened).
-proc vco::cell {dev args} {
-    variable cells
-    set key "$dev/$args"
-    if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sg13g2::$dev {*}$args]
-    }
-    return [dict get $cells $key]
 }
 
 # Kit MOS with the gate contacts on one side (topc 0 botc 1); Magic's w is per finger.
@@ -49,7 +37,7 @@ proc vco::mos {type wf l nf {guard 0}} {
     # guard-ring devices get gate contacts at both ends: with topc 0 the generator pulls
     # its n+ ring in to 0.22 um beyond the gate end and pSD.i / pSD.i1 (0.3 / 0.4) fail
     set topc [expr {$guard ? 1 : 0}]
-    return [cell sg13_hv_$type w $wf l $l nf $nf topc $topc botc 1 guard $guard]
+    return [lay::kitcell sg13_hv_$type w $wf l $l nf $nf topc $topc botc 1 guard $guard]
 }
 
 # Orientation for a device on side sx (-1 left, +1 right) that is flipped upside down
@@ -73,7 +61,7 @@ proc vco::draw {} {
     set N16a [mos nmos 2 16 1]        ;# MN1: W 2 L 16
     set N16b [mos nmos 2 16 2]        ;# MN0: W 4 = 2 x 2, L 16
     set NC  [mos nmos 4 1 1]          ;# MC1, MC2: W 4 L 1
-    set CAP [cell cap_cmim w 12 l 12] ;# XCT
+    set CAP [lay::kitcell cap_cmim w 12 l 12] ;# XCT
 
     cellname create vco
     load vco

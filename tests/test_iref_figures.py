@@ -117,14 +117,19 @@ def test_outputs_follow_the_netlist_mirror_ratios(meas):
                 assert p[k] / p["core"] == pytest.approx(m[k], rel=0.06), (c, p["code"], k)
 
 
-def test_own_current_against_its_parts(meas):
-    """The cell's own current is its two branches plus ILO and IHI (no start-up current once it
-    runs): 2*(UT*ln(K)/R)*(sim/hand) + ILO + IHI, and within the gate."""
+def test_own_current_is_its_branches_and_the_vco_outputs(meas):
+    """The cell's own current (VDD less what IPD delivers) against the hand sum of its paths: the
+    two core branches, the cascode's bias leg, ILO and IHI, each at the netlist's mirror ratio of
+    IPD (which the codes bench measures apart), within 6 %, and within the gate. The start-up adds
+    nothing: its KICK node sits at VSS, so MS1 (gate on KICK) is off."""
+    m = iref.mirror()
+    assert m["inner"] == pytest.approx(2 + 1 / 8)
     for view in ("sch", "pex"):
         for c, e in corners(meas, view).items():
             for p in e["codes"]["points"]:
-                assert p["own"] == pytest.approx(2 * p["core"] + p["ilo"] + p["ihi"], rel=1e-9)
-                assert p["own"] == pytest.approx((2 + iref.mirror()["ilo"] + iref.mirror()["ihi"]) * p["core"], rel=0.02)
+                assert p["own"] == pytest.approx((m["inner"] + m["ilo"] + m["ihi"]) / m["ipd"] * p["ipd"], rel=0.06), (view, c)
+                if view == "sch":
+                    assert abs(p["vkick"]) < 0.01, (c, p["code"], p["vkick"])
             assert spec.limit_passes("iref_own_current", e["codes"]["own_max"]), (view, c)
 
 

@@ -9,6 +9,8 @@
 *     MN1: VS = 0;  MN2: VS = I*R, K times the width  ->  I*R = UT*ln(K)
 *   so I = UT*ln(K)/R: n cancels because MN2's source, not its gate, carries the difference and
 *   its bulk stays on VSS. (With MN2's bulk on its source, I*R = n*UT*ln(K).) PTAT.
+*   MC2 cascodes MN2 (gate on VB from the diode stack MB1/MB2 on the pmos leg MPB), so that
+*   MN2's drain sits near MN1's instead of following VDD.
 * Trim (4 bits T3..T0, on the resistor): R is 27 equal rppd strips in series, 12 fixed and 1, 2, 4,
 *   8 strips that nmos switches short when their bit is high: R(code) = (27 - code)*R_strip, so
 *   I(code) = UT*ln(K)/((27 - code)*R_strip): monotonic, I(15)/I(0) = 27/12. On the resistor, not
@@ -20,18 +22,26 @@
 *   discharges KICK and holds it at VSS. No dc path from VDD: only the reference's own branches.
 *   It kicks on a supply ramp only: a reference stopped later with VDD up stays stopped until VDD
 *   is cycled.
-* Distribution: pmos outputs mirrored from MP1 (W=16 L=8: 8 units of W=2, about 13.5 nA each at
-*   tt and code 8, where the core carries about 108 nA):
+* Distribution: pmos outputs mirrored from MP1 (W=16 L=8: 8 units of W=2, about 13 nA each at
+*   tt and code 8, where the core carries about 105 nA):
 *   ILO  1 unit   -> the VCO control range's low end
 *   IHI  7 units  -> the VCO control range's high end (I_hi/I_lo = 7: f_hi/f_lo about 6 against
 *                    the 4 that 50..200 kHz needs, so the trimmed range has room on both ends)
-*   IPD  32 units -> the phase detector's IBIAS pin   (0.43 uA at tt, code 8; its 1:2 tail mirror
+*   IPD  32 units -> the phase detector's IBIAS pin   (0.42 uA at tt, code 8; its 1:2 tail mirror
 *                    doubles it). The outputs' currents all follow the trim.
 .subckt iref VDD VSS T0 T1 T2 T3 ILO IHI IPD
-* K-ratio pair: unit W=16 L=4 (about 27 nA per square: weak inversion, below the 65-80 nA per
+* K-ratio pair: unit W=16 L=4 (about 26 nA per square: weak inversion, below the 65-80 nA per
 * square where the nmos leaves it)
 XMN1 N1 N1 VSS VSS sg13_hv_nmos w=16u l=4u ng=1 m=1
-XMN2 N2 N1 S2  VSS sg13_hv_nmos w=128u l=4u ng=8 m=1
+XMN2 D2 N1 S2  VSS sg13_hv_nmos w=128u l=4u ng=8 m=1
+* cascode of MN2: holds its drain D2 at VB - Vgs (about 0.56 V, near MN1's 0.50 V) instead of
+* VDD - Vsg(MP1), so MN2's drain-induced barrier lowering no longer moves I*R with VDD (the core
+* current's line sensitivity fell from 1.7 to 0.2 %/V, the outputs' from 2.8 to 0.45 %/V at tt);
+* VB from a diode stack on a one-unit pmos leg (13 nA)
+XMC2 N2 VB D2  VSS sg13_hv_nmos w=16u l=2u ng=1 m=1
+XMPB VB N2 VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
+XMB1 VB VB VX  VSS sg13_hv_nmos w=2u l=8u ng=1 m=1
+XMB2 VX VX VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1
 * pmos mirror (1:1) and the outputs, unit W=2 L=8
 XMP1 N2 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=4 m=1
 XMP2 N1 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=4 m=1

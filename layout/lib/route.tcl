@@ -9,6 +9,18 @@ namespace eval lay {
     variable via_size 0.2
     variable pad_size 0.3
     variable vialayers {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+    variable kitcells [dict create]
+}
+
+# One kit cell per device and parameter set, made once and reused (gencell_makecell edits
+# through the cell stack, so a cell script makes all its kit cells before it opens its top cell).
+proc lay::kitcell {dev args} {
+    variable kitcells
+    set key "$dev/$args"
+    if {![dict exists $kitcells $key]} {
+        dict set kitcells $key [magic::gencell_makecell sg13g2::$dev {*}$args]
+    }
+    return [dict get $kitcells $key]
 }
 
 proc lay::g {v} {

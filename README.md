@@ -13,7 +13,7 @@ build on a miss:
 |---|---|---|
 | `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion | `reports/pd.md` |
 | `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA | `reports/vco.md` |
-| `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
+| `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
 
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
 corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
