@@ -205,19 +205,8 @@ def mirror_ratio(insts):
 def load_resistance(insts, node, section, top="VDD"):
     """Hand resistance of the rppd chain from node up to VDD: each strip's kit value at the res
     section (flow/kit.py) from its netlist w and l, summed along the series chain."""
-    res = [i for i in insts if i["model"] == "rppd"]
-    total, here, seen = 0.0, node, set()
-    while here != top:
-        step = [i for i in res if here in i["nodes"][:2] and i["name"] not in seen]
-        if len(step) != 1:
-            raise ValueError(f"rppd chain from {node} is not a single series path at {here}")
-        i = step[0]
-        seen.add(i["name"])
-        p = i["params"]
-        total += kit.rppd_resistance(p["w"], p["l"], section) / p.get("m", 1.0)
-        a, b = i["nodes"][:2]
-        here = b if here == a else a
-    return total
+    return sum(kit.rppd_resistance(i["params"]["w"], i["params"]["l"], section) / i["params"].get("m", 1.0)
+               for i, _, _ in netlist.series_chain(insts, node, top))
 
 
 def hand_full_scale(res_section, path=SCH):

@@ -63,18 +63,7 @@ def structure(path=SCH):
     diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] and i["nodes"][2] == "VSS"
                  and any(j["nodes"][1] == i["nodes"][0] and j is not i and j["nodes"][2] != "VSS" for j in nmos))
     kdev = next(j for j in nmos if j["nodes"][1] == diode["nodes"][0] and j is not diode and j["nodes"][2] != "VSS")
-    res = [i for i in insts if i["model"] == "rppd"]
-    chain, here, seen = [], kdev["nodes"][2], set()
-    while here != "VSS":
-        step = [i for i in res if here in i["nodes"][:2] and i["name"] not in seen]
-        if len(step) != 1:
-            raise ValueError(f"{path}: the reference resistor is not one series path at {here}")
-        i = step[0]
-        seen.add(i["name"])
-        a, b = i["nodes"][:2]
-        nxt = b if here == a else a
-        chain.append({"inst": i, "top": here, "bottom": nxt})
-        here = nxt
+    chain = [{"inst": i, "top": a, "bottom": b} for i, a, b in netlist.series_chain(insts, kdev["nodes"][2], "VSS")]
     nodes = [s["top"] for s in chain] + ["VSS"]
     bits = trim_bits(path)
     switches = {}
@@ -255,6 +244,11 @@ def measure_view(run_dir, view):
         out["corners"].setdefault(c, {})["line"] = line(recs)
         mid = next(r for r in recs if r.get("run") == "line" and r["vdd"] not in (COND["iref_line_v_lo"], COND["iref_line_v_hi"]))
         out["corners"][c]["line_mid"] = {k: mid[k] for k in OUTPUTS}
+        sw = sorted((r["vdd"], r["ilo"]) for r in recs if r.get("run") == "linesweep")
+        if sw:
+            v, i = np.array(sw).T
+            out["corners"][c]["line_fit"] = {"ilo": float(np.polyfit(v, i, 1)[0] / np.interp(float(corners[c]["vdd"]), v, i) * 100.0),
+                                             "points": len(sw)}
     for c, d, recs in each("iref_temp"):
         out["corners"].setdefault(c, {})["temp"] = temp_sweep(recs, corners[c]["res"])
     for c, d, recs in each("iref_pd_fs"):

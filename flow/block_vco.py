@@ -17,6 +17,7 @@ import os
 
 import numpy as np
 
+import block_iref
 import kit
 import netlist
 import spec
@@ -94,7 +95,6 @@ def seeds_in_order(recs):
 
 def trim_codes(recs):
     """The code the procedure picks for each seed of a first-pass run, in the run's seed order."""
-    import block_iref
     out = []
     for s in seeds_in_order(recs):
         p = chain_points(recs, 0, s)
@@ -130,7 +130,6 @@ def bench_args(bench, corner, dut, needs):
         n = spec.runsize("vco_lin_points", os.environ.get("MODE", "ci"))
         return ["VCO_POINTS=" + ",".join(f"{x:.6g}" for x in np.linspace(a, b, n))]
     if bench == "vco_tuning":
-        import block_iref
         args = ["IREF_CODE_LIST=" + ",".join(str(c) for c in block_iref.codes())]
         if needs:
             args.append("VCO_TRIM_CODES=" + ",".join(str(c) for c in trim_codes(parse(needs))))
@@ -277,7 +276,6 @@ def wave_terms(path, i1, c_hand):
 def tuning_untrimmed(recs, seed):
     """The chain's first pass for one seed: the range ends per code, f at both ends at the
     untrimmed code, and the code the trim procedure picks from them (with its prediction)."""
-    import block_iref
     p, table = chain_points(recs, 0, seed), chain_codes(recs, seed)
     t = trim(table, p["lo"]["f"], p["hi"]["f"], block_iref.code_nom())
     return {"code0": p["code"], "f_lo": p["lo"]["f"], "f_hi": p["hi"]["f"], "i_lo": p["lo"]["i"], "i_hi": p["hi"]["i"],

@@ -58,3 +58,22 @@ def w_over_l(inst):
     """A MOS instance's total W*m/L from its netlist parameters (mirror ratios by hand)."""
     p = inst["params"]
     return p["w"] * p.get("m", 1.0) / p["l"]
+
+
+def series_chain(insts, start, end, model="rppd"):
+    """The instances of a model that join net start to net end as one series path, in order from
+    start: [(instance, node nearer start, node nearer end)]. A branch or a dead end is an error."""
+    res = [i for i in insts if i["model"] == model]
+    chain, here, seen = [], start, set()
+    while here != end:
+        step = [i for i in res if here in i["nodes"][:2] and i["name"] not in seen]
+        if len(step) != 1:
+            raise ValueError(f"the {model} path from {start} to {end} is not one series path at {here}")
+        i = step[0]
+        seen.add(i["name"])
+        a, b = i["nodes"][:2]
+        nxt = b if here == a else a
+        chain.append((i, here, nxt))
+        here = nxt
+    return chain
+

@@ -353,14 +353,16 @@ def test_core_current_is_the_worst_total_over_corners_and_samples():
     assert status["core_current"] == "met"
 
 
-@pytest.mark.parametrize("gate,key,ok,bad", [
-    ("iref_step_min", "step_min", 1.01, 0.99), ("iref_step_max", "step_max", 11.99, 12.01),
-    ("iref_own_current", "own_max", 0.999e-6, 1.001e-6), ("iref_hand_ratio_min", "ratio_min", 0.901, 0.899),
-    ("iref_hand_ratio_max", "ratio_max", 1.249, 1.251), ("iref_law_error", "law_err_max", 4.99, 5.01)])
-def test_reference_gates_just_past_their_limits(gate, key, ok, bad):
-    """Each of the reference's gates (spec/limits.csv) through its figure: worst over corners, just
-    inside passes, just past fails."""
-    assert spec.limits()[gate]["value"] in (1, 12, 1e-6, 0.9, 1.25, 5)
+@pytest.mark.parametrize("gate,key,limit,kind,ok,bad", [
+    ("iref_step_min", "step_min", 1, "min", 1.01, 0.99), ("iref_step_max", "step_max", 12, "max", 11.99, 12.01),
+    ("iref_own_current", "own_max", 1e-6, "max", 0.999e-6, 1.001e-6),
+    ("iref_hand_ratio_min", "ratio_min", 0.9, "min", 0.901, 0.899),
+    ("iref_hand_ratio_max", "ratio_max", 1.25, "max", 1.249, 1.251),
+    ("iref_law_error", "law_err_max", 5, "max", 4.99, 5.01)])
+def test_reference_gates_just_past_their_limits(gate, key, limit, kind, ok, bad):
+    """Each of the reference's gates (spec/limits.csv, its value and sense pinned here) through its
+    figure: worst over corners, just inside passes, just past fails."""
+    assert (spec.limits()[gate]["value"], spec.limits()[gate]["kind"]) == (limit, kind)
     for value, passes in ((ok, True), (bad, False)):
         v = iview()
         v["corners"]["ff_bcs"]["codes"][key] = value
@@ -369,6 +371,7 @@ def test_reference_gates_just_past_their_limits(gate, key, ok, bad):
 
 
 def test_settle_gate_takes_the_slowest_and_a_dead_reference_fails():
+    assert (spec.limits()["iref_settle_time"]["value"], spec.limits()["iref_settle_time"]["kind"]) == (20e-6, "max")
     v = iview()
     v["corners"]["tt"]["startup"].append({"settle": 20.01e-6})
     assert block_iref.figure(v, "iref_settle_time") == pytest.approx(20.01e-6)

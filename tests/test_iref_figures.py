@@ -4,6 +4,8 @@ the outputs against the netlist's mirror ratios, the start-up's end against the 
 the PD's full scale and the core budget against hand sums of the blocks, the planted faults
 against what they do to the circuit; each gate on synthetic values just inside and just past."""
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -14,7 +16,7 @@ import block_vco as vco
 import kit
 import netlist
 import spec
-from conftest import MODE
+from conftest import MODE, RUN
 
 LIM = spec.limits("iref")
 COND = spec.conditions()
@@ -187,6 +189,10 @@ def test_line_and_temperature_sweeps_agree_with_the_codes_bench(meas):
         for c, e in corners(meas, view, "line").items():
             nom = next(p for p in e["codes"]["points"] if p["code"] == iref.code_nom())
             assert e["line_mid"]["ilo"] == pytest.approx(nom["ilo"], rel=1e-3), (view, c)
+            # the figure (end points of three operating points) against the slope fitted to the
+            # same span's dc sweep (13 points): a factor 2 or a sign flip in the figure fails
+            assert e["line_fit"]["points"] >= 13
+            assert e["line"]["ilo"] == pytest.approx(e["line_fit"]["ilo"], rel=0.10), (view, c)
 
 
 def test_temperature_is_ptat_like_the_hand(meas):
@@ -236,6 +242,21 @@ def test_core_budget_against_the_blocks_by_hand(meas):
                     assert p["iref"] == pytest.approx(own[int(code)], rel=0.03), (view, c, code)
                 n += 1
     assert n >= 2 * 3
+
+
+def test_core_bench_runs_the_highest_current_code():
+    """core_current is gated at the code with every trim bit high (the most current any trim gives),
+    read from the netlist's trim pins, and the bench runs it."""
+    assert int(COND["core_code"]) == max(iref.codes()) == 2 ** len(iref.trim_bits()) - 1
+    deck = open(os.path.join(RUN, "sch", "core_current.tt.nom", "deck.cir")).read()
+    assert re.search(rf"^\s*foreach code {max(iref.codes())} {iref.code_nom()}$", deck, re.M)
+
+
+def test_codes_monte_carlo_draws_mismatch_and_stays_monotonic(meas):
+    mc = meas["sch"]["codes_mc"]
+    assert mc["n"] == spec.runsize("mc_samples", MODE) and mc["corner"] == spec.runsize("mc_corner", MODE)
+    assert all(0.2 < s < 10 for s in mc["sigma_pct"].values())
+    assert spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_own_current", mc["own_max"])
 
 
 def test_core_monte_carlo_draws_mismatch(meas):
