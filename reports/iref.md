@@ -211,26 +211,26 @@ Monte Carlo at tt (40 samples): worst total 3.270 uA (seed 26, code 15: referenc
 |---|---|
 | lvs iref | 5.2 |
 | pex iref | 1.1 |
-| sim fault_iref_bit2_stuck core_current | 154.5 |
-| sim fault_iref_bit2_stuck iref_codes | 9.4 |
-| sim fault_iref_bit2_stuck iref_startup | 77.8 |
-| sim fault_iref_r_half core_current | 275.4 |
-| sim fault_iref_r_half iref_codes | 9.5 |
-| sim fault_iref_r_half iref_startup | 91.7 |
-| sim fault_iref_startup_removed core_current | 166.6 |
-| sim fault_iref_startup_removed iref_codes | 8.8 |
-| sim fault_iref_startup_removed iref_startup | 85.8 |
-| sim pex core_current | 194.4 |
-| sim pex iref_codes | 8.6 |
-| sim pex iref_line | 2.3 |
-| sim pex iref_pd_fs | 6.4 |
-| sim pex iref_startup | 110.1 |
-| sim sch core_current | 677.2 |
-| sim sch iref_codes | 29.5 |
-| sim sch iref_line | 3.6 |
-| sim sch iref_pd_fs | 9.7 |
-| sim sch iref_startup | 105.3 |
-| sim sch iref_temp | 1.0 |
+| sim fault_iref_bit2_stuck core_current | 127.6 |
+| sim fault_iref_bit2_stuck iref_codes | 8.6 |
+| sim fault_iref_bit2_stuck iref_startup | 68.0 |
+| sim fault_iref_r_half core_current | 214.8 |
+| sim fault_iref_r_half iref_codes | 7.9 |
+| sim fault_iref_r_half iref_startup | 67.8 |
+| sim fault_iref_startup_removed core_current | 130.8 |
+| sim fault_iref_startup_removed iref_codes | 7.1 |
+| sim fault_iref_startup_removed iref_startup | 66.3 |
+| sim pex core_current | 151.4 |
+| sim pex iref_codes | 6.6 |
+| sim pex iref_line | 2.7 |
+| sim pex iref_pd_fs | 5.0 |
+| sim pex iref_startup | 85.2 |
+| sim sch core_current | 519.3 |
+| sim sch iref_codes | 23.3 |
+| sim sch iref_line | 3.5 |
+| sim sch iref_pd_fs | 7.5 |
+| sim sch iref_startup | 82.4 |
+| sim sch iref_temp | 0.8 |
 
 ## Unmet list over every block (spec/unmet.csv must hold exactly these)
 

@@ -95,18 +95,18 @@ A known 1 mV offset on V2: simulated 28.62 dB, hand 28.62 dB.
 | layout gilbert_pd | 0.6 |
 | lvs fault quad_half_lvs | 5.0 |
 | lvs gilbert_pd | 5.1 |
-| sim fault_quad_half pd_modulator | 172.6 |
-| sim fault_quad_half pd_offset_mc | 37.5 |
-| sim fault_quad_half pd_phase_sweep | 51.7 |
-| sim fault_rload_half pd_modulator | 165.0 |
-| sim fault_rload_half pd_offset_mc | 33.2 |
-| sim fault_rload_half pd_phase_sweep | 45.1 |
-| sim pex pd_modulator | 394.0 |
-| sim pex pd_offset_mc | 97.7 |
-| sim pex pd_phase_sweep | 14.4 |
-| sim sch pd_modulator | 165.0 |
-| sim sch pd_offset_mc | 37.0 |
-| sim sch pd_phase_sweep | 47.4 |
+| sim fault_quad_half pd_modulator | 179.6 |
+| sim fault_quad_half pd_offset_mc | 41.9 |
+| sim fault_quad_half pd_phase_sweep | 50.0 |
+| sim fault_rload_half pd_modulator | 161.0 |
+| sim fault_rload_half pd_offset_mc | 36.6 |
+| sim fault_rload_half pd_phase_sweep | 42.6 |
+| sim pex pd_modulator | 381.2 |
+| sim pex pd_offset_mc | 113.5 |
+| sim pex pd_phase_sweep | 13.8 |
+| sim sch pd_modulator | 165.2 |
+| sim sch pd_offset_mc | 39.7 |
+| sim sch pd_phase_sweep | 40.1 |
 
 ## Unmet list over every block (spec/unmet.csv must hold exactly these)
 

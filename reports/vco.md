@@ -305,20 +305,20 @@ Drift at a fixed I_ctl = 40 nA (bench source): -40 C 87.67 kHz, 27 C 104.11 kHz,
 | step | seconds |
 |---|---|
 | layout vco | 1.1 |
-| sim fault_c_timing_half vco_linearity | 671.0 |
-| sim fault_c_timing_half vco_sweep | 728.5 |
-| sim fault_c_timing_half vco_tuning | 399.2 |
-| sim fault_iref_r_half vco_tuning | 376.9 |
-| sim pex vco_linearity | 434.7 |
-| sim pex vco_startup | 144.2 |
-| sim pex vco_sweep | 483.3 |
-| sim pex vco_tuning | 451.4 |
-| sim sch vco_clamp_dc | 2.4 |
-| sim sch vco_drift | 7.1 |
-| sim sch vco_linearity | 2044.1 |
-| sim sch vco_startup | 186.6 |
-| sim sch vco_sweep | 699.5 |
-| sim sch vco_tuning | 1305.2 |
+| sim fault_c_timing_half vco_linearity | 644.5 |
+| sim fault_c_timing_half vco_sweep | 736.0 |
+| sim fault_c_timing_half vco_tuning | 325.1 |
+| sim fault_iref_r_half vco_tuning | 288.0 |
+| sim pex vco_linearity | 418.6 |
+| sim pex vco_startup | 101.8 |
+| sim pex vco_sweep | 493.6 |
+| sim pex vco_tuning | 360.9 |
+| sim sch vco_clamp_dc | 2.6 |
+| sim sch vco_drift | 5.6 |
+| sim sch vco_linearity | 1596.1 |
+| sim sch vco_startup | 145.5 |
+| sim sch vco_sweep | 791.1 |
+| sim sch vco_tuning | 989.5 |
 
 ## Unmet list over every block (spec/unmet.csv must hold exactly these)
 
