@@ -29,6 +29,8 @@ BLOCKS := $(shell $(SPEC_Q) blocks)
 BLOCK ?= $(BLOCKS)
 BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(wildcard spec/*.csv)
 FAULT_CSV := tests/cases/faults/faults.csv
+# the spec tables the layout rule scripts read (limits; flow/centroid.py's device groups)
+RULE_TABLES := spec/layout_rules.csv spec/centroid_groups.csv
 # the committed views come from the full form; the short form keeps its reports in its run folder
 REPORT_DIR := $(if $(filter full,$(MODE)),reports,$(R))
 comma := ,
@@ -87,7 +89,7 @@ run/faults/$(1)/lvs/lvs.json: run/faults/$(1)/lay/$(2).gds cells/$(2)/$(2).spice
 	@$$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl $$< $(2) cells/$(2)/$(2).spice $$(@D) || true
 endef
 define judge_rule
-run/faults/$(1)/$(3)/$(3).json: run/faults/$(1)/lay/$(2).gds flow/$(3).py spec/layout_rules.csv
+run/faults/$(1)/$(3)/$(3).json: run/faults/$(1)/lay/$(2).gds flow/$(3).py $(RULE_TABLES) cells/$(2)/$(2).spice
 	@mkdir -p $$(@D); $$(TIMED) "$(3) fault $(1)" $$(KLAYOUT_PY) flow/$(3).py $$< $(2) $$@ || true
 endef
 # Schematic faults: the good layout against a mis-sized schematic, through the same LVS step.
@@ -113,8 +115,9 @@ run/lvs/$(1)/lvs.json: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/lvs.t
 run/pex/$(1)/$(1).pex.spice: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/pex.tcl
 	@$$(TIMED) "pex $(1)" tclsh flow/pex.tcl $$< $(1) run/pex/$(1)
 # a layout rule script judges, it does not stop the flow: flow/check.py reads its JSON (the inner
-# eval runs while call expands this block, so its recipe takes single-escaped $$)
-$(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),$(eval run/$(k)/$(1)/$(k).json: run/layout/$(1)/$(1).gds flow/$(k).py spec/layout_rules.csv
+# eval runs while call expands this block, so its recipe takes single-escaped $$). Besides the GDS
+# a script reads its limits (and group lists) from RULE_TABLES and the block's schematic (device names).
+$(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),$(eval run/$(k)/$(1)/$(k).json: run/layout/$(1)/$(1).gds flow/$(k).py $(RULE_TABLES) cells/$(1)/$(1).spice
 	@mkdir -p $$(@D); $$(TIMED) "$(k) $(1)" $$(KLAYOUT_PY) flow/$(k).py $$< $(1) $$@ || true))
 $(REPORT_DIR)/$(1)_layout.png: run/layout/$(1)/$(1).gds flow/layout_png.py
 	@mkdir -p $$(@D)

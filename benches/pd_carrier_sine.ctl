@@ -5,4 +5,5 @@ set a1 = "$&a1_v"
 let fc = 1/$per
 alter @v1d[sin] = [ 0 $a1 $&fc ]
 let vos_known = @VOS@
-echo "RESULT $tag vos=$&vos_known"
+let vm_run = @MOD_VM@
+echo "RESULT $tag vos=$&vos_known vm=$&vm_run"

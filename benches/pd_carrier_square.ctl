@@ -6,4 +6,5 @@ set a1 = "$&a1_v"
 let ma1 = -a1_v
 alter @v1d[pulse] = [ $&ma1 $a1 0 $tedge $tedge $pw $per ]
 let vos_known = @VOS@
-echo "RESULT $tag vos=$&vos_known"
+let vm_run = @MOD_VM@
+echo "RESULT $tag vos=$&vos_known vm=$&vm_run"

@@ -15,10 +15,10 @@ import numpy as np
 import kit
 import netlist
 import spec
-from measure import load_parts, mc_corner, parse
+from measure import load_parts, mc_corners, parse
 
 COND = spec.conditions()
-PHI_LO, PHI_HI = 10.0, 170.0      # pd_linearity window of the brief (degrees)
+PHI_LO, PHI_HI = COND["pd_phi_lo"], COND["pd_phi_hi"]   # pd_linearity window of the brief (degrees)
 FC = 1.0 / COND["pd_period"]      # carrier of the modulator bench (the PD drive frequency)
 FM = COND["mod_fm"]               # modulating tone
 VM = COND["mod_vm"]               # its amplitude, V peak differential
@@ -112,6 +112,240 @@ def offsets(recs):
     return out
 
 
+# ---- the cos law of ref 000 9.5, cases 2 and 3 (eqs. 9-40, 9-41): benches/pd_cos_law.spice ----
+# Case 1 (both inputs large squares, eq. 9-39) is sweep() above. Cases 2 and 3 put a small sine
+# V2D = Vi*sin(w*t - phi) on the lower pair (Vi = pd_vi_small, V peak DIFFERENTIAL) against V1D on
+# the quad at the same frequency: a square +-a1 (drive "sinesq", case 2) or a sine a1*sin(w*t)
+# (drive "sine", case 3), a1 = A1. The average output then follows A*cos(phi) + B; the hand
+# amplitude and its derivation: hand_cos_amplitude.
+
+COS_DRIVES = ("sinesq", "sine")     # V1D square (case 2) or sine (case 3); V2D the small sine in both
+VI = COND["pd_vi_small"]            # V peak differential on the lower pair
+K_OVER_Q = 8.617333262e-5           # Boltzmann constant over the electron charge, V/K
+
+
+def thermal_voltage(temp_c):
+    """UT = k*T/q at a temperature in C."""
+    return K_OVER_Q * (temp_c + 273.15)
+
+
+def steering_c1(drive, n_q=None, ut=None, a1=A1, m=4096):
+    """Fundamental c1 of the quad's steering s = tanh(V1D/(2*n_q*UT)) over a carrier period
+    (s = sum c_k*sin(k*theta)), V1D = a1*sign(sin) (drive sinesq) or a1*sin (drive sine).
+    Without n_q the ideal switch s = sign(V1D): 4/pi for the square."""
+    th = np.linspace(0.0, 2 * math.pi, m, endpoint=False)
+    v1 = carrier_wave(th, "square" if drive == "sinesq" else "sine", a1)
+    s = np.tanh(v1 / (2.0 * n_q * ut)) if n_q else np.sign(v1)
+    return float(2.0 * np.mean(s * np.sin(th)))
+
+
+def hand_cos_amplitude(drive, gm, r_load, n_q=None, ut=None, vi=VI, a1=A1):
+    """A of V_av = A*cos(phi) + B by hand: A = -(c1/2)*gm*R*Vi, which is eq. 9-41 (-2*gm*R*Vi/pi)
+    for the square quad drive (c1 = 4/pi), with gm the gate transconductance of ONE lower-pair
+    device at balance and Vi the PEAK DIFFERENTIAL amplitude of V2D. Derived for this CMOS cell
+    (cells/gilbert_pd/gilbert_pd.spice):
+
+    1. Lower pair ML1 (gate V2P = cm2 + V2D/2, drain X1), ML2 (gate V2N = cm2 - V2D/2, drain X2),
+       common source TAIL fed by the mirror. Driven differentially and symmetric, TAIL does not
+       move to first order, so each gate-source voltage moves by +-V2D/2: each gate sees Vi/2 peak.
+       With gm = dId/dVgs of one device at V2D = 0 (no body term: the source stays put),
+       I1 - I2 = gm*V2D/2 - (-gm*V2D/2) = gm*V2D. In weak inversion gm = (I/2)/(n*UT) and gm*V2D is
+       the slope at zero of I*tanh(V2D/(2*n*UT)) (eqs. 9-24, 9-25 with n*UT for VT). The bench reads
+       gm from ngspice's op (@n.xdut.xml1.nsg13_hv_nmos[gm], mean of ML1 and ML2), so the pair's
+       moderate inversion (n = Id/(gm*UT) = 1.46 at tt against the kit's 1.34) is in it.
+    2. Quad: V1P drives MQ3 (X1 -> OUTP) and MQ6 (X2 -> OUTN), V1N drives MQ4 (X1 -> OUTN) and MQ5
+       (X2 -> OUTP). With the steering s(V1D) = (I3 - I4)/I1 = (I6 - I5)/I2,
+       I(OUTP) = (I1 + I2)/2 + s*(I1 - I2)/2, I(OUTN) = (I1 + I2)/2 - s*(I1 - I2)/2, so
+       V(OUTP) - V(OUTN) = -R*s*(I1 - I2) - (R_P - R_N)*(I1 + I2)/2 with R = (R_P + R_N)/2:
+       vod(t) = -R*gm*Vi*s(w*t)*sin(w*t - phi) + a phase-free term (into B).
+    3. Average over a period, theta = w*t: s is odd and half-wave symmetric, s = sum c_k*sin(k*theta)
+       (k odd), so <s*sin(theta - phi)> = (c1/2)*cos(phi) and V_av = -(c1/2)*gm*R*Vi*cos(phi) + B.
+       Square (case 2): s = tanh(a1/(2*n_q*UT))*sign(sin(theta)), c1 = 4/pi (to 5e-4 at a1 = 0.4 V,
+       125 C). Sine (case 3): s = tanh(a1*sin(theta)/(2*n_q*UT)), c1 = 2*<s*sin(theta)> numerically
+       (1-2.5 % under 4/pi from -40 to 125 C), n_q = Id/(gm*UT) of a quad device at its crossing
+       (op with V1D = V2D = 0, a quarter of the tail in each): the slope of the steering at zero.
+       Sign: the bench's square is +a1 in the first half period (as pd_drive.ctl), so in phase
+       (phi = 0) the product is positive and V_av = -(c1/2)*gm*R*Vi, as eq. 9-39 gives -I*R there.
+    4. R: the mean load from the same op (V2D = 0, V1D = +a1), each load carrying half the tail:
+       R = (2*VDD - V(OUTP) - V(OUTN))/I_tail.
+
+    Second-order terms left out (what the ratio gates allow for): the pair's own tanh compresses the
+    fundamental by x^2/4, x = Vi/(2*n*UT): 0.4-0.6 % (the measured ratios sit that far under 1);
+    the quad's real steering against the tanh of its slope at zero (sine drive; A(sine)/A(sinesq)
+    agrees with c1(sine)/(4/pi) to 0.1 %); the phase lag delta of the signal current through the X
+    nodes (C_X against the quad's 1/gm) and of V2's gate-drain coupling, which scales A by
+    cos(delta) (nothing) and leaves -A*tan(delta)*sin(phi) as the fit's residual (about 1.08 % of
+    |A| per degree: 0.45 deg seen); the square's 10 ns edges in 10 us (0.1 %); the pair's Early
+    effect between the op's X voltage and the transient's.
+    The extracted view's devices carry other names: its gm and n_q come from the schematic run of
+    the same corner (cos_law, measure_view), its R from its own op."""
+    return -0.5 * steering_c1(drive, n_q, ut, a1) * gm * r_load * vi
+
+
+def cos_fit(phases_deg, vav):
+    """Least-squares V_av = A*cos(phi) + B over the phase grid; residual = max|V_av - fit| over |A|, in %."""
+    phi = np.radians(np.asarray(phases_deg, dtype=float))
+    v = np.asarray(vav, dtype=float)
+    m = np.column_stack([np.cos(phi), np.ones_like(phi)])
+    (a, b), *_ = np.linalg.lstsq(m, v, rcond=None)
+    fit = m @ np.array([a, b])
+    return {"A": float(a), "B": float(b), "residual": float(np.max(np.abs(v - fit)) / abs(a) * 100.0),
+            "fit": fit.tolist()}
+
+
+def cos_ops(recs, temp_c):
+    """The op figures of a pd_cos_law run: load R and tail from the op=lower record; the lower pair's
+    gm (mean of ML1, ML2) and its n, the quad's n_q from the op=quad record, where printed."""
+    lo = next(r for r in recs if r.get("op") == "lower")
+    ut = thermal_voltage(temp_c)
+    out = {"i_tail": lo["i_tail"], "r_load": (2 * lo["vdd"] - lo["v_outp"] - lo["v_outn"]) / lo["i_tail"], "ut": ut}
+    if "gm1" in lo:
+        out["gm"] = 0.5 * (lo["gm1"] + lo["gm2"])
+        out["n_pair"] = 0.5 * (lo["id1"] + lo["id2"]) / (out["gm"] * ut)
+    q = next((r for r in recs if r.get("op") == "quad"), None)
+    if q:
+        out["n_q"] = (q["idq3"] + q["idq4"]) / (q["gmq3"] + q["gmq4"]) / ut
+    return out
+
+
+def cos_law(recs, drive, temp_c, hand_recs=None):
+    """Case 2 (drive sinesq) or 3 (sine) of one run: the cos fit of the average output against the
+    hand amplitude. R comes from this run's op; gm and n_q from hand_recs (the schematic run of the
+    same corner, for the extracted view) or else from this run. ratio = A sim / A hand, sign kept."""
+    ops = cos_ops(recs, temp_c)
+    if hand_recs is None:
+        hops = ops
+    else:                                   # the schematic run's op, or nothing (no hand: ratio None)
+        hops = cos_ops(hand_recs, temp_c) if any(r.get("op") == "lower" for r in hand_recs) else {}
+    pts = sorted((r["phase"], r["vav"]) for r in recs if "phase" in r)
+    phases, vav = [p for p, _ in pts], [v for _, v in pts]
+    fit = cos_fit(phases, vav)
+    out = {"drive": drive, "phases": phases, "vav": vav, **fit, **ops, "vi": VI,
+           "gm": hops.get("gm"), "n_pair": hops.get("n_pair"), "n_q": hops.get("n_q"),
+           "hand_from": "own" if hand_recs is None else "sch", "A_hand": None, "ratio": None, "c1": None}
+    if out["gm"] is not None and out["n_q"] is not None:
+        out["c1"] = steering_c1(drive, out["n_q"], ops["ut"])
+        out["A_hand"] = hand_cos_amplitude(drive, out["gm"], ops["r_load"], out["n_q"], ops["ut"])
+        out["ratio"] = fit["A"] / out["A_hand"]
+    return out
+
+
+def cos_figure(view, name):
+    """Worst value of a cos-law gate of spec/limits.csv in one view, over drives and corners (None:
+    not run; a run without a hand amplitude counts as a failing ratio)."""
+    es = [e for d in view.get("cos_law", {}).values() for e in d.values()]
+    if not es:
+        return None
+    if name == "pd_cos_ratio_min":
+        return min(-math.inf if e["ratio"] is None else e["ratio"] for e in es)
+    if name == "pd_cos_ratio_max":
+        return max(math.inf if e["ratio"] is None else e["ratio"] for e in es)
+    if name == "pd_cos_residual":
+        return max(e["residual"] for e in es)
+    return None
+
+
+def plot_cos_modes(bm, png, view="sch"):
+    """The phase sweep in the three modes of ref 000 9.5 on one axis, each normalised to its own full
+    scale: square V_av/(I*R) (I, R from its op) against 2*phi/pi - 1; the two cos modes V_av/|A|
+    (A fitted) against -cos(phi). Below: each mode's deviation from its law, in % of that scale."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    v = bm.get(view, {})
+    fig, (ax, ax2) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    phi = np.linspace(0, 180, 181)
+    ax.plot(phi, 2 * np.radians(phi) / math.pi - 1, "k-", lw=1, label="2*phi/pi - 1 (eq. 9-39)")
+    ax.plot(phi, -np.cos(np.radians(phi)), "k--", lw=1, label="-cos(phi) (eq. 9-41)")
+    color = {"square": "C0", "sinesq": "C1", "sine": "C2"}      # one colour per mode, a marker per corner
+    cos_corners = sorted({c for d in v.get("cos_law", {}).values() for c in d})
+    for corner, mk in zip(cos_corners, "osd^v<>ph*"):
+        s = v.get("corners", {}).get(corner, {}).get("sweep")
+        if s:
+            y = np.array(s["vav"]) / s["full_scale"]
+            ax.plot(s["phases"], y, mk, color=color["square"], ms=4, mfc="none", label=f"square, {corner}")
+            ax2.plot(s["phases"], 100 * (y - (2 * np.radians(s["phases"]) / math.pi - 1)), mk + "-",
+                     color=color["square"], ms=3, mfc="none", lw=.6)
+        for drive in COS_DRIVES:
+            e = v.get("cos_law", {}).get(drive, {}).get(corner)
+            if not e:
+                continue
+            y = np.array(e["vav"]) / abs(e["A"])
+            ax.plot(e["phases"], y, mk, color=color[drive], ms=4, label=f"{drive}, {corner}")
+            ax2.plot(e["phases"], 100 * (np.array(e["vav"]) - np.array(e["fit"])) / abs(e["A"]), mk + "-",
+                     color=color[drive], ms=3, lw=.6)
+    ax.set_ylabel("V_av / own full scale")
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=.3)
+    ax2.set_ylabel("from its law [% FS]")
+    ax2.set_xlabel("phase phi [deg] (V2 delayed)")
+    ax2.grid(alpha=.3)
+    fig.suptitle(f"gilbert_pd, ref 000 9.5 cases 1-3 ({view})\nFS: I*R of the op (square), fitted |A| (sinesq, sine)",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def cos_report(bm, out_dir):
+    """The report section of the three cases (markdown lines) and its figure pd_phase_modes.png."""
+    import check
+    png = os.path.join(out_dir, "pd_phase_modes.png")
+    plot_cos_modes(bm, png)
+    lim = spec.limits("gilbert_pd")
+    L = ["## Phase detector characteristics: the three cases of ref 000 9.5", "",
+         "Case 1 both inputs large squares (eq. 9-39, the phase sweep above); cases 2 and 3 a small sine "
+         f"of {VI*1e3:g} mV peak differential (spec/conditions.csv pd_vi_small) on V2 (the lower pair), "
+         f"delayed by phi, against V1 (the quad) as a square of +-{A1:g} V differential (case 2, mode sinesq) "
+         f"or a sine of {A1:g} V peak (case 3, mode sine), same frequency (benches/pd_cos_law.spice). "
+         "Each phase point: two periods, the average of the second. A and B: the least-squares fit "
+         "V_av = A*cos(phi) + B over the phase grid; residual = max|V_av - fit| / |A|. "
+         "Hand: A = -(c1/2)*gm*R*Vi, gm the gate transconductance of ONE lower-pair device at balance "
+         "from ngspice's op (each gate sees Vi/2, so I1 - I2 = gm*Vi), R the mean load from the op's "
+         "load drop, c1 the fundamental of the quad's steering tanh(V1d/(2*n_q*UT)) over a carrier "
+         "period (4/pi for the square: eq. 9-41), n_q = Id/(gm*UT) of a quad device at its crossing (op). "
+         "The extracted view takes gm and n_q from the schematic run of its corner. Square rows: A = minus half "
+         "the swing 0..180 deg (V_av at 0 deg is -I*R) against -I*R of the op, residual = the linearity against the ideal line "
+         "(10..170 deg), B = V_av at 90 deg.", "",
+         f"Gates (spec/limits.csv): ratio sim/hand within {lim['pd_cos_ratio_min']['value']:g}.."
+         f"{lim['pd_cos_ratio_max']['value']:g}, residual at most {lim['pd_cos_residual']['value']:g} % "
+         "(cos modes, every corner and view).", "",
+         f"![three modes]({os.path.basename(png)})", ""]
+    for name, view in (("schematic", bm.get("sch", {})), ("extracted", bm.get("pex", {}))):
+        cl = view.get("cos_law", {})
+        corners = sorted({c for d in cl.values() for c in d})
+        if not corners:
+            continue
+        L += [f"### {name}", "",
+              "| corner | mode | A sim / hand [mV] | ratio | residual [%] | B [mV] | gm [uS] | R [kohm] | n_q | c1 |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in corners:
+            s = view.get("corners", {}).get(corner, {}).get("sweep")
+            if s and s.get("sim_full_scale"):
+                b90 = float(np.interp(90.0, s["phases"], s["vav"]))
+                L.append(f"| {corner} | square | {-s['sim_full_scale']*1e3:.3f} / {-s['full_scale']*1e3:.3f} | "
+                         f"{s['sim_full_scale']/s['full_scale']:.4f} | {s['pd_linearity']:.3f} | {b90*1e3:.4f} | - | "
+                         f"{s['r_load']/1e3:.2f} | - | - |")
+            for drive in COS_DRIVES:
+                e = cl.get(drive, {}).get(corner)
+                if not e:
+                    continue
+                fmt = lambda x, k=1.0, p=".3f": "-" if x is None else f"{x*k:{p}}"
+                L.append(f"| {corner} | {drive} | {e['A']*1e3:.3f} / {fmt(e['A_hand'], 1e3)} | {fmt(e['ratio'], 1, '.4f')} | "
+                         f"{e['residual']:.3f} | {e['B']*1e3:.4f} | {fmt(e['gm'], 1e6, '.2f')} | {e['r_load']/1e3:.2f} | "
+                         f"{fmt(e['n_q'])} | {fmt(e['c1'], 1, '.4f')} |")
+        L.append("")
+    L += ["Named second-order terms (what the gates allow): the pair's tanh compresses the fundamental by "
+          "(Vi/(2*n*UT))^2/4, about 0.45 % (the ratios sit that far under 1); a phase lag of the signal "
+          "current through the X nodes leaves a sin(phi) term that the cos fit shows as its residual "
+          "(about 1.08 % per degree); the square's edges, the pair's Early effect between the op and "
+          "the transient, and the tanh c1 of the moderately inverted quad (sine) stay under 1 %.", ""]
+    vals = {g: cos_figure(bm.get("sch", {}), g) for g in ("pd_cos_ratio_min", "pd_cos_ratio_max", "pd_cos_residual")}
+    L += [f"Schematic worst: ratio {check.fmt(vals['pd_cos_ratio_min'])}..{check.fmt(vals['pd_cos_ratio_max'])}, "
+          f"residual {check.fmt(vals['pd_cos_residual'], '%')}.", ""]
+    return L
+
+
 def square_harmonic(n):
     """Ref 000 eq. (9-34): the n-th Fourier coefficient of a +-1 square wave, A_n = sin(n*pi/2)/(n*pi/4)."""
     return math.sin(n * math.pi / 2.0) / (n * math.pi / 4.0)
@@ -164,28 +398,37 @@ def hand_modulator(recs, carrier, vos, vm=VM, a1=A1, nc=1024, nm=256):
     C = np.fft.fft2(out) / (nc * nm)
     line = lambda k, l: 2.0 * abs(C[k % nc, l % nm])
     carrier_line = line(1, 0)
-    sb1, sb3 = min(line(1, 1), line(1, -1)), min(line(3, 1), line(3, -1))
-    return {"carrier": carrier_line, "sideband1": sb1, "sideband3": sb3, "third_to_first": sb3 / sb1,
-            "feedthrough_db": 20 * math.log10(sb1 / carrier_line) if carrier_line > 0 else math.inf,
+    sb = {n: min(line(n, 1), line(n, -1)) for n in (1, 3, 5)}
+    return {"carrier": carrier_line, "sideband1": sb[1], "sideband3": sb[3], "sideband5": sb[5],
+            "third_to_first": sb[3] / sb[1], "fifth_to_first": sb[5] / sb[1],
+            "feedthrough_db": 20 * math.log10(sb[1] / carrier_line) if carrier_line > 0 else math.inf,
             "gain_at_zero": float(np.interp(0.0, x2, np.gradient(vp, x2)))}
 
 
+def db_below(ref, x):
+    """How far line x lies below line ref, in dB (a line of exactly zero: infinitely far)."""
+    return float(20 * math.log10(ref / x)) if x > 0 else math.inf
+
+
 def spectrum(recs, carrier):
-    """Modulator lines per sample: amplitudes by frequency, carrier feedthrough in dB below the
-    weaker first sideband, the third-to-first sideband ratio, and beside them the hand analysis of
-    the same sample from its DC transfers."""
+    """Modulator lines per sample: amplitudes by frequency; the weaker sideband of each n*fc +- fm
+    (n = 1, 3, 5) and their ratios to the first (A_n/A_1 = 1/3, 1/5 for a square carrier);
+    carrier feedthrough in dB below the weaker first sideband; the lines a balanced cell has none
+    of (fc itself, 2*fc and 2*fc +- fm), in dB below the first sideband; beside them the hand
+    analysis of the same sample from its DC transfers (at the modulating amplitude the run printed)."""
     out = {}
     for seed in sorted({r["seed"] for r in recs}):
         rs = [r for r in recs if r["seed"] == seed]
         amp = {round(r["f"]): r["amp"] for r in rs if "f" in r}
-        vos = next(r["vos"] for r in rs if "vos" in r)
-        sb1 = min(amp[round(FC - FM)], amp[round(FC + FM)])
-        sb3 = min(amp[round(3 * FC - FM)], amp[round(3 * FC + FM)])
-        out[int(seed)] = {"amp": {str(k): v for k, v in amp.items()}, "sideband1": sb1,
-                          "sideband3": sb3, "carrier": amp[round(FC)],
-                          "feedthrough_db": float(20 * math.log10(sb1 / max(amp[round(FC)], 1e-30))),
-                          "third_to_first": sb3 / sb1, "vos": vos,
-                          "hand": hand_modulator(rs, carrier, vos)}
+        vos, vm = next((r["vos"], r["vm"]) for r in rs if "vos" in r)
+        sb = {n: min(amp[round(n * FC - FM)], amp[round(n * FC + FM)]) for n in (1, 3, 5)}
+        second = max(amp[round(2 * FC - FM)], amp[round(2 * FC + FM)])
+        out[int(seed)] = {"amp": {str(k): v for k, v in amp.items()}, "sideband1": sb[1],
+                          "sideband3": sb[3], "sideband5": sb[5], "carrier": amp[round(FC)],
+                          "feedthrough_db": db_below(sb[1], amp[round(FC)]),
+                          "second_db": db_below(sb[1], second), "second2fc_db": db_below(sb[1], amp[round(2 * FC)]),
+                          "third_to_first": sb[3] / sb[1], "fifth_to_first": sb[5] / sb[1], "vos": vos, "vm": vm,
+                          "hand": hand_modulator(rs, carrier, vos, vm=vm)}
     return out
 
 
@@ -202,20 +445,20 @@ def mirror_ratio(insts):
     return wl(out[0]) / wl(diode[0])
 
 
-def load_resistance(insts, node, section, top="VDD"):
+def load_resistance(insts, node, section, top="VDD", temp=27.0):
     """Hand resistance of the rppd chain from node up to VDD: each strip's kit value at the res
-    section (flow/kit.py) from its netlist w and l, summed along the series chain."""
-    return sum(kit.rppd_resistance(i["params"]["w"], i["params"]["l"], section) / i["params"].get("m", 1.0)
+    section and temperature (flow/kit.py) from its netlist w and l, summed along the series chain."""
+    return sum(kit.rppd_resistance(i["params"]["w"], i["params"]["l"], section, temp) / i["params"].get("m", 1.0)
                for i, _, _ in netlist.series_chain(insts, node, top))
 
 
-def hand_full_scale(res_section, path=SCH):
+def hand_full_scale(res_section, path=SCH, temp=27.0):
     """Full scale I*R of the switched transfer (ref 000 eq. 9-39) by hand: the bench's IBIAS
     (spec/conditions.csv) times the netlist's mirror ratio, times the mean of the two loads from
     the kit's rppd values. res_section: the corner's cornerRES.lib section."""
     insts = netlist.instances(path, CELL)
     i_tail = COND["pd_ibias"] * mirror_ratio(insts)
-    r = 0.5 * (load_resistance(insts, "OUTP", res_section) + load_resistance(insts, "OUTN", res_section))
+    r = 0.5 * (load_resistance(insts, "OUTP", res_section, temp=temp) + load_resistance(insts, "OUTN", res_section, temp=temp))
     return {"i_tail": i_tail, "r_load": r, "full_scale": i_tail * r,
             "supply": COND["pd_ibias"] + i_tail}
 
@@ -229,40 +472,345 @@ def measure_view(run_dir, view):
     for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_offset_mc.*.nom"))):
         corner = os.path.basename(d).split(".")[1]
         out["corners"].setdefault(corner, {})["offset_nominal"] = offsets(parse(os.path.join(d, "results.txt")))[0]
-    corner = mc_corner(run_dir, view, "pd_offset_mc", "mc")
-    if corner:
+    for corner in mc_corners(run_dir, view, "pd_offset_mc", "mc"):
         o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "mc"))
-        v = np.array([s["offset"] for s in o.values()])
-        out["offset_mc"] = {"corner": corner, "samples": o, "mean": float(v.mean()),
-                            "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
-                            "worst": float(v[np.argmax(np.abs(v))])}
+        out.setdefault("offset_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
+    # the modulator: nominal lines per corner, the feedthrough over the Monte Carlo at each of its
+    # corners and at the three modulating amplitudes, the known-offset cross-check
     for carrier in ("square", "sine"):
-        for kind in ("mc", "nom", "vos"):
+        for kind in ("mc", "mclo", "mchi", "nom", "vos"):
             tag = f"{carrier}.{kind}"
-            corner = mc_corner(run_dir, view, "pd_modulator", tag)
-            if not corner:
-                continue
-            sp = spectrum(load_parts(run_dir, view, "pd_modulator", corner, tag), carrier)
-            entry = {"corner": corner, "samples": sp}
-            if kind == "mc":
-                v = np.array([s["feedthrough_db"] for s in sp.values()])
-                entry.update(worst=float(v.min()), mean=float(v.mean()))
-            out.setdefault("modulator", {}).setdefault(carrier, {})["nominal" if kind == "nom" else kind] = entry
+            for corner in mc_corners(run_dir, view, "pd_modulator", tag):
+                sp = spectrum(load_parts(run_dir, view, "pd_modulator", corner, tag), carrier)
+                entry = {"samples": sp}
+                if kind.startswith("mc"):
+                    v = np.array([s["feedthrough_db"] for s in sp.values()])
+                    entry.update(worst=float(v.min()), mean=float(v.mean()), vm=next(iter(sp.values()))["vm"])
+                (out.setdefault("modulator", {}).setdefault(carrier, {})
+                 .setdefault("nominal" if kind == "nom" else kind, {}))[corner] = entry
+    # the cos law (ref 000 9.5 cases 2 and 3) per drive and corner; an extracted run takes gm and
+    # n_q from the schematic run of its corner (its devices carry other names)
+    for drive in COS_DRIVES:
+        for d in sorted(glob.glob(os.path.join(run_dir, view, f"pd_cos_law.*.{drive}"))):
+            corner = os.path.basename(d).split(".")[1]
+            sch_res = os.path.join(run_dir, "sch", f"pd_cos_law.{corner}.{drive}", "results.txt")
+            hand = None if view == "sch" else (parse(sch_res) if os.path.exists(sch_res) else [])
+            out.setdefault("cos_law", {}).setdefault(drive, {})[corner] = cos_law(
+                parse(os.path.join(d, "results.txt")), drive, float(spec.corner(corner)["temp"]), hand)
+    # the PD driven as the loop drives it (VCO -> buffer -> quad, benches/pd_vco_drive.spice): the
+    # nominal run per corner, its hand estimate from the ideal-square offset of the same corner;
+    # the Monte Carlo per corner
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.nom"))):
+        corner = os.path.basename(d).split(".")[1]
+        out.setdefault("vco_drive", {})[corner] = vco_drive_nominal(
+            parse(os.path.join(d, "results.txt")), out["corners"].get(corner, {}).get("offset_nominal"))
+    for corner in mc_corners(run_dir, view, "pd_vco_drive", "mc"):
+        out.setdefault("vco_drive_mc", {})[corner] = vco_drive_mc(load_parts(run_dir, view, "pd_vco_drive", corner, "mc"))
     return out
 
 
+def mc_stats(v):
+    """Mean, sample sigma and the worst (largest magnitude, sign kept) of Monte Carlo values."""
+    v = np.asarray(v, dtype=float)
+    return {"mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
+            "worst": float(v[np.argmax(np.abs(v))]), "n": int(len(v))}
+
+
+def matrix_corners(corners):
+    """The 27 C corner matrix among measured corners: the binding rows' conditions (-40 and 125 C
+    are printed beside them, not gated)."""
+    return {c: v for c, v in corners.items() if spec.corner(c)["set"] == "matrix"}
+
+
+# ---- the PD driven as the loop drives it (issue 8): benches/pd_vco_drive.spice ----
+#
+# The VCO cell's outputs, through the level shift cells/vco_buffer/vco_buffer.spice, drive the
+# quad; V2 is a bench square locked to the VCO: its rising 50 % points sit phi*T/360 after V1D's
+# rising crossings (T and the reference crossing t0 from the run's first transient). A V2 edge
+# that falls inside a V1 edge moves V1's crossing by a few ns (it kicks the buffer's slewing output
+# through the quad's gate capacitance), so every phase here is the one that really came out: V2's
+# crossings against V1D's crossings in the same run (vd_phase). The reference is V1D at the quad,
+# the PD's own input; the buffer's delay (the VCO's own crossing to V1D's) is printed beside.
+# A second PD (XDUTE) runs on ideal ramps with the measured levels and 10-90 % edges and the same
+# V2: the simulation the VCO-driven figures are cross-checked against (offset_edges, linearity_edges).
+
+VD_WINDOW = COND["pd_vco_window"]
+VD_OFFSET_GRID = (84.0, 90.0, 96.0)      # the offset's phase grid (as pd_offset_mc.spice)
+VD_PARTS = ("rise_first", "rise_last", "fall_first", "fall_last")
+
+
+VBUF = os.path.join(spec.ROOT, "cells", "vco_buffer", "vco_buffer.spice")
+
+
+def vbuf_hand_current(i_in=COND["vbuf_ibias"], path=VBUF):
+    """The buffer's supply by hand from its netlist's mirror ratios: the IB pin's current, the nmos
+    copy k_n*I_in into the pmos diode, and the two pull-ups k_p*k_n*I_in each."""
+    insts = netlist.instances(path, "vco_buffer")
+    wl = netlist.w_over_l
+    one = lambda pred: next(i for i in insts if pred(i))
+    mn0 = one(lambda i: i["model"].endswith("nmos") and i["nodes"][0] == i["nodes"][1] == "IB")
+    mn1 = one(lambda i: i["model"].endswith("nmos") and i["nodes"][1] == "IB" and i["nodes"][0] != "IB")
+    mp0 = one(lambda i: i["model"].endswith("pmos") and i["nodes"][0] == i["nodes"][1] == mn1["nodes"][0])
+    ups = [i for i in insts if i["model"].endswith("pmos") and i["nodes"][1] == mp0["nodes"][0] and i is not mp0]
+    k_n = wl(mn1) / wl(mn0)
+    k_p = [wl(u) / wl(mp0) for u in ups]
+    return {"k_n": k_n, "k_p": k_p, "i_pullup": [k * k_n * i_in for k in k_p],
+            "i_total": i_in * (1.0 + k_n + k_n * sum(k_p))}
+
+
+def vd_phase(r, window=VD_WINDOW):
+    """The phase (deg) a VCO-driven point really had and its parts: V2D's crossings against V1D's
+    of the same sense, rising and falling, at the window's first and last period, in degrees of
+    the run's own mean period over the window; each lies in -90..270 (the bench looks for V2D's
+    crossing from a quarter period before V1D's). The phase is the mean of the four (both edges
+    count in the average output); duty = V1D's high time over the period at the first period."""
+    t_run = (r["tb"] - r["ta"]) / window
+    deg = lambda a, b: 360.0 * (a - b) / t_run
+    parts = {"rise_first": deg(r["t2a"], r["ta"]), "rise_last": deg(r["t2l"], r["tl"]),
+             "fall_first": deg(r["t2fa"], r["tfa"]), "fall_last": deg(r["t2fl"], r["tfl"])}
+    return {"phase": float(np.mean(list(parts.values()))), **parts, "period": t_run,
+            "duty": (r["tfa"] - r["ta"]) / t_run}
+
+
+def vd_transfer(intended, phases, vav, st, lo=PHI_LO, hi=PHI_HI):
+    """sweep()'s definition on the phases that came out: the worst |V_av - I*R*(2*phi/pi - 1)| in %
+    of I*R over the points whose INTENDED phase lies in lo..hi (an actual 9.99 deg still counts as
+    the window's end), I and R from the run's op states st (states()). Also the full scale of the
+    simulation (half the swing between the 0 and 180 deg points, None without them) and the
+    fitted slope (V/deg) over the window."""
+    intended, phases, vav = (np.asarray(x, dtype=float) for x in (intended, phases, vav))
+    r_load = 0.5 * (st["r_a"] + st["r_b"])
+    fs = st["i_tail"] * r_load
+    ideal = ideal_line(phases, st["i_tail"], r_load)
+    win = (intended >= lo - 1e-9) & (intended <= hi + 1e-9)
+    if not win.any():
+        return {"full_scale": fs, "r_load": r_load, "pd_linearity": None, "worst_phase": None,
+                "sim_full_scale": None, "sim_slope": None}
+    dev = (vav - ideal)[win] / fs * 100.0
+    k = int(np.argmax(np.abs(dev)))
+    ends = {p: v for p, v in zip(intended, vav) if p in (0.0, 180.0)}
+    return {"full_scale": fs, "r_load": r_load, "pd_linearity": float(abs(dev[k])),
+            "worst_phase": float(intended[win][k]),
+            "sim_full_scale": float((ends[180.0] - ends[0.0]) / 2.0) if len(ends) == 2 else None,
+            "sim_slope": float(np.polyfit(phases[win], vav[win], 1)[0]) if win.sum() > 1 else None,
+            "deviation": [float(x) for x in (vav - ideal) / fs * 100.0]}
+
+
+def vd_offset(intended, phases, vav, grid=VD_OFFSET_GRID):
+    """Static offset at quadrature: the zero crossing of the average output, from a straight line
+    through the points of the offset grid (at their actual phases), minus 90 deg."""
+    pts = [(p, v) for i, p, v in zip(intended, phases, vav) if i in grid]
+    if len(pts) < 2:
+        return None
+    return float(zero_crossing([p for p, _ in pts], [v for _, v in pts]) - 90.0)
+
+
+def vd_edges(lv, period):
+    """V1P's and V1N's levels at the quad and their 10-90 % edge times (s) over the window, the VCO
+    outputs' own rising edges loaded (through the buffer) and unloaded, and the longest V1 edge in
+    % of the period."""
+    e = {"v1p_lo": lv["p_lo"], "v1p_hi": lv["p_hi"], "v1n_lo": lv["n_lo"], "v1n_hi": lv["n_hi"],
+         "v1p_rise": lv["pr90"] - lv["pr10"], "v1p_fall": lv["pf10"] - lv["pf90"],
+         "v1n_rise": lv["nr90"] - lv["nr10"], "v1n_fall": lv["nf10"] - lv["nf90"],
+         "vco_rise_loaded": lv["or90"] - lv["or10"], "vco_rise_unloaded": lv["wr90"] - lv["wr10"],
+         "vco_lo": lv["o_lo"], "vco_hi": lv["o_hi"], "vco_unloaded_lo": lv["w_lo"], "vco_unloaded_hi": lv["w_hi"]}
+    e["edge_pct"] = 100.0 * max(e[k] for k in ("v1p_rise", "v1p_fall", "v1n_rise", "v1n_fall")) / period
+    return e
+
+
+def vd_cross_level(lv):
+    """(V1 high level, V1P = V1N at V1D's rising crossing, time from the start of V1N's fall to it)
+    of the ramps that reproduce the measured edges (pd_vco_ramp.ctl): 10-90 % over 0.8 of a ramp,
+    50 % points where measured."""
+    hi_p, lo_p, hi_n, lo_n = lv["p_hi"], lv["p_lo"], lv["n_hi"], lv["n_lo"]
+    sp = 0.8 * (hi_p - lo_p) / (lv["pr90"] - lv["pr10"])          # V1P rising slope, V/s
+    sn = 0.8 * (hi_n - lo_n) / (lv["nf10"] - lv["nf90"])          # V1N falling slope
+    # V1P = mid_p + sp*(t - pr50), V1N = mid_n - sn*(t - nf50): equal at t_c
+    mid_p, mid_n = 0.5 * (hi_p + lo_p), 0.5 * (hi_n + lo_n)
+    t_c = (mid_n - mid_p + sp * lv["pr50"] + sn * lv["nf50"]) / (sp + sn)
+    v_c = mid_p + sp * (t_c - lv["pr50"])
+    t_start = lv["nf50"] - 0.5 * (hi_n - lo_n) / sn
+    return 0.5 * (hi_p + hi_n), v_c, t_c - t_start
+
+
+def vd_hand_offset(s, sq, sq_period=COND["pd_period"], a1=A1, t_edge=COND["pd_t_edge"]):
+    """Hand estimate of the VCO-driven offset from the ideal-square bench's nominal offset sq (its
+    offsets() entry) at the same corner. Every term of that offset but the static one (the load
+    drops) is an edge charge over I*T, so it scales with T_sq/T. One of them changes with the drive:
+    at each V1 edge the conducting X node follows max(V1P, V1N) down to the crossing and back up
+    (the tail current slews it at I/C_X, about 19 V/us, against the VCO's 1-3 V/us), taking
+    Q = C_X*dV from the old output and giving it back through the new one: it moves Q towards the
+    new state at both V1 edges of a period, V_av by 4*R*Q/T against a slope of 2*I*R/180 per
+    degree, so the crossing by -360*Q/(I*T). The ideal square's 10 ns edges (a dip of a1/2 at the
+    crossing, reached after t_edge/2) are too fast for X to follow: there Q = I*t_edge/2 (the quad
+    is cut off until the crossing), the smaller of the two bounds in both cases. The quad's
+    n*UT*ln(2) (each device carries I/2 at the crossing) is left out: X dips that much less."""
+    c_x = s["hand_edge"]["c_x"]
+    i, t = s["i_tail"], s["period"]
+    v_hi, v_c, t_to = vd_cross_level(s["levels_raw"])
+    q_vco = min(c_x * (v_hi - v_c), i * t_to)
+    q_sq = min(c_x * a1 / 2.0, i * t_edge / 2.0)
+    v1_term = -360.0 * (q_vco - q_sq) / (i * t)
+    scaled = (sq["offset"] - sq["hand"]) * sq_period / t
+    return {"c_x": c_x, "dip": v_hi - v_c, "q_vco": q_vco, "q_sq": q_sq, "v1_term": v1_term,
+            "sq_scaled": scaled, "offset": s["hand_offset"] + scaled + v1_term}
+
+
+def vco_drive_sample(rs):
+    """Every figure of one sample (one seed) of the VCO-driven bench."""
+    st = states(rs)
+    tm = next(r for r in rs if r.get("run") == "timing")
+    lv = next(r for r in rs if r.get("run") == "levels")
+    period = tm["tper"]
+    pts = sorted((r for r in rs if "vav" in r and "phase" in r), key=lambda r: r["phase"])
+    intended = [r["phase"] for r in pts]
+    got = [vd_phase(r) for r in pts]
+    phases = [g["phase"] for g in got]
+    vav = [r["vav"] for r in pts]
+    # the ideal-edge PD: V2D's crossings against its ramps' V1D crossings (period T exactly)
+    ph_e = [180.0 * ((r["t2a"] - r["tea"]) + (r["t2fa"] - r["tef"])) / period for r in pts]
+    vav_e = [r["vav_edges"] for r in pts]
+    # the VCO's own outputs as the reference: the buffer's delay rides on the phase
+    ph_v = [180.0 * ((r["t2a"] - r["toa"]) + (r["t2fa"] - r["tof"])) / g["period"] for g, r in zip(got, pts)]
+    out = {**st, "period": period, "f_loaded": tm["f_loaded"], "f_unloaded": tm["f_unloaded"],
+           "f_shift_pct": 100.0 * (tm["f_loaded"] / tm["f_unloaded"] - 1.0),
+           "drift_ppm": 1e6 * (tm["p_eighth"] / tm["p_first"] - 1.0),
+           "buffer_delay": tm["t0"] - tm["t0_vco"],
+           "buffer_delay_deg": 360.0 * (tm["t0"] - tm["t0_vco"]) / period,
+           "i_buffer": -(tm["i_buf"] + tm["i_pin"]), "i_pin": -tm["i_pin"], "i_vco": -tm["i_vco"],
+           "v1_move_deg": max(360.0 * abs(r["ta"] - tm["t0"]) / period for r in pts),
+           "phase_error": max(abs(p - i) for p, i in zip(phases, intended)),
+           "phase_spread": max(max(g[k] for k in VD_PARTS) - min(g[k] for k in VD_PARTS) for g in got),
+           "duty_min": min(g["duty"] for g in got), "duty_max": max(g["duty"] for g in got),
+           "intended": intended, "phases": phases, "vav": vav,
+           "phases_edges": ph_e, "vav_edges": vav_e, "phases_vco": ph_v,
+           "levels_raw": {k: v for k, v in lv.items() if k not in ("seed", "run")},
+           **vd_edges(lv, period)}
+    tr = vd_transfer(intended, phases, vav, st)
+    out.update(tr)
+    out["linearity_edges"] = vd_transfer(intended, ph_e, vav_e, st)["pd_linearity"]
+    out["offset"] = vd_offset(intended, phases, vav)
+    out["offset_edges"] = vd_offset(intended, ph_e, vav_e)
+    out["offset_vco_ref"] = vd_offset(intended, ph_v, vav)
+    out["hand_offset"] = hand_offset(st["drop_a"], st["drop_b"])
+    out["hand_edge"] = hand_edge_offset(rs, st["i_tail"], period)
+    nodes = [r for r in rs if r.get("nodes")]
+    if nodes:
+        out["headroom"] = {"tail": min(r["tail_min"] for r in nodes),
+                           "lower": min(min(r["lower_x1"], r["lower_x2"]) for r in nodes),
+                           "quad": min(min(r[f"quad{k}"] for k in (3, 4, 5, 6)) for r in nodes)}
+    return out
+
+
+def vco_drive(recs):
+    """The VCO-driven bench per sample: {seed: vco_drive_sample}."""
+    return {int(s): vco_drive_sample([r for r in recs if r["seed"] == s]) for s in sorted({r["seed"] for r in recs})}
+
+
+def vco_drive_nominal(recs, sq=None):
+    """The nominal run of a corner (seed 0), with the hand estimate from the ideal-square bench's
+    nominal offset sq at the same corner (None where that bench did not run, or where the run
+    printed no capacitances: the extracted view)."""
+    s = vco_drive(recs)[0]
+    s["hand"] = vd_hand_offset(s, sq) if sq and s.get("hand_edge") else None
+    return s
+
+
+def vco_drive_mc(recs):
+    """The Monte Carlo of the VCO-driven bench (offset grid only): per seed the offset at the quad's
+    input, with the ideal-edge PD's (its own mismatch draw), the VCO-referenced one, f's shift and
+    the buffer's delay; the statistics of the offset."""
+    smp = {k: {x: v[x] for x in ("offset", "offset_edges", "offset_vco_ref", "f_shift_pct",
+                                 "buffer_delay_deg", "duty_min", "duty_max", "phase_error")}
+           for k, v in vco_drive(recs).items()}
+    return {"samples": smp, **mc_stats([x["offset"] for x in smp.values()])}
+
+
+def vco_drive_report(bm):
+    """The report section of the VCO-driven bench (markdown lines): per view and corner f loaded and
+    unloaded, V1's levels and edges at the quad, the buffer's delay, the offset VCO-driven against
+    the ideal-edge PD, the ideal-square bench and the hand estimate, linearity, full scale, headroom."""
+    import check
+    views = [(k, v) for k, v in bm.items() if isinstance(v, dict) and (v.get("vco_drive") or v.get("vco_drive_mc"))]
+    if not views:
+        return []
+    f = lambda x, fmt="{:.3f}": "-" if x is None else fmt.format(x)
+    fol = next(i for i in netlist.instances(VBUF, "vco_buffer") if i["nodes"][1] == "INP")
+    hb = vbuf_hand_current()
+    L = ["## The PD driven as the loop drives it (VCO -> buffer -> quad)", "",
+         f"benches/pd_vco_drive.spice: the vco cell at I_ctl = {COND['pd_vco_ictl']*1e9:g} nA "
+         f"(spec/conditions.csv pd_vco_ictl) drives the quad (V1P/V1N) through cells/vco_buffer/vco_buffer.spice "
+         f"(two pmos source followers, bulk on source, W={fol['params']['w']*1e6:g} L={fol['params']['l']*1e6:g} um, "
+         f"each pulled up by {hb['k_p'][0]*hb['k_n']:g}x the IB pin's {COND['vbuf_ibias']*1e9:g} nA; "
+         f"{hb['i_total']*1e9:.0f} nA in all by the netlist's mirror ratios); V2 is a bench square locked to the VCO: the first transient gives "
+         f"the period T and V1D's rising crossing t0, each phase point places V2's edges phi*T/360 after "
+         f"V1D's crossings and averages V(OUTP)-V(OUTN) over {COND['pd_vco_window']:g} whole V1 periods from "
+         f"V1D's crossing number {COND['pd_vco_settle']:g}. Phases are the ones that came out (V2's crossings "
+         "against V1D's, both edges, in the same run). Offset = zero crossing of a line through 84/90/96 "
+         "deg, minus 90; linearity = worst |V_av - I*R*(2*phi/pi - 1)| over 10..170 deg in % of I*R, I and "
+         "R from the run's op states (the VCO's outputs split by +-0.2 V through 0 V series sources). "
+         "Ideal-edge = a second PD in the same deck on ideal ramps with V1's measured levels and 10-90 % "
+         "edges; ideal-square = pd_offset_mc's nominal offset at the corner; hand = the ideal-square offset "
+         "scaled by T_sq/T plus the change of the V1 edges' X-node dip charge, -360*(Q_vco - Q_sq)/(I*T) "
+         "(flow/block_gilbert_pd.py vd_hand_offset). VCO-ref = the offset against the VCO's own output "
+         "crossing (the buffer's delay added). Buffer current = its supply plus the IB pin.", "",
+         "| view | corner | f loaded / unloaded [kHz] (shift) | drift over 7 T [ppm] | V1P low..high [V] | "
+         "V1 rise / fall 10-90 % [ns] (longest, % T) | buffer delay [deg] | offset VCO / ideal-edge / "
+         "ideal-square / hand [deg] | offset VCO-ref [deg] | linearity VCO / ideal-edge / ideal-square [% FS] "
+         "(at phi) | FS sim / op / hand [mV] | headroom tail / lower / quad [V] | buffer [nA] |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, view in views:
+        for corner, c in sorted(view.get("vco_drive", {}).items()):
+            sq = view.get("corners", {}).get(corner, {})
+            so = (sq.get("offset_nominal") or {}).get("offset")
+            sl = (sq.get("sweep") or {}).get("pd_linearity")
+            h = c.get("hand") or {}
+            hf = hand_full_scale(spec.corner(corner)["res"], temp=float(spec.corner(corner)["temp"]))["full_scale"]
+            hr = c.get("headroom")
+            head = "-" if not hr else f"{hr['tail']:.2f} / {hr['lower']:.2f} / {hr['quad']:.2f}"
+            L.append(
+                f"| {name} | {corner} | {c['f_loaded']/1e3:.2f} / {c['f_unloaded']/1e3:.2f} ({c['f_shift_pct']:+.2f} %) | "
+                f"{c['drift_ppm']:.0f} | {c['v1p_lo']:.3f}..{c['v1p_hi']:.3f} | "
+                f"{c['v1p_rise']*1e9:.0f} / {c['v1p_fall']*1e9:.0f} ({c['edge_pct']:.1f} %) | {c['buffer_delay_deg']:.2f} | "
+                f"{f(c['offset'])} / {f(c['offset_edges'])} / {f(so)} / {f(h.get('offset'))} | {f(c['offset_vco_ref'])} | "
+                f"{f(c['pd_linearity'], '{:.2f}')} / {f(c['linearity_edges'], '{:.2f}')} / {f(sl, '{:.2f}')} "
+                f"({f(c['worst_phase'], '{:g}')}) | "
+                f"{f(c['sim_full_scale'] and c['sim_full_scale']*1e3, '{:.1f}')} / {c['full_scale']*1e3:.1f} / {hf*1e3:.1f} | "
+                f"{head} | "
+                f"{c['i_buffer']*1e9:.0f} |")
+    mc = [(n, k, e) for n, v in views for k, e in sorted(v.get("vco_drive_mc", {}).items())]
+    if mc:
+        L += ["", "VCO-driven offset over the Monte Carlo (every instance draws its own mismatch: the two "
+              "VCOs, the buffer and the PD):", "",
+              "| view | corner | samples | mean [deg] | sigma [deg] | worst [deg] | worst VCO-ref [deg] |",
+              "|---|---|---|---|---|---|---|"]
+        for n, k, e in mc:
+            wv = max((x["offset_vco_ref"] for x in e["samples"].values()), key=abs)
+            L.append(f"| {n} | {k} | {e['n']} | {e['mean']:.3f} | {e['sigma']:.3f} | {e['worst']:.3f} | {wv:.3f} |")
+    L += ["", f"Row figures with this bench: pd_offset {check.fmt(figure(bm.get('sch', {}), 'pd_offset'), 'deg')}, "
+          f"pd_linearity {check.fmt(figure(bm.get('sch', {}), 'pd_linearity'), '% FS')} (schematic; the worst of "
+          "the ideal-square benches and this one).", ""]
+    return L
+
 
 def figure(view, rid):
-    """Worst measured value of a gilbert_pd row in one view's measurements, or None."""
+    """Worst measured value of a gilbert_pd row in one view's measurements, or None: linearity over
+    the 27 C corner matrix, offset and feedthrough over every Monte Carlo corner run. Linearity and
+    offset take the worst of the ideal-square benches and the VCO-driven bench (pd_vco_drive: its
+    nominal runs over the 27 C matrix and its Monte Carlo)."""
+    vd = matrix_corners(view.get("vco_drive", {}))
     if rid == "pd_linearity":
-        v = [c["sweep"]["pd_linearity"] for c in view.get("corners", {}).values() if "sweep" in c]
+        v = [c["sweep"]["pd_linearity"] for c in matrix_corners(view.get("corners", {})).values() if "sweep" in c]
+        v += [c["pd_linearity"] for c in vd.values() if c.get("pd_linearity") is not None]
         return max(v) if v else None
     if rid == "pd_offset":
-        mc = view.get("offset_mc")
-        return abs(mc["worst"]) if mc else None
+        v = [abs(e["worst"]) for e in view.get("offset_mc", {}).values()]
+        v += [abs(c["offset"]) for c in vd.values() if c.get("offset") is not None]
+        v += [abs(e["worst"]) for e in view.get("vco_drive_mc", {}).values()]
+        return max(v) if v else None
     if rid == "mod_feedthrough":
-        mc = view.get("modulator", {}).get("square", {}).get("mc")
-        return mc["worst"] if mc else None
+        v = [e["worst"] for e in view.get("modulator", {}).get("square", {}).get("mc", {}).values()]
+        return min(v) if v else None
     return None
 
 
@@ -334,19 +882,20 @@ def report(bm, run_dir, out_dir, mode):
           "| corner | res section | I tail [uA] | R_a [kohm] | R_b [kohm] | FS sim / hand [mV] | "
           "linearity [% FS] (at phi) | offset nominal sim / hand [deg] | supply sim / hand [uA] |",
           "|---|---|---|---|---|---|---|---|---|"]
-    sections = {c["name"]: c["res"] for c in spec.corners("full")}
+    sections = {c: spec.corner(c)["res"] for v in (sch, pex) for c in v.get("corners", {})}
     edge = {}
     for view, name in ((sch, "sch"), (pex, "pex")):
         for corner, c in view.get("corners", {}).items():
             s, o = c.get("sweep"), c.get("offset_nominal")
             if not s:
                 continue
-            h = hand_full_scale(sections[corner])
+            h = hand_full_scale(sections[corner], temp=float(spec.corner(corner)["temp"]))
             he = (o or {}).get("hand_edge") or edge.get(corner)
             if name == "sch" and he:
                 edge[corner] = he
             off = f"{o['offset']:.3f} / {o['hand'] + he['offset']:.3f}" if o and he else "-"
-            L.append(f"| {corner}{' (extracted)' if name == 'pex' else ''} | {sections[corner]} | "
+            temp = spec.corner(corner)["temp"]
+            L.append(f"| {corner}{' (extracted)' if name == 'pex' else ''} | {sections[corner]}, {temp} C | "
                      f"{s['i_tail']*1e6:.3f} | {s['r_a']/1e3:.2f} | {s['r_b']/1e3:.2f} | "
                      f"{check.fmt(s['sim_full_scale'] and s['sim_full_scale']*1e3)} / {h['full_scale']*1e3:.2f} | "
                      f"{s['pd_linearity']:.3f} ({s['worst_phase']:g}) | {off} | "
@@ -365,11 +914,10 @@ def report(bm, run_dir, out_dir, mode):
           "| view | corner | samples | seeds | mean [deg] | sigma [deg] | worst [deg] | sim - static hand: "
           "mean, spread [deg] |", "|---|---|---|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex)):
-        mc = view.get("offset_mc")
-        if mc:
+        for corner, mc in view.get("offset_mc", {}).items():
             seeds = sorted(int(k) for k in mc["samples"])
             res = [x["offset"] - x["hand"] for x in mc["samples"].values()]
-            L.append(f"| {name} | {mc['corner']} | {len(seeds)} | {seeds[0]}..{seeds[-1]} | {mc['mean']:.3f} | "
+            L.append(f"| {name} | {corner} | {len(seeds)} | {seeds[0]}..{seeds[-1]} | {mc['mean']:.3f} | "
                      f"{mc['sigma']:.3f} | {mc['worst']:.3f} | {sum(res)/len(res):.3f}, {max(res)-min(res):.3f} |")
     L += ["", "Static hand per sample: a hard-switched cell crosses zero where the two load drops balance, "
           "offset = 180*(drop_a/(drop_a+drop_b) - 1/2) deg. What is left, sim - static hand, is the edge "
@@ -378,34 +926,57 @@ def report(bm, run_dir, out_dir, mode):
     L += ["## Balanced modulator", "",
           "Hand analysis per sample from that sample's quasi-static DC transfers (V2D swept with the "
           "carrier held at each state, V1D swept with V2 held at each state; both differential at a fixed "
-          "common mode; flow/py hand_modulator): with the square carrier the output is the V2 "
+          "common mode; flow/block_gilbert_pd.py hand_modulator): with the square carrier the output is the V2 "
           "transfer of the carrier's state, with the sine the Gilbert cell's bilinear form A(V1d) + "
-          "p(V2d)*B(V1d); the lines are their 2-D Fourier coefficients. For the square carrier the "
-          "third-to-first ratio is A3/A1 of A_n = sin(n*pi/2)/(n*pi/4) (ref 000 eq. 9-34). The fault "
-          "rows show where a fault leaves the quasi-static picture (the sine carrier crossing a "
-          "mis-sized quad).", "",
-          "| view | carrier | nominal feedthrough [dB] | MC worst sim / hand [dB] | MC mean [dB] | samples | "
-          "worst |sim - hand| [dB] | third/first sim / hand | first sideband sim / hand [mV] |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    for name, view in [("schematic", sch), ("extracted", pex)] + [
-            (f"fault {k[6:]}", v) for k, v in bm.items() if k.startswith("fault_")]:
+          "p(V2d)*B(V1d); the lines are their 2-D Fourier coefficients. Feedthrough = the carrier line "
+          "(fc) in dB below the weaker first sideband (fc +- fm). The fault rows show where a fault leaves "
+          "the quasi-static picture (the sine carrier crossing a mis-sized quad).", "",
+          "| view | carrier | corner | Vm [mV] | samples | MC worst sim / hand [dB] | MC mean [dB] | "
+          "worst |sim - hand| [dB] |", "|---|---|---|---|---|---|---|---|"]
+    views = [("schematic", sch), ("extracted", pex)] + [(f"fault {k[6:]}", v) for k, v in bm.items()
+                                                       if k.startswith("fault_")]
+    for name, view in views:
         for carrier, e in view.get("modulator", {}).items():
-            nom = e.get("nominal", {}).get("samples", {}).get("0")
-            mc = e.get("mc")
-            worst = mc and min(mc["samples"].values(), key=lambda x: x["feedthrough_db"])
-            dd = mc and max(abs(x["feedthrough_db"] - x["hand"]["feedthrough_db"]) for x in mc["samples"].values()
-                            if x["hand"]["feedthrough_db"] < 60)
-            ref = nom or worst
-            L.append(f"| {name} | {carrier} | {check.fmt(nom and nom['feedthrough_db'])} | "
-                     f"{check.fmt(mc and mc['worst'])} / {check.fmt(worst and worst['hand']['feedthrough_db'])} | "
-                     f"{check.fmt(mc and mc['mean'])} | {len(mc['samples']) if mc else 0} | {check.fmt(dd)} | "
-                     f"{ref['third_to_first']:.4f} / {ref['hand']['third_to_first']:.4f} | "
-                     f"{ref['sideband1']*1e3:.3f} / {ref['hand']['sideband1']*1e3:.3f} |")
-    vos = sch.get("modulator", {}).get("square", {}).get("vos")
-    if vos:
+            for kind in ("mc", "mclo", "mchi"):
+                for corner, mc in e.get(kind, {}).items():
+                    worst = min(mc["samples"].values(), key=lambda x: x["feedthrough_db"])
+                    dd = max((abs(x["feedthrough_db"] - x["hand"]["feedthrough_db"]) for x in mc["samples"].values()
+                              if x["hand"]["feedthrough_db"] < 60), default=None)
+                    L.append(f"| {name} | {carrier} | {corner} | {mc['vm']*1e3:g} | {len(mc['samples'])} | "
+                             f"{check.fmt(mc['worst'])} / {check.fmt(worst['hand']['feedthrough_db'])} | "
+                             f"{check.fmt(mc['mean'])} | {check.fmt(dd)} |")
+    L += ["", f"Gated at Vm = {VM*1e3:g} mV (spec/conditions.csv mod_vm) by the brief's {spec.row('mod_feedthrough').limit:g} dB "
+          f"and the design goal of {spec.limits()['mod_feedthrough_goal']['value']:g} dB (spec/limits.csv): the square-carrier "
+          "feedthrough over the Monte Carlo at each corner run. The other amplitudes are printed: "
+          "the carrier line comes from the lower pair's offset alone, so feedthrough moves 6 dB per "
+          "doubling of Vm.", ""]
+
+    L += ["### Carrier harmonics: A_n = sin(n*pi/2)/(n*pi/4) (ref 000 eq. 9-34), nominal cell", "",
+          "The sidebands at n*fc +- fm scale as A_n: the ratios to the first are A_n/A_1 computed by code. "
+          "A balanced cell has no line at fc and none at 2*fc +- fm (even n: A_n = 0); they are printed "
+          "in dB below the first sideband (inf: exactly zero in the simulation).", "",
+          "| view | carrier | corner | sideband 1 sim / hand [mV] | 3rd/1st sim / hand / A3/A1 | "
+          "5th/1st sim / hand / A5/A1 | fc line [dB below] | 2fc +- fm [dB below] | 2fc [dB below] |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    a31 = abs(square_harmonic(3) / square_harmonic(1))
+    a51 = abs(square_harmonic(5) / square_harmonic(1))
+    for name, view in views:
+        for carrier, e in view.get("modulator", {}).items():
+            for corner, nom in e.get("nominal", {}).items():
+                s = nom["samples"]["0"]
+                h = s["hand"]
+                L.append(f"| {name} | {carrier} | {corner} | {s['sideband1']*1e3:.3f} / {h['sideband1']*1e3:.3f} | "
+                         f"{s['third_to_first']:.4f} / {h['third_to_first']:.4f} / {a31:.4f} | "
+                         f"{s['fifth_to_first']:.4f} / {h['fifth_to_first']:.4f} / {a51:.4f} | "
+                         f"{check.fmt(s['feedthrough_db'])} | {check.fmt(s['second_db'])} | {check.fmt(s['second2fc_db'])} |")
+    L.append("\nThe sine carrier is no square: its ratios follow the quad's tanh steering of a sine (hand), "
+             "not A_n.")
+    for corner, vos in sch.get("modulator", {}).get("square", {}).get("vos", {}).items():
         v0 = vos["samples"]["0"]
-        L.append(f"\nA known {v0['vos']*1e3:g} mV offset on V2: simulated {check.fmt(v0['feedthrough_db'], 'dB')}, "
+        L.append(f"\nA known {v0['vos']*1e3:g} mV offset on V2 ({corner}): simulated {check.fmt(v0['feedthrough_db'], 'dB')}, "
                  f"hand {check.fmt(v0['hand']['feedthrough_db'], 'dB')}.")
     L.append("")
 
+    L += cos_report(bm, out_dir)
+    L += vco_drive_report(bm)
     return L

@@ -34,23 +34,38 @@ def parse(path):
     return recs
 
 
+def part_dirs(run_dir, view, bench, corner, tag):
+    """The run folders of one run (tag) or of its Monte Carlo parts (tag1, tag2, ...) at a corner
+    ('*': every corner); a longer tag that starts alike (square.mc and square.mclo) is not a part."""
+    out = []
+    for d in sorted(glob.glob(os.path.join(run_dir, view, f"{bench}.{corner}.{tag}*"))):
+        rest = os.path.basename(d)[len(bench) + 1:].split(".", 1)[1]
+        if rest == tag or (rest[len(tag):].isdigit() and rest.startswith(tag)):
+            out.append(d)
+    return out
+
+
 def load_parts(run_dir, view, bench, corner, tag):
     """All parts (mc1, mc2, ...) of a split Monte Carlo run, merged."""
     recs = []
-    for p in sorted(glob.glob(os.path.join(run_dir, view, f"{bench}.{corner}.{tag}*", "results.txt"))):
-        recs += parse(p)
+    for d in part_dirs(run_dir, view, bench, corner, tag):
+        recs += parse(os.path.join(d, "results.txt"))
     if not recs:
         raise FileNotFoundError(f"{run_dir}/{view}/{bench}.{corner}.{tag}*")
     return recs
 
 
+def mc_corners(run_dir, view, bench, tag):
+    """Every corner whose Monte Carlo parts a view ran for a bench (spec selector mcs), sorted."""
+    return sorted({os.path.basename(d).split(".")[1] for d in part_dirs(run_dir, view, bench, "*", tag)})
+
+
 def mc_corner(run_dir, view, bench, tag):
     """The one corner whose Monte Carlo parts a view ran for a bench (None if it ran none)."""
-    corners = {os.path.basename(d).split(".")[1]
-               for d in glob.glob(os.path.join(run_dir, view, f"{bench}.*.{tag}*"))}
+    corners = mc_corners(run_dir, view, bench, tag)
     if len(corners) > 1:
-        raise ValueError(f"{view}/{bench}.*.{tag}: Monte Carlo at several corners {sorted(corners)}")
-    return corners.pop() if corners else None
+        raise ValueError(f"{view}/{bench}.*.{tag}: Monte Carlo at several corners {corners}")
+    return corners[0] if corners else None
 
 
 def load_json(path):

@@ -13,6 +13,27 @@ import measure
 import spec
 
 
+def conditions_table(block, mode, meas):
+    """Each row's test conditions beside it, from spec/ alone: the corners its bench runs at (with
+    their temperatures and supplies) and the values of spec/conditions.csv it reads (column
+    conditions of spec/spec.csv)."""
+    cond, units = spec.conditions(), spec.condition_units()
+    L = ["Conditions of each row (spec/spec.csv column conditions, values from spec/conditions.csv; "
+         f"corners from spec/benches.csv and spec/corners.csv, {mode} form):", "",
+         "| row | bench | schematic corners | extracted corners | Monte Carlo corners | VDD, temperature | conditions |",
+         "|---|---|---|---|---|---|---|"]
+    for r, vals, status, note in check.evaluate(meas):
+        if r.block != block and r.block != check.CORE:
+            continue
+        cs = spec.row_corners(r, mode)
+        names = {n for v in cs.values() for n in v}
+        vt = sorted({(float(spec.corner(n)["vdd"]), float(spec.corner(n)["temp"])) for n in names})
+        L.append(f"| {r.id} | {r.bench} | {' '.join(cs['sch']) or '-'} | {' '.join(cs['pex']) or '-'} | "
+                 f"{' '.join(cs['mc']) or '-'} | {', '.join(f'{v:g} V {t:g} C' for v, t in vt) or '-'} | "
+                 f"{'; '.join(f'{n} {cond[n]:g} {units[n]}' for n in r.conditions) or '-'} |")
+    return L
+
+
 def main(run_dir, mode, blocks):
     meas = measure.merge(run_dir, blocks)
     out_dir = "reports" if mode == "full" else run_dir
@@ -28,7 +49,7 @@ def main(run_dir, mode, blocks):
              f"{time.strftime('%Y-%m-%d')}; every figure below is measured by the benches in `benches/` or "
              f"computed by the hand analysis in `flow/block_{block}.py`.", ""]
         L += ["## Specification rows", "",
-              "| row | class | brief | limit in force | kind | schematic (worst) | extracted (tt) | status |",
+              "| row | class | brief | limit in force | kind | schematic (worst) | extracted (worst) | status |",
               "|---|---|---|---|---|---|---|---|"]
         for r, vals, status, note in check.evaluate(meas):
             if r.block != block and not (r.block == check.CORE):
@@ -40,6 +61,7 @@ def main(run_dir, mode, blocks):
             L.append(f"| {r.id} | {r.cls} | {brief} | {lim} | {r.kind} | {check.fmt(vals['sch'], r.unit)} | "
                      f"{check.fmt(vals['pex'], r.unit)} | {status}{' - ' + note if note else ''} |")
         L.append("")
+        L += conditions_table(block, mode, meas) + [""]
 
         L += measure.block_module(block).report(bm, run_dir, out_dir, mode)
         L += ["## Planted faults (tests/cases/faults/faults.csv)", "",

@@ -6,7 +6,8 @@
 # of the block (schematic, extracted or fault netlist) that defines the bench's .subckt.
 # mc=1: mismatch sections and the fixed seeds of spec/runs.csv; part k/n: this worker's share of
 # them (a sample is the same in any split). Without mc the deck runs once, nominal (seed 0).
-# KEY=value (upper case) fills a bench placeholder @KEY@; a bench gives defaults as '*@default K=v'.
+# KEY=value (upper case) fills a bench placeholder @KEY@ (a value @NAME@ names a condition of
+# spec/conditions.csv); a bench gives defaults as '*@default K=v'.
 # Every row of spec/conditions.csv fills @NAME@ (its name upper case), and every item of
 # spec/runs.csv its value for the mode (pd_phases -> @PD_PHASES@): the benches' one source.
 source [file join [file dirname [info script]] common.tcl]
@@ -62,6 +63,8 @@ proc main {argv} {
     set subst [list @MOS@ [dict get $c mos] @RES@ [dict get $c res] @CAP@ [dict get $c cap] \
         @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] @DUT@ $dut \
         @SEEDS@ $seeds @MISMATCH@ $mismatch]
+    # @ROOT@: the repository root, for a deck that includes a cell that is not a block's
+    lappend subst @ROOT@ $flow::root
     # bench conditions of spec/conditions.csv: pd_ibias -> @PD_IBIAS@
     foreach row [flow::table conditions] {
         lappend subst @[string toupper [dict get $row name]]@ [dict get $row value]
@@ -75,7 +78,10 @@ proc main {argv} {
     foreach {all k v} [regexp -all -inline -line {^\*@default (\w+)=(.*)$} $deck] {
         lappend defaults @$k@ [string trim $v]
     }
-    set subst [concat $keys $subst $defaults]
+    # a run's KEY=@NAME@ takes a bench condition by name (spec/benches.csv: MOD_VM=@MOD_VM_LOW@),
+    # so a value stays in spec/conditions.csv alone
+    set keys [lmap {k v} $keys { list $k [string map $subst $v] }]
+    set subst [concat {*}$keys $subst $defaults]
 
     file delete -force $rundir
     file mkdir $rundir

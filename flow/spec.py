@@ -45,6 +45,7 @@ class Row:
     brief_phrase: str
     revision_reason: str
     block: str          # the block whose benches measure it (core: several blocks together)
+    conditions: tuple = ()   # the spec/conditions.csv names its bench reads (column conditions)
 
     @property
     def binding(self):
@@ -64,7 +65,7 @@ def rows():
     for r in _rows("spec"):
         out.append(Row(r["id"], r["class"], r["quantity"], _num(r["brief_value"]), _num(r["limit"]),
                        r["kind"], r["unit"], r["bench"], r["brief_phrase"], r["revision_reason"],
-                       r["block"]))
+                       r["block"], tuple(r.get("conditions", "").split())))
     return out
 
 
@@ -81,6 +82,7 @@ def corners(mode="full", selector="all"):
     ci     the matrix's in_ci rows (tt and the two extremes) in both forms
     temps  tt and the set 'temp' rows (-40 and 125 C)
     mc     the Monte Carlo corner of spec/runs.csv
+    mcs    the three-corner Monte Carlo of spec/runs.csv (mc_corners: tt and the two extremes)
     <name> one corner by name"""
     rows = _rows("corners")
     names = set()
@@ -93,6 +95,8 @@ def corners(mode="full", selector="all"):
             names |= {c["name"] for c in rows if c["set"] == "temp"} | {"tt"}
         elif sel == "mc":
             names.add(runsize("mc_corner", mode))
+        elif sel == "mcs":
+            names |= set(str(runsize("mc_corners", mode)).split())
         elif sel in {c["name"] for c in rows}:
             names.add(sel)
         else:
@@ -210,8 +214,20 @@ def runs(mode, block_names=None):
                     for tag, args, needs in jobs:
                         out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
                                     "tag": tag, "dut": dut(name, view), "args": args, "needs": needs,
-                                    "deps": list(others.values()) + [f"flow/block_{u}.py" for u in used]})
+                                    "deps": list(others.values()) + [f"flow/block_{u}.py" for u in used]
+                                            + bench_root_files(b["bench"])})
     return out
+
+
+def bench_root_files(bench):
+    """Repository files a bench's deck includes by @ROOT@ (a cell that is no block's, such as
+    cells/vco_buffer): the run depends on them like on its netlists."""
+    import re as _re
+    path = os.path.join(ROOT, "benches", bench + ".spice")
+    if not os.path.exists(path):
+        return []
+    with open(path) as f:
+        return _re.findall(r"^\.include\s+@ROOT@/(\S+)\s*$", f.read(), _re.M)
 
 
 def runsize(item, mode):
@@ -239,6 +255,53 @@ def ledger():
 def conditions():
     """spec/conditions.csv as {name: float}: the one source of the bench conditions."""
     return {r["name"]: float(r["value"]) for r in _rows("conditions")}
+
+
+def condition_units():
+    """{name: unit} of spec/conditions.csv."""
+    return {r["name"]: r["unit"] for r in _rows("conditions")}
+
+
+def bench_placeholders(bench):
+    """Every @NAME@ placeholder a bench reads (lower case): its deck, the control snippets it pastes
+    (@CTL:file@, a placeholder in the file name takes every match) and the include files it names,
+    recursively, as flow/sim.tcl renders them. A bench without a deck reads none."""
+    import glob as _glob
+    import re as _re
+    folder = os.path.join(ROOT, "benches")
+    todo, seen, names = [f"{bench}.spice"], set(), set()
+    while todo:
+        pat = todo.pop()
+        for path in _glob.glob(os.path.join(folder, _re.sub(r"@[A-Z0-9_]+@", "*", pat))):
+            if path in seen:
+                continue
+            seen.add(path)
+            with open(path) as f:
+                text = f.read()
+            todo += _re.findall(r"^\s*@CTL:(\S+?)@\s*$", text, _re.M)
+            todo += _re.findall(r"^\.include\s+(\S+\.inc)\s*$", text, _re.M)
+            names |= {n.lower() for n in _re.findall(r"@([A-Z][A-Z0-9_]*)@", _re.sub(r"@CTL:\S+?@", "", text))}
+    return names
+
+
+def bench_conditions(bench):
+    """The names of spec/conditions.csv a bench reads (its placeholders that are conditions)."""
+    return sorted(bench_placeholders(bench) & set(conditions()))
+
+
+def row_corners(r, mode):
+    """The corner sets a row is measured at, from spec/benches.csv (its bench's runs): {view:
+    [corner names]} for the schematic, the extracted view and the Monte Carlo."""
+    out = {"sch": [], "pex": [], "mc": []}
+    for b in benches():
+        if b["bench"] != r.bench:
+            continue
+        for view in ("sch", "pex"):
+            key = "mc" if b["mc"] == "1" and view == "sch" else view
+            if b[view].strip():
+                names = [c["name"] for c in corners(mode, b[view])]
+                out[key] += [n for n in names if n not in out[key]]
+    return out
 
 
 def faults(kind=None, block=None):

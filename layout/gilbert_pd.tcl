@@ -1,295 +1,478 @@
 # gilbert_pd -- Magic Tcl layout of the CMOS Gilbert-cell phase detector.
-# Schematic: cells/gilbert_pd/gilbert_pd.spice (pins VDD VSS IBIAS V1P V1N V2P V2N OUTP OUTN).
+# Schematic: cells/gilbert_pd/gilbert_pd.spice (pins VDD VSS IBIAS V1P V1N V2P V2N OUTP OUTN):
+# MT0 w4 l4 ng1, MT1 w16 l4 ng4 (1:4 tail mirror), ML1/ML2 w200 l6 ng10, MQ3..MQ6 w8 l1 ng2,
+# 8 rppd strips 0.5 x 48 (4 in series per load). Magic's w is per finger.
 # Run inside Magic with the kit rcfile (flow/layout.tcl does that). Leaves the cell
-# "gilbert_pd" loaded and its key coordinates in ::gilbert_pd::geom, so fault
-# scripts need not hard-code numbers.
+# "gilbert_pd" loaded and its key coordinates in ::gilbert_pd::geom, so fault scripts need not
+# hard-code numbers. gilbert_pd::draw <quad arrangement> re-draws the cell (a fault script may).
 #
-# Floorplan (um; origin = centre line of the lower-pair row):
-#   row 2 (bottom)  ML1 | ML2 (mirrored): 6 fingers of 10 x 6 each, 78 um wide.
-#   tier 1 (top)    row 1: MT0 MT1 MQ3 MQ4 MQ5 MQ6 (quad's right half mirrored), and east
-#                   of it the rppd array: 8 strips 0.5 x 48 along x, order P N N P P N N P
-#                   (one kit gencell, nx=8, own VSS guard ring), heads joined at both ends.
-#   Every hv nmos has its gate contacts at the bottom only; an M1 strap joins them and
-#   M2 gate tracks run in the channel below the row. Source/drain strips of a row are
-#   joined on Metal3 tracks over the row (via2 onto the kit M2 strips); Metal4 risers
-#   tie the rows (X1, X2, TAIL). Substrate tie strip under row 2; VSS M1 spines at the
-#   left (row 1 sources) and right (resistor guard ring). Pins: IBIAS V1N V1P left edge,
-#   VSS V2P V2N bottom edge, VDD top edge, OUTP OUTN on their M3 drops west of the array.
+# Floorplan (um; x = 0 is the mirror axis, y = 0 the tail row's centre line), bottom up:
+#   S0     substrate tie strip (VSS pin), full width; side tie columns at x = -/+40.05 up to S2
+#   tail   D MT1a MT0 MT1b D (w4 l4; MT1 = two nf-2 halves around MT0: common centroid),
+#          IBIAS gate strap under the row, VSS strips up to S1, TAIL on a Metal3 track
+#   S1     substrate tie strip
+#   ML b   D [ML2 x5 | ML1 x5] D   one nf-10 kit cell (w20 l6), flipped: gate pads on top
+#          ML channel: V2P, V2N on two Metal2 tracks (each gate strap of a half drops to its net)
+#   ML a   D [ML1 x5 | ML2 x5] D   one nf-10 kit cell, gate pads below: a 2x2 cross (common
+#          centroid); strips X1 T X1 T X1 T X2 T X2 T X2 (row b the mirror image)
+#   S2     substrate tie strip; Metal1 links at x = -/+12 up to the resistor guard ring
+#   quad b D [MQ5 MQ6][MQ3 MQ4] D  nf-2 kit cells (w4 l1), flipped
+#          quad channel: V1P, V1N on two Metal2 tracks (one Metal1 drop per finger), V1P out
+#          to the west edge, V1N to the east edge
+#   quad a D [MQ4 MQ3][MQ6 MQ5] D  gate pads below: every quad device has one finger in each
+#          row at mirrored x (cross-coupled, all four centroids on one point)
+#   loads  rppd array 0.5 x 48 (one kit gencell, nx 8, own VSS guard ring), strips along x,
+#          P N N P N P P N from the top (common centroid, and point-symmetric with P <-> N);
+#          OUTP leaves at the west head of strip 3, OUTN at the east head of strip 4; VDD at
+#          W6 and E1, Metal4 over the strip ends to a Metal4 rail above the array (VDD pin)
+# Nets between rows: Metal4 risers, mirror pairs: OUTP/OUTN at -/+6.6, X1/X2 risers from ML a
+# at -/+7.2 and from ML b at +/-7.8; the X1 and X2 crossings are two Metal3 links of equal
+# length over ML a; TAIL at x = 0. Layout mirrored about x = 0 with X1<->X2, OUTP<->OUTN,
+# V2P<->V2N (V1P, V1N onto themselves), up to the order of the overlapping tracks and the loads.
+# Pins: VSS on S0 (Metal1), IBIAS V2P V1P west edge and V2N V1N east edge (Metal2), OUTP OUTN on
+# the OUT horizontals (Metal3), VDD on the rail (Metal4). Cell 81.2 x 72.18 um.
 
 source [file join [file dirname [file normalize [info script]]] lib route.tcl]
 
 namespace eval gilbert_pd {
     variable geom [dict create]
+    variable drawn 0
+    # Quad arrangements: per row, the two nf-2 cells (x centre, strip nets left to right, finger
+    # gates). cc (the layout): row a MQ4 MQ3 | MQ6 MQ5, row b MQ5 MQ6 | MQ3 MQ4: each device's
+    # two fingers sit at (x, row a) and (-x, row b), so all four centroids coincide.
+    variable quad_cc {
+        a {{-1.78 {OUTN X1 OUTP} {V1N V1P}} {1.78 {OUTN X2 OUTP} {V1P V1N}}}
+        b {{-1.78 {OUTP X2 OUTN} {V1N V1P}} {1.78 {OUTP X1 OUTN} {V1P V1N}}}
+    }
+    # stacked (not cross-coupled): the X1 pair MQ3/MQ4 all in row a, the X2 pair all in row b;
+    # same nets and sizes (LVS-clean), centroids 6 um apart in y: the planted centroid fault
+    variable quad_stacked {
+        a {{-1.78 {OUTN X1 OUTP} {V1N V1P}} {1.78 {OUTP X1 OUTN} {V1P V1N}}}
+        b {{-1.78 {OUTP X2 OUTN} {V1N V1P}} {1.78 {OUTN X2 OUTP} {V1P V1N}}}
+    }
 }
 
-# Kit hv nmos with gate contacts only at the bottom (topc 0), finger width wf,
-# as drawn by the generator: Activ y -wf/2+0.095 .. wf/2+0.095,
-# M2 S/D strips y -wf/2+0.125 .. wf/2+0.065, gate pads y -wf/2-0.23 .. -wf/2-0.02 (M1),
-# -wf/2-0.27 .. -wf/2+0.02 (M2); strip pitch l+0.38; M1 strip outer edge = strip +- 0.15.
+# Kit hv nmos, gate contacts at the bottom only (topc 0): finger width wf as drawn by the generator
+# (normal orientation): Activ y -wf/2+0.095 .. wf/2+0.095, ThickGateOx -wf/2-0.175 .. wf/2+0.365,
+# M1 strips -wf/2+0.165 .. wf/2+0.025 (0.3 wide), M2 strips -wf/2+0.125 .. wf/2+0.065 (0.2 wide),
+# gate pads M1 -wf/2-0.23 .. -wf/2-0.02, M2 -wf/2-0.27 .. -wf/2+0.02; strip pitch l+0.38,
+# cell width nf*(l+0.38)+0.3. Orientation "v" mirrors all of it in y.
 proc gilbert_pd::nmos_cell {wf l nf} {
     return [lay::kitcell sg13_hv_nmos w $wf l $l nf $nf topc 0 botc 1]
 }
 
-# Place a row of devices. devs: name nf l mirrored Dnet Snet Gnet (D = even strips),
-# xlefts: left edge of each. Returns dict name -> {xc hw sx gate} and appends the
-# strip x of every net to the caller's dict variable stripsVar.
-proc gilbert_pd::row {devs wf y xlefts stripsVar} {
-    upvar $stripsVar strips
-    set info [dict create]
-    foreach {name nf l mir dn sn gn} $devs xl $xlefts {
+# y of a point d beyond the finger edge on the gate-pad side (s = +1 pads below, -1 above),
+# and on the far side
+proc gilbert_pd::ypad {y s wf d} { return [expr {$y - $s * ($wf / 2.0 + $d)}] }
+proc gilbert_pd::yfar {y s wf d} { return [expr {$y + $s * ($wf / 2.0 + $d)}] }
+
+# Place one row. cells: {inst nf l xc {strip nets} {finger gates}}; s = +1 normal, -1 flipped.
+# Returns {strips {net {x ...}} fingers {{x gate} ...}}.
+proc gilbert_pd::row {cells wf y s} {
+    set strips [dict create]
+    set fingers {}
+    foreach c $cells {
+        lassign $c inst nf l xc nets gates
         set p [expr {$l + 0.38}]
-        set hw [expr {$nf * $p / 2.0 + 0.15}]
-        set xc [expr {$xl + $hw}]
-        lay::place [nmos_cell $wf $l $nf] $name $xc $y [expr {$mir ? "h" : ""}]
-        set sx {}
+        lay::place [nmos_cell $wf $l $nf] $inst $xc $y [expr {$s < 0 ? "v" : ""}]
         for {set k 0} {$k <= $nf} {incr k} {
-            set s [expr {$xc + ($k - $nf / 2.0) * $p}]
-            lappend sx $s
-            dict lappend strips [expr {$k % 2 == 0 ? $dn : $sn}] $s
+            dict lappend strips [lindex $nets $k] [expr {$xc + ($k - $nf / 2.0) * $p}]
         }
-        dict set info $name [dict create xc $xc hw $hw sx $sx gate $gn]
+        for {set f 0} {$f < $nf} {incr f} {
+            lappend fingers [list [expr {$xc + ($f - ($nf - 1) / 2.0) * $p}] [lindex $gates $f]]
+        }
     }
-    return $info
+    return [dict create strips $strips fingers $fingers]
 }
 
-# M3 tracks of one row: via2 on each strip at its net's track, plus extra via2 /
-# via3 points and plain M3 extensions (exits); the track spans all of them.
-proc gilbert_pd::tracks {strips track y via2x via3x {extx {}}} {
-    dict for {net xs} $strips {
-        if {![dict exists $track $net]} continue
-        set ty [expr {$y + [dict get $track $net]}]
-        foreach s $xs { lay::via via2 $s $ty }
-        if {[dict exists $via2x $net]} {
-            foreach x [dict get $via2x $net] { lay::via via2 $x $ty; lappend xs $x }
-        }
-        if {[dict exists $via3x $net]} {
-            foreach x [dict get $via3x $net] { lay::via via3 $x $ty; lappend xs $x }
-        }
-        if {[dict exists $extx $net]} { lappend xs {*}[dict get $extx $net] }
-        set xs [lsort -real $xs]
-        lay::hwire m3 [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] $ty 0.3
+# x centres of cells of the given widths packed side by side with gap, centred on x = 0
+proc gilbert_pd::pack {widths gap} {
+    set tot [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+    set x [expr {-$tot / 2.0}]
+    set out {}
+    foreach w $widths {
+        lappend out [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + $gap}]
     }
+    return $out
 }
 
-# Gate strap (M1) over the bottom gate pads; its top stays 0.185 below the S/D M1
-# strips (M1 space 0.18). Returns the strap bottom y.
-proc gilbert_pd::strap {info name wf y} {
-    set sx [dict get $info $name sx]
-    set y1 [expr {$y - $wf / 2.0 - 0.45}]
-    lay::rect m1 [expr {[lindex $sx 0] + 0.25}] $y1 [expr {[lindex $sx end] - 0.25}] [expr {$y - $wf / 2.0 - 0.02}]
-    return $y1
+# rppd head stub (array centred on x = 0): Metal2 from the east (e) or west (w) head's inner
+# Metal2 edge (24.055) out to x, via2 there
+proc gilbert_pd::stub {side y x} {
+    if {$side eq "e"} {
+        lay::rect m2 24.055 [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
+    } else {
+        lay::rect m2 [expr {$x - 0.15}] [expr {$y - 0.18}] -24.055 [expr {$y + 0.18}]
+    }
+    lay::via via2 $x $y
 }
 
-# M1 stub from a strap down to an M2 gate track at ty, via1 at (x, ty).
-proc gilbert_pd::gate_drop {x strap_y1 ty} {
-    lay::rect m1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] $strap_y1
-    lay::via via1 $x $ty
+# Metal3 track at ty: via2 on each strip x, the wire spanning them and the extra x (risers)
+proc gilbert_pd::track {xs ty {ext {}}} {
+    foreach x $xs { lay::via via2 $x $ty }
+    set all [lsort -real [concat $xs $ext]]
+    lay::hwire m3 [expr {[lindex $all 0] - 0.15}] [expr {[lindex $all end] + 0.15}] $ty 0.3
 }
 
-proc gilbert_pd::draw {} {
+proc gilbert_pd::draw {{quad cc}} {
     variable geom
+    variable drawn
+    variable quad_$quad
+    set qa [set quad_$quad]
 
-    # ---------------- placement numbers ----------------
-    set y2 0.0          ;# row 2 centre (10 um fingers)
-    set y1 9.3          ;# row 1 centre (4 um fingers): its gate channel clears row 2's M2
-                        ;# strips (top 5.065) and the rows' ThickGateOx stay >= 0.86 apart (TGO.e)
-    set yr 10.4         ;# resistor array centre: guard ring 0.6 above row 2's ThickGateOx
-    set wf1 4.0
-    set wf2 10.0
-    set gap 0.5         ;# device spacing in a row: ThickGateOx (0.27 over Activ) overlaps,
-                        ;# so it merges instead of leaving a gap under 0.86 (TGO.e)
-
-    # row 1: M3 track offsets from y1. The kit M2 strips of a w=4 device reach
-    # y -1.875..2.065, a via2 fits in -1.73..1.92: 0.3 wide at 0.51 pitch (M3 space 0.21).
-    set trk1 {VSS -1.435 IBIAS -0.925 TAIL -0.415 X1 0.095 X2 0.605 OUTP 1.115 OUTN 1.625}
-    # row 2 (strips y -4.875..5.065): the pair's nets near the top, short M4 risers.
-    # X2 has its own track because it runs back over ML1 to the riser from the quad.
-    set trk2 {TAIL 4.42 X1 3.91 X2 3.40}
-
-    # ---------------- devices: name nf l mirrored Dnet Snet Gnet ----------------
-    # Magic's w is per finger: W = nf * wf (MT0 4, MT1 8, MQ 8, ML 60 um).
-    set devs1 {
-        MT0 1 4 0 IBIAS VSS  IBIAS
-        MT1 2 4 0 TAIL  VSS  IBIAS
-        MQ3 2 1 0 OUTP  X1   V1P
-        MQ4 2 1 0 OUTN  X1   V1N
-        MQ5 2 1 1 OUTP  X2   V1N
-        MQ6 2 1 1 OUTN  X2   V1P
+    # ---------------- kit cells (all before the top cell is opened) ----------------
+    set wfT 4.0                         ;# tail unit W 4 L 4 (MT0 one finger, MT1 four)
+    set wfL 20.0                        ;# lower pair: ten fingers of 20 um (W 200)
+    set wfQ 4.0                         ;# quad: two fingers of 4 um (W 8)
+    foreach {wf l nf} {4 4 1  4 4 2  20 6 10  20 6 1  4 1 2  4 1 1} { nmos_cell $wf $l $nf }
+    set rcell [lay::kitcell rppd w 0.5 l 48 nx 8]
+    if {$drawn} {
+        # a re-draw (fault variant): the first drawing is renamed away and not written
+        cellname rename gilbert_pd gilbert_pd_prev$drawn
     }
-    set devs2 {
-        ML1 6 6 0 X1    TAIL V2P
-        ML2 6 6 1 X2    TAIL V2N
-    }
-    # left edges: row 1 packed from x=1.5 (room for the IBIAS/VSS columns and pins);
-    # the mirror pair abutting at its axis
-    set xl1 {}
-    set x 1.5
-    foreach {name nf l mir dn sn gn} $devs1 {
-        lappend xl1 $x
-        set x [expr {$x + $nf * ($l + 0.38) + 0.3 + $gap}]
-    }
-    set row1_x2 [expr {$x - $gap}]
-    set mlw [expr {6 * 6.38 + 0.3}]
-    set x0 0.43
-    set xl2 [list $x0 [expr {$x0 + $mlw + $gap}]]
-    set row2_x2 [expr {$x0 + 2 * $mlw + $gap}]
-
-    # generate every kit cell first: gencell_makecell edits through the cell stack
-    foreach {devs wf} [list $devs1 $wf1 $devs2 $wf2] {
-        foreach {name nf l mir dn sn gn} $devs { nmos_cell $wf $l $nf }
-    }
-    set rcell [magic::gencell_makecell sg13g2::rppd w 0.5 l 48 nx 8]
+    incr drawn
     cellname create gilbert_pd
     load gilbert_pd
     units microns
-    set strips1 [dict create]
-    set strips2 [dict create]
-    set d1 [row $devs1 $wf1 $y1 $xl1 strips1]
-    set d2 [row $devs2 $wf2 $y2 $xl2 strips2]
-    set xc [dict create]
-    foreach n {MT0 MT1 MQ3 MQ4 MQ5 MQ6} { dict set xc $n [dict get $d1 $n xc] }
-    foreach n {ML1 ML2} { dict set xc $n [dict get $d2 $n xc] }
 
-    # ---------------- columns and exits ----------------
-    set vss_x -0.5                      ;# west VSS M1 spine
-    set vss_v2 0.1                      ;# VSS via2 off its M3 track
-    set ibias_x 0.8                     ;# IBIAS via2 + M2 riser to gate track A
-    set xp [expr {$row1_x2 + 0.75}]     ;# OUTP M3 drop column, just east of row 1
-    set xn [expr {$xp + 0.6}]           ;# OUTN M3 drop column
-    set xr [expr {$xp + 26.8}]          ;# resistor centre: west U column at xr-25.6
-    # M4 risers between the rows: between MT1 strips for TAIL, in the gaps MQ3|MQ4, MQ5|MQ6
-    set tail_x [expr {[dict get $xc MT1] + 2.19}]
-    set x1_x [expr {([dict get $xc MQ3] + [dict get $xc MQ4]) / 2.0}]
-    set x2_x [expr {([dict get $xc MQ5] + [dict get $xc MQ6]) / 2.0}]
+    # ---------------- placement numbers ----------------
+    set gap 0.5         ;# Activ gap between cells of a row: their ThickGateOx (0.27 over Activ)
+                        ;# overlaps and merges instead of leaving a space under 0.86 (TGO.e)
+    set yT 0.0          ;# tail row centre
+    set yMb 13.9        ;# ML row b: its ThickGateOx (10.365 below) 0.4 over S1's tie Activ
+    set yMa [expr {$yMb + 22.4}]  ;# ML row a: 2.4 between the finger edges holds the two V2
+                                  ;# tracks with their via pads 0.2 off the opposite gate strap
+    set yQb [expr {$yMa + 13.9}]  ;# quad row b: ThickGateOx (2.365 below) 0.4 over S2's Activ
+    set yQa [expr {$yQb + 6.0}]   ;# quad row a: two V1 tracks between the pad rows
+    set yR  [expr {$yQa + 7.2}]   ;# resistor array: guard ring pSD (4.42 below) 0.4 over quad a's TGO
+    set xS 40.05        ;# side tie columns: 0.4 outside the ML dummies' ThickGateOx (39.5)
+    set pin_x1 -40.6    ;# west pin edge (the pins sit outside the tie column)
+    set pin_x2 40.6     ;# east pin edge
 
-    tracks $strips1 $trk1 $y1 [dict create VSS $vss_v2 IBIAS $ibias_x] \
-        [dict create TAIL $tail_x X1 $x1_x X2 $x2_x] [dict create OUTP $xp OUTN $xn]
-    tracks $strips2 $trk2 $y2 {} [dict create TAIL $tail_x X1 $x1_x X2 $x2_x]
-    foreach {net x} [list TAIL $tail_x X1 $x1_x X2 $x2_x] {
-        lay::vwire m4 $x [expr {$y2 + [dict get $trk2 $net] - 0.15}] \
-            [expr {$y1 + [dict get $trk1 $net] + 0.15}] 0.3
+    # ---------------- tail row: D MT1a MT0 MT1b D ----------------
+    set pT 4.38                                           ;# l + 0.38
+    set w1 [expr {1 * $pT + 0.3}]
+    set w2 [expr {2 * $pT + 0.3}]
+    lassign [pack [list $w1 $w2 $w1 $w2 $w1] $gap] xd1 xt1 xt0 xt2 xd2
+    set tail [row [list \
+        [list MDT1 1 4 $xd1 {VSS VSS} {VSS}] \
+        [list MT1a 2 4 $xt1 {VSS TAIL VSS} {IBIAS IBIAS}] \
+        [list MT0  1 4 $xt0 {VSS IBIAS} {IBIAS}] \
+        [list MT1b 2 4 $xt2 {VSS TAIL VSS} {IBIAS IBIAS}] \
+        [list MDT2 1 4 $xd2 {VSS VSS} {VSS}]] $wfT $yT 1]
+    set tS [dict get $tail strips]
+    # IBIAS gate strap over the pads of MT1a .. MT1b; its top 0.185 below the S/D M1 strips
+    set gx {}
+    foreach f [dict get $tail fingers] { if {[lindex $f 1] eq "IBIAS"} { lappend gx [lindex $f 0] } }
+    set sx1 [expr {[lindex $gx 0] - $pT / 2.0 + 0.25}]
+    set sx2 [expr {[lindex $gx end] + $pT / 2.0 - 0.25}]
+    lay::rect m1 $sx1 [ypad $yT 1 $wfT 0.45] $sx2 [ypad $yT 1 $wfT 0.02]
+    # MT0 is the diode: its drain strip (IBIAS) down onto the strap
+    set xib [lindex [dict get $tS IBIAS] 0]
+    lay::rect m1 [expr {$xib - 0.15}] [ypad $yT 1 $wfT 0.1] [expr {$xib + 0.15}] [ypad $yT 1 $wfT -0.2]
+    # IBIAS to the west pin on Metal2, 0.33 under the kit's M2 gate pads
+    set yIB [ypad $yT 1 $wfT 0.75]
+    set xIBv -5.0                       ;# via point on the strap, clear of the dummy's tie block
+    lay::rect m1 [expr {$xIBv - 0.15}] [expr {$yIB - 0.15}] [expr {$xIBv + 0.15}] [ypad $yT 1 $wfT 0.3]
+    lay::via via1 $xIBv $yIB
+    lay::hwire m2 $pin_x1 [expr {$xIBv + 0.15}] $yIB 0.3
+    # S0 under the row, S1 over it (tie Activ 1.075 / 0.435 clear of the row's ThickGateOx)
+    set yS0 [ypad $yT 1 $wfT 1.4]
+    set yS1 [yfar $yT 1 $wfT 0.95]
+    lay::ptap [expr {-$xS - 0.08}] [expr {$yS0 - 0.08}] [expr {$xS + 0.08}] [expr {$yS0 + 0.08}]
+    lay::ptap [expr {-$xS - 0.08}] [expr {$yS1 - 0.08}] [expr {$xS + 0.08}] [expr {$yS1 + 0.08}]
+    # VSS strips up onto S1; the dummies' strips and gate pad in one Metal1 block down onto S0
+    foreach x [dict get $tS VSS] {
+        lay::rect m1 [expr {$x - 0.15}] [yfar $yT 1 $wfT -0.1] [expr {$x + 0.15}] [expr {$yS1 - 0.05}]
+    }
+    foreach xd [list $xd1 $xd2] {
+        lay::rect m1 [expr {$xd - $pT / 2.0 - 0.15}] [expr {$yS0 - 0.05}] [expr {$xd + $pT / 2.0 + 0.15}] [ypad $yT 1 $wfT -0.3]
+    }
+    # TAIL: Metal3 track over the row on the MT1 drains, riser at x = 0
+    set yTt [expr {$yT + 1.0}]          ;# any height on the w-4 strips (via2 from -1.73 to 1.92)
+    track [dict get $tS TAIL] $yTt {0.0}
+    lay::via via3 0.0 $yTt
+
+    # ---------------- lower pair: two nf-10 rows, a 2x2 cross ----------------
+    set pL 6.38
+    set wL10 [expr {10 * $pL + 0.3}]
+    set wL1 [expr {$pL + 0.3}]
+    lassign [pack [list $wL1 $wL10 $wL1] $gap] xdl xml xdr
+    set netsA {X1 TAIL X1 TAIL X1 TAIL X2 TAIL X2 TAIL X2}
+    set netsB {X2 TAIL X2 TAIL X2 TAIL X1 TAIL X1 TAIL X1}
+    set gA [concat [lrepeat 5 V2P] [lrepeat 5 V2N]]
+    set gB [concat [lrepeat 5 V2N] [lrepeat 5 V2P]]
+    set mla [row [list [list MDLa1 1 6 $xdl {VSS VSS} {VSS}] [list MLa 10 6 $xml $netsA $gA] \
+        [list MDLa2 1 6 $xdr {VSS VSS} {VSS}]] $wfL $yMa 1]
+    set mlb [row [list [list MDLb1 1 6 $xdl {VSS VSS} {VSS}] [list MLb 10 6 $xml $netsB $gB] \
+        [list MDLb2 1 6 $xdr {VSS VSS} {VSS}]] $wfL $yMb -1]
+    # gate straps, one per 5-finger half, 0.185 off the S/D strips; strap ends 0.25 inside the
+    # half's outer strips, so the two halves' straps stand 0.5 apart at x = 0
+    set half [expr {5 * $pL}]
+    foreach {y s} [list $yMa 1 $yMb -1] {
+        foreach {x1 x2} [list [expr {-$half + 0.25}] -0.25 0.25 [expr {$half - 0.25}]] {
+            lay::rect m1 $x1 [ypad $y $s $wfL 0.45] $x2 [ypad $y $s $wfL 0.02]
+        }
+    }
+    # ML channel: V2N on the lower track, V2P on the upper, 0.38 clear of both pad rows' M2;
+    # a drop's via pad on the far track stays 0.2 off the other row's strap (M1 space 0.18)
+    set yV2lo [ypad $yMb -1 $wfL 0.8]
+    set yV2hi [expr {$yV2lo + 0.8}]
+    # strap drops: x = -/+16.4 from row a, +/-15.6 from row b (0.5 apart where they pass)
+    set xo 16.4
+    set xi 15.6
+    foreach {x y s ty} [list [expr {-$xo}] $yMa 1 $yV2hi  $xo $yMa 1 $yV2lo \
+                            $xi $yMb -1 $yV2hi  [expr {-$xi}] $yMb -1 $yV2lo] {
+        set y0 [ypad $y $s $wfL 0.3]
+        lay::rect m1 [expr {$x - 0.15}] [expr {min($y0, $ty - 0.15)}] [expr {$x + 0.15}] [expr {max($y0, $ty + 0.15)}]
+        lay::via via1 $x $ty
+    }
+    lay::hwire m2 $pin_x1 [expr {$xi + 0.15}] $yV2hi 0.3
+    lay::hwire m2 [expr {-$xi - 0.15}] $pin_x2 $yV2lo 0.3
+    # ML dummies: strips and pad in one Metal1 block out to the side tie column
+    foreach {y s} [list $yMa 1 $yMb -1] {
+        foreach xd [list $xdl $xdr] {
+            set xin [expr {$xd - [expr {$xd < 0 ? -1 : 1}] * ($pL / 2.0 + 0.15)}]
+            set xout [expr {$xd < 0 ? -$xS - 0.15 : $xS + 0.15}]
+            lay::rect m1 $xin [ypad $y $s $wfL 0.23] $xout [ypad $y $s $wfL -0.4]
+        }
+    }
+    # Metal3 tracks over each row: X1|X2 (one y, left and right halves), TAIL; the X links
+    # (equal length, X1 at +9.2, X2 at +8.6 over row a) join the X1 (X2) risers of the two rows
+    # Metal4 risers just outside the quad (its dummies' Metal1 ends at 5.49), 0.6 apart (0.3 wide,
+    # Metal4 space 0.21): OUT at -/+6.6 (below), X from ML a at -/+7.2, X from ML b at +/-7.8
+    set xR [dict create R1 {X1 -7.2 a} R3 {X2 7.2 a} R2 {X1 7.8 b} R4 {X2 -7.8 b}]
+    # X track 8.0 over a row's centre (its strips' Metal2 reach 10.065), links 0.6 above it
+    set ylink [dict create X1 [expr {$yMa + 9.2}] X2 [expr {$yMa + 8.6}]]
+    set riser_y [dict create]          ;# riser -> list of y it connects (via3)
+    foreach {rw y ml} [list a $yMa $mla b $yMb $mlb] {
+        set S [dict get $ml strips]
+        set yx [expr {$y + 8.0}]
+        # TAIL: in row b 0.6 beside the X track (both X halves alike), in row a 4 um below the
+        # centre, far from the two X links (else the nearer link, X2's, would couple more to
+        # TAIL than X1's)
+        set yt [expr {$rw eq "b" ? $y + 7.4 : $y - 4.0}]
+        dict for {r v} $xR {
+            lassign $v net x r_row
+            if {$r_row ne $rw} continue
+            dict lappend riser_y $r $yx
+            dict lappend riser_y $r [dict get $ylink $net]
+        }
+        foreach net {X1 X2} {
+            set ext {}
+            dict for {r v} $xR { lassign $v n x r_row; if {$n eq $net && $r_row eq $rw} { lappend ext $x } }
+            track [dict get $S $net] $yx $ext
+        }
+        track [dict get $S TAIL] $yt {0.0}
+        lay::via via3 0.0 $yt
+    }
+    dict for {net yl} $ylink {
+        set xs {}
+        dict for {r v} $xR { lassign $v n x; if {$n eq $net} { lappend xs $x } }
+        set xs [lsort -real $xs]
+        lay::hwire m3 [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}] $yl 0.3
+    }
+    # TAIL riser x = 0 from the tail track to row a's TAIL track
+    lay::vwire m4 0.0 [expr {$yTt - 0.15}] [expr {$yMa - 4.0 + 0.15}] 0.3
+
+    # S2 over row a (tie Activ 0.435 clear of its ThickGateOx), side columns S0 .. S2
+    set yS2 [yfar $yMa 1 $wfL 0.95]
+    lay::ptap [expr {-$xS - 0.08}] [expr {$yS2 - 0.08}] [expr {$xS + 0.08}] [expr {$yS2 + 0.08}]
+    foreach sx {-1 1} {
+        set x [expr {$sx * $xS}]
+        lay::ptap [expr {$x - 0.08}] [expr {$yS0 - 0.08}] [expr {$x + 0.08}] [expr {$yS2 + 0.08}]
     }
 
-    # ---------------- row 1 gates ----------------
-    # M2 gate tracks below row 1, top to bottom: A IBIAS, B V1N, C V1P; all run
-    # left to the pins, so IBIAS (which also rises to the MT0 drain) is on top.
-    set tA [expr {$y1 - 2.68}]
-    set tB [expr {$y1 - 3.25}]
-    set tC [expr {$y1 - 3.82}]
-    set pin_x1 -1.2                     ;# left edge
-    set gtrack [dict create IBIAS $tA V1N $tB V1P $tC]
-    set gxs [dict create IBIAS {} V1N {} V1P {}]
-    foreach {name nf l mir dn sn gn} $devs1 {
-        set sy [strap $d1 $name $wf1 $y1]
-        gate_drop [dict get $xc $name] $sy [dict get $gtrack $gn]
-        dict lappend gxs $gn [dict get $xc $name]
+    # ---------------- switching quad: two rows of D [nf2][nf2] D ----------------
+    set xdq [expr {1.78 + 1.53 + $gap + 0.84}]   ;# dummy centre: 0.5 outside the nf-2 cells
+    set rows [dict create]
+    foreach {rw y s} [list a $yQa 1 b $yQb -1] {
+        set cells [list [list MDQ${rw}1 1 1 [expr {-$xdq}] {VSS VSS} {VSS}]]
+        set k 0
+        foreach c [dict get $qa $rw] {
+            lassign $c xc nets gates
+            lappend cells [list MQ${rw}[incr k] 2 1 $xc $nets $gates]
+        }
+        lappend cells [list MDQ${rw}2 1 1 $xdq {VSS VSS} {VSS}]
+        dict set rows $rw [row $cells $wfQ $y $s]
     }
-    dict for {net ty} $gtrack {
-        set xs [lsort -real [dict get $gxs $net]]
-        lay::hwire m2 $pin_x1 [expr {[lindex $xs end] + 0.15}] $ty 0.3
+    # quad channel: V1N on the lower Metal2 track, V1P on the upper, 0.28 clear of the pad rows;
+    # one Metal1 drop per finger (row a 0.25 left of the finger centre, row b 0.25 right)
+    set yV1lo [ypad $yQb -1 $wfQ 0.7]
+    set yV1hi [expr {$yV1lo + 0.6}]
+    set gtrack [dict create V1P $yV1hi V1N $yV1lo]
+    # V1P leaves to the west pin, V1N to the east pin: each OUT riser (-/+6.6) and each X riser
+    # from ML a (-/+7.2) then crosses one V1 track, the mirror images alike
+    set gend [dict create V1P -1e9 V1N 1e9]
+    foreach {rw y s off} [list a $yQa 1 -0.25 b $yQb -1 0.25] {
+        foreach f [dict get $rows $rw fingers] {
+            lassign $f x g
+            if {$g eq "VSS"} continue
+            set xd [expr {$x + $off}]
+            set ty [dict get $gtrack $g]
+            set y0 [ypad $y $s $wfQ 0.1]
+            lay::rect m1 [expr {$xd - 0.12}] [expr {min($y0, $ty)}] [expr {$xd + 0.12}] [expr {max($y0, $ty)}]
+            lay::via via1 $xd $ty
+            dict set gend $g [expr {$g eq "V1P" ? max([dict get $gend $g], $xd) : min([dict get $gend $g], $xd)}]
+        }
     }
-    # MT0 is the diode: its drain track rises to gate track A at the IBIAS column
-    lay::vwire m2 $ibias_x $tA [expr {$y1 + [dict get $trk1 IBIAS] + 0.15}] 0.3
-
-    # ---------------- row 2 gates: straight down to the pins ----------------
-    set tA2 [expr {$y2 - $wf2 / 2.0 - 0.68}]
-    set tap_y [expr {$tA2 - 0.82}]
-    set bot [expr {$tap_y - 0.6}]
-    foreach n {ML1 ML2} {
-        set sy [strap $d2 $n $wf2 $y2]
-        gate_drop [dict get $xc $n] $sy $tA2
-        lay::vwire m2 [dict get $xc $n] $bot $tA2 0.3
+    lay::hwire m2 $pin_x1 [expr {[dict get $gend V1P] + 0.15}] $yV1hi 0.3
+    lay::hwire m2 [expr {[dict get $gend V1N] - 0.15}] $pin_x2 $yV1lo 0.3
+    # quad dummies: both rows' strips and pads in one Metal1 block across the channel on each
+    # side, row b's strips on down to S2
+    foreach sx {-1 1} {
+        set xd [expr {$sx * $xdq}]
+        lay::rect m1 [expr {$xd - 0.84}] [ypad $yQb -1 $wfQ -0.4] [expr {$xd + 0.84}] [ypad $yQa 1 $wfQ -0.4]
+        foreach x [list [expr {$xd - 0.69}] [expr {$xd + 0.69}]] {
+            lay::rect m1 [expr {$x - 0.15}] [expr {$yS2 - 0.05}] [expr {$x + 0.15}] [yfar $yQb -1 $wfQ -0.1]
+        }
+    }
+    # Metal3 tracks over the quad rows (offsets from the row centre, + away from the channel):
+    # X at the far side, 2.2 from the OUT tracks (an OUT track next to the X track would couple
+    # more to one X net than its mirror does); the OUT tracks on the channel side, their order
+    # swapped between the rows so OUTP and OUTN each take the inner track once
+    set xout [dict create OUTP -6.6 OUTN 6.6]
+    # (a via2 fits on the w-4 strips from -1.73 to 1.92; tracks 0.6 apart: Metal3 0.3 + space)
+    set qtrk [dict create a {X 1.6 OUTP -0.6 OUTN -1.2} b {X 1.6 OUTN -0.6 OUTP -1.2}]
+    set yout [expr {$yQa + 3.0}]        ;# OUT horizontals: over quad a's strips (2.065) and the
+                                        ;# X risers' top vias (1.75), under the resistor ring
+    foreach {rw y s} [list a $yQa 1 b $yQb -1] {
+        set S [dict get $rows $rw strips]
+        set yx [expr {$y + $s * [dict get $qtrk $rw X]}]
+        set spans {}
+        foreach net {X1 X2} {
+            if {![dict exists $S $net]} continue
+            set xs [dict get $S $net]
+            set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+            # the riser of this net nearest the strips
+            set best ""
+            dict for {r v} $xR {
+                lassign $v n x
+                if {$n ne $net} continue
+                if {$best eq "" || abs($x - $mean) < abs([lindex [dict get $xR $best] 1] - $mean)} { set best $r }
+            }
+            set xr [lindex [dict get $xR $best] 1]
+            dict lappend riser_y $best $yx
+            track $xs $yx [list $xr]
+            set all [lsort -real [concat $xs $xr]]
+            foreach sp $spans {
+                if {[lindex $all 0] - 0.51 < [lindex $sp 1] && [lindex $sp 0] < [lindex $all end] + 0.51} {
+                    error "quad row $rw: X1 and X2 tracks overlap"
+                }
+            }
+            lappend spans [list [lindex $all 0] [lindex $all end]]
+        }
+        foreach net {OUTP OUTN} {
+            set ty [expr {$y + $s * [dict get $qtrk $rw $net]}]
+            track [dict get $S $net] $ty [list [dict get $xout $net]]
+            lay::via via3 [dict get $xout $net] $ty
+        }
+    }
+    # X risers: from their ML row track to the highest point they connect
+    dict for {r ys} $riser_y {
+        set x [lindex [dict get $xR $r] 1]
+        foreach y $ys { lay::via via3 $x $y }
+        set ys [lsort -real $ys]
+        lay::vwire m4 $x [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
+    }
+    # OUT risers: both start at the lower of row b's two OUT tracks (equal length), up to yout
+    set ylow [expr {min($yQb - [dict get $qtrk b OUTP], $yQb - [dict get $qtrk b OUTN]) - 0.15}]
+    dict for {net x} $xout {
+        lay::vwire m4 $x $ylow [expr {$yout + 0.15}] 0.3
+        lay::via via3 $x $yout
     }
 
-    # ---------------- substrate tie and VSS ----------------
-    set ring_y [expr {$yr - 4.24}]      ;# resistor guard ring: bottom side centre line
-    set ring_xe [expr {$xr + 24.99}]    ;# ... and its east side
-    lay::ptap [expr {$vss_x - 0.08}] [expr {$tap_y - 0.08}] [expr {$ring_xe + 0.08}] [expr {$tap_y + 0.08}]
-    # west spine: tie strip up to the VSS via of row 1
-    set vy [expr {$y1 + [dict get $trk1 VSS]}]
-    lay::vwire m1 $vss_x $bot [expr {$vy + 0.15}] 0.3
-    lay::hwire m2 [expr {$vss_x - 0.15}] [expr {$vss_v2 + 0.15}] $vy 0.3
-    lay::via via1 $vss_x $vy
-    # east spine: tie strip up to the guard ring's bottom-right corner
-    lay::vwire m1 $ring_xe $tap_y [expr {$ring_y + 0.15}] 0.3
-
-    # ---------------- resistor array ----------------
-    lay::place $rcell RL $xr $yr 90
-    # strip i centre line; head i at the east (R1_i) and west (R2_i) end
+    # ---------------- load resistors ----------------
+    lay::place $rcell RL 0 $yR 90
+    # strip i centre line (i = 0 top); heads: east (E) and west (W)
     set ys {}
-    for {set i 0} {$i < 8} {incr i} { lappend ys [expr {$yr + 3.43 - 0.98 * $i}] }
-    set e_m1 [list [expr {$xr + 24.095}] [expr {$xr + 24.455}]]
-    set w_m1 [list [expr {$xr - 24.455}] [expr {$xr - 24.095}]]
-    set e_m2 [list [expr {$xr + 24.055}] [expr {$xr + 24.425}]]
-    set w_m2 [list [expr {$xr - 24.425}] [expr {$xr - 24.055}]]
+    for {set i 0} {$i < 8} {incr i} { lappend ys [expr {$yR + 3.43 - 0.98 * $i}] }
+    set e_m1 {24.095 24.455}
+    set w_m1 {-24.455 -24.095}
     # extra M1 on every head: the generator leaves 0.025 um over the ContBar (CntB.h1)
     foreach y $ys {
-        lay::rect m1 [lindex $e_m1 0] [expr {$y - 0.23}] [lindex $e_m1 1] [expr {$y + 0.23}]
-        lay::rect m1 [lindex $w_m1 0] [expr {$y - 0.23}] [lindex $w_m1 1] [expr {$y + 0.23}]
+        foreach m [list $e_m1 $w_m1] {
+            lay::rect m1 [lindex $m 0] [expr {$y - 0.23}] [lindex $m 1] [expr {$y + 0.23}]
+        }
     }
-    # Series chains, loads P = strips 0,3,4,7 and N = 1,2,5,6, outside terminals west:
-    #   VDD-W0 E0-E3 W3-W4 E4-E7 W7-OUTP ;  VDD-W1 E1-E2 W2-W5 E5-E6 W6-OUTN
-    # adjacent joins on M1+M2 (the M2 also lifts the head pads over M2 min area)
-    foreach {side i} {w 0 w 3 e 1 e 5} {
+    # Strip order from the top: P N N P N P P N (P = 0 3 5 6, N = 1 2 4 7): common centroid (3.5
+    # both) and point-symmetric: turned 180 deg about its centre (strip i -> 7-i, east <-> west)
+    # the array maps every P strip onto an N strip. The chains are each other's 180-deg image, so
+    # both loads, their joins and their exits see the same surroundings:
+    #   P: VDD-W6, E6-E5, W5-W0, E0-E3, W3-OUTP      N: VDD-E1, W1-W2, E2-E7, W7-W4, E4-OUTN
+    # Adjacent joins (W1-W2, E6-E5) on M1+M2 at the heads (the M2 also lifts the head pads over
+    # the M2.d area); the skip joins on Metal3 columns 0.6 apart outside the guard ring, reached
+    # by Metal2 stubs: c1 = 25.6 holds W5-W0 and its image E2-E7, c2 = 26.2 W7-W4 and E0-E3
+    foreach {side i} {w 1 e 5} {
         set m1x [set ${side}_m1]
-        set m2x [set ${side}_m2]
+        set m2x [expr {$side eq "e" ? {24.055 24.425} : {-24.425 -24.055}}]
         set ya [lindex $ys [expr {$i + 1}]]
         set yb [lindex $ys $i]
         lay::rect m1 [lindex $m1x 0] [expr {$ya - 0.23}] [lindex $m1x 1] [expr {$yb + 0.23}]
         lay::rect m2 [lindex $m2x 0] [expr {$ya - 0.18}] [lindex $m2x 1] [expr {$yb + 0.18}]
     }
-    # joins that skip two strips: M2 "U" just outside the guard ring
-    foreach {side a b} {w 2 5 e 0 3 e 4 7} {
+    set xc1 25.6                        ;# 0.38 outside the guard ring's Metal1 (25.07)
+    set xc2 26.2                        ;# 0.6 further (Metal3 0.3 + 0.3)
+    set xO 29.0                         ;# OUT columns, 2.8 outside c2 (little side coupling)
+    foreach {side a b xc} [list w 0 5 $xc1 w 4 7 $xc2 e 2 7 $xc1 e 0 3 $xc2] {
         set ya [lindex $ys $a]
         set yb [lindex $ys $b]
-        if {$side eq "e"} {
-            set xin [lindex $e_m2 0]; set xu [expr {$xr + 25.6}]; set xo [expr {$xu + 0.15}]
-        } else {
-            set xin [lindex $w_m2 1]; set xu [expr {$xr - 25.6}]; set xo [expr {$xu - 0.15}]
-        }
-        foreach y [list $ya $yb] { lay::rect m2 $xin [expr {$y - 0.18}] $xo [expr {$y + 0.18}] }
-        lay::vwire m2 $xu [expr {$yb - 0.18}] [expr {$ya + 0.18}] 0.3
+        set x [expr {$side eq "e" ? $xc : -$xc}]
+        stub $side $ya $x
+        stub $side $yb $x
+        lay::vwire m3 $x [expr {$yb - 0.15}] [expr {$ya + 0.15}] 0.3
     }
-    # OUTN (west head 6) and OUTP (west head 7): M2 stub west, via2, M3 column up to
-    # the row-1 track (M3 crosses the west U freely)
-    foreach {net i xd} [list OUTN 6 $xn OUTP 7 $xp] {
+    # VDD: a via stack on the W6 and E1 heads, Metal4 1.74 inwards and up over the strip bodies
+    # to a Metal4 rail 0.58 over the guard ring's pSD: inside the heads no Metal4 crosses an
+    # output's stub or column (outside, W6's riser would cross OUTP's exit and E1's would not)
+    set yrail [expr {$yR + 5.0}]
+    set xh 24.24                        ;# head centre line (Metal2 24.055 .. 24.425)
+    set xV 22.5                         ;# VDD Metal4 columns, over the bodies' ends
+    foreach {side i} {w 6 e 1} {
+        set sx [expr {$side eq "e" ? 1 : -1}]
         set y [lindex $ys $i]
-        lay::rect m2 [expr {$xd - 0.15}] [expr {$y - 0.18}] [lindex $w_m2 1] [expr {$y + 0.18}]
-        lay::via via2 $xd $y
-        lay::vwire m3 $xd [expr {$y - 0.15}] [expr {$y1 + [dict get $trk1 $net] + 0.15}] 0.3
+        lay::stack [expr {$sx * $xh}] $y 2 4
+        lay::hwire m4 [expr {$sx * $xh}] [expr {$sx * $xV}] $y 0.4
+        lay::vwire m4 [expr {$sx * $xV}] [expr {$y - 0.2}] [expr {$yrail + 0.2}] 0.4
     }
-    # VDD: west head 0 -> M2 up to the top edge (clear of the west U, which ends at strip 2)
-    set y0 [lindex $ys 0]
-    set top [expr {$yr + 4.42}]
-    set vdd_x [expr {$xr - 25.15}]
-    lay::rect m2 [expr {$vdd_x - 0.15}] [expr {$y0 - 0.18}] [lindex $w_m2 1] [expr {$y0 + 0.18}]
-    lay::vwire m2 $vdd_x [expr {$y0 - 0.18}] $top 0.3
+    lay::hwire m4 [expr {-$xV - 0.2}] [expr {$xV + 0.2}] $yrail 0.4
+    # outputs: OUTP west head 3, OUTN east head 4 (each other's 180-deg image), Metal3 columns
+    # down to the OUT horizontals at yout; both columns reach up to strip 3's height (OUTN's runs
+    # on 0.98 past its stub), so the two have one length
+    foreach {net side i} {OUTP w 3 OUTN e 4} {
+        set x [expr {$side eq "e" ? $xO : -$xO}]
+        stub $side [lindex $ys $i] $x
+        lay::vwire m3 $x [expr {$yout - 0.15}] [expr {[lindex $ys 3] + 0.15}] 0.3
+        set xr [dict get $xout $net]
+        lay::hwire m3 [expr {min($x, $xr) - 0.15}] [expr {max($x, $xr) + 0.15}] $yout 0.3
+    }
+    # the guard ring (VSS) joins S2 through Metal1 links at x = -/+12 (clear of the quad)
+    set ring_y [expr {$yR - 4.32}]      ;# outer bottom edge of the ring's Metal1
+    foreach x {-12.0 12.0} {
+        lay::vwire m1 $x [expr {$yS2 - 0.1}] [expr {$ring_y + 0.2}] 0.5
+    }
 
     # ---------------- pins, in subckt order ----------------
-    set pb1 $bot
-    set pb2 [expr {$bot + 0.4}]
-    set out_y1 [expr {$y1 + 1.115 - 2.2}]
-    set out_y2 [expr {$out_y1 + 0.6}]
-    lay::pin VDD   m2 [expr {$vdd_x - 0.15}] [expr {$top - 0.4}] [expr {$vdd_x + 0.15}] $top
-    lay::pin VSS   m1 [expr {$vss_x - 0.15}] $pb1 [expr {$vss_x + 0.15}] $pb2
-    foreach net {IBIAS V1P V1N} {
-        set ty [dict get $gtrack $net]
+    lay::pin VDD   m4 -1.0 [expr {$yrail - 0.2}] 1.0 [expr {$yrail + 0.2}]
+    lay::pin VSS   m1 -1.0 [expr {$yS0 - 0.15}] 1.0 [expr {$yS0 + 0.15}]
+    lay::pin IBIAS m2 $pin_x1 [expr {$yIB - 0.15}] [expr {$pin_x1 + 0.4}] [expr {$yIB + 0.15}]
+    foreach {net ty} [list V1P $yV1hi V2P $yV2hi] {
         lay::pin $net m2 $pin_x1 [expr {$ty - 0.15}] [expr {$pin_x1 + 0.4}] [expr {$ty + 0.15}]
     }
-    foreach {net dev} {V2P ML1 V2N ML2} {
-        set x [dict get $xc $dev]
-        lay::pin $net m2 [expr {$x - 0.15}] $pb1 [expr {$x + 0.15}] $pb2
+    foreach {net ty} [list V1N $yV1lo V2N $yV2lo] {
+        lay::pin $net m2 [expr {$pin_x2 - 0.4}] [expr {$ty - 0.15}] $pin_x2 [expr {$ty + 0.15}]
     }
-    lay::pin OUTP  m3 [expr {$xp - 0.15}] $out_y1 [expr {$xp + 0.15}] $out_y2
-    lay::pin OUTN  m3 [expr {$xn - 0.15}] [expr {$out_y1 + 0.98}] [expr {$xn + 0.15}] [expr {$out_y2 + 0.98}]
+    lay::pin OUTP  m3 -16.2 [expr {$yout - 0.15}] -15.8 [expr {$yout + 0.15}]
+    lay::pin OUTN  m3 15.8 [expr {$yout - 0.15}] 16.2 [expr {$yout + 0.15}]
 
-    # coordinates for the fault scripts: the two output drop columns (M3, 0.3 wide,
-    # 0.3 apart) both run over y drop_y1..drop_y2
-    set geom [dict create outp_x $xp outn_x $xn drop_layer m3 \
-        drop_y1 [expr {[lindex $ys 6] + 0.2}] drop_y2 [expr {$y1 + 1.115 - 0.2}] \
-        ibias_x $ibias_x vss_x $vss_x pin_x1 $pin_x1 \
-        trackA $tA trackB $tB trackC $tC bottom $bot top $top]
-
+    # coordinates for the fault scripts: the OUTP and OUTN risers (Metal4, 0.3 wide) end in a
+    # via3 on their Metal3 horizontals at y out_y; between the two via pads (x outp_x+0.15 ..
+    # outn_x-0.15) Metal3 is free at that y
+    set geom [dict create quad $quad outp_x [dict get $xout OUTP] outn_x [dict get $xout OUTN] \
+        out_y $yout out_layer m3 y_tail $yT y_ml [list $yMb $yMa] y_quad [list $yQb $yQa] y_res $yR \
+        trackV1 [list $yV1lo $yV1hi] trackV2 [list $yV2lo $yV2hi] ibias_y $yIB \
+        pin_x [list $pin_x1 $pin_x2] bottom [expr {$yS0 - 0.15}] top [expr {$yrail + 0.2}]]
     select top cell
     lay::setbox 0 0 0 0
 }

@@ -100,6 +100,11 @@ def test_rendered_deck(r):
         # the block's own cell first, then the cells of the blocks the bench uses, each in the view:
         # a fault view holds exactly one planted netlist, the fault's
         duts = re.findall(r"^\.include (\S+\.spice)$", text, re.M)
+        # a cell that is no block's (cells/vco_buffer, @ROOT@ in the deck) is its schematic in every view
+        cells_dir = os.path.join(ROOT, "cells")
+        own = {b["cell"] for b in spec.blocks().values()}
+        duts = [p for p in duts if not (os.path.dirname(os.path.dirname(p)) == cells_dir
+                                        and os.path.basename(os.path.dirname(p)) not in own)]
         bench = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"])
         cells = [r["block"]] + spec.uses(bench)
         assert len(duts) == len(cells), (duts, cells)
@@ -117,7 +122,10 @@ def test_rendered_deck(r):
         n, s0 = spec.runsize("mc_samples", MODE), spec.runsize("mc_seed0", MODE)
         k, parts = (int(x) for x in r["args"]["part"].split("/"))
         assert seeds == list(range(s0 + k - 1, s0 + n, parts))
-        assert r["corner"] == spec.runsize("mc_corner", MODE)
+        sel = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"] and b["tag"] == r["tag"].rstrip("0123456789"))
+        sel = sel["sch" if r["view"] == "sch" else "pex" if r["view"] == "pex" else "fault"]
+        assert r["corner"] in [c["name"] for c in spec.corners(MODE, sel)] and sel.split()[0] in ("mc", "mcs")
+        assert r["corner"] in str(spec.runsize("mc_corners", MODE)).split()
     else:
         assert seeds == [0]
     assert re.search(r"@[A-Z_]+@", deck) is None, "unfilled placeholder"
@@ -127,7 +135,7 @@ def test_monte_carlo_parts_cover_every_seed_once():
     groups = {}
     for r in RUNS:
         if r["args"].get("mc") == "1":
-            key = (r["view"], r["bench"], r["corner"], r["args"].get("CARRIER"), r["tag"].rstrip("0123456789"))
+            key = (r["view"], r["bench"], r["corner"], r["tag"].rstrip("0123456789"))
             deck = open(os.path.join(folder(r), "deck.cir")).read()
             groups.setdefault(key, []).extend(
                 int(x) for x in re.search(r"^foreach seed ([\d ]+)$", deck, re.M).group(1).split())

@@ -17,7 +17,7 @@ import spec
 def view(lin=1.0, off=1.0, ft=30.0, corners=("tt", "ss_wcs", "ff_bcs")):
     """One view's measurements with every PD row measured: linearity per corner, MC offset, feedthrough."""
     return {"corners": {c: {"sweep": {"pd_linearity": lin, "supply": 1.5e-6}} for c in corners},
-            "offset_mc": {"worst": off}, "modulator": {"square": {"mc": {"worst": ft}}}}
+            "offset_mc": {"tt": {"worst": off}}, "modulator": {"square": {"mc": {"tt": {"worst": ft}}}}}
 
 
 def vview(flo=40.0, fhi=240.0, lin=2.0, corners=("tt", "ss_wcs", "ff_bcs")):
@@ -37,7 +37,8 @@ def iview(core=3.2e-6, step_min=3.8, settle=8e-6, corners=("tt", "ss_wcs", "ff_b
 
 FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
           "lvs": {"match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"},
-          "guard_ring": {"pass": False, "closed": False, "detail": "ring not closed"}}
+          "guard_ring": {"pass": False, "closed": False, "detail": "ring not closed"},
+          "centroid": {"pass": False, "detail": "quad spread 6.19 um"}}
 
 
 def good_signoff(block):

@@ -40,7 +40,9 @@ def test_cdl_lists_the_same_devices(tmp_path):
     cdl = tmp_path / "gilbert_pd.cdl"
     subprocess.run(["tclsh", "flow/spice2cdl.tcl", SCH, str(cdl)], cwd=ROOT, check=True)
     x, m = devices(SCH), devices(str(cdl))
-    assert len(x) == 16
+    # 8 devices, 8 load strips and 3 dummies (XMD*: every terminal on VSS, drawn at the row ends,
+    # which the kit's LVS keeps, so the schematic holds them too)
+    assert len(x) == 19 and sum(k.startswith("MD") for k in x) == 3
     assert set(x) == set(m)
     for name, (model, nets, p) in x.items():
         m_model, m_nets, m_p = m[name]

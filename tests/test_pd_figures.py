@@ -25,7 +25,7 @@ def meas(measurements):
     """The phase detector's measurements."""
     return measurements["gilbert_pd"]
 
-SECTION = {c["name"]: c["res"] for c in spec.corners("full", "all")}
+SECTION = {c["name"]: c["res"] for c in spec.corners("full", "all temps")}
 
 
 # ---- the measurement code on synthetic inputs ----
@@ -62,7 +62,7 @@ def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=pd.A1):
     """DC transfers of a tanh-law quad and a linear lower pair, and the spectrum lines a product
     of the two must give: checks spectrum() and hand_modulator() on known numbers."""
     nvt = n_slope * 0.025852
-    recs = [{"seed": 0.0, "vos": vos}]
+    recs = [{"seed": 0.0, "vos": vos, "vm": pd.VM}]
     for c in (-1.0, 1.0):
         recs += [{"seed": 0.0, "port": "v2", "c": c, "x": x, "vod": c * gain * x} for x in np.linspace(-0.2, 0.2, 201)]
         recs += [{"seed": 0.0, "port": "v1", "c": c, "x": x, "vod": c * math.tanh(x / (2 * nvt))}
@@ -70,10 +70,13 @@ def synthetic_modulator(carrier, n_slope=1.35, gain=2.0, vos=1e-3, a1=pd.A1):
     th = np.linspace(0, 2 * math.pi, 20000, endpoint=False)
     v1 = a1 * (np.sign(np.sin(th)) if carrier == "square" else np.sin(th))
     g = np.tanh(v1 / (2 * nvt)) / math.tanh(a1 / (2 * nvt))
-    c1, c3 = (2 * np.mean(g * np.sin(k * th)) for k in (1, 3))
-    sb1, sb3, car = abs(c1) / 2 * gain * pd.VM, abs(c3) / 2 * gain * pd.VM, abs(c1) * gain * vos
+    c1, c3, c5 = (2 * np.mean(g * np.sin(k * th)) for k in (1, 3, 5))
+    sb = {n: abs(c) / 2 * gain * pd.VM for n, c in ((1, c1), (3, c3), (5, c5))}
+    car = abs(c1) * gain * vos
     fc, fm = pd.FC, pd.FM
-    for f, a in ((fm, 0.0), (fc - fm, sb1), (fc, car), (fc + fm, sb1), (3 * fc - fm, sb3), (3 * fc, 0.0), (3 * fc + fm, sb3)):
+    lines = [(fm, 0.0), (fc, car), (2 * fc - fm, 0.0), (2 * fc, 0.0), (2 * fc + fm, 0.0)]
+    lines += [(n * fc + s * fm, sb[n]) for n in (1, 3, 5) for s in (-1, 1)]
+    for f, a in lines:
         recs.append({"seed": 0.0, "f": f, "amp": a})
     return recs, c3 / c1
 
@@ -111,7 +114,7 @@ def test_square_harmonics_formula():
 
 def test_hand_values_read_the_netlist_and_the_kit():
     insts = netlist.instances(pd.SCH, pd.CELL)
-    assert pd.mirror_ratio(insts) == pytest.approx(2.0)
+    assert pd.mirror_ratio(insts) == pytest.approx(4.0)
     # a res corner moves R by its sheet: wcs/typ = 286/260 on the body, heads unchanged
     h = {s: pd.hand_full_scale(s)["r_load"] for s in ("res_typ", "res_wcs", "res_bcs")}
     assert h["res_wcs"] / h["res_typ"] == pytest.approx(kit.rppd_sheet("res_wcs") / kit.rppd_sheet("res_typ"), rel=0.01)
@@ -126,11 +129,12 @@ def test_full_scale_against_hand_analysis(meas, view):
     corners = meas[view]["corners"]
     assert corners, f"no sweeps in view {view}"
     for corner, c in corners.items():
-        s, h = c["sweep"], pd.hand_full_scale(SECTION[corner])
+        temp = float(spec.corner(corner)["temp"])
+        s, h = c["sweep"], pd.hand_full_scale(SECTION[corner], temp=temp)
         assert s["sim_full_scale"] == pytest.approx(h["full_scale"], rel=0.03), corner
         assert s["i_tail"] == pytest.approx(h["i_tail"], rel=0.03), corner
         for side, node in (("r_a", "OUTP"), ("r_b", "OUTN")):
-            hand_r = pd.load_resistance(netlist.instances(pd.SCH, pd.CELL), node, SECTION[corner])
+            hand_r = pd.load_resistance(netlist.instances(pd.SCH, pd.CELL), node, SECTION[corner], temp=temp)
             assert s[side] == pytest.approx(hand_r, rel=0.01 if view == "sch" else 0.03), (corner, side)
         assert s["vav"][0] < 0 < s["vav"][-1], corner
         assert s["sim_slope"] == pytest.approx(2 * h["full_scale"] / 180.0, rel=0.03), corner
@@ -162,23 +166,30 @@ def test_offset_against_hand_analysis_per_corner(meas):
 
 @pytest.mark.parametrize("view", ["sch", "pex"])
 def test_offset_per_sample_against_hand_analysis(meas, view):
-    """Every Monte Carlo sample against the hand static term of its own load drops: what is left
-    (the edge term) is the same in every sample to 0.15 deg. On the schematic it agrees with the
-    sample's own edge estimate; after extraction it is larger (the layout's junction areas and wiring
-    add capacitance at X), between 1 and 2.5 times the schematic's estimate."""
-    mc = meas[view]["offset_mc"]
-    res = {k: s["offset"] - s["hand"] for k, s in mc["samples"].items()}
-    assert max(res.values()) - min(res.values()) < 0.15, res
-    for seed, s in mc["samples"].items():
-        e = s["hand_edge"] or meas["sch"]["corners"][mc["corner"]]["offset_nominal"]["hand_edge"]
-        if view == "sch":
-            assert res[seed] == pytest.approx(e["offset"], abs=0.35 * abs(e["offset"]) + 0.05), seed
-        else:
-            assert 1.0 <= res[seed] / e["offset"] <= 2.5, (seed, res[seed], e["offset"])
-    v = [s["offset"] for s in mc["samples"].values()]
-    assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
-    assert pd.figure(meas[view], "pd_offset") == max(abs(x) for x in v)
-    assert len(v) == spec.runsize("mc_samples", MODE)
+    """Every Monte Carlo sample at every Monte Carlo corner against the hand static term of its own
+    load drops: what is left (the edge term) is the same in every sample to 0.15 deg. On the
+    schematic it agrees with the sample's own edge estimate; after extraction it is larger (the
+    layout's junction areas and wiring add capacitance at X), between 1 and 2.5 times the
+    schematic's estimate."""
+    mcs = meas[view]["offset_mc"]
+    assert sorted(mcs) == sorted(str(spec.runsize("mc_corners", MODE)).split())
+    for corner, mc in mcs.items():
+        res = {k: s["offset"] - s["hand"] for k, s in mc["samples"].items()}
+        assert max(res.values()) - min(res.values()) < 0.15, (corner, res)
+        for seed, s in mc["samples"].items():
+            e = s["hand_edge"] or meas["sch"]["corners"][corner]["offset_nominal"]["hand_edge"]
+            if view == "sch":
+                assert res[seed] == pytest.approx(e["offset"], abs=0.35 * abs(e["offset"]) + 0.05), (corner, seed)
+            else:
+                assert 1.0 <= res[seed] / e["offset"] <= 2.5, (corner, seed, res[seed], e["offset"])
+        v = [s["offset"] for s in mc["samples"].values()]
+        assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
+        assert len(v) == spec.runsize("mc_samples", MODE)
+    # the row also takes the VCO-driven bench's offsets (tests/test_pd_vco_drive.py)
+    vd = [abs(c["offset"]) for c in pd.matrix_corners(meas[view].get("vco_drive", {})).values()]
+    vd += [abs(e["worst"]) for e in meas[view].get("vco_drive_mc", {}).values()]
+    assert pd.figure(meas[view], "pd_offset") == max([abs(s["offset"]) for mc in mcs.values()
+                                                      for s in mc["samples"].values()] + vd)
 
 
 def test_offset_of_the_load_fault_against_hand_analysis(meas):
@@ -189,8 +200,9 @@ def test_offset_of_the_load_fault_against_hand_analysis(meas):
     ra, rb = (pd.load_resistance(insts, n, "res_typ") for n in ("OUTP", "OUTN"))
     hand = pd.hand_offset(ra, rb)
     assert hand == pytest.approx(-30.0, abs=0.5)
-    for seed, s in f["offset_mc"]["samples"].items():
-        assert s["offset"] == pytest.approx(hand, abs=1.5), seed
+    for corner, mc in f["offset_mc"].items():
+        for seed, s in mc["samples"].items():
+            assert s["offset"] == pytest.approx(hand, abs=1.5), (corner, seed)
     for corner, c in f["corners"].items():
         assert c["sweep"]["pd_linearity"] == pytest.approx(100 * 0.25 / 0.75, abs=2.0), corner
 
@@ -214,9 +226,10 @@ def test_monte_carlo_sample_is_the_same_in_any_split(tmp_path):
 def all_spectra(meas, views=("sch", "pex")):
     for view in views:
         for carrier, e in meas[view].get("modulator", {}).items():
-            for kind, entry in e.items():
-                for seed, s in entry["samples"].items():
-                    yield view, carrier, kind, seed, s
+            for kind, entries in e.items():
+                for corner, entry in entries.items():
+                    for seed, s in entry["samples"].items():
+                        yield view, carrier, f"{kind}.{corner}", seed, s
 
 
 def test_feedthrough_per_sample_against_hand_analysis(meas):
@@ -247,26 +260,44 @@ def test_feedthrough_per_sample_against_hand_analysis(meas):
 
 
 def test_sidebands_against_hand_analysis(meas):
-    """First sideband and third-to-first ratio of every sample (the fault views too) against the hand values: 1 %. The
-    square carrier's ratio is A3/A1 = 1/3 of eq. (9-34); the sine carrier's follows from the quad's
-    own DC transfer driven by the spec's sine (about 0.30)."""
+    """First sideband and the third- and fifth-to-first ratios of every sample (the fault views too)
+    against the hand values: 1 %. The square carrier's ratios are A3/A1 = 1/3 and A5/A1 = 1/5 of
+    eq. (9-34), computed by code; the sine carrier's follow from the quad's own DC transfer driven
+    by the spec's sine (about 0.30 and 0.14)."""
     views = [v for v in meas if v in ("sch", "pex") or v.startswith("fault_")]
     for view, carrier, kind, seed, s in all_spectra(meas, views):
         h = s["hand"]
-        assert s["sideband1"] == pytest.approx(h["sideband1"], rel=0.01), (view, carrier, kind, seed)
-        assert s["third_to_first"] == pytest.approx(h["third_to_first"], rel=0.01), (view, carrier, kind, seed)
+        where = (view, carrier, kind, seed)
+        assert s["sideband1"] == pytest.approx(h["sideband1"], rel=0.01), where
+        assert s["third_to_first"] == pytest.approx(h["third_to_first"], rel=0.01), where
+        assert s["fifth_to_first"] == pytest.approx(h["fifth_to_first"], rel=0.02), where
         if carrier == "square":
-            assert s["third_to_first"] == pytest.approx(
-                abs(pd.square_harmonic(3) / pd.square_harmonic(1)), rel=0.01)
+            for n, key in ((3, "third_to_first"), (5, "fifth_to_first")):
+                a = abs(pd.square_harmonic(n) / pd.square_harmonic(1))
+                assert spec.limit_passes("mod_harmonic_error", 100 * abs(s[key] / a - 1)), (where, n, s[key])
         else:
-            assert s["third_to_first"] < 0.32
+            assert s["third_to_first"] < 0.32 and s["fifth_to_first"] < 0.18
+
+
+def test_harmonic_gate_sees_a_swapped_n_and_its_limit():
+    """A_3/A_1 = 1/3 and A_5/A_1 = 1/5; the gate (spec/limits.csv mod_harmonic_error, max 2 %)
+    fails a ratio just past 2 % and one taken for the other harmonic, on both sides."""
+    lim = spec.limits()["mod_harmonic_error"]
+    assert (lim["value"], lim["kind"]) == (2.0, "max")
+    a3 = abs(pd.square_harmonic(3) / pd.square_harmonic(1))
+    assert a3 == pytest.approx(1 / 3) and abs(pd.square_harmonic(5) / pd.square_harmonic(1)) == pytest.approx(1 / 5)
+    for err in (1.99, -1.99):
+        assert spec.limit_passes("mod_harmonic_error", abs(100 * ((1 + err / 100) * a3 / a3 - 1)))
+    for err in (2.01, -2.01):
+        assert not spec.limit_passes("mod_harmonic_error", abs(100 * ((1 + err / 100) * a3 / a3 - 1)))
+    assert not spec.limit_passes("mod_harmonic_error", 100 * abs((1 / 5) / a3 - 1))
 
 
 def test_known_offset_feedthrough_against_hand(meas):
     """A known V2 offset, by the tanh law of the lower pair: the carrier line is
     (4/pi)*I*R*mean(tanh((vos + vm*sin)/(2*n*VT))) with I*R the hand full scale and n from the DC
     transfer's slope at zero (between 1.2 and 1.8 in weak inversion): 5 %."""
-    vos = meas["sch"]["modulator"]["square"]["vos"]["samples"]["0"]
+    vos = meas["sch"]["modulator"]["square"]["vos"]["tt"]["samples"]["0"]
     assert vos["vos"] == pytest.approx(1e-3)
     fs = pd.hand_full_scale("res_typ")["full_scale"]
     n = fs / abs(vos["hand"]["gain_at_zero"]) / (2 * 0.025852)
@@ -278,15 +309,78 @@ def test_known_offset_feedthrough_against_hand(meas):
         2 / math.pi * fs * 2 * abs(np.mean(np.tanh(pd.VM * np.sin(th) / (2 * n * 0.025852)) * np.sin(th))), rel=0.05)
 
 
-def test_nominal_cell_has_no_carrier_line(meas):
-    for carrier in ("square", "sine"):
-        nom = meas["sch"]["modulator"][carrier]["nominal"]["samples"]["0"]
-        assert nom["feedthrough_db"] > 100, carrier
-
-
-def test_feedthrough_worst_is_the_minimum(meas):
+def test_nominal_cell_has_no_carrier_and_no_even_lines(meas):
+    """The balanced cell without mismatch: no line at fc and none at 2*fc +- fm, at every corner of
+    both views and both carriers, each at least mod_balanced_line (spec/limits.csv) below the first
+    sideband."""
+    n = 0
     for view in ("sch", "pex"):
-        mc = meas[view]["modulator"]["square"]["mc"]
-        v = [s["feedthrough_db"] for s in mc["samples"].values()]
-        assert mc["worst"] == min(v) and pd.figure(meas[view], "mod_feedthrough") == min(v)
-        assert len(v) == spec.runsize("mc_samples", MODE)
+        for carrier, e in meas[view]["modulator"].items():
+            for corner, nom in e.get("nominal", {}).items():
+                s = nom["samples"]["0"]
+                for key in ("feedthrough_db", "second_db"):
+                    assert spec.limit_passes("mod_balanced_line", s[key]), (view, carrier, corner, key, s[key])
+                n += 1
+    assert n >= 2 * len(spec.corners(MODE, "all"))
+
+
+def test_balanced_line_gate_value_and_sense():
+    lim = spec.limits()["mod_balanced_line"]
+    assert (lim["value"], lim["kind"]) == (60.0, "min")
+    assert spec.limit_passes("mod_balanced_line", 60.01) and not spec.limit_passes("mod_balanced_line", 59.99)
+    assert pd.db_below(1.0, 1e-3) == pytest.approx(60.0) and pd.db_below(1.0, 0.0) == math.inf
+
+
+def test_feedthrough_worst_is_the_minimum_at_every_monte_carlo_corner(meas):
+    for view in ("sch", "pex"):
+        mcs = meas[view]["modulator"]["square"]["mc"]
+        assert sorted(mcs) == sorted(str(spec.runsize("mc_corners", MODE)).split()), view
+        for corner, mc in mcs.items():
+            v = [s["feedthrough_db"] for s in mc["samples"].values()]
+            assert mc["worst"] == min(v) and len(v) == spec.runsize("mc_samples", MODE), (view, corner)
+        assert pd.figure(meas[view], "mod_feedthrough") == min(mc["worst"] for mc in mcs.values())
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_feedthrough_goal_at_every_monte_carlo_corner(meas, view):
+    """Issue 8: the worst sample at the gated amplitude holds mod_feedthrough_goal (27 dB, 3 dB over
+    the brief's 24) at tt and both extremes, schematic and extracted."""
+    lim = spec.limits()["mod_feedthrough_goal"]
+    assert (lim["value"], lim["kind"]) == (27.0, "min") and lim["value"] > spec.row("mod_feedthrough").limit
+    assert spec.limit_passes("mod_feedthrough_goal", 27.01) and not spec.limit_passes("mod_feedthrough_goal", 26.99)
+    for corner, mc in meas[view]["modulator"]["square"]["mc"].items():
+        assert mc["vm"] == spec.conditions()["mod_vm"], corner
+        assert spec.limit_passes("mod_feedthrough_goal", mc["worst"]), (view, corner, mc["worst"])
+
+
+def tanh_feedthrough_shift(vm, vm0, n):
+    """By the lower pair's tanh law, how many dB the feedthrough of one sample (one offset) moves
+    when Vm goes from vm0 to vm: the sideband is the fundamental of tanh(vm*sin/(2*n*UT)), the
+    carrier line the offset times the mean slope sech^2 over the modulating period."""
+    th = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    ut2 = 2 * n * 0.025852
+    s = lambda v: abs(np.mean(np.tanh(v * np.sin(th) / ut2) * np.sin(th)))
+    c = lambda v: np.mean(1 / np.cosh(v * np.sin(th) / ut2) ** 2)
+    return 20 * math.log10((s(vm) / c(vm)) / (s(vm0) / c(vm0)))
+
+
+def test_feedthrough_against_the_modulating_amplitude(meas):
+    """The carrier line comes from the lower pair's offset alone, the sideband grows with Vm: the
+    same sample (same seed, same offset) at Vm/2 and 2*Vm moves by what the tanh law of the pair
+    says (about -6.6 and +7.7 dB: 6.02 dB per doubling plus the tanh's averaging), within 0.3 dB,
+    with n from the pair's own DC transfer; a law without the tanh (6.02 dB) misses at 2*Vm."""
+    sq = meas["sch"]["modulator"]["square"]
+    c = spec.conditions()
+    fs = pd.hand_full_scale("res_typ")["full_scale"]
+    for kind, vm in (("mclo", c["mod_vm_low"]), ("mchi", c["mod_vm_high"])):
+        assert kind in sq, kind
+        for corner, e in sq[kind].items():
+            assert e["vm"] == vm
+            base = sq["mc"][corner]["samples"]
+            for seed, s in e["samples"].items():
+                n = fs / abs(base[seed]["hand"]["gain_at_zero"]) / (2 * 0.025852)
+                assert 1.2 < n < 1.8, n
+                want = base[seed]["feedthrough_db"] + tanh_feedthrough_shift(vm, c["mod_vm"], n)
+                assert s["feedthrough_db"] == pytest.approx(want, abs=0.3), (kind, corner, seed)
+            if kind == "mchi":
+                assert abs(s["feedthrough_db"] - base[seed]["feedthrough_db"] - 6.02) > 0.6

@@ -92,8 +92,8 @@ def synthetic_view(rid, v):
             "tuning": {"f_lo": (v if rid == "vco_f_low" else 40.0) * 1e3, "f_hi": (v if rid == "vco_f_high" else 240.0) * 1e3},
             "linearity": {"linearity": v if rid == "vco_linearity" else 1.0}}}}}
     return {"gilbert_pd": {"corners": {"tt": {"sweep": {"pd_linearity": v if rid == "pd_linearity" else 0.0}}},
-                           "offset_mc": {"worst": v if rid == "pd_offset" else 0.0},
-                           "modulator": {"square": {"mc": {"worst": v if rid == "mod_feedthrough" else 99.0}}}}}
+                           "offset_mc": {"tt": {"worst": v if rid == "pd_offset" else 0.0}},
+                           "modulator": {"square": {"mc": {"tt": {"worst": v if rid == "mod_feedthrough" else 99.0}}}}}}
 
 
 def views(sch, pex):
@@ -138,9 +138,24 @@ def test_post_extraction_gate(rid):
 
 def test_offset_gate_takes_the_magnitude():
     """A negative offset past the limit must fail too (min for max / sense check)."""
-    view = {"offset_mc": {"worst": -3.01}}
+    view = {"offset_mc": {"tt": {"worst": -3.01}}}
     assert pd.figure(view, "pd_offset") == pytest.approx(3.01)
     assert not spec.passes(spec.row("pd_offset"), pd.figure(view, "pd_offset"))
+
+
+def test_pd_rows_take_the_worst_monte_carlo_corner_and_the_27c_matrix():
+    """Offset and feedthrough: the worst over every Monte Carlo corner run (an extreme that fails
+    while tt passes must fail the row); linearity: the worst over the 27 C matrix only (-40 and
+    125 C are printed beside it)."""
+    view = {"offset_mc": {"tt": {"worst": 1.0}, "ss_wcs": {"worst": -3.01}, "ff_bcs": {"worst": 2.0}},
+            "modulator": {"square": {"mc": {"tt": {"worst": 30.0}, "ff_bcs": {"worst": 23.9}}}},
+            "corners": {"tt": {"sweep": {"pd_linearity": 1.0}}, "ss_wcs": {"sweep": {"pd_linearity": 5.01}},
+                        "tt_125": {"sweep": {"pd_linearity": 9.0}}}}
+    assert pd.figure(view, "pd_offset") == pytest.approx(3.01)
+    assert pd.figure(view, "mod_feedthrough") == pytest.approx(23.9)
+    assert pd.figure(view, "pd_linearity") == pytest.approx(5.01)
+    for rid in ("pd_offset", "mod_feedthrough", "pd_linearity"):
+        assert not spec.passes(spec.row(rid), pd.figure(view, rid)), rid
 
 
 def test_corner_sets_in_force():
@@ -153,6 +168,10 @@ def test_corner_sets_in_force():
         assert float(c["vdd"]) == 3.3 and float(c["temp"]) == 27.0
     assert spec.runsize("mc_samples", "ci") >= 8 and spec.runsize("mc_samples", "full") == 40
     assert spec.runsize("mc_corner", "ci") in ci
+    # the three-corner Monte Carlo: tt and the two extremes of the matrix in the full form, tt in CI
+    assert str(spec.runsize("mc_corners", "full")).split() == ["tt", "ss_wcs", "ff_bcs"] == list(ci)
+    assert str(spec.runsize("mc_corners", "ci")).split() == ["tt"]
+    assert [c["name"] for c in spec.corners("full", "mcs")] == ["tt", "ss_wcs", "ff_bcs"]
 
 
 def sections_of(name):
@@ -178,6 +197,8 @@ def test_sweep_phases_hold_the_window_ends():
     """The linearity window of the brief (10..170 deg) with its edges and their neighbours in both forms."""
     nums = [float(x) for x in re.findall(r"\d+", spec.row("pd_linearity").brief_phrase)]
     assert (pd.PHI_LO, pd.PHI_HI) == (10.0, 170.0) and 10.0 in nums and 170.0 in nums
+    cond = spec.conditions()
+    assert (cond["pd_phi_lo"], cond["pd_phi_hi"]) == (pd.PHI_LO, pd.PHI_HI)
     for mode in ("ci", "full"):
         phases = [float(x) for x in str(spec.runsize("pd_phases", mode)).split()]
         assert {0.0, 10.0, 20.0, 90.0, 160.0, 170.0, 180.0} <= set(phases), mode
@@ -196,9 +217,11 @@ def test_every_run_size_item_is_used():
 
 
 def test_every_condition_is_used():
-    """Each row of spec/conditions.csv is read by a bench (@NAME@) or by the flow's code."""
+    """Each row of spec/conditions.csv is read by a bench (@NAME@, in a deck or as a run's argument in
+    spec/benches.csv) or by the flow's code."""
     text = ""
-    for f in glob.glob(os.path.join(ROOT, "flow", "*.py")) + glob.glob(os.path.join(ROOT, "benches", "*")):
+    for f in (glob.glob(os.path.join(ROOT, "flow", "*.py")) + glob.glob(os.path.join(ROOT, "benches", "*"))
+              + [os.path.join(ROOT, "spec", "benches.csv")]):
         text += open(f).read()
     for name in spec.conditions():
         assert f"@{name.upper()}@" in text or f'"{name}"' in text, f"spec/conditions.csv {name} is used nowhere"
@@ -225,3 +248,36 @@ def test_modulator_window_is_coherent():
     """fc is a whole multiple of fm, so the 1/fm..3/fm window holds whole periods of both tones."""
     ratio = pd.FC / pd.FM
     assert ratio == pytest.approx(round(ratio)) and round(ratio) == 8
+
+
+# ---- each row's conditions live beside it in spec/ and are what its bench reads ----
+
+@pytest.mark.parametrize("r", spec.rows(), ids=lambda r: r.id)
+def test_row_conditions_are_what_its_bench_reads(r):
+    """spec/spec.csv column conditions holds every condition the row's bench reads (its placeholders
+    that are names of spec/conditions.csv, through its snippets and includes), and any other name
+    it holds is read by the row's block code (COND["name"]): one source, nothing left out."""
+    got, bench = set(r.conditions), set(spec.bench_conditions(r.bench))
+    assert bench <= got, (r.id, sorted(bench - got))
+    code = open(os.path.join(ROOT, "flow", f"block_{spec.row_block(r)}.py")).read() if spec.row_block(r) in spec.blocks() else ""
+    for name in got - bench:
+        assert f'COND["{name}"]' in code, (r.id, name)
+    assert got <= set(spec.conditions()), (r.id, sorted(got - set(spec.conditions())))
+
+
+def test_bench_condition_reader_sees_snippets_and_includes():
+    """pd_modulator reads the drive levels through pd_levels.ctl pasted from the carrier snippet
+    (a file name with a placeholder) and the bias through pd_common.inc: a reader that stops at the
+    deck would miss them."""
+    got = set(spec.bench_conditions("pd_modulator"))
+    assert {"pd_v1_lo", "pd_period", "pd_t_edge", "pd_ibias", "mod_vm", "mod_fm"} <= got
+    assert spec.bench_conditions("no_such_bench") == []
+
+
+def test_gated_amplitude_is_stated_and_small_signal():
+    """The feedthrough row is gated at mod_vm (spec/conditions.csv): at most 50 mV peak differential
+    (small against 2*n*UT, the brief's balanced-modulator condition), with the printed amplitudes a
+    half and twice it."""
+    c = spec.conditions()
+    assert "mod_vm" in spec.row("mod_feedthrough").conditions
+    assert c["mod_vm"] <= 0.05 and c["mod_vm_low"] == c["mod_vm"] / 2 and c["mod_vm_high"] == 2 * c["mod_vm"]

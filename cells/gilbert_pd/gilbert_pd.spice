@@ -6,7 +6,7 @@
 *   V1 = V1P-V1N drives the upper switching quad (MQ3..MQ6), V2 = V2P-V2N the lower pair.
 *   OUTP collects Ic3+Ic5 (the current of the in-phase products), OUTN collects Ic4+Ic6, so
 *   with both inputs hard-switched  V(OUTP)-V(OUTN) = I*R*(2*phi/pi - 1)   (eq. 9-39).
-* Tail: 1:2 nmos mirror from the IBIAS pin (0.5 uA in -> 1 uA tail).
+* Tail: 1:4 nmos mirror from the IBIAS pin (0.5 uA in -> 2 uA tail).
 *
 *                 VDD ----+-----------+
 *                       RLP         RLN        rppd loads
@@ -17,14 +17,20 @@
 *                      \ TAIL /
 *                       MT1 (x2)  <- MT0 diode on IBIAS
 .subckt gilbert_pd VDD VSS IBIAS V1P V1N V2P V2N OUTP OUTN
-* tail mirror, unit W=4 L=4 (MT0 one unit, MT1 two fingers of the same unit)
+* tail mirror, unit W=4 L=4 (MT0 one unit, MT1 four fingers of the same unit): 2 uA tail.
+* Why 2 uA and not 1: the static offset at quadrature is mostly a delay of the lower pair's
+* commutation, its gate capacitance over its gm (both fixed by the area the feedthrough needs),
+* and the X-node charge per edge over I*T; at 1 uA the 1200 um^2 pair below gave -1.8 deg nominal,
+* at 2 uA -1.13 deg (tt, schematic), for 1 uA more supply.
 XMT0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1
-XMT1 TAIL  IBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=2 m=1
-* lower pair (V2): weak inversion at 0.5 uA (50 nA per square). Its offset sets the modulator's
-* carrier feedthrough (carrier/sideband = 2*Vos/Vm); 360 um^2 per device gives sigma(Vos) ~0.4 mV
-* for >= 24 dB at Vm = 50 mV over 40 samples (16x1 um gave 14.7 dB worst of 8).
-XML1 X1 V2P TAIL VSS sg13_hv_nmos w=60u l=6u ng=6 m=1
-XML2 X2 V2N TAIL VSS sg13_hv_nmos w=60u l=6u ng=6 m=1
+XMT1 TAIL  IBIAS VSS VSS sg13_hv_nmos w=16u l=4u ng=4 m=1
+* lower pair (V2): weak inversion (2 uA over W/L 33: 30 nA per square balanced). Its offset sets
+* the modulator's carrier feedthrough (carrier/sideband = 2*Vos/Vm): >= 27 dB at Vm = 50 mV needs
+* |Vos| <= 1.12 mV in every sample. 1200 um^2 per device gives sigma(Vos) = 7 mV/sqrt(1200)*sqrt(2)
+* = 0.29 mV (kit delvto mismatch), so 27 dB sits 3.9 sigma out; 360 um^2 (60x6) gave sigma 0.50 mV
+* and 27.2 dB worst of 40. Ten fingers of 20 um, laid out as a 2x2 common centroid of 5-finger halves.
+XML1 X1 V2P TAIL VSS sg13_hv_nmos w=200u l=6u ng=10 m=1
+XML2 X2 V2N TAIL VSS sg13_hv_nmos w=200u l=6u ng=10 m=1
 * upper switching quad (V1)
 XMQ3 OUTP V1P X1 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
 XMQ4 OUTN V1N X1 VSS sg13_hv_nmos w=8u l=1u ng=2 m=1
@@ -40,4 +46,14 @@ XRLN1 VDD  RN1  VSS rppd w=0.5u l=48u b=0 m=1
 XRLN2 RN1  RN2  VSS rppd w=0.5u l=48u b=0 m=1
 XRLN3 RN2  RN3  VSS rppd w=0.5u l=48u b=0 m=1
 XRLN4 RN3  OUTN VSS rppd w=0.5u l=48u b=0 m=1
+* layout dummies (layout/gilbert_pd.tcl): one finger at each end of every matched row, gate,
+* drain, source and bulk all on VSS, so they carry no current. They are listed here because the
+* installed kit KLayout LVS keeps a device whose terminals all sit on one net (no purge by default;
+* measured: three extra VSS/VSS/VSS/VSS devices W 16 L 1, W 80 L 6, W 8 L 4 made the compare fail),
+* and the flow keeps LVS strict. Parallel fingers combine, so each line is all dummies of one row
+* type: quad 4 x (4/1), lower pair 4 x (20/6), tail mirror 2 x (4/4). Names XMD*: no IBIAS/TAIL
+* node, so the mirror and load readers of flow/block_gilbert_pd.py do not see them.
+XMDQ  VSS  VSS  VSS  VSS sg13_hv_nmos w=16u l=1u ng=4 m=1
+XMDL  VSS  VSS  VSS  VSS sg13_hv_nmos w=80u l=6u ng=4 m=1
+XMDT  VSS  VSS  VSS  VSS sg13_hv_nmos w=8u l=4u ng=2 m=1
 .ends gilbert_pd

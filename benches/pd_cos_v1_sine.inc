@@ -1,0 +1,3 @@
+* pd_cos_law, DRIVE=sine: the sine V1D = V1P-V1N; its waveform is set from the .control section
+* (pd_cos_v1_sine.ctl), the DC value is what the operating points hold (pd_cos_op_*.ctl)
+V1D v1d 0 dc 0 sin(0 0 1k)

@@ -1,0 +1,1 @@
+* (no internal node headroom printed: the extracted netlist names its nodes otherwise)

@@ -11,7 +11,7 @@ build on a miss:
 
 | block | what | report |
 |---|---|---|
-| `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion | `reports/pd.md` |
+| `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion (2 uA tail, 1200 um^2 lower pair for the feedthrough margin), the three laws of ref 000 9.5 (switched line, two cos(phi) cases), the modulator's coherent lines against A_n, and the quad driven by the VCO through a level-shift buffer (`cells/vco_buffer`, a netlist the core will lay out) | `reports/pd.md` |
 | `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA | `reports/vco.md` |
 | `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
 
@@ -41,7 +41,8 @@ flow's Python in `.venv/` (only the standard-library `flow/spec.py` questions at
 with plain `python3`). deps.sh is idempotent: about 1 s when all is there. `.ci/run` calls
 `flow/deps.sh` and `make test`, and prints the unmet list.
 `make MODE=full` runs the full form (every mos x res or mos x cap corner a block depends on: 15
-sets at 27 C (res and cap share a row's bcs/typ/wcs), plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples) and
+sets at 27 C (res and cap share a row's bcs/typ/wcs), plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples, at tt and the two
+extremes where a bench asks (the PD's offset and feedthrough), each with that corner's `*_mismatch` sections) and
 writes the committed reports `reports/*.md` with their plots.
 The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
 missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
@@ -50,11 +51,11 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments, Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds and sweep grids, `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `unmet.csv` the unmet ledger, `release.csv` |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, the conditions of spec/conditions.csv its bench reads (printed beside the row in every report; a test holds them against the bench's own placeholders), revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments (a value `@NAME@` takes the condition NAME),  Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds, sweep grids and the Monte Carlo corners (selector `mc`: one corner; `mcs`: tt and the two extremes in the full form, tt in CI), `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `centroid_groups.csv` the matched device groups each block's centroid check holds, `unmet.csv` the unmet ledger, `release.csv` |
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
