@@ -54,8 +54,11 @@ needs = $(R)/$(1)/$(basename $(3)).$(2).$(subst .,,$(suffix $(3)))/results.txt
 # (bench.tag of the same view and corner) waits for its results, and the block's measurement
 # code turns them into this run's arguments (flow/bench_args.py: sizes read from the netlist,
 # the trim code, the linearity grid); a block without such code gets none.
+# a run depends on its block's measurement module only where that module gives runs their arguments
+# (bench_args): an edit to a block's figures or report then re-measures without re-simulating
+$(foreach b,$(BLOCKS),$(eval ARGS_SRC_$(b) := $(shell grep -l '^def bench_args' flow/block_$(b).py 2>/dev/null)))
 define run
-$(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) $(if $(filter-out -,$(9)),$(subst $(comma),$(space),$(9))) benches/$(3).spice $(BENCH_SRC) flow/bench_args.py $(wildcard flow/block_$(1).py) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8))) | kit
+$(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) $(if $(filter-out -,$(9)),$(subst $(comma),$(space),$(9))) benches/$(3).spice $(BENCH_SRC) flow/bench_args.py $(ARGS_SRC_$(1)) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8))) | kit
 	@$(TIMED) "sim $(2) $(3) $(4) $(5)" tclsh flow/sim.tcl $(3) $(4) $(6) $(R)/$(2)/$(3).$(4).$(5) mode=$(MODE) $(subst $(comma),$(space),$(7)) $$$$($(PYTHON) flow/bench_args.py $(1) $(3) $(4) $(6) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8)),-))
 RUNS_$(1)_$(2) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
 RUNS_$(1) += $(R)/$(2)/$(3).$(4).$(5)/results.txt

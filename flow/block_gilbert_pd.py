@@ -97,9 +97,10 @@ def hand_edge_offset(recs, i_tail, period=COND["pd_period"], a2=None):
     return {"c_gd": c_gd, "c_x": c_x, "dv_x": dvx, "q_edge": q, "offset": -180.0 * q / (i_tail * period)}
 
 
-def offsets(recs):
+def offsets(recs, period=COND["pd_period"]):
     """pd_offset per sample: zero crossing minus 90 deg, with the static hand prediction beside it
-    (and the edge-term estimate where the run printed the capacitances it needs)."""
+    (and the edge-term estimate at the run's drive period where the run printed the capacitances
+    it needs)."""
     out = {}
     i_hand = hand_full_scale("res_typ")["i_tail"]
     for seed in sorted({r["seed"] for r in recs}):
@@ -108,7 +109,7 @@ def offsets(recs):
         pts = sorted((r["phase"], r["vav"]) for r in rs if "phase" in r)
         off = zero_crossing([p for p, _ in pts], [v for _, v in pts]) - 90.0
         out[int(seed)] = {"offset": float(off), "hand": hand_offset(st["drop_a"], st["drop_b"]),
-                          "hand_edge": hand_edge_offset(rs, i_hand), **st}
+                          "hand_edge": hand_edge_offset(rs, i_hand, period), **st}
     return out
 
 
@@ -472,6 +473,12 @@ def measure_view(run_dir, view):
     for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_offset_mc.*.nom"))):
         corner = os.path.basename(d).split(".")[1]
         out["corners"].setdefault(corner, {})["offset_nominal"] = offsets(parse(os.path.join(d, "results.txt")))[0]
+    # the nominal offset at the VCO range's ends (printed beside the gated 100 kHz figure)
+    for tag, period in (("f50", COND["pd_period_slow"]), ("f200", COND["pd_period_fast"])):
+        for d in sorted(glob.glob(os.path.join(run_dir, view, f"pd_offset_mc.*.{tag}"))):
+            corner = os.path.basename(d).split(".")[1]
+            o = offsets(parse(os.path.join(d, "results.txt")), period)[0]
+            out.setdefault("offset_freq", {}).setdefault(corner, {})[tag] = dict(o, f=1.0 / period)
     for corner in mc_corners(run_dir, view, "pd_offset_mc", "mc"):
         o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "mc"))
         out.setdefault("offset_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
@@ -504,6 +511,9 @@ def measure_view(run_dir, view):
         corner = os.path.basename(d).split(".")[1]
         out.setdefault("vco_drive", {})[corner] = vco_drive_nominal(
             parse(os.path.join(d, "results.txt")), out["corners"].get(corner, {}).get("offset_nominal"))
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.fast"))):
+        corner = os.path.basename(d).split(".")[1]
+        out.setdefault("vco_drive_fast", {})[corner] = vco_drive(parse(os.path.join(d, "results.txt")))[0]
     for corner in mc_corners(run_dir, view, "pd_vco_drive", "mc"):
         out.setdefault("vco_drive_mc", {})[corner] = vco_drive_mc(load_parts(run_dir, view, "pd_vco_drive", corner, "mc"))
     return out
@@ -856,13 +866,66 @@ def conditions_line(meas):
     vdd = sorted({float(x["vdd"]) for x in corners})
     temp = sorted({float(x["temp"]) for x in corners})
     v1cm, v2cm = (c["pd_v1_lo"] + c["pd_v1_hi"]) / 2, (c["pd_v2_lo"] + c["pd_v2_hi"]) / 2
-    ratio = mirror_ratio(netlist.instances(SCH, CELL))
+    insts = netlist.instances(SCH, CELL)
+    ratio = mirror_ratio(insts)
+    ml = next(i for i in insts if i["name"].upper() == "XML1")["params"]
     return (f"Conditions (spec/conditions.csv, spec/corners.csv): VDD {'/'.join(f'{v:g}' for v in vdd)} V, "
             f"{'/'.join(f'{t:g}' for t in temp)} C, {c['pd_ibias']*1e6:g} uA into IBIAS "
             f"({c['pd_ibias']*ratio*1e6:g} uA tail by the netlist's {ratio:g}:1 mirror), square drive at "
             f"{1e-3/c['pd_period']:g} kHz with {c['pd_t_edge']*1e9:g} ns edges, V1 {v1cm:g} V +-{(c['pd_v1_hi']-v1cm):g} V and "
             f"V2 {v2cm:g} V +-{(c['pd_v2_hi']-v2cm):g} V per side; modulator V2 sine {c['mod_vm']*1e3:g} mV peak "
-            f"differential at {c['mod_fm']*1e-3:g} kHz.")
+            f"differential at {c['mod_fm']*1e-3:g} kHz. Lower pair {ml['w']*1e6:g}/{ml['l']*1e6:g} um "
+            f"({ml['w']*ml['l']*1e12:g} um^2 per device: the feedthrough's offset budget, cells/gilbert_pd says why).")
+
+
+# the last committed full-form report of the layout before issue 8's common-centroid redraw (a
+# 1 uA tail, the 60/6 lower pair and a one-row quad): its extracted offset is printed beside this one
+LAYOUT_BEFORE = "620d9a5"
+
+
+def offset_before_layout():
+    """The extracted offset rows of reports/pd.md at LAYOUT_BEFORE, read from git (None without git
+    or without that commit): the nominal tt row of the corner table and the Monte Carlo row."""
+    import subprocess
+    try:
+        text = subprocess.run(["git", "show", f"{LAYOUT_BEFORE}:reports/pd.md"], cwd=spec.ROOT, check=True,
+                              capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    nom = next((l for l in text.splitlines() if l.startswith("| tt (extracted) |")), None)
+    mc = next((l for l in text.splitlines() if l.startswith("| extracted | tt |")), None)
+    if not nom or not mc:
+        return None
+    return {"nominal": float(nom.split("|")[8].split("/")[0]), "mc_worst": float(mc.split("|")[7]),
+            "mc_sigma": float(mc.split("|")[6])}
+
+
+def offset_frequency_report(sch, pex):
+    """The nominal offset against the drive frequency: the gated figure is at 100 kHz (pd_period);
+    the edge term is a charge per edge, so it grows as f. Printed, not gated."""
+    L = ["### Static phase offset against the drive frequency (nominal cell; printed, not gated)", "",
+         f"The row is gated at {1e-3/COND['pd_period']:g} kHz (spec/conditions.csv pd_period); the VCO's range ends "
+         f"are {1e-3/COND['pd_period_slow']:g} and {1e-3/COND['pd_period_fast']:g} kHz. The edge term is a charge per "
+         "V2 edge, so the offset grows as f (hand: the edge estimate at each period). The VCO-driven run near the "
+         f"top of the range (pd_vco_ictl_fast, {COND['pd_vco_ictl_fast']*1e9:g} nA) gives the offset at the quad's "
+         "input and against the VCO's own output (the buffer's delay comes before the quad).", "",
+         "| view | corner | 50 kHz sim / hand [deg] | 100 kHz sim / hand [deg] | 200 kHz sim / hand [deg] | "
+         "VCO-driven: f [kHz], offset at the quad / against the VCO output [deg] |", "|---|---|---|---|---|---|"]
+    for name, view in (("schematic", sch), ("extracted", pex)):
+        for corner, fr in sorted(view.get("offset_freq", {}).items()):
+            # the extracted runs print no device capacitances: their hand is the schematic's
+            runs = dict(fr, nom=view.get("corners", {}).get(corner, {}).get("offset_nominal"))
+            hands = dict(sch.get("offset_freq", {}).get(corner, {}),
+                         nom=sch.get("corners", {}).get(corner, {}).get("offset_nominal"))
+            cells = []
+            for tag in ("f50", "nom", "f200"):
+                o, h = runs.get(tag), ((hands.get(tag) or {}).get("hand_edge"))
+                cells.append("-" if not o else f"{o['offset']:.3f} / " + (f"{o['hand'] + h['offset']:.3f}" if h else "-"))
+            vd = view.get("vco_drive_fast", {}).get(corner)
+            L.append(f"| {name} | {corner} | {' | '.join(cells)} | "
+                     + (f"{vd['f_loaded']/1e3:.1f}, {vd['offset']:.3f} / {vd['offset_vco_ref']:.3f} |" if vd else "- |"))
+    L.append("")
+    return L
 
 
 def report(bm, run_dir, out_dir, mode):
@@ -922,6 +985,17 @@ def report(bm, run_dir, out_dir, mode):
     L += ["", "Static hand per sample: a hard-switched cell crosses zero where the two load drops balance, "
           "offset = 180*(drop_a/(drop_a+drop_b) - 1/2) deg. What is left, sim - static hand, is the edge "
           "term: the same in every sample (its spread), estimated by hand above.", ""]
+    before = offset_before_layout()
+    if before and "tt" in pex.get("offset_mc", {}):
+        now = pex["offset_mc"]["tt"]
+        L += [f"Extracted offset at tt before and after this layout: commit {LAYOUT_BEFORE} (one-row quad, "
+              f"1 uA tail, 60/6 lower pair; its committed full-form report) nominal {before['nominal']:.3f} deg, "
+              f"Monte Carlo worst {before['mc_worst']:.3f} deg (sigma {before['mc_sigma']:.3f}); this layout "
+              f"(common-centroid, 2 uA tail, 200/6 pair) nominal "
+              f"{pex['corners']['tt']['offset_nominal']['offset']:.3f} deg, Monte Carlo worst {now['worst']:.3f} deg "
+              f"(sigma {now['sigma']:.3f}, {now['n']} samples). The larger pair the feedthrough needs carries more "
+              "edge charge per V2 edge, which the doubled tail only partly pays back.", ""]
+    L += offset_frequency_report(sch, pex)
 
     L += ["## Balanced modulator", "",
           "Hand analysis per sample from that sample's quasi-static DC transfers (V2D swept with the "
