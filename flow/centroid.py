@@ -34,20 +34,18 @@ member the layout does not hold in full (an empty layout among them). Exit 0 on 
 import argparse
 import csv
 import fnmatch
-import json
 import math
 import os
 import re
 import sys
-import traceback
 
 FLOW = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(FLOW, ".."))
 sys.path.insert(0, FLOW)
 import netlist  # noqa: E402  (standard library only: the flow's one netlist reader)
-from guard_ring import METALS, VIAS, kit_layers  # noqa: E402  (the kit's layer table, read once)
+import layout_rule  # noqa: E402  (the rule scripts' shared layer table, limits and verdict)
+from layout_rule import METALS, RULES, VIAS  # noqa: E402
 
-RULES = os.path.join(ROOT, "spec", "layout_rules.csv")
 GROUPS = os.path.join(ROOT, "spec", "centroid_groups.csv")
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RES = {"rppd", "rhigh", "rsil"}
@@ -55,14 +53,7 @@ REL = 0.005         # sizes agree within 0.5 % (the drawn grid is 5 nm, the size
 
 
 def rules(path):
-    with open(path, newline="") as f:
-        rows = {r["name"]: r for r in csv.DictReader(f)}
-    key = "centroid_max_offset"
-    if key not in rows:
-        raise RuntimeError(f"{path} has no row {key}")
-    if rows[key]["unit"].strip() != "um":
-        raise RuntimeError(f"{path}: {key} must be in um")
-    return {key: float(rows[key]["value"])}
+    return layout_rule.limits(path, ("centroid_max_offset",))
 
 
 def groups(path, cell):
@@ -114,20 +105,10 @@ def extract(gds, cell):
     """The cell's MOS fingers and resistor bodies: ([device], {net: {label}}, dbu)."""
     import klayout.db as db
 
-    L = kit_layers()
-    need = ["GatPoly.drawing", "PolyRes.drawing", "ThickGateOx.drawing"]
-    lyp_missing = [n for n in need if n not in L]
-    if lyp_missing:
-        raise RuntimeError(f"the kit layer table lacks {lyp_missing}")
-    ly = db.Layout()
-    ly.read(gds)
-    top = ly.cell(cell)
-    if top is None:
-        raise RuntimeError(f"no cell {cell} in {gds}")
+    L = layout_rule.kit_layers(["Activ.drawing", "Cont.drawing", "GatPoly.drawing", "NWell.drawing",
+                                "PolyRes.drawing", "ThickGateOx.drawing", "pSD.drawing"])
+    ly, top, li = layout_rule.open_cell(gds, cell, L)
     dbu = ly.dbu
-
-    def li(name):
-        return ly.find_layer(*L[name])
 
     # the top cell's own labels (the kit generators put texts in their device cells), then flat
     labels = []
@@ -347,24 +328,9 @@ def main(argv):
     ap.add_argument("--rules", default=RULES)
     a = ap.parse_args(argv)
     nl = a.netlist or os.path.join(ROOT, "cells", a.cell, a.cell + ".spice")
-    if os.path.exists(a.out):
-        os.remove(a.out)
-    try:
-        res = judge(a.gds, a.cell, nl, a.groups, a.rules)
-        res["pass"] = bool(res.pop("pass_"))
-        res["error"] = ""
-        code = 0 if res["pass"] else 1
-    except Exception as e:        # could not judge: never a pass
-        res = {"cell": a.cell, "gds": os.path.abspath(a.gds), "netlist": os.path.abspath(nl), "pass": False,
-               "groups": [], "limit_um": None, "detail": "could not judge", "error": f"{type(e).__name__}: {e}",
-               "traceback": traceback.format_exc()}
-        code = 2
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    with open(a.out, "w") as f:
-        json.dump(res, f, indent=1, sort_keys=True)
-    print(f"centroid: {a.cell} {'PASS' if res['pass'] else 'FAIL'} ({res['error'] or res['detail']})")
-    return code
-
+    return layout_rule.verdict("centroid", a.out, a.cell, lambda: judge(a.gds, a.cell, nl, a.groups, a.rules),
+                               {"gds": os.path.abspath(a.gds), "netlist": os.path.abspath(nl), "groups": [],
+                                "limit_um": None})
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

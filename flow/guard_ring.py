@@ -24,52 +24,22 @@ non-empty only when the script could not judge (then "pass" is false). Exit 0 on
 for a cell that holds a capacitor, and a layer-table slip must not read as a pass.
 """
 import argparse
-import csv
-import json
 import math
 import os
-import re
 import sys
-import traceback
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-RULES = os.path.join(ROOT, "spec", "layout_rules.csv")
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]      # VIAS[i] joins METALS[i] and METALS[i+1]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_rule  # noqa: E402  (the rule scripts' shared layer table, limits and verdict)
+from layout_rule import METALS, RULES, VIAS  # noqa: E402,F401
 
 
 def kit_layers():
-    """{name: (layer, datatype)} from the kit's KLayout layer table."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set: cannot find the kit's layer table")
-    lyp = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    with open(lyp) as f:
-        text = f.read()
-    table = {}
-    for name, src in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
-        m = re.match(r"^\s*(\d+)/(\d+)", src)
-        if m:
-            table[name.strip()] = (int(m.group(1)), int(m.group(2)))
-    need = ["Activ.drawing", "pSD.drawing", "NWell.drawing", "Cont.drawing", "MIM.drawing"]
-    need += [m + ".drawing" for m in METALS] + [m + ".text" for m in METALS] + [v + ".drawing" for v in VIAS]
-    missing = [n for n in need if n not in table]
-    if missing:
-        raise RuntimeError(f"{lyp} lacks {missing}")
-    return table
+    """{name: (layer, datatype)} from the kit's KLayout layer table, with the layers this script reads."""
+    return layout_rule.kit_layers(["Activ.drawing", "pSD.drawing", "NWell.drawing", "Cont.drawing", "MIM.drawing"])
 
 
 def rules(path):
-    with open(path, newline="") as f:
-        rows = {r["name"]: r for r in csv.DictReader(f)}
-    out = {}
-    for key in ("guard_ring_min_distance", "guard_ring_cont_reach"):
-        if key not in rows:
-            raise RuntimeError(f"{path} has no row {key}")
-        if rows[key]["unit"].strip() != "um":
-            raise RuntimeError(f"{path}: {key} must be in um")
-        out[key] = float(rows[key]["value"])
-    return out
+    return layout_rule.limits(path, ("guard_ring_min_distance", "guard_ring_cont_reach"))
 
 
 def seg_dist(a1, a2, b1, b2):
@@ -108,15 +78,8 @@ def judge(gds, cell, net, rules_path):
 
     lim = rules(rules_path)
     L = kit_layers()
-    ly = db.Layout()
-    ly.read(gds)
-    top = ly.cell(cell)
-    if top is None:
-        raise RuntimeError(f"no cell {cell} in {gds}")
+    ly, top, li = layout_rule.open_cell(gds, cell, L)
     dbu = ly.dbu
-
-    def li(name):
-        return ly.find_layer(*L[name])
 
     def region(name):
         i = li(name)
@@ -270,25 +233,9 @@ def main(argv):
     ap.add_argument("--net", default="VSS")
     ap.add_argument("--rules", default=RULES)
     a = ap.parse_args(argv)
-    if os.path.exists(a.out):
-        os.remove(a.out)
-    try:
-        res = judge(a.gds, a.cell, a.net, a.rules)
-        res["pass"] = bool(res.pop("pass_"))
-        res["error"] = ""
-        code = 0 if res["pass"] else 1
-    except Exception as e:        # could not judge: never a pass
-        res = {"cell": a.cell, "gds": os.path.abspath(a.gds), "pass": False, "closed": None,
-               "tie_layers_ok": None, "distance_um": None, "distance_ok": None, "vss": None,
-               "detail": "could not judge", "error": f"{type(e).__name__}: {e}",
-               "traceback": traceback.format_exc()}
-        code = 2
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    with open(a.out, "w") as f:
-        json.dump(res, f, indent=1, sort_keys=True)
-    print(f"guard_ring: {a.cell} {'PASS' if res['pass'] else 'FAIL'} ({res['error'] or res['detail']})")
-    return code
-
+    return layout_rule.verdict("guard_ring", a.out, a.cell, lambda: judge(a.gds, a.cell, a.net, a.rules),
+                               {"gds": os.path.abspath(a.gds), "closed": None, "tie_layers_ok": None,
+                                "distance_um": None, "distance_ok": None, "vss": None})
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -14,6 +14,7 @@ from collections import Counter
 import pytest
 
 import centroid
+import layout_rule
 from conftest import ROOT, kit_env
 
 SCRIPT = os.path.join(ROOT, "flow", "centroid.py")
@@ -126,7 +127,7 @@ BROKEN = {"missing_finger": {"e": 0.0, "drop_b2": True}, "empty": {"empty": True
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     d = tmp_path_factory.mktemp("centroid")
-    layers = centroid.kit_layers()
+    layers = layout_rule.kit_layers()
     cases = {n: dict(k, path=str(d / f"{n}.gds")) for n, (k, _, _) in CASES.items()}
     cases.update({n: dict(k, path=str(d / f"{n}.gds")) for n, k in BROKEN.items()})
     (d / "cases.json").write_text(json.dumps({"layers": layers, "cases": cases}))

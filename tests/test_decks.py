@@ -13,6 +13,12 @@ from conftest import MODE, ROOT, RUN, kit_env
 BLOCK_OF = {b["bench"]: b["block"] for b in spec.benches()}
 
 
+
+def base_tag(r):
+    """The spec/benches.csv tag of a run: a Monte Carlo part's tag less its part number (mc3 -> mc),
+    any other run's tag as it stands (a tag may end in a digit: f50)."""
+    return r["tag"].rstrip("0123456789") if r["args"].get("mc") == "1" else r["tag"]
+
 def runs():
     # every block, whatever the make that runs pytest was told (its MAKEFLAGS would pass BLOCK on)
     env = {k: v for k, v in kit_env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -54,7 +60,7 @@ def test_the_makefile_runs_every_view_and_bench():
         for col, view in (("sch", "sch"), ("pex", "pex")):
             want = {c["name"] for c in spec.corners(MODE, b[col])} if b[col].strip() else set()
             got = {r["corner"] for r in RUNS if r["bench"] == b["bench"] and r["view"] == view
-                   and r["tag"].rstrip("0123456789") == b["tag"]}
+                   and base_tag(r) == b["tag"]}
             assert got == want, (b["bench"], b["tag"], view)
 
 
@@ -122,7 +128,7 @@ def test_rendered_deck(r):
         n, s0 = spec.runsize("mc_samples", MODE), spec.runsize("mc_seed0", MODE)
         k, parts = (int(x) for x in r["args"]["part"].split("/"))
         assert seeds == list(range(s0 + k - 1, s0 + n, parts))
-        sel = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"] and b["tag"] == r["tag"].rstrip("0123456789"))
+        sel = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"] and b["tag"] == base_tag(r))
         sel = sel["sch" if r["view"] == "sch" else "pex" if r["view"] == "pex" else "fault"]
         assert r["corner"] in [c["name"] for c in spec.corners(MODE, sel)] and sel.split()[0] in ("mc", "mcs")
         assert r["corner"] in str(spec.runsize("mc_corners", MODE)).split()
@@ -135,7 +141,7 @@ def test_monte_carlo_parts_cover_every_seed_once():
     groups = {}
     for r in RUNS:
         if r["args"].get("mc") == "1":
-            key = (r["view"], r["bench"], r["corner"], r["tag"].rstrip("0123456789"))
+            key = (r["view"], r["bench"], r["corner"], base_tag(r))
             deck = open(os.path.join(folder(r), "deck.cir")).read()
             groups.setdefault(key, []).extend(
                 int(x) for x in re.search(r"^foreach seed ([\d ]+)$", deck, re.M).group(1).split())

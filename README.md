@@ -55,7 +55,7 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
