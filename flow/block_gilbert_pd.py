@@ -964,7 +964,7 @@ def report(bm, run_dir, out_dir, mode):
                      f"{s['pd_linearity']:.3f} ({s['worst_phase']:g}) | {off} | "
                      f"{s['supply']*1e6:.3f} / {h['supply']*1e6:.3f} |")
     L += ["", "Offset hand = static term from the two load drops + the edge term estimated from the "
-          "capacitances at X1 of the schematic's operating point (flow/py hand_edge_offset; the "
+          "capacitances at X1 of the schematic's operating point (flow/block_gilbert_pd.py hand_edge_offset; the "
           "extracted rows reuse the schematic's estimate, which does not know the layout's junction areas "
           "and wiring)."]
     if "tt" in edge:

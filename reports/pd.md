@@ -302,6 +302,8 @@ Row figures with this bench: pd_offset 1.707 deg, pd_linearity 1.914 % FS (schem
 
 | step | seconds |
 |---|---|
+| centroid fault centroid_swap | 0.3 |
+| centroid gilbert_pd | 0.3 |
 | sim fault_quad_half pd_modulator | 198.9 |
 | sim fault_quad_half pd_offset_mc | 42.0 |
 | sim fault_quad_half pd_phase_sweep | 55.8 |

@@ -315,6 +315,8 @@ Drift at a fixed I_ctl = 40 nA (bench source): -40 C 87.67 kHz, 27 C 104.11 kHz,
 
 | step | seconds |
 |---|---|
+| guard_ring fault vco_ring_gap | 0.2 |
+| guard_ring vco | 0.3 |
 | sim fault_c_timing_half vco_linearity | 540.6 |
 | sim fault_c_timing_half vco_sweep | 687.2 |
 | sim fault_c_timing_half vco_tuning | 448.0 |
