@@ -264,7 +264,8 @@ def plot_cos_modes(bm, png, view="sch"):
         s = v.get("corners", {}).get(corner, {}).get("sweep")
         if s:
             y = np.array(s["vav"]) / s["full_scale"]
-            ax.plot(s["phases"], y, mk, color=color["square"], ms=4, mfc="none", label=f"square, {corner}")
+            ax.plot(s["phases"], y, mk, color=color["square"], ms=4, mfc="none",
+                    label="square (case 1)" if corner == cos_corners[0] else None)
             ax2.plot(s["phases"], 100 * (y - (2 * np.radians(s["phases"]) / math.pi - 1)), mk + "-",
                      color=color["square"], ms=3, mfc="none", lw=.6)
         for drive in COS_DRIVES:
@@ -272,7 +273,8 @@ def plot_cos_modes(bm, png, view="sch"):
             if not e:
                 continue
             y = np.array(e["vav"]) / abs(e["A"])
-            ax.plot(e["phases"], y, mk, color=color[drive], ms=4, label=f"{drive}, {corner}")
+            ax.plot(e["phases"], y, mk, color=color[drive], ms=4,
+                    label=f"{drive} (case {2 if drive == 'sinesq' else 3})" if corner == cos_corners[0] else None)
             ax2.plot(e["phases"], 100 * (np.array(e["vav"]) - np.array(e["fit"])) / abs(e["A"]), mk + "-",
                      color=color[drive], ms=3, lw=.6)
     ax.set_ylabel("V_av / own full scale")
@@ -281,7 +283,8 @@ def plot_cos_modes(bm, png, view="sch"):
     ax2.set_ylabel("from its law [% FS]")
     ax2.set_xlabel("phase phi [deg] (V2 delayed)")
     ax2.grid(alpha=.3)
-    fig.suptitle(f"gilbert_pd, ref 000 9.5 cases 1-3 ({view})\nFS: I*R of the op (square), fitted |A| (sinesq, sine)",
+    fig.suptitle(f"gilbert_pd, ref 000 9.5 cases 1-3 ({view}, {len(cos_corners)} corners: one marker each)\n"
+                 "FS: I*R of the op (square), fitted |A| (sinesq, sine)",
                  fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
@@ -1022,8 +1025,8 @@ def report(bm, run_dir, out_dir, mode):
     L += ["", f"Gated at Vm = {VM*1e3:g} mV (spec/conditions.csv mod_vm) by the brief's {spec.row('mod_feedthrough').limit:g} dB "
           f"and the design goal of {spec.limits()['mod_feedthrough_goal']['value']:g} dB (spec/limits.csv): the square-carrier "
           "feedthrough over the Monte Carlo at each corner run. The other amplitudes are printed: "
-          "the carrier line comes from the lower pair's offset alone, so feedthrough moves 6 dB per "
-          "doubling of Vm.", ""]
+          "the carrier line comes from the lower pair's offset alone, so feedthrough moves about 6 dB per "
+          "doubling of Vm (more at 100 mV: the pair's tanh averages the carrier line's slope down).", ""]
 
     L += ["### Carrier harmonics: A_n = sin(n*pi/2)/(n*pi/4) (ref 000 eq. 9-34), nominal cell", "",
           "The sidebands at n*fc +- fm scale as A_n: the ratios to the first are A_n/A_1 computed by code. "

@@ -214,9 +214,21 @@ def runs(mode, block_names=None):
                     for tag, args, needs in jobs:
                         out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
                                     "tag": tag, "dut": dut(name, view), "args": args, "needs": needs,
-                                    "deps": list(others.values()) + [f"flow/block_{u}.py" for u in used]
-                                            + bench_root_files(b["bench"])})
+                                    "deps": list(others.values()) + bench_root_files(b["bench"])
+                                            + args_deps(name, used)})
     return out
+
+
+def args_deps(block, used):
+    """The used blocks' measurement modules a block's run arguments call: flow/block_<block>.py
+    gives its runs arguments (bench_args) and imports block_<used> (the VCO's trim takes the
+    reference's code table). Only then does a run depend on that code; the Makefile's ARGS_SRC
+    makes a run depend on its own block's module on the same condition."""
+    path = os.path.join(ROOT, "flow", f"block_{block}.py")
+    text = open(path).read() if os.path.exists(path) else ""
+    if "\ndef bench_args(" not in text:
+        return []
+    return [f"flow/block_{u}.py" for u in used if f"import block_{u}" in text]
 
 
 def bench_root_files(bench):

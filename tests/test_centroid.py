@@ -308,3 +308,18 @@ def test_extracted_outputs_and_x_nodes_are_balanced():
         assert cap[a] > 5e-15 and cap[b] > 5e-15, (a, b, cap[a], cap[b])
         assert mismatch(cap[a], cap[b]) <= float(rows[key]["value"]), \
             f"{a} {cap[a] * 1e15:.3f} fF vs {b} {cap[b] * 1e15:.3f} fF: {mismatch(cap[a], cap[b]):.2f} %"
+
+
+@pytest.mark.parametrize("key,limit", [("pex_cap_mismatch_out", 2.0), ("pex_cap_mismatch_x", 1.0)])
+def test_extracted_balance_limits_pinned_and_just_past(key, limit):
+    """The balance limits' values and sense (max, in %), and a pair of nets just inside and just
+    past each, either one the larger."""
+    row = rule_rows()[key]
+    assert (float(row["value"]), row["unit"].strip()) == (limit, "%")
+    def pair(m):                      # two nets whose mismatch is exactly m %
+        x = 2 * m / (200 - m)
+        return (1.0, 1.0 + x), (1.0 + x, 1.0)
+    for a, b in pair(0.999 * limit):
+        assert mismatch(a, b) <= limit
+    for a, b in pair(1.001 * limit):
+        assert mismatch(a, b) > limit

@@ -89,3 +89,9 @@ met and every planted fault not yet caught. It must equal the committed ledger `
 shift a fault may cause, why, what will close it): `make report` fails on any difference, so a met
 row that regresses, a row met but still in the ledger, or a fault that moves a row more than its
 ledger entry says all fail CI. No release is cut while the ledger holds a row (`spec/release.csv`).
+
+Known design limit (not in the ledger, since the row is met at its stated conditions): the PD's
+static phase offset is a charge per V2 edge, so it grows as f. The row is held at its stated
+100 kHz (`spec/conditions.csv` pd_period); at the VCO range's top, 200 kHz, the extracted cell
+passes 3 deg even with an ideal square drive (table "offset against the drive frequency" in
+`reports/pd.md`). Issue 15 judges the row at the core's own VCO frequency.

@@ -216,24 +216,24 @@ Monte Carlo at tt (40 samples): worst total 4.718 uA (seed 17, code 15: referenc
 
 | step | seconds |
 |---|---|
-| sim fault_iref_bit2_stuck core_current | 207.8 |
+| sim fault_iref_bit2_stuck core_current | 221.7 |
 | sim fault_iref_bit2_stuck iref_codes | 9.7 |
 | sim fault_iref_bit2_stuck iref_startup | 93.1 |
-| sim fault_iref_r_half core_current | 293.1 |
+| sim fault_iref_r_half core_current | 336.6 |
 | sim fault_iref_r_half iref_codes | 10.3 |
 | sim fault_iref_r_half iref_startup | 110.0 |
-| sim fault_iref_startup_removed core_current | 218.9 |
+| sim fault_iref_startup_removed core_current | 233.2 |
 | sim fault_iref_startup_removed iref_codes | 8.0 |
 | sim fault_iref_startup_removed iref_startup | 87.6 |
-| sim pex core_current | 425.1 |
+| sim pex core_current | 438.4 |
 | sim pex iref_codes | 9.6 |
 | sim pex iref_line | 2.9 |
-| sim pex iref_pd_fs | 23.7 |
+| sim pex iref_pd_fs | 22.1 |
 | sim pex iref_startup | 126.4 |
-| sim sch core_current | 805.6 |
+| sim sch core_current | 853.3 |
 | sim sch iref_codes | 30.4 |
 | sim sch iref_line | 4.7 |
-| sim sch iref_pd_fs | 13.2 |
+| sim sch iref_pd_fs | 11.3 |
 | sim sch iref_startup | 104.4 |
 | sim sch iref_temp | 1.4 |
 

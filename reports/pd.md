@@ -49,7 +49,7 @@ I and R are each corner's own tail current and mean load resistance from the ope
 | ss_wcs (extracted) | res_wcs, 27 C | 1.980 | 107.92 | 107.92 | 209.7 / 215.62 | 2.016 (10) | -1.752 / -0.996 | 2.480 / 2.500 |
 | tt (extracted) | res_typ, 27 C | 1.987 | 98.17 | 98.17 | 191.5 / 196.12 | 2.014 (10) | -1.750 / -1.008 | 2.487 / 2.500 |
 
-Offset hand = static term from the two load drops + the edge term estimated from the capacitances at X1 of the schematic's operating point (flow/py hand_edge_offset; the extracted rows reuse the schematic's estimate, which does not know the layout's junction areas and wiring).
+Offset hand = static term from the two load drops + the edge term estimated from the capacitances at X1 of the schematic's operating point (flow/block_gilbert_pd.py hand_edge_offset; the extracted rows reuse the schematic's estimate, which does not know the layout's junction areas and wiring).
 At tt: C_gd 57.3 fF, C_X 103.7 fF, dV_X 319 mV, charge per edge 112.0 fC, edge term -1.008 deg.
 
 ![phase sweep](pd_phase_sweep.png)
@@ -102,7 +102,7 @@ Hand analysis per sample from that sample's quasi-static DC transfers (V2D swept
 | fault quad_half | square | tt | 50 | 40 | 32.92 / 32.92 | 43.04 | 0.05806 |
 | fault quad_half | sine | tt | 50 | 40 | 31.43 / 30.74 | 45.58 | 23.05 |
 
-Gated at Vm = 50 mV (spec/conditions.csv mod_vm) by the brief's 24 dB and the design goal of 27 dB (spec/limits.csv): the square-carrier feedthrough over the Monte Carlo at each corner run. The other amplitudes are printed: the carrier line comes from the lower pair's offset alone, so feedthrough moves 6 dB per doubling of Vm.
+Gated at Vm = 50 mV (spec/conditions.csv mod_vm) by the brief's 24 dB and the design goal of 27 dB (spec/limits.csv): the square-carrier feedthrough over the Monte Carlo at each corner run. The other amplitudes are printed: the carrier line comes from the lower pair's offset alone, so feedthrough moves about 6 dB per doubling of Vm (more at 100 mV: the pair's tanh averages the carrier line's slope down).
 
 ### Carrier harmonics: A_n = sin(n*pi/2)/(n*pi/4) (ref 000 eq. 9-34), nominal cell
 
