@@ -302,8 +302,7 @@ def test_quad_half_offset_shift_against_its_threshold(meas):
     simulated shift against the nominal cell at the same corner: 0.6..1.4 of it (seen 0.97..1.0;
     square edges of 10 ns make it 0.005 deg, which is why the ideal-square benches cannot see it)."""
     view = "fault_quad_half"
-    if view not in meas:
-        pytest.skip("no quad_half view in this run")
+    assert view in meas, "make test runs every planted netlist fault: the quad_half view is missing"
     for corner, f in driven(meas, view).items():
         s = driven(meas)[corner]
         slew = 0.8 * ((s["v1p_hi"] - s["v1p_lo"]) / s["v1p_rise"] + (s["v1n_hi"] - s["v1n_lo"]) / s["v1n_fall"])
