@@ -510,7 +510,9 @@ def measure_view(run_dir, view):
     # the PD driven as the loop drives it (VCO -> buffer -> quad, benches/pd_vco_drive.spice): the
     # nominal run per corner, its hand estimate from the ideal-square offset of the same corner;
     # the Monte Carlo per corner
-    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.nom"))):
+    # (the quadrature-only run is CI's extracted stand-in for the nominal sweep: its offset, no linearity)
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.nom"))
+                    + glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.quad"))):
         corner = os.path.basename(d).split(".")[1]
         out.setdefault("vco_drive", {})[corner] = vco_drive_nominal(
             parse(os.path.join(d, "results.txt")), out["corners"].get(corner, {}).get("offset_nominal"))

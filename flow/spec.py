@@ -83,11 +83,19 @@ def corners(mode="full", selector="all"):
     temps  tt and the set 'temp' rows (-40 and 125 C)
     mc     the Monte Carlo corner of spec/runs.csv
     mcs    the three-corner Monte Carlo of spec/runs.csv (mc_corners: tt and the two extremes)
+    full:<selector>  that selector in the full form, nothing in the short form (a printed figure
+           or a second cross-check that CI's time cannot carry)
+    ci:<selector>    that selector in the short form only (CI's shorter stand-in for a run that the
+           full form makes whole)
     <name> one corner by name"""
     rows = _rows("corners")
     names = set()
     for sel in selector.split():
-        if sel == "all":
+        if sel.startswith(("full:", "ci:")):
+            form, _, inner = sel.partition(":")
+            if mode == form:
+                names |= {c["name"] for c in corners(mode, inner)}
+        elif sel == "all":
             names |= {c["name"] for c in rows if c["set"] == "matrix" and (mode == "full" or c["in_ci"] == "1")}
         elif sel == "ci":
             names |= {c["name"] for c in rows if c["set"] == "matrix" and c["in_ci"] == "1"}

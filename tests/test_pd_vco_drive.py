@@ -231,6 +231,11 @@ def test_full_scale_against_hand_analysis(meas):
             continue
         h = pd.hand_full_scale(SECTION[corner], temp=float(spec.corner(corner)["temp"]))["full_scale"]
         assert s["full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
+        if sorted(s["intended"]) == [84.0, 90.0, 96.0]:
+            # CI's extracted quadrature-only run (spec/benches.csv tag quad): no 0..180 swing to hold
+            # (its linearity is the deviation at those three points only)
+            assert s["sim_full_scale"] is None and view == "pex", (view, corner)
+            continue
         assert s["sim_full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
         assert s["sim_full_scale"] <= s["full_scale"] * 1.001, (view, corner)
         assert s["sim_slope"] == pytest.approx(2 * s["full_scale"] / 180.0, rel=0.05), (view, corner)

@@ -281,3 +281,27 @@ def test_gated_amplitude_is_stated_and_small_signal():
     c = spec.conditions()
     assert "mod_vm" in spec.row("mod_feedthrough").conditions
     assert c["mod_vm"] <= 0.05 and c["mod_vm_low"] == c["mod_vm"] / 2 and c["mod_vm_high"] == 2 * c["mod_vm"]
+
+
+def test_full_only_selector():
+    """full:<selector> names that selector's corners in the full form and none in CI's short form
+    (printed figures and second cross-checks that CI's time on 2 cores cannot carry)."""
+    assert spec.corners("ci", "full:mc") == []
+    assert [c["name"] for c in spec.corners("full", "full:mc")] == [str(spec.runsize("mc_corner", "full"))]
+    assert [c["name"] for c in spec.corners("ci", "mc full:ci")] == ["tt"]
+    assert [c["name"] for c in spec.corners("full", "mc full:ci")] == ["tt", "ss_wcs", "ff_bcs"]
+    assert {c["name"] for c in spec.corners("full", "all full:temps")} == \
+        {c["name"] for c in spec.corners("full", "all temps")}
+    assert [c["name"] for c in spec.corners("ci", "all full:temps")] == ["tt", "ss_wcs", "ff_bcs"]
+
+
+def test_short_form_only_selector():
+    """ci:<selector> names that selector's corners in CI's short form and none in the full form."""
+    assert [c["name"] for c in spec.corners("ci", "ci:mc")] == ["tt"]
+    assert spec.corners("full", "ci:mc") == []
+    # a bench row never runs the same points twice: the full form's extracted sweep and CI's
+    # quadrature-only stand-in of the VCO-driven bench split the two forms between them
+    rows = {b["tag"]: b for b in spec.benches("gilbert_pd") if b["bench"] == "pd_vco_drive"}
+    for mode in ("ci", "full"):
+        pex = [t for t, b in rows.items() if b["pex"].strip() and spec.corners(mode, b["pex"])]
+        assert len(pex) == 1, (mode, pex)

@@ -51,7 +51,7 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, the conditions of spec/conditions.csv its bench reads (printed beside the row in every report; a test holds them against the bench's own placeholders), revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments (a value `@NAME@` takes the condition NAME),  Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds, sweep grids and the Monte Carlo corners (selector `mc`: one corner; `mcs`: tt and the two extremes in the full form, tt in CI), `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `centroid_groups.csv` the matched device groups each block's centroid check holds, `unmet.csv` the unmet ledger, `release.csv` |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, the conditions of spec/conditions.csv its bench reads (printed beside the row in every report; a test holds them against the bench's own placeholders), revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments (a value `@NAME@` takes the condition NAME),  Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds, sweep grids and the Monte Carlo corners (selector `mc`: one corner; `mcs`: tt and the two extremes in the full form, tt in CI; `full:<selector>` a selector in the full form only), `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `centroid_groups.csv` the matched device groups each block's centroid check holds, `unmet.csv` the unmet ledger, `release.csv` |
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
