@@ -18,10 +18,12 @@
 *                       MT1 (x2)  <- MT0 diode on IBIAS
 .subckt gilbert_pd VDD VSS IBIAS V1P V1N V2P V2N OUTP OUTN
 * tail mirror, unit W=4 L=4 (MT0 one unit, MT1 four fingers of the same unit): 2 uA tail.
-* Why 2 uA and not 1: the static offset at quadrature is mostly a delay of the lower pair's
-* commutation, its gate capacitance over its gm (both fixed by the area the feedthrough needs),
-* and the X-node charge per edge over I*T; at 1 uA the 1200 um^2 pair below gave -1.8 deg nominal,
-* at 2 uA -1.13 deg (tt, schematic), for 1 uA more supply.
+* Why 2 uA and not 1: the static offset at quadrature is a charge per V2 edge over I*T (the
+* lower pair's gate-drain coupling into X, the X nodes' swing between the switch states, and a
+* part that grows with the pair's gate length, not traced further); the area the feedthrough needs
+* sets the charge, the tail divides it: at 1 uA the 1200 um^2 pair below gave -1.8 deg nominal, at
+* 2 uA -1.14 deg (tt, schematic, 100 kHz), for 1 uA more supply. The charge makes the offset grow
+* with f (reports/pd.md, offset against the drive frequency).
 XMT0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1
 XMT1 TAIL  IBIAS VSS VSS sg13_hv_nmos w=16u l=4u ng=4 m=1
 * lower pair (V2): weak inversion (2 uA over W/L 33: 30 nA per square balanced). Its offset sets
