@@ -305,3 +305,17 @@ def test_short_form_only_selector():
     for mode in ("ci", "full"):
         pex = [t for t, b in rows.items() if b["pex"].strip() and spec.corners(mode, b["pex"])]
         assert len(pex) == 1, (mode, pex)
+
+
+@pytest.mark.parametrize("rid", ["pd_offset", "mod_feedthrough"])
+def test_pd_monte_carlo_rows_run_at_three_corners_in_the_full_form(rid):
+    """Issue 8: the Monte Carlo that gates pd_offset and mod_feedthrough runs at tt and both extremes
+    in the full form, schematic and extracted (CI's short form keeps tt); a selector edited to the
+    one-corner mc would pass CI unseen, so the full form's corner set is held here."""
+    r = spec.row(rid)
+    gated = [b for b in spec.benches("gilbert_pd") if b["bench"] == r.bench and b["mc"] == "1"
+             and b["tag"] in ("mc", "square.mc")]
+    assert len(gated) == 1, gated
+    for view in ("sch", "pex"):
+        assert [c["name"] for c in spec.corners("full", gated[0][view])] == ["tt", "ss_wcs", "ff_bcs"], view
+    assert spec.row_corners(r, "full")["mc"] == ["tt", "ss_wcs", "ff_bcs"]
