@@ -27,7 +27,11 @@ export KLAYOUT_PY
 SPEC_Q := python3 flow/spec.py
 BLOCKS := $(shell $(SPEC_Q) blocks)
 BLOCK ?= $(BLOCKS)
-BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(wildcard spec/*.csv)
+# what a run reads besides its deck: the snippets, the runner, and the spec tables that feed a deck
+# or a run's arguments (not the ledger, the release flag, the inventory, the limits or the layout
+# rules: an edit to those re-measures and re-judges without re-simulating)
+SIM_TABLES := $(filter-out spec/unmet.csv spec/release.csv spec/brief.csv spec/limits.csv spec/layout_rules.csv spec/centroid_groups.csv,$(wildcard spec/*.csv))
+BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(SIM_TABLES)
 FAULT_CSV := tests/cases/faults/faults.csv
 # the spec tables the layout rule scripts read (limits; flow/centroid.py's device groups)
 RULE_TABLES := spec/layout_rules.csv spec/centroid_groups.csv
@@ -152,8 +156,8 @@ list-runs:
 # merges those of the blocks asked into $(R)/measurements.json, which the check and the tests read
 define measure_block
 $(R)/measure/$(1).json: $(RUNS_$(1)) $(FAULT_RESULTS_$(1)) $(SIGNOFF_$(1)) flow/measure.py $(wildcard flow/block_*.py) \
-		flow/kit.py flow/netlist.py $(FAULT_CSV)
-	$(PYTHON) flow/measure.py $(R) $(1)
+		flow/kit.py flow/netlist.py flow/inventory.py $(FAULT_CSV) $(wildcard spec/*.csv)
+	MODE=$(MODE) $(PYTHON) flow/measure.py $(R) $(1)
 endef
 $(foreach b,$(BLOCK),$(eval $(call measure_block,$(b))))
 report: $(foreach b,$(BLOCK),$(R)/measure/$(b).json) $(foreach b,$(BLOCK),$(REPORT_DIR)/$(b)_layout.png) spec/unmet.csv

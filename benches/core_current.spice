@@ -5,7 +5,8 @@
 * most current any trim gives) and the untrimmed code @IREF_CODE_NOM@. The PD's inputs sit at
 * their drive levels (its current is its tail's, whatever the phase). Supply currents are
 * averaged over the last @CORE_T_AVG@ s of a @CORE_T_RUN@ s run. Over the fixed seeds of the
-* Monte Carlo (mc=1) or nominal (seed 0).
+* Monte Carlo (mc=1) or nominal (seed 0). An op before each transient prints the gm and current of the
+* PD's tail mirror and the VCO's mirror (core_op_sch.ctl: the Pelgrom hand estimate's gm/Id).
 *@default MISMATCH=
 .lib cornerMOShv.lib @MOS@@MISMATCH@
 .lib cornerRES.lib @RES@@MISMATCH@
@@ -43,6 +44,8 @@ foreach seed @SEEDS@
   end
   foreach code @CORE_CODE@ @IREF_CODE_NOM@
     @CTL:iref_code.ctl@
+    op
+    @CTL:core_op_@NETKIND@.ctl@
     let tmax = 1/(@VCO_F_PER_A_MIN@*200e-9*@VCO_STEPS_PER_PERIOD@/10)
     tran $&tmax @CORE_T_RUN@ 0 $&tmax
     let t0 = @CORE_T_RUN@ - @CORE_T_AVG@

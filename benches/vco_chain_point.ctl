@@ -5,6 +5,7 @@
 @CTL:iref_code.ctl@
 @CTL:vco_chain_end.ctl@
 op
+@CTL:vco_chain_op_@NETKIND@.ctl@
 let ival = i(vic)
 let fg = ival * @VCO_F_PER_A_MIN@
 let tstep = 1/(fg*$spp)

@@ -113,6 +113,97 @@ def offsets(recs, period=COND["pd_period"]):
     return out
 
 
+# ---- pd_linearity over the Monte Carlo: benches/pd_phase_sweep.spice with mc=1 ----
+SWEEP_ZC = (45.0, 135.0)     # the sweep's own zero crossing: a line through its points in this range
+
+
+def sweep_offset(phases, vav, lo=SWEEP_ZC[0], hi=SWEEP_ZC[1]):
+    """Static offset from a phase sweep: the zero crossing of a line through its points from lo
+    to hi deg (CI: 45/90/135; full: 50..130), minus 90 deg."""
+    pts = [(p, v) for p, v in zip(phases, vav) if lo <= p <= hi]
+    return float(zero_crossing([p for p, _ in pts], [v for _, v in pts]) - 90.0)
+
+
+def sweep_mc(recs):
+    """The phase sweep over the Monte Carlo of one corner: sweep() per seed (its own I and R), and
+    the worst sample (pd_linearity is a max row: the largest), mean and sample sigma."""
+    smp = {}
+    for seed in sorted({r["seed"] for r in recs}):
+        s = sweep([r for r in recs if r["seed"] == seed])
+        smp[int(seed)] = {**{k: s[k] for k in ("pd_linearity", "worst_phase", "full_scale", "sim_full_scale",
+                                               "i_tail", "r_a", "r_b", "vav")},
+                          "offset_sweep": sweep_offset(s["phases"], s["vav"])}
+    k = max(smp, key=lambda x: smp[x]["pd_linearity"])
+    v = np.array([x["pd_linearity"] for x in smp.values()])
+    return {"samples": smp, "phases": s["phases"], "worst": smp[k]["pd_linearity"], "worst_seed": k,
+            "worst_phase": smp[k]["worst_phase"], "mean": float(v.mean()),
+            "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0, "n": int(len(v))}
+
+
+def linearity_from_offset(mc, offset_mc, nominal_sweep, nominal_offset):
+    """The Monte Carlo linearity predicted from the phase offset alone: a crossing moved by delta deg
+    moves the line I*R*(2*phi/pi - 1) by delta/90 of full scale at every phase, so a sample's
+    linearity is about 100*|delta|/90 plus what the nominal sweep has beside its own offset (its
+    rounding, r0 = nominal linearity - 100*|nominal offset|/90; delta keeps the nominal's sign in
+    every sample). delta from pd_offset_mc's sample of the same seed (another bench, points 84/90/96:
+    predicted, ratio) and from the sweep's own crossing (predicted_sweep, ratio_sweep)."""
+    r0 = nominal_sweep["pd_linearity"] - 100.0 * abs(nominal_offset["offset"]) / 90.0
+    r0s = nominal_sweep["pd_linearity"] - 100.0 * abs(sweep_offset(nominal_sweep["phases"], nominal_sweep["vav"])) / 90.0
+    out = {}
+    for seed, s in mc["samples"].items():
+        o = offset_mc.get(seed, offset_mc.get(str(seed)))
+        if o is None:
+            continue
+        p = 100.0 * abs(o["offset"]) / 90.0 + r0
+        ps = 100.0 * abs(s["offset_sweep"]) / 90.0 + r0s
+        out[seed] = {"offset": o["offset"], "predicted": p, "ratio": s["pd_linearity"] / p,
+                     "predicted_sweep": ps, "ratio_sweep": s["pd_linearity"] / ps,
+                     "i_tail_offset_mc": o["i_tail"]}
+    r = [x["ratio"] for x in out.values()]
+    return {"rounding": r0, "rounding_sweep": r0s, "samples": out,
+            "ratio_min": min(r) if r else None, "ratio_max": max(r) if r else None}
+
+
+def linearity_mc_report(bm):
+    """The report section of the phase sweep's Monte Carlo (markdown lines): per view and corner the
+    samples, the worst linearity and its seed and phase, mean, sigma, and the check against the
+    offset of the same seed."""
+    rows = [(n, c, e) for n, k in (("schematic", "sch"), ("extracted", "pex"))
+            for c, e in sorted(bm.get(k, {}).get("sweep_mc", {}).items())]
+    if not rows:
+        return []
+    L = ["## Linearity, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)", "",
+         "benches/pd_phase_sweep.spice over the fixed seeds at each Monte Carlo corner; each sample's linearity "
+         "as above (its own I and R). Check: a crossing moved by delta deg moves the whole line by delta/90 "
+         "of full scale, so each sample should sit at 100*|delta|/90 + r0, delta the pd_offset_mc sample of the "
+         "same seed and corner, r0 the nominal sweep's linearity less 100*|nominal offset|/90 at that corner "
+         "(flow/block_gilbert_pd.py linearity_from_offset); ratio = sample / that.", "",
+         "| view | corner | samples | seeds | nominal [% FS] | worst [% FS] (seed, at phi) | mean [% FS] | "
+         "sigma [% FS] | r0 [% FS] | ratio to offset check min..max |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, corner, e in rows:
+        seeds = sorted(int(k) for k in e["samples"])
+        nom = bm["sch" if name == "schematic" else "pex"].get("corners", {}).get(corner, {}).get("sweep")
+        oc = e.get("offset_check")
+        L.append(f"| {name} | {corner} | {e['n']} | {seeds[0]}..{seeds[-1]} | "
+                 f"{'-' if not nom else format(nom['pd_linearity'], '.3f')} | "
+                 f"{e['worst']:.3f} ({e['worst_seed']}, {e['worst_phase']:g}) | {e['mean']:.3f} | {e['sigma']:.3f} | "
+                 + (f"{oc['rounding']:.3f} | {oc['ratio_min']:.3f}..{oc['ratio_max']:.3f} |" if oc else "- | - |"))
+    L.append("")
+    pex = bm.get("pex", {})
+    if not pex.get("sweep_mc"):
+        est = []
+        for corner, om in sorted(pex.get("offset_mc", {}).items()):
+            c = pex.get("corners", {}).get(corner, {})
+            if c.get("sweep") and c.get("offset_nominal"):
+                r0 = c["sweep"]["pd_linearity"] - 100.0 * abs(c["offset_nominal"]["offset"]) / 90.0
+                est.append(f"{corner} {100.0 * abs(om['worst']) / 90.0 + r0:.3f} % FS "
+                           f"(worst offset {om['worst']:.3f} deg, r0 {r0:.3f})")
+        L += ["Not run on the extracted view (spec/benches.csv says why). Estimate there by the same law from the "
+              "extracted pd_offset Monte Carlo's worst sample and the extracted nominal sweep (printed, not gated): "
+              + ("; ".join(est) if est else "-") + ".", ""]
+    return L
+
+
 # ---- the cos law of ref 000 9.5, cases 2 and 3 (eqs. 9-40, 9-41): benches/pd_cos_law.spice ----
 # Case 1 (both inputs large squares, eq. 9-39) is sweep() above. Cases 2 and 3 put a small sine
 # V2D = Vi*sin(w*t - phi) on the lower pair (Vi = pd_vi_small, V peak DIFFERENTIAL) against V1D on
@@ -485,6 +576,13 @@ def measure_view(run_dir, view):
     for corner in mc_corners(run_dir, view, "pd_offset_mc", "mc"):
         o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "mc"))
         out.setdefault("offset_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
+    # the phase sweep over the Monte Carlo at each of its corners (pd_linearity), each sample held
+    # against the offset of the same seed and corner (linearity_from_offset) where that ran too
+    for corner in mc_corners(run_dir, view, "pd_phase_sweep", "mc"):
+        e = out.setdefault("sweep_mc", {})[corner] = sweep_mc(load_parts(run_dir, view, "pd_phase_sweep", corner, "mc"))
+        nom, om = out["corners"].get(corner, {}), out.get("offset_mc", {}).get(corner)
+        if om and nom.get("sweep") and nom.get("offset_nominal"):
+            e["offset_check"] = linearity_from_offset(e, om["samples"], nom["sweep"], nom["offset_nominal"])
     # the modulator: nominal lines per corner, the feedthrough over the Monte Carlo at each of its
     # corners and at the three modulating amplitudes, the known-offset cross-check
     for carrier in ("square", "sine"):
@@ -810,12 +908,14 @@ def vco_drive_report(bm):
 
 def figure(view, rid):
     """Worst measured value of a gilbert_pd row in one view's measurements, or None: linearity over
-    the 27 C corner matrix, offset and feedthrough over every Monte Carlo corner run. Linearity and
+    the 27 C corner matrix and over every Monte Carlo corner of the phase sweep (the largest
+    sample), offset and feedthrough over every Monte Carlo corner run. Linearity and
     offset take the worst of the ideal-square benches and the VCO-driven bench (pd_vco_drive: its
     nominal runs over the 27 C matrix and its Monte Carlo)."""
     vd = matrix_corners(view.get("vco_drive", {}))
     if rid == "pd_linearity":
         v = [c["sweep"]["pd_linearity"] for c in matrix_corners(view.get("corners", {})).values() if "sweep" in c]
+        v += [e["worst"] for e in view.get("sweep_mc", {}).values()]
         v += [c["pd_linearity"] for c in vd.values() if c.get("pd_linearity") is not None]
         return max(v) if v else None
     if rid == "pd_offset":
@@ -977,6 +1077,7 @@ def report(bm, run_dir, out_dir, mode):
         L.append(f"At tt: C_gd {e['c_gd']*1e15:.1f} fF, C_X {e['c_x']*1e15:.1f} fF, dV_X {e['dv_x']*1e3:.0f} mV, "
                  f"charge per edge {e['q_edge']*1e15:.1f} fC, edge term {e['offset']:.3f} deg.")
     L += ["", f"![phase sweep]({os.path.basename(png)})", ""]
+    L += linearity_mc_report(bm)
 
     L += ["## Static phase offset, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)", "",
           "| view | corner | samples | seeds | mean [deg] | sigma [deg] | worst [deg] | sim - static hand: "
@@ -1059,3 +1160,109 @@ def report(bm, run_dir, out_dir, mode):
     L += cos_report(bm, out_dir)
     L += vco_drive_report(bm)
     return L
+
+
+# ---- Milestone 1's table from hand analysis (flow/confirm.py, reports/spec.md) -----------------
+# The Monte Carlo terms come from the kit's local-mismatch parameters and the netlist's sizes
+# (Pelgrom), never from the simulated spread: flow/kit.py mos_sigma_vt, rppd_sigma_r.
+
+def expected_max(n, two_sided=False):
+    """The expected largest of n unit gaussians (Blom's rank formula): the worst of n Monte Carlo
+    samples lies about this many sigmas out; two_sided: of their magnitudes."""
+    from statistics import NormalDist
+    p = (n - 0.375) / (n + 0.25)
+    return NormalDist().inv_cdf(0.5 + 0.5 * p if two_sided else p)
+
+
+def sigma_load_ratio(path=SCH):
+    """sigma of (R_OUTP - R_OUTN)/R from the strips' local mismatch (each strip its own draw)."""
+    insts = netlist.instances(path, CELL)
+    side = []
+    for node in ("OUTP", "OUTN"):
+        strips = [i for i, _, _ in netlist.series_chain(insts, node, "VDD")]
+        r = [i["params"]["l"] / i["params"]["w"] for i in strips]          # equal sheets: R ~ l/w
+        s = [kit.rppd_sigma_r(i["params"]["w"], i["params"]["l"], i["params"].get("m", 1.0)) for i in strips]
+        side.append(math.sqrt(sum((a * b) ** 2 for a, b in zip(r, s))) / sum(r))
+    return math.hypot(*side)
+
+
+def sigma_offset_hand(path=SCH):
+    """sigma of pd_offset [deg] by hand: a hard-switched cell crosses zero where the two load drops
+    balance (hand_offset), so with drops D(1 +- eps/2) the offset is 180*eps/4 = 45*eps deg and
+    eps is the loads' ratio error (the tail is common to both); the quad's and the lower pair's
+    thresholds move the switching instants by sigma(VT)/slew, a few ns against a 10 us period."""
+    return 45.0 * sigma_load_ratio(path)
+
+
+def sigma_vos_hand(path=SCH):
+    """sigma of the lower pair's input offset [V]: the two devices' threshold draws; their beta
+    draws add n*UT*sigma(beta)/beta, some 5 uV against 200 uV, left out."""
+    insts = netlist.instances(path, CELL)
+    pair = [i for i in insts if i["model"].endswith("nmos") and i["nodes"][1] in ("V2P", "V2N")]
+    return math.sqrt(sum(kit.mos_sigma_vt(i["model"], i["params"]["w"], i["params"]["l"], i["params"].get("m", 1.0)) ** 2
+                         for i in pair))
+
+
+def nominal_offset_hands(view):
+    """{(bench, corner): hand offset [deg]} of the nominal runs: the ideal-square bench (static
+    term from the load drops + the edge charge from the op's capacitances) and the VCO-driven
+    bench (the same two terms at its own period + the V1-edge term of vd_hand_offset)."""
+    out = {}
+    for c, e in view.get("corners", {}).items():
+        o = e.get("offset_nominal") or {}
+        if o.get("hand_edge"):
+            out[("square", c)] = o["hand"] + o["hand_edge"]["offset"]
+    for c, s in view.get("vco_drive", {}).items():
+        if s.get("hand_edge") and s.get("hand"):
+            out[("vco", c)] = s["hand_offset"] + s["hand_edge"]["offset"] + s["hand"]["v1_term"]
+    return out
+
+
+def hand_row(meas, rid):
+    """The hand prediction of a PD row at its worst corner: pd_offset the largest nominal hand
+    offset over the 27 C matrix, with k*sigma_offset_hand added where a Monte Carlo ran (k: the
+    expected worst of its sample count); pd_linearity the line shifted by that offset, 100*|off|/90
+    % of full scale; mod_feedthrough 20*log10(Vm/(2*k*sigma_vos_hand)) (carrier/sideband =
+    2*Vos/Vm) at the Monte Carlo corner with the most samples."""
+    sch = (meas.get(CELL) or {}).get("sch", {})
+    nom = {k: v for k, v in nominal_offset_hands(sch).items() if spec.corner(k[1])["set"] == "matrix"}
+    if rid in ("pd_offset", "pd_linearity"):
+        if not nom:
+            return None
+        sig = sigma_offset_hand()
+        cand = {f"{b} {c}": abs(v) for (b, c), v in nom.items()}
+        for bench, key in (("square", "offset_mc"), ("vco", "vco_drive_mc")):
+            for c, e in sch.get(key, {}).items():
+                if (bench, c) in nom:
+                    cand[f"{bench} {c} Monte Carlo"] = abs(nom[(bench, c)]) + expected_max(e["n"]) * sig
+        where = max(cand, key=cand.get)
+        if rid == "pd_offset":
+            return {"value": cand[where], "corner": where,
+                    "how": "the nominal offset by hand (load drops + the edge charge per V2 edge from the op's "
+                           "capacitances, + the V1-edge term under the VCO) plus, over a Monte Carlo, the expected "
+                           f"worst of its samples times sigma = 45*sigma(dR/R) of the loads = {sig:.3f} deg (kit rppd mismatch)"}
+        lin = {k: 100.0 * v / 90.0 for k, v in cand.items()}
+        where = max(lin, key=lin.get)
+        return {"value": lin[where], "corner": where,
+                "how": "the ideal line shifted by the hand offset: 100*|offset|/90 % of full scale"}
+    if rid == "mod_feedthrough":
+        mc = sch.get("modulator", {}).get("square", {}).get("mc", {})
+        if not mc:
+            return None
+        c = min(mc, key=lambda k: mc[k]["worst"])
+        n = len(mc[c].get("samples", {})) or int(spec.runsize("mc_samples", "full"))
+        vos = expected_max(n, two_sided=True) * sigma_vos_hand()
+        return {"value": 20.0 * math.log10(VM / (2.0 * vos)), "corner": f"{c} Monte Carlo",
+                "how": f"carrier/sideband = 2*Vos/Vm with Vos the expected worst |offset| of {n} samples, "
+                       f"sigma(Vos) = {sigma_vos_hand()*1e3:.3f} mV from the kit's delvto and the lower pair's W*L"}
+    return None
+
+
+def mc_row(view, rid):
+    """The worst of a PD row over the Monte Carlo samples alone (schematic, every corner run)."""
+    if rid == "pd_offset":
+        v = [abs(e["worst"]) for k in ("offset_mc", "vco_drive_mc") for e in view.get(k, {}).values()]
+        return max(v) if v else None
+    if rid == "mod_feedthrough":
+        return figure(view, rid)
+    return None

@@ -19,7 +19,7 @@ import numpy as np
 import kit
 import netlist
 import spec
-from measure import load_parts, mc_corner, parse
+from measure import load_parts, mc_corners, parse
 
 COND = spec.conditions()
 CELL = "iref"
@@ -212,6 +212,184 @@ def core_point(r):
             "ipd": r["ipd"], "ihi": r["ihi"]}
 
 
+# ---- Pelgrom: each Monte Carlo sigma by hand, from the kit's mismatch parameters ------------------
+# sigma(VT) of every device from the kit's *_mismatch cards and the netlist's W*L (kit.mos_sigma_vt),
+# sigma(R) of every strip from the rppd card (kit.rppd_sigma_r), and each device's gm/Id at the
+# nominal operating point of the same corner and code (the probe's run=codesop line of the nominal
+# run): nothing of it comes from the Monte Carlo it is held against.
+# Left out, each under 0.1 % of the output in quadrature (measured one device at a time at tt, code
+# 8, 400 seeds): the beta draws (factuo, 0.5 %/sqrt(W*L)), the cascode MC2 and its bias leg, the trim
+# switches and the start-up devices.
+PELGROM_TOL = 1.15     # the hand estimate's own allowance (its coefficients came within 3 % of the
+                       # simulated ones device by device, tt code 8); the sampling spread adds to it
+SLOPE_BAND = (0.8, 1.25)   # per-sample check: simulated against predicted deviation, a factor 2 outside
+
+def pelgrom_devices(path=SCH):
+    """The devices that set the outputs, by connection: the K pair (diode, K device), the pmos
+    diode on N2 and the pmos that feeds the K pair's diode, each output's pmos; keyed by the
+    probe's names (the instance name less its X, lower case)."""
+    st = structure(path)
+    insts = netlist.instances(path, CELL)
+    pmos = [i for i in insts if i["model"].endswith("pmos")]
+    pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
+    feed = next(i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i["nodes"][0] == st["diode"]["nodes"][0])
+    out = {"n1": st["diode"], "n2": st["k"], "p1": pdiode, "p2": feed}
+    for o in OUTPUTS:
+        out[o] = next(i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i["nodes"][0] == o.upper())
+    return out
+
+
+def probe_key(inst):
+    return inst["name"][1:].lower()
+
+
+def sigma_vt(inst):
+    p = inst["params"]
+    return kit.mos_sigma_vt(inst["model"], p["w"], p["l"], p.get("m", 1.0))
+
+
+def sigma_r(code, path=SCH):
+    """sigma(dR/R) of the reference resistor at a code: the strips in the path, each its own draw."""
+    st = structure(path)
+    shorted = {n for b, sw in st["switches"].items() if (code >> b) & 1 for n in sw["strips"]}
+    strips = [c["inst"] for c in st["chain"] if c["inst"]["name"] not in shorted]
+    r = [s["params"]["l"] / s["params"]["w"] for s in strips]          # equal sheets: R ~ l/w
+    s = [kit.rppd_sigma_r(x["params"]["w"], x["params"]["l"], x["params"].get("m", 1.0)) for x in strips]
+    return math.sqrt(sum((a * b) ** 2 for a, b in zip(r, s))) / sum(r)
+
+
+def pelgrom_terms(op, vr, code, path=SCH):
+    """dI/I per volt of each device's threshold draw, for the core current and each output, from
+    the nominal op (gm/Id) of that code. The beta multiplier: MN1 (diode) and MN2 (K device, source
+    on R at VS = I*R) carry the same current up to the pmos mirror's error eps; linearised,
+    g1*(dVG - dVT1) = dI/I + eps and g2*(dVG - dVT2) - gs2*VS*(dI/I + dR/R) = dI/I, so
+      dI/I = [g2*(dVT1 - dVT2) + (g2/g1)*eps - gs2*VS*dR/R] / (1 - g2/g1 + gs2*VS)
+    (weak inversion: g1 = g2 = 1/(n*UT), gs2 = 1/UT, the denominator ln(K): dI/I = dVT/(n*UT*ln K)).
+    eps = g_p2*(dVT_p1 - dVT_p2): the feed pmos against the pmos diode. An output mirrors the diode:
+    dIo/Io = dI/I + g_o*(dVT_p1 - dVT_o). Returns {quantity: {device key: coefficient [1/V]}}."""
+    d = pelgrom_devices(path)
+    g = {k: op[f"gm_{probe_key(i)}"] / abs(op[f"id_{probe_key(i)}"]) for k, i in d.items()}
+    k2 = probe_key(d["n2"])
+    gs2 = (op[f"gm_{k2}"] + op[f"gmb_{k2}"] + op[f"gds_{k2}"]) / abs(op[f"id_{k2}"])
+    den = 1.0 - g["n2"] / g["n1"] + gs2 * vr
+    sn, sp = g["n2"] / den, g["p2"] * (g["n2"] / g["n1"]) / den
+    core = {"n1": sn, "n2": -sn, "p1": sp, "p2": -sp}
+    out = {"core": core, "r_gain": gs2 * vr / den}
+    for o in OUTPUTS:
+        out[o] = dict(core, p1=sp + g[o], **{o: -g[o]})
+    return out
+
+
+def pelgrom(op, vr, code, path=SCH):
+    """sigma [%] of the core current and of each output at a code by hand (pelgrom_terms times each
+    device's kit sigma(VT), the resistor's kit sigma), with the terms (% each) for the report."""
+    d, t = pelgrom_devices(path), pelgrom_terms(op, vr, code, path)
+    sr = sigma_r(code, path) * t["r_gain"]
+    out = {}
+    for q in ("core",) + OUTPUTS:
+        terms = {probe_key(d[k]): abs(c) * sigma_vt(d[k]) * 100.0 for k, c in t[q].items()}
+        terms["rppd"] = sr * 100.0
+        out[q] = {"sigma_pct": math.sqrt(sum(v * v for v in terms.values())), "terms": terms}
+    return out
+
+
+def draw_check(samples, path=SCH):
+    """The raw threshold draws of the devices that set the outputs, over the samples: each one's
+    sample sigma against the kit's sigma(VT) (pooled, the ratio of rms z), and how many seeds
+    drew a vector of draws some other seed drew too (0: every seed its own sample)."""
+    d = pelgrom_devices(path)
+    keys = [probe_key(i) for i in d.values()]
+    z, vecs = [], []
+    for s in samples.values():
+        vecs.append(tuple(round(s["dvt"][k], 12) for k in keys))
+        z += [s["dvt"][k] / sigma_vt(i) for k, i in zip(keys, d.values())]
+    z = np.array(z)
+    per = {k: {"sigma_mv": float(np.std([s["dvt"][k] for s in samples.values()], ddof=1) * 1e3) if len(samples) > 1 else 0.0,
+               "kit_mv": sigma_vt(i) * 1e3} for k, i in zip(keys, d.values())}
+    return {"devices": per, "z_rms": float(np.sqrt(np.mean(z ** 2))), "count": int(z.size),
+            "repeated": len(vecs) - len(set(vecs))}
+
+
+def pelgrom_core(op_core, op_ref, vr, nom, code, path=SCH):
+    """sigma [%] of the core bench's total supply current by hand at a code: every branch's current
+    (the nominal core run: the reference's inner branches and outputs, the PD's tail, the VCO's
+    supply split over its pmos sources by the op's currents) times the dI/I per volt of each draw
+    that moves it (pelgrom_terms for the reference's core and outputs; the PD's tail mirror and the
+    VCO's nmos and pmos mirrors from their op gm/Id), summed per device, times the kit's sigma(VT)
+    of that device; the reference resistor through the core current. Returns sigma_pct, terms [%]
+    and coefficients [1/V of total]."""
+    import measure
+    vco, pdm = measure.block_module("vco"), measure.block_module("gilbert_pd")
+    d, t = pelgrom_devices(path), pelgrom_terms(op_ref, vr, code, path)
+
+    def keyed(q):
+        return {probe_key(d[k]): c for k, c in t[q].items()}
+
+    def g(k):
+        return op_core[f"gm_{k}"] / abs(op_core[f"id_{k}"])
+
+    sigmas = {probe_key(i): sigma_vt(i) for i in d.values()}
+    pd_n = [i for i in netlist.instances(pdm.SCH, pdm.CELL) if i["model"].endswith("nmos")]
+    pd_diode = next(i for i in pd_n if i["nodes"][0] == i["nodes"][1] == "IBIAS")
+    pd_tail = next(i for i in pd_n if i["nodes"][1] == "IBIAS" and i is not pd_diode)
+    tree = vco.bias_tree()
+    vkey = lambda i: "vco_" + probe_key(i)
+    pkey = lambda i: "pd_" + probe_key(i)
+    for i in (pd_diode, pd_tail):
+        sigmas[pkey(i)] = sigma_vt(i)
+    for i in [tree["diode"], tree["feed"], tree["pdiode"]] + tree["mirrored"]:
+        sigmas[vkey(i)] = sigma_vt(i)
+    ilo, ihi, ipd = nom["ilo"], nom["ihi"], nom["ipd"]
+    inner = -nom["i_vddr"] - ilo - ihi - ipd
+    gt = g(pkey(pd_tail))
+    branches = [(inner, keyed("core")), (ilo, keyed("ilo")), (ihi, keyed("ihi")), (ipd, keyed("ipd")),
+                (-nom["i_vddp"], {**keyed("ipd"), pkey(pd_diode): gt, pkey(pd_tail): -gt})]
+    # the VCO's supply: MN1's leg (the pmos diode MP0) and each pmos source MP0 mirrors, in the op's split
+    legs = [tree["feed"]] + tree["mirrored"]
+    cur = {vkey(i): abs(op_core[f"id_{vkey(i)}"]) for i in legs}
+    gn = g(vkey(tree["feed"]))
+    common = {**keyed("ihi"), vkey(tree["diode"]): gn, vkey(tree["feed"]): -gn}
+    for i in legs:
+        c = dict(common)
+        if i is not tree["feed"]:
+            c[vkey(tree["pdiode"])] = c.get(vkey(tree["pdiode"]), 0.0) + g(vkey(i))
+            c[vkey(i)] = -g(vkey(i))
+        branches.append((-nom["i_vddv"] * cur[vkey(i)] / sum(cur.values()), c))
+    total = sum(a for a, _ in branches)
+    coef = {}
+    for a, c in branches:
+        for k, v in c.items():
+            coef[k] = coef.get(k, 0.0) + a * v / total
+    terms = {k: abs(v) * sigmas[k] * 100.0 for k, v in coef.items()}
+    terms["rppd"] = sigma_r(code, path) * t["r_gain"] * 100.0          # through the core current: every branch
+    return {"sigma_pct": math.sqrt(sum(v * v for v in terms.values())), "terms": terms, "coef": coef, "total": total}
+
+
+def sigma_ratio_band(n, tol=None):
+    """The band the ratio simulated/hand sigma must fall in with n samples: the 0.1 % and 99.9 %
+    points of a sample sigma's spread, sqrt(chi2(n-1)/(n-1)) (Wilson-Hilferty), widened by the
+    hand estimate's own tolerance PELGROM_TOL either way. 40 samples: about [0.58, 1.56] (a
+    factor 2 either way falls outside); 8 samples: about [0.23, 2.2] (it does not: CI holds the
+    hand coefficients sample by sample instead, sample_slope)."""
+    from statistics import NormalDist
+    tol = PELGROM_TOL if tol is None else tol
+    k, z = n - 1, NormalDist().inv_cdf(0.999)
+    q = [math.sqrt(max(0.0, 1.0 - 2.0 / (9 * k) + s * z * math.sqrt(2.0 / (9 * k))) ** 3) for s in (-1, 1)]
+    return q[0] / tol, q[1] * tol
+
+
+def sample_slope(sim, pred):
+    """Least-squares slope of the simulated deviations of the samples against those predicted from
+    each sample's own printed draws and the hand coefficients (an intercept takes the kit's mean
+    shifts), and the rms residual against the simulated spread: slope 1 holds the coefficients."""
+    sim, pred = np.asarray(sim, float), np.asarray(pred, float)
+    if len(sim) < 3 or np.std(pred) == 0:
+        return {"slope": None, "residual": None, "n": len(sim)}
+    b, a = np.polyfit(pred, sim, 1)
+    res = sim - (a + b * pred)
+    return {"slope": float(b), "residual": float(np.std(res) / np.std(sim)), "n": len(sim)}
+
+
 def measure_view(run_dir, view):
     """Every figure a view's runs support; absent benches are simply not in the result."""
     out = {"corners": {}}
@@ -265,37 +443,117 @@ def measure_view(run_dir, view):
             v = np.array([x[k] for x in fs.values()])
             spread[k] = {"min": float(v.min()), "max": float(v.max()), "spread_pct": float((v.max() - v.min()) / v.mean() * 100.0)}
         out["pd_fs_spread"] = spread
-    corner = mc_corner(run_dir, view, "iref_codes", "mc")
-    if corner:
-        pts = [code_point(r) for r in load_parts(run_dir, view, "iref_codes", corner, "mc") if r.get("run") == "codes"]
-        by_seed = {}
-        for p in pts:
-            by_seed.setdefault(p["seed"], []).append(p)
-        samples = {s: codes_summary(v, None) for s, v in by_seed.items()}
-        sig = {}
-        for code in codes():
-            v = np.array([p["ihi"] for p in pts if p["code"] == code])
-            sig[code] = float(v.std(ddof=1) / v.mean() * 100.0) if len(v) > 1 else 0.0
-        out["codes_mc"] = {"corner": corner, "n": len(samples), "sigma_pct": sig,
-                           "step_min": min(s["step_min"] for s in samples.values()),
-                           "step_max": max(s["step_max"] for s in samples.values()),
-                           "own_max": max(s["own_max"] for s in samples.values())}
-    corner = mc_corner(run_dir, view, "core_current", "mc")
-    if corner:
-        pts = [core_point(r) for r in load_parts(run_dir, view, "core_current", corner, "mc") if r.get("run") == "core"]
-        worst = max(pts, key=lambda p: p["total"])
-        out["core_mc"] = {"corner": corner, "n": len({p["seed"] for p in pts}), "worst": worst,
-                          "mean_top": float(np.mean([p["total"] for p in pts if p["code"] == worst["code"]]))}
+    # the Monte Carlo at each of its corners (selector mcs: tt and the two extremes in the full form)
+    for corner in mc_corners(run_dir, view, "iref_codes", "mc"):
+        out.setdefault("codes_mc", {})[corner] = codes_mc(run_dir, view, corner)
+    for corner in mc_corners(run_dir, view, "core_current", "mc"):
+        out.setdefault("core_mc", {})[corner] = core_mc(run_dir, view, corner)
     return out
 
+
+def nominal(run_dir, view, bench, corner):
+    """The records of a nominal run (tag nom) at a corner, or [] where it did not run."""
+    path = os.path.join(run_dir, view, f"{bench}.{corner}.nom", "results.txt")
+    return parse(path) if os.path.exists(path) else []
+
+
+def ops(recs, run="codesop"):
+    return {(int(r["seed"]), int(r["code"])): r for r in recs if r.get("run") == run}
+
+
+def codes_mc(run_dir, view, corner):
+    """The codes over one corner's Monte Carlo: per sample the summary of codes_summary (monotonic:
+    its smallest step > 0), the outputs at the codes 0, 8, 15 and the raw draws; per output and code
+    the sigma over the samples; beside it the Pelgrom sigma from the nominal run's op at the same
+    corner (schematic names: the schematic and its fault views), the draws against the kit's sigma
+    and, sample by sample, IHI's deviation at the untrimmed code against the one its own draws give."""
+    recs = load_parts(run_dir, view, "iref_codes", corner, "mc")
+    pts = [code_point(r) for r in recs if r.get("run") == "codes"]
+    op = ops(recs)
+    by_seed = {}
+    for p in pts:
+        by_seed.setdefault(p["seed"], []).append(p)
+    c8 = code_nom()
+    samples = {}
+    for s, v in sorted(by_seed.items()):
+        sm = codes_summary(v, None)
+        at = {p["code"]: p for p in v}
+        samples[s] = {"step_min": sm["step_min"], "step_max": sm["step_max"], "own_max": sm["own_max"],
+                      "monotonic": sm["step_min"] > 0,
+                      **{f"{o}{c}": at[c][o] for o in OUTPUTS for c in (0, c8, max(codes())) if c in at}}
+        if (s, c8) in op:
+            samples[s]["dvt"] = {k[4:]: op[(s, c8)][k] for k in op[(s, c8)] if k.startswith("dvt_")}
+    sig = {o: {c: float(np.std(v, ddof=1) / np.mean(v) * 100.0) if len(v) > 1 else 0.0
+               for c in codes() for v in [[p[o] for p in pts if p["code"] == c]]} for o in OUTPUTS}
+    out = {"n": len(samples), "seeds": sorted(samples), "sigma_pct": sig, "samples": samples,
+           "monotonic": sum(1 for x in samples.values() if x["monotonic"]),
+           "step_min": min(x["step_min"] for x in samples.values()),
+           "step_max": max(x["step_max"] for x in samples.values()),
+           "own_max": max(x["own_max"] for x in samples.values()),
+           "band": sigma_ratio_band(len(samples))}
+    nom = nominal(run_dir, view, "iref_codes", corner)
+    nop, ncodes = ops(nom), {int(r["code"]): r for r in nom if r.get("run") == "codes"}
+    if view != "pex" and nop:
+        out["pelgrom"] = {c: pelgrom(nop[(0, c)], ncodes[c]["vr"], c) for c in (0, c8, max(codes())) if (0, c) in nop}
+        out["ratio"] = {o: {c: sig[o][c] / out["pelgrom"][c][o]["sigma_pct"] for c in out["pelgrom"]} for o in OUTPUTS}
+        if all("dvt" in x for x in samples.values()):
+            out["draws"] = draw_check(samples)
+            coef = {probe_key(pelgrom_devices()[k]): v for k, v in pelgrom_terms(nop[(0, c8)], ncodes[c8]["vr"], c8)["ihi"].items()}
+            out["per_sample"] = sample_slope([x[f"ihi{c8}"] / ncodes[c8]["ihi"] - 1.0 for x in samples.values()],
+                                             [sum(v * x["dvt"][k] for k, v in coef.items()) for x in samples.values()])
+    return out
+
+
+def core_mc(run_dir, view, corner):
+    """The core current over one corner's Monte Carlo: per sample the total at each code, the worst
+    sample, the mean and sigma at the code of the worst; the Pelgrom sigma of the total from the
+    nominal runs' ops (core bench and codes bench at that corner and code) and, sample by sample,
+    the total's deviation against the one predicted from the sample's measured reference currents
+    and the printed draws of the PD's tail mirror and the VCO's mirrors."""
+    recs = load_parts(run_dir, view, "core_current", corner, "mc")
+    pts = [core_point(r) for r in recs if r.get("run") == "core"]
+    worst = max(pts, key=lambda p: p["total"])
+    top = [p for p in pts if p["code"] == worst["code"]]
+    tot = np.array([p["total"] for p in top])
+    out = {"n": len({p["seed"] for p in pts}), "worst": worst, "mean_top": float(tot.mean()),
+           "sigma_top_pct": float(tot.std(ddof=1) / tot.mean() * 100.0) if len(tot) > 1 else 0.0,
+           "totals": {str(p["seed"]): p["total"] for p in top}, "band": sigma_ratio_band(len(top))}
+    code = worst["code"]
+    nom_core = {(int(r["code"])): r for r in nominal(run_dir, view, "core_current", corner) if r.get("run") == "core"}
+    nop_core = ops(nominal(run_dir, view, "core_current", corner), "coreop")
+    nref = nominal(run_dir, view, "iref_codes", corner)
+    nop_ref, ncodes = ops(nref), {int(r["code"]): r for r in nref if r.get("run") == "codes"}
+    if view != "pex" and code in nom_core and (0, code) in nop_core and (0, code) in nop_ref:
+        pel = pelgrom_core(nop_core[(0, code)], nop_ref[(0, code)], ncodes[code]["vr"], nom_core[code], code)
+        out["pelgrom"] = {k: v for k, v in pel.items() if k != "coef"}
+        out["ratio"] = out["sigma_top_pct"] / pel["sigma_pct"]
+        # sample by sample: the reference's supply as measured, IPD and IHI as measured, carried
+        # through the PD's tail and the VCO at their nominal ratios, plus the tail's and the VCO
+        # mirrors' own draws times their coefficients
+        n0 = core_point(nom_core[code])
+        sop = ops(recs, "coreop")
+        own = {k for k in pel["coef"] if k.startswith(("pd_", "vco_"))}
+        sim, pred = [], []
+        for p in top:
+            o = sop.get((p["seed"], code))
+            if o is None:
+                break
+            d = (p["iref"] + p["ipd"] + p["ihi"]) - (n0["iref"] + n0["ipd"] + n0["ihi"])   # the reference's supply
+            d += (n0["pd"] - n0["ipd"]) * (p["ipd"] / n0["ipd"] - 1.0)       # the PD's tail follows IPD
+            d += (n0["vco"] - n0["ihi"]) * (p["ihi"] / n0["ihi"] - 1.0)      # the VCO's supply follows IHI
+            d += pel["total"] * sum(pel["coef"][k] * o[f"dvt_{k}"] for k in own)
+            sim.append(p["total"] / n0["total"] - 1.0)
+            pred.append(d / n0["total"])
+        else:
+            out["per_sample"] = sample_slope(sim, pred)
+    return out
 
 def figure(view, name):
     """Worst measured value of an iref row or gate (spec/spec.csv, spec/limits.csv) in one view."""
     cs = view.get("corners", {})
     if name == "core_current":
         v = [p["total"] for e in cs.values() for p in e.get("core", {}).values()]
-        if view.get("core_mc"):
-            v.append(view["core_mc"]["worst"]["total"])
+        v += [m["worst"]["total"] for m in view.get("core_mc", {}).values()]
         return max(v) * 1e6 if v else None
     if name == "ref_line_sensitivity":
         v = [abs(x) for e in cs.values() for x in e.get("line", {}).values()]
@@ -308,8 +566,7 @@ def figure(view, name):
            "iref_hand_ratio_max": ("ratio_max", max), "iref_law_error": ("law_err_max", max)}.get(name)
     if key:
         v = [e["codes"][key[0]] for e in cs.values() if key[0] in e.get("codes", {})]
-        if view.get("codes_mc") and key[0] in view["codes_mc"]:
-            v.append(view["codes_mc"][key[0]])
+        v += [m[key[0]] for m in view.get("codes_mc", {}).values() if key[0] in m]
         return key[1](v) if v else None
     return None
 
@@ -378,6 +635,87 @@ def _t(x):
     return "never" if x is None or math.isinf(x) else f"{x*1e6:.2f} us"
 
 
+def codes_mc_report(sch):
+    """The codes' Monte Carlo at each corner (markdown lines): monotonic per sample, steps, own
+    current, sigma of each output at codes 0, 8, 15 with the Pelgrom sigma beside it, the terms,
+    the draws against the kit and the per-sample check."""
+    mcs = sch.get("codes_mc") or {}
+    if not mcs:
+        return []
+    c8, top = code_nom(), max(codes())
+    some = next(iter(mcs.values()))
+    L = ["", "### Monte Carlo of the codes (tt and the two extremes in the full form, tt in CI)", "",
+         f"{some['n']} samples per corner (setseed {some['seeds'][0]}..{some['seeds'][-1]}, each corner with its own "
+         "cornerMOShv/cornerRES/cornerCAP *_mismatch sections, the same seeds). Pelgrom: the hand sigma of each output "
+         "from the kit's mismatch cards (delvto_mm/sqrt(W*L) of the K pair, the pmos mirror and the output device; "
+         "rppd's smm_ terms of the strips in the path), the netlist's W and L, and gm/Id at the nominal run's op of "
+         "the same corner and code (block_iref.pelgrom). The ratio sim/Pelgrom must lie in the band of a sample "
+         "sigma's 0.1..99.9 % spread with that many samples, widened by the hand estimate's own "
+         f"{(PELGROM_TOL - 1) * 100:.0f} %.", "",
+         "| corner | samples | monotonic samples | step min..max [%] | own current max [nA] |", "|---|---|---|---|---|"]
+    for c, m in mcs.items():
+        L.append(f"| {c} | {m['n']} | {m['monotonic']} of {m['n']} | {m['step_min']:.2f}..{m['step_max']:.2f} | "
+                 f"{m['own_max']*1e9:.0f} |")
+    L += ["", f"| corner | output | sigma sim at code 0 / {c8} / {top} [%] | Pelgrom [%] | sim/Pelgrom at {c8} | band |",
+          "|---|---|---|---|---|---|"]
+    for c, m in mcs.items():
+        for o in OUTPUTS:
+            s = m["sigma_pct"][o]
+            sg = lambda k: s.get(k, s.get(str(k)))
+            pel = m.get("pelgrom") or {}
+            pp = lambda k: (pel.get(k) or pel.get(str(k)) or {}).get(o, {}).get("sigma_pct")
+            r = (m.get("ratio") or {}).get(o, {})
+            rr = r.get(c8, r.get(str(c8)))
+            L.append(f"| {c} | {o.upper()} | {sg(0):.2f} / {sg(c8):.2f} / {sg(top):.2f} | "
+                     + " / ".join(_f(pp(k), 1, "{:.2f}") for k in (0, c8, top)) + f" | {_f(rr, 1, '{:.2f}')} | "
+                     f"{m['band'][0]:.2f}..{m['band'][1]:.2f} |")
+    L += ["", f"Pelgrom terms of IHI at code {c8} [% of IHI] (each device's kit sigma(VT) times its dI/I per volt):", ""]
+    keys = None
+    for c, m in mcs.items():
+        pel = m.get("pelgrom") or {}
+        t = (pel.get(c8) or pel.get(str(c8)) or {}).get("ihi")
+        if not t:
+            continue
+        if keys is None:
+            keys = list(t["terms"])
+            L += ["| corner | " + " | ".join(k.upper() for k in keys) + " | total |", "|---|" + "---|" * (len(keys) + 1)]
+        L.append(f"| {c} | " + " | ".join(f"{t['terms'][k]:.3f}" for k in keys) + f" | {t['sigma_pct']:.3f} |")
+    for c, m in mcs.items():
+        d, ps = m.get("draws"), m.get("per_sample")
+        if d and ps and ps.get("slope") is not None:
+            L.append(f"\n{c}: raw threshold draws of the {len(d['devices'])} devices over {m['n']} seeds: rms of "
+                     f"draw/kit sigma {d['z_rms']:.3f} ({d['count']} draws), seeds that repeat another's draws: "
+                     f"{d['repeated']}; IHI at code {c8} sample by sample against the deviation its own draws give: "
+                     f"slope {ps['slope']:.3f} (band {SLOPE_BAND[0]:g}..{SLOPE_BAND[1]:g}), residual "
+                     f"{ps['residual']*100:.1f} % of the spread.")
+    return L
+
+
+def core_mc_report(sch):
+    """The core current's Monte Carlo at each corner (markdown lines)."""
+    cms = sch.get("core_mc") or {}
+    if not cms:
+        return []
+    L = ["", "Monte Carlo of the core current (tt and the two extremes in the full form, tt in CI; the worst sample is the row's figure). "
+         "Pelgrom: every branch of the total (the reference's own branches and outputs, the PD's tail from IPD, "
+         "the VCO's supply from IHI) with the dI/I per volt of each draw that moves it (block_iref.pelgrom_core: "
+         "gm/Id from the nominal runs' op at that corner and code), times the kit's sigma(VT); per sample, the "
+         "total's deviation against the one predicted from the sample's measured reference currents and the "
+         "printed draws of the PD's tail mirror and the VCO's mirrors.", "",
+         "| corner | samples | worst total [uA] (seed, code) | mean [uA] | sigma [%] | Pelgrom [%] (largest terms) | "
+         "sim/Pelgrom (band) | per-sample slope |", "|---|---|---|---|---|---|---|---|"]
+    for c, m in cms.items():
+        w, pel = m["worst"], m.get("pelgrom") or {}
+        big = sorted((pel.get("terms") or {}).items(), key=lambda x: -x[1])[:3]
+        ps = m.get("per_sample") or {}
+        L.append(f"| {c} | {m['n']} | {w['total']*1e6:.3f} ({w['seed']}, {w['code']}) | {m['mean_top']*1e6:.3f} | "
+                 f"{m['sigma_top_pct']:.2f} | {_f(pel.get('sigma_pct'), 1, '{:.2f}')} ("
+                 + ", ".join(f"{k} {v:.2f}" for k, v in big) + f") | {_f(m.get('ratio'), 1, '{:.2f}')} "
+                 f"({m['band'][0]:.2f}..{m['band'][1]:.2f}) | {_f(ps.get('slope'), 1, '{:.3f}')} |")
+    L.append("\nGoal 2 uA, brief 8 uA.")
+    return L
+
+
 def report(bm, run_dir, out_dir, mode):
     """iref's own report sections (markdown lines), its plots and the core current budget."""
     plot_codes(bm, os.path.join(out_dir, "iref_codes.png"))
@@ -431,12 +769,7 @@ def report(bm, run_dir, out_dir, mode):
                 continue
             L.append(f"| {c} | " + "; ".join(f"{a['code']}: {a['ihi']*1e9:.2f}/{b['ihi']*1e9:.2f} ({(b['ihi']/a['ihi']-1)*100:+.2f})"
                                              for a, b in zip(s0["points"], e["codes"]["points"])) + " |")
-    mc = sch.get("codes_mc")
-    if mc:
-        L += ["", f"Monte Carlo at {mc['corner']} ({mc['n']} samples): sigma of IHI per code "
-              + ", ".join(f"{k}: {v:.2f} %" for k, v in sorted(mc["sigma_pct"].items(), key=lambda x: int(x[0])))
-              + f"; over the samples step min {mc['step_min']:.2f} %, max {mc['step_max']:.2f} %, own current max "
-              f"{mc['own_max']*1e9:.0f} nA."]
+    L += codes_mc_report(sch)
     L += ["", "## Start-up", "",
           f"VDD ramps from 0 to 3.3 V in {COND['iref_t_ramp_fast']*1e6:g} us and {COND['iref_t_ramp_slow']*1e6:g} us "
           "(uic: every node at 0), trim bits following VDD (code 15) or held low (code 0). Settled: ILO stays within "
@@ -508,11 +841,52 @@ def report(bm, run_dir, out_dir, mode):
             for code, p in sorted(e.get("core", {}).items(), key=lambda x: -int(x[0])):
                 L.append(f"| {name} | {c} | {code} | {p['iref']*1e6:.3f} | {p['pd']*1e6:.3f} | {p['vco']*1e6:.3f} "
                          f"({p['f_vco']*1e-3:.0f}) | {p['total']*1e6:.3f} |")
-    cm = sch.get("core_mc")
-    if cm:
-        w = cm["worst"]
-        L += ["", f"Monte Carlo at {cm['corner']} ({cm['n']} samples): worst total {w['total']*1e6:.3f} uA (seed "
-              f"{w['seed']}, code {w['code']}: reference {w['iref']*1e6:.3f}, PD {w['pd']*1e6:.3f}, VCO "
-              f"{w['vco']*1e6:.3f} uA); mean at that code {cm['mean_top']*1e6:.3f} uA. Goal 2 uA, brief 8 uA."]
+    L += core_mc_report(sch)
     L.append("")
     return L
+
+
+# ---- Milestone 1's table from hand analysis (flow/confirm.py, reports/spec.md) -----------------
+
+def hand_core(code, corner):
+    """The core's supply by hand at a code and corner (benches/core_current.spice: ILO into a
+    bench sink, IPD into the PD's IBIAS, IHI into the VCO's ICTL): the reference's own branches
+    (inner x I) and its three outputs, the PD's tail (IPD times its tail mirror, the PD's own hand
+    full scale) and the VCO's supply less the ICTL current it takes from the reference
+    (block_vco.hand_supply). I = UT*ln(K)/R(code) at the corner's resistor section and temperature."""
+    import measure
+    pd, vco = measure.block_module("gilbert_pd"), measure.block_module("vco")
+    cn = spec.corner(corner)
+    i = hand_current(code, cn["res"], float(cn["temp"]))
+    m = mirror()
+    ilo, ihi, ipd = (m[o] * i for o in OUTPUTS)
+    tail = ipd * pd.hand_full_scale(cn["res"], temp=float(cn["temp"]))["i_tail"] / COND["pd_ibias"]
+    return {"total": i * m["inner"] + ilo + ihi + ipd + tail + vco.hand_supply(ihi) - ihi,
+            "iref": i * m["inner"] + ilo + ihi, "pd": ipd + tail, "vco": vco.hand_supply(ihi)}
+
+
+def hand_row(meas, rid):
+    """The hand prediction of core_current at the corner and code where the schematic's core
+    bench is worst (every corner run, -40 and 125 C included: the row holds at all of them)."""
+    if rid != "core_current":
+        return None
+    cs = (meas.get(CELL) or {}).get("sch", {}).get("corners", {})
+    pts = [(p["total"], c, int(code)) for c, e in cs.items() for code, p in e.get("core", {}).items()]
+    if not pts:
+        return None
+    _, c, code = max(pts)
+    h = hand_core(code, c)
+    return {"value": h["total"] * 1e6, "corner": f"{c} code {code}",
+            "how": "the reference's branches and outputs from UT*ln(K)/R(code) and its mirror ratios, the PD's "
+                   "tail from IPD and its tail mirror, the VCO's hand supply at IHI (less IHI itself)"}
+
+
+def mc_row(view, rid):
+    """core_current's worst over the Monte Carlo samples alone (every corner run), or None."""
+    if rid != "core_current":
+        return None
+    mc = view.get("core_mc")
+    if not mc:
+        return None
+    es = [mc] if "worst" in mc else [x for x in mc.values() if isinstance(x, dict) and "worst" in x]
+    return max(x["worst"]["total"] for x in es) * 1e6 if es else None

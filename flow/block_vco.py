@@ -21,7 +21,7 @@ import block_iref
 import kit
 import netlist
 import spec
-from measure import load_parts, mc_corner, parse
+from measure import load_parts, mc_corners, parse
 
 COND = spec.conditions()
 CELL = "vco"
@@ -134,6 +134,8 @@ def bench_args(bench, corner, dut, needs):
         if needs:
             args.append("VCO_TRIM_CODES=" + ",".join(str(c) for c in trim_codes(parse(needs))))
         return args
+    if bench == "vco_jitter":
+        return jitter_args(dut, needs, os.environ.get("MODE", "ci"))
     return []
 
 
@@ -289,6 +291,122 @@ def tuning_trim(recs, seed):
             "supply_hi": p["hi"]["supply"]}
 
 
+# ---- Pelgrom: the chain's Monte Carlo sigma of f by hand, from the kit's mismatch parameters -----
+# f = I1/(4*C*dV) at the range's low end: I1 = I_lo (the reference's ILO: block_iref.pelgrom) through
+# the control mirror MN0 -> MN1 -> MP0 -> MI1/MI2; dV the clamps'. Every sigma(VT) from the kit's
+# cards and the netlist's W*L (kit.mos_sigma_vt), sigma(C) from the cmim card (kit.cmim_sigma_c),
+# gm/Id from the nominal chain run's op (benches/vco_chain_op_sch.ctl), dV from the clamp's law.
+# Left out: the switches' and followers' thresholds (each enters one switching level with + and
+# the other with -, the period takes their sum: they move the duty cycle, not f, to first order),
+# the pull-downs (0.1 % of f per % of Ip) and every beta draw (factuo).
+
+def vco_key(inst):
+    return inst["name"][1:].lower()
+
+
+def clamps(path=SCH):
+    """Both clamps: diode-connected nmos (gate on drain, not ICTL) with the source on VSS."""
+    return [i for i in netlist.instances(path, CELL) if i["model"].endswith("nmos")
+            and i["nodes"][0] == i["nodes"][1] != "ICTL" and i["nodes"][2] == "VSS"]
+
+
+def pelgrom_f_terms(op, law, cap_section, i_ctl, path=SCH):
+    """d(ln f) per volt of each VCO device's threshold draw at one range end, and kf = d(ln f)/d(ln I_ctl).
+    I1 = I_ctl*(MN1/MN0)*(MI/MP0): the feed MN1 against the diode MN0 (g = MN1's gm/Id), the
+    charging sources against MP0 (each source carries one half period: half weight each); f moves
+    with I1 as kf = 1 - n*UT/dV (dV = n*UT*ln(I_clamp/I0) grows with I). The period traverses the
+    capacitor's swing Vc1 + Vc2, each clamp's level moving with its own threshold: -1/(2*dV) each."""
+    t = bias_tree(path)
+    h = hand_f(i_ctl, cap_section, law, path)
+    kf = 1.0 - law["n"] * law["ut"] / h["dv"]
+
+    def g(i):
+        return op[f"gm_{vco_key(i)}"] / abs(op[f"id_{vco_key(i)}"])
+
+    src = [i for i in t["mirrored"] if i["nodes"][0] in t["cap"]["nodes"][:2]]
+    coef = {vco_key(t["diode"]): kf * g(t["feed"]), vco_key(t["feed"]): -kf * g(t["feed"]),
+            vco_key(t["pdiode"]): kf * float(np.mean([g(i) for i in src]))}
+    for i in src:
+        coef[vco_key(i)] = -kf * g(i) / len(src)
+    for c in clamps(path):
+        coef[vco_key(c)] = -1.0 / (2.0 * h["dv"])
+    return {"coef": coef, "kf": kf, "dv": h["dv"]}
+
+
+def pelgrom_f(op, law, cap_section, i_ctl, ilo_sigma_pct, path=SCH):
+    """sigma [%] of f at the low end by hand: the reference's ILO sigma (times kf) and each VCO
+    device's term, with the timing capacitor's own draw."""
+    t = pelgrom_f_terms(op, law, cap_section, i_ctl, path)
+    insts = {vco_key(i): i for i in netlist.instances(path, CELL)}
+    terms = {k: abs(c) * block_iref.sigma_vt(insts[k]) * 100.0 for k, c in t["coef"].items()}
+    cap = bias_tree(path)["cap"]["params"]
+    terms["cap"] = kit.cmim_sigma_c(cap["w"], cap["l"]) * 100.0
+    terms["ilo"] = t["kf"] * ilo_sigma_pct
+    return {"sigma_pct": math.sqrt(sum(v * v for v in terms.values())), "terms": terms, "kf": t["kf"], "dv": t["dv"]}
+
+
+def chain_ops(recs):
+    return {(int(r["seed"]), int(r["end"])): r for r in recs if r.get("run") == "chainop"}
+
+
+def tuning_mc_corner(run_dir, view, corner, law):
+    """The chain over one corner's Monte Carlo: each sample's first pass, its trim and the second
+    pass; how many samples the trim brought into range, the worst margin at each end, the codes the
+    trim used; the sigma of f at the low end at the untrimmed code with its Pelgrom estimate (the
+    nominal chain run's op and the reference's codes run at this corner) and, sample by sample, f's
+    deviation against the one its measured I_lo and its VCO draws give."""
+    first = load_parts(run_dir, view, "vco_tuning", corner, "untrimmedmc")
+    second = load_parts(run_dir, view, "vco_tuning", corner, "trimmc")
+    samples = {s: {**tuning_untrimmed(first, s), **{"trimmed": tuning_trim(second, s)}} for s in seeds_in_order(second)}
+    lo = {s: x["trimmed"]["f_lo"] for s, x in samples.items()}
+    hi = {s: x["trimmed"]["f_hi"] for s, x in samples.items()}
+    f8 = np.array([x["f_lo"] for x in samples.values()])
+    hist = {}
+    for x in samples.values():
+        hist[str(x["trimmed"]["code"])] = hist.get(str(x["trimmed"]["code"]), 0) + 1
+    out = {"n": len(samples), "seeds": sorted(samples), "samples": samples,
+           "in_range": sum(1 for s in samples if lo[s] <= F_LOW and hi[s] >= F_HIGH),
+           "f_lo_worst": max(lo.values()), "f_hi_worst": min(hi.values()),
+           "margin_lo_khz": (F_LOW - max(lo.values())) * 1e-3, "margin_lo_pct": (F_LOW / max(lo.values()) - 1.0) * 100.0,
+           "margin_hi_khz": (min(hi.values()) - F_HIGH) * 1e-3, "margin_hi_pct": (min(hi.values()) / F_HIGH - 1.0) * 100.0,
+           "codes": dict(sorted(hist.items(), key=lambda x: int(x[0]))),
+           "f_lo8_sigma_pct": float(f8.std(ddof=1) / f8.mean() * 100.0) if len(f8) > 1 else 0.0,
+           "band": block_iref.sigma_ratio_band(len(samples))}
+    npath = os.path.join(run_dir, view, f"vco_tuning.{corner}.untrimmed", "results.txt")
+    rpath = os.path.join(run_dir, view, f"iref_codes.{corner}.nom", "results.txt")
+    if view == "pex" or law is None or not (os.path.exists(npath) and os.path.exists(rpath)):
+        return out
+    nrecs, rrecs = parse(npath), parse(rpath)
+    nop, c8 = chain_ops(nrecs), block_iref.code_nom()
+    rop = block_iref.ops(rrecs)
+    rcodes = {int(r["code"]): r for r in rrecs if r.get("run") == "codes"}
+    if (0, 1) not in nop or (0, c8) not in rop:
+        return out
+    n0 = tuning_untrimmed(nrecs, 0)
+    ilo = block_iref.pelgrom(rop[(0, c8)], rcodes[c8]["vr"], c8)["ilo"]["sigma_pct"]
+    cn = spec.corner(corner)
+    pel = pelgrom_f(nop[(0, 1)], law, cn["cap"], n0["i_lo"], ilo)
+    out["pelgrom"], out["ratio"] = pel, out["f_lo8_sigma_pct"] / pel["sigma_pct"]
+    ops = chain_ops(first)
+    coef = pelgrom_f_terms(nop[(0, 1)], law, cn["cap"], n0["i_lo"])["coef"]
+    if all((s, 1) in ops for s in samples):
+        out["per_sample"] = block_iref.sample_slope(
+            [x["f_lo"] / n0["f_lo"] - 1.0 for x in samples.values()],
+            [pel["kf"] * (x["i_lo"] / n0["i_lo"] - 1.0) + sum(c * ops[(s, 1)][f"dvt_{k}"] for k, c in coef.items())
+             for s, x in samples.items()])
+        # the VCO's own part: f less kf times the sample's measured I_lo, against the VCO's terms alone
+        own = np.array([math.log(x["f_lo"]) - pel["kf"] * math.log(x["i_lo"]) for x in samples.values()])
+        out["vco_only"] = {"sigma_pct": float(own.std(ddof=1) * 100.0),
+                           "pelgrom_pct": math.sqrt(sum(v * v for k, v in pel["terms"].items() if k != "ilo")),
+                           "i_lo_sigma_pct": float(np.std([x["i_lo"] for x in samples.values()], ddof=1)
+                                                   / np.mean([x["i_lo"] for x in samples.values()]) * 100.0)}
+        insts = {vco_key(i): i for i in netlist.instances(SCH, CELL)}
+        z = [ops[(s, 1)][f"dvt_{k}"] / block_iref.sigma_vt(insts[k]) for s in samples for k in coef]
+        out["draws"] = {"z_rms": float(np.sqrt(np.mean(np.square(z)))), "count": len(z),
+                        "repeated": len(samples) - len({tuple(round(ops[(s, 1)][f"dvt_{k}"], 12) for k in coef) for s in samples})}
+    return out
+
+
 def measure_view(run_dir, view):
     """Every figure a view's runs support; absent benches are simply not in the result."""
     out = {"corners": {}}
@@ -342,6 +460,11 @@ def measure_view(run_dir, view):
     for c, d, recs in each("vco_drift"):
         p = point(next(r for r in recs if r.get("run") == "drift"))
         out["corners"].setdefault(c, {})["drift"] = {"temp": float(corners[c]["temp"]), **p}
+    # period jitter: the seeded figure (tag nom) and ngspice's trnoise cross-check
+    for tag, key in (("nom", "jitter"), ("trnoise", "jitter_trnoise")):
+        for c, d, recs in each("vco_jitter", tag):
+            pts = [jitter_point(r, d) for r in recs if r.get("run") == "jitter"]
+            out["corners"].setdefault(c, {})[key] = {"points": pts}
     # hand law beside every sweep point of the schematic corners that have their clamp law
     for c, e in out["corners"].items():
         if "sweep" in e:
@@ -353,8 +476,9 @@ def measure_view(run_dir, view):
     if {-40.0, 27.0, 125.0} <= set(drift):
         out["drift"] = {"f": drift, "pct": (max(drift.values()) - min(drift.values())) / drift[27.0] * 100.0,
                         "sense": "rises" if drift[125.0] > drift[-40.0] else "falls"}
-    corner = mc_corner(run_dir, view, "vco_linearity", "mc")
-    if corner:
+    # the VCO alone over the Monte Carlo at each of its corners (selector mcs: tt and the two
+    # extremes in the full form), on the corner's own linearity grid
+    for corner in mc_corners(run_dir, view, "vco_linearity", "mc"):
         recs = load_parts(run_dir, view, "vco_linearity", corner, "mc")
         samples = {}
         for seed in sorted({int(r["seed"]) for r in recs}):
@@ -364,46 +488,37 @@ def measure_view(run_dir, view):
             samples[seed] = {**linearity(curve), "f_mid": pts[len(pts) // 2]["f"],
                              "duty": float(np.mean([p["duty"] for p in pts]))}
         fm = np.array([s["f_mid"] for s in samples.values()])
-        out["mc"] = {"corner": corner, "samples": samples, "f_mid_mean": float(fm.mean()),
-                     "f_mid_sigma_pct": float(fm.std(ddof=1) / fm.mean() * 100.0) if len(fm) > 1 else 0.0,
-                     "linearity_worst": max(s["linearity"] for s in samples.values()),
-                     "duty_worst": max(abs(s["duty"] - 0.5) for s in samples.values()) + 0.5}
-    # the chain over the Monte Carlo: the same samples in both passes (reference and VCO mismatch)
-    corner = mc_corner(run_dir, view, "vco_tuning", "trimmc")
-    if corner:
-        first = load_parts(run_dir, view, "vco_tuning", corner, "untrimmedmc")
-        second = load_parts(run_dir, view, "vco_tuning", corner, "trimmc")
-        samples = {s: {**tuning_untrimmed(first, s), **{"trimmed": tuning_trim(second, s)}}
-                   for s in seeds_in_order(second)}
-        lo = [x["trimmed"]["f_lo"] for x in samples.values()]
-        hi = [x["trimmed"]["f_hi"] for x in samples.values()]
-        f8 = np.array([x["f_lo"] for x in samples.values()])
-        out["tuning_mc"] = {"corner": corner, "samples": samples, "f_lo_worst": max(lo), "f_hi_worst": min(hi),
-                            "codes": sorted({x["trimmed"]["code"] for x in samples.values()}),
-                            "f_lo8_sigma_pct": float(f8.std(ddof=1) / f8.mean() * 100.0) if len(f8) > 1 else 0.0}
+        out.setdefault("lin_mc", {})[corner] = {
+            "corner": corner, "samples": samples, "f_mid_mean": float(fm.mean()),
+            "f_mid_sigma_pct": float(fm.std(ddof=1) / fm.mean() * 100.0) if len(fm) > 1 else 0.0,
+            "linearity_worst": max(s["linearity"] for s in samples.values()),
+            "duty_worst": max(abs(s["duty"] - 0.5) for s in samples.values()) + 0.5}
+    # the chain over the Monte Carlo at each of its corners (selector mcs: tt and the two extremes in
+    # the full form): the same samples in both passes (reference and VCO mismatch)
+    for corner in mc_corners(run_dir, view, "vco_tuning", "trimmc"):
+        out.setdefault("tuning_mc", {})[corner] = tuning_mc_corner(run_dir, view, corner, laws.get(corner))
     return out
-
 
 def figure(view, rid):
     """Worst measured value of a vco row in one view's measurements, or None."""
     cs = view.get("corners", {})
     if rid == "vco_f_low":
         v = [e["tuning"]["f_lo"] * 1e-3 for e in cs.values() if "tuning" in e]
-        if view.get("tuning_mc"):
-            v.append(view["tuning_mc"]["f_lo_worst"] * 1e-3)
+        v += [x["f_lo_worst"] * 1e-3 for x in view.get("tuning_mc", {}).values()]
         return max(v) if v else None
     if rid == "vco_f_high":
         v = [e["tuning"]["f_hi"] * 1e-3 for e in cs.values() if "tuning" in e]
-        if view.get("tuning_mc"):
-            v.append(view["tuning_mc"]["f_hi_worst"] * 1e-3)
+        v += [x["f_hi_worst"] * 1e-3 for x in view.get("tuning_mc", {}).values()]
         return min(v) if v else None
     if rid == "vco_linearity":
         v = [e["linearity"]["linearity"] for e in cs.values() if "linearity" in e]
-        if view.get("mc"):
-            v.append(view["mc"]["linearity_worst"])
+        v += [m["linearity_worst"] for m in view.get("lin_mc", {}).values()]
         return max(v) if v else None
     if rid == "vco_drift":
         return view["drift"]["pct"] if view.get("drift") else None
+    if rid == "vco_jitter":
+        # the seeded (trrandom) points only: the trnoise cross-check changes from run to run
+        return jitter_worst_ns(view)
     return None
 
 
@@ -438,6 +553,58 @@ def plot(bm, png):
 
 def _f(x, scale=1.0, fmt="{:.1f}"):
     return "-" if x is None else fmt.format(x * scale)
+
+
+def tuning_mc_report(sch):
+    """The chain's Monte Carlo at each corner (markdown lines): trimmed into range, worst margins,
+    codes used, the sigma of f at the low end with its Pelgrom estimate, and every seed."""
+    tms = sch.get("tuning_mc") or {}
+    if not tms:
+        return []
+    some = next(iter(tms.values()))
+    seeds = sorted(int(k) for k in some["samples"])
+    c8 = block_iref.code_nom()
+    L = ["", "### The chain over the Monte Carlo (tt and the two extremes in the full form, tt in CI)", "",
+         f"{len(seeds)} samples per corner (setseed {seeds[0]}..{seeds[-1]}, reference and VCO mismatch together, each "
+         "corner with its own *_mismatch sections), each trimmed by the procedure from its own first pass. Margins: "
+         f"{F_LOW*1e-3:g} kHz less the worst f_lo, the worst f_hi less {F_HIGH*1e-3:g} kHz (and in %: F_LOW/f_lo - 1, "
+         f"f_hi/F_HIGH - 1). Pelgrom: sigma of f at the low end at code {c8} by hand (block_vco.pelgrom_f: the "
+         "reference's ILO sigma, the control mirror MN0/MN1, MP0 and the charging sources with gm/Id from the "
+         "nominal chain run's op, the clamps' thresholds over 2*dV, the timing capacitor's draw); per sample, f's "
+         "deviation against the one its measured I_lo and printed VCO draws give.", "",
+         "| corner | samples | trimmed into range | worst f_lo [kHz] (margin kHz, %) | worst f_hi [kHz] (margin kHz, %) "
+         f"| codes used (samples) | sigma f_lo at code {c8} [%] | Pelgrom [%] | sim/Pelgrom (band) | per-sample slope |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for c, m in tms.items():
+        ps = m.get("per_sample") or {}
+        L.append(f"| {c} | {m['n']} | {'yes' if m['in_range'] == m['n'] else 'no'} ({m['in_range']} of {m['n']}) | "
+                 f"{m['f_lo_worst']*1e-3:.2f} ({m['margin_lo_khz']:.2f}, {m['margin_lo_pct']:.1f} %) | "
+                 f"{m['f_hi_worst']*1e-3:.2f} ({m['margin_hi_khz']:.2f}, {m['margin_hi_pct']:.1f} %) | "
+                 + ", ".join(f"{k}: {v}" for k, v in m["codes"].items()) + f" | {m['f_lo8_sigma_pct']:.2f} | "
+                 f"{_f((m.get('pelgrom') or {}).get('sigma_pct'), 1, '{:.2f}')} | {_f(m.get('ratio'), 1, '{:.2f}')} "
+                 f"({m['band'][0]:.2f}..{m['band'][1]:.2f}) | {_f(ps.get('slope'), 1, '{:.3f}')} |")
+    for c, m in tms.items():
+        p = m.get("pelgrom")
+        if p:
+            L.append(f"\n{c}: Pelgrom terms of f_lo [%]: " + ", ".join(f"{k.upper()} {v:.2f}" for k, v in
+                                                                      sorted(p["terms"].items(), key=lambda x: -x[1]))
+                     + f" (kf = d ln f/d ln I = {p['kf']:.3f}, dV {p['dv']*1e3:.0f} mV)"
+                     + (f"; split: I_lo over the samples {m['vco_only']['i_lo_sigma_pct']:.2f} % (Pelgrom ILO "
+                        f"{p['terms']['ilo'] / p['kf']:.2f} %), f less kf x I_lo {m['vco_only']['sigma_pct']:.2f} % (Pelgrom, "
+                        f"the VCO's terms alone, {m['vco_only']['pelgrom_pct']:.2f} %)" if m.get("vco_only") else "")
+                     + (f"; VCO draws: rms draw/kit sigma {m['draws']['z_rms']:.3f} over {m['draws']['count']}, seeds "
+                        f"repeating another's draws {m['draws']['repeated']}" if m.get("draws") else "") + ".")
+    names = list(tms)
+    L += ["", "| seed | " + " | ".join(f"{c}: code 8 f_lo / f_hi, picked code, trimmed f_lo / f_hi [kHz]" for c in names)
+          + " |", "|---|" + "---|" * len(names)]
+    for k in seeds:
+        row = []
+        for c in names:
+            x = tms[c]["samples"].get(k) or tms[c]["samples"].get(str(k))
+            row.append("-" if x is None else f"{x['f_lo']*1e-3:.1f} / {x['f_hi']*1e-3:.1f}, {x['trimmed']['code']}, "
+                       f"{x['trimmed']['f_lo']*1e-3:.2f} / {x['trimmed']['f_hi']*1e-3:.2f}")
+        L.append(f"| {k} | " + " | ".join(row) + " |")
+    return L
 
 
 def report(bm, run_dir, out_dir, mode):
@@ -547,29 +714,18 @@ def report(bm, run_dir, out_dir, mode):
     if codes_used:
         L += ["", f"Process needs codes {min(codes_used)}..{max(codes_used)} of the reference's 0..15 on the "
               "schematic corners run."]
-    tm = sch.get("tuning_mc")
-    if tm:
-        seeds = sorted(int(k) for k in tm["samples"])
-        L += ["", f"Monte Carlo of the chain at {tm['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, "
-              f"reference and VCO mismatch together): f_lo at code 8 sigma {tm['f_lo8_sigma_pct']:.2f} %; codes "
-              f"picked {tm['codes']}; after trim worst f_lo {tm['f_lo_worst']*1e-3:.2f} kHz, worst f_hi "
-              f"{tm['f_hi_worst']*1e-3:.2f} kHz.", "",
-              "| seed | code 8 f_lo / f_hi [kHz] | picked code | f_lo [kHz] | f_hi [kHz] |", "|---|---|---|---|---|"]
-        for k in seeds:
-            x = tm["samples"][k] if k in tm["samples"] else tm["samples"][str(k)]
-            L.append(f"| {k} | {x['f_lo']*1e-3:.1f} / {x['f_hi']*1e-3:.1f} | {x['trimmed']['code']} | "
-                     f"{x['trimmed']['f_lo']*1e-3:.2f} | {x['trimmed']['f_hi']*1e-3:.2f} |")
-    mc = sch.get("mc")
-    if mc:
+    L += tuning_mc_report(sch)
+    for c, mc in sorted(sch.get("lin_mc", {}).items()):
         seeds = sorted(int(k) for k in mc["samples"])
-        L += ["", f"Monte Carlo of the VCO alone at {mc['corner']} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, "
-              f"kit *_mismatch sections): f at the grid's middle point mean {mc['f_mid_mean']*1e-3:.2f} kHz, sigma "
-              f"{mc['f_mid_sigma_pct']:.2f} %; worst linearity {mc['linearity_worst']:.2f} %; worst duty cycle "
-              f"{mc['duty_worst']*100:.2f} %.", ""]
-        L += ["| seed | linearity [%] | f mid [kHz] | duty [%] |", "|---|---|---|---|"]
-        for k in seeds:
-            x = mc["samples"][k] if k in mc["samples"] else mc["samples"][str(k)]
-            L.append(f"| {k} | {x['linearity']:.2f} | {x['f_mid']*1e-3:.2f} | {x['duty']*100:.2f} |")
+        L += ["", f"Monte Carlo of the VCO alone at {c} ({len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}, "
+              f"kit *_mismatch sections, the corner's own linearity grid): f at the grid's middle point mean "
+              f"{mc['f_mid_mean']*1e-3:.2f} kHz, sigma {mc['f_mid_sigma_pct']:.2f} %; worst linearity "
+              f"{mc['linearity_worst']:.2f} %; worst duty cycle {mc['duty_worst']*100:.2f} %.", ""]
+        if len(seeds) <= 8:
+            L += ["| seed | linearity [%] | f mid [kHz] | duty [%] |", "|---|---|---|---|"]
+            for k in seeds:
+                x = mc["samples"][k] if k in mc["samples"] else mc["samples"][str(k)]
+                L.append(f"| {k} | {x['linearity']:.2f} | {x['f_mid']*1e-3:.2f} | {x['duty']*100:.2f} |")
     L.append("")
     L += ["## Start-up, supply, drift", "",
           f"Start-up: VDD and I_ctl ramp from 0 in {COND['vco_t_ramp']*1e6:g} us, no initial condition, no kick; "
@@ -595,4 +751,225 @@ def report(bm, run_dir, out_dir, mode):
               + f"; (max - min)/f(27 C) = {dr['pct']:.2f} % (f {dr['sense']} with temperature: the clamp's dV "
               "falls with temperature, since its Vgs at fixed current has a negative tempco)."]
     L.append("")
+    L += jitter_report(sch, pex)
+    return L
+
+
+# ---- Milestone 1's table from hand analysis (flow/confirm.py, reports/spec.md) -----------------
+
+def _worst_corner(view, key, field, pick):
+    """The schematic corner of the 27 C matrix whose measured figure is the worst (pick: max or min)."""
+    cs = {c: e for c, e in view.get("corners", {}).items()
+          if key in e and spec.corner(c)["set"] == "matrix" and "clamp" in e}
+    return pick(cs, key=lambda c: cs[c][key][field]) if cs else None
+
+
+def hand_trim(corner, law):
+    """The trim procedure done on the hand law alone: f at both range ends of every code from the
+    reference's hand currents (block_iref.hand_current times its output mirror) through hand_f,
+    and the code with the largest smaller log margin to 50 and 200 kHz."""
+    cn = spec.corner(corner)
+    m = block_iref.mirror()
+    best = None
+    for code in block_iref.codes():
+        i = block_iref.hand_current(code, cn["res"], float(cn["temp"]))
+        flo, fhi = (hand_f(m[k] * i, cn["cap"], law)["f"] for k in ("ilo", "ihi"))
+        mg = min(math.log(F_LOW / flo), math.log(fhi / F_HIGH))
+        if best is None or mg > best["margin"]:
+            best = {"code": code, "f_lo": flo, "f_hi": fhi, "margin": mg}
+    return best
+
+
+def hand_row(meas, rid):
+    """The hand prediction of a VCO row at the corner where the schematic's figure is worst:
+    vco_f_low / vco_f_high: f = I1/(4*C*dV) (hand_f) at the reference's hand ILO / IHI
+    (block_iref: UT*ln(K)/R(code) times the output mirror) with the code the trim picked there;
+    vco_linearity: the straight-line deviation of the hand law itself over that corner's grid (the
+    clamp's log law makes dV grow with I). None where the corner's runs are missing."""
+    sch = (meas.get(CELL) or {}).get("sch", {})
+    if rid in ("vco_f_low", "vco_f_high"):
+        lo = rid == "vco_f_low"
+        c = _worst_corner(sch, "tuning", "f_lo" if lo else "f_hi", max if lo else min)
+        if c is None:
+            return None
+        h = hand_trim(c, sch["corners"][c]["clamp"])
+        return {"value": h["f_lo" if lo else "f_hi"] * 1e-3, "corner": c,
+                "how": "the trim done by hand: f = I1/(4*C*dV) with the clamp's law at each code's hand ILO and IHI "
+                       "(the reference's mirror x UT*ln(K)/R(code)), the code with the largest smaller margin "
+                       f"(code {h['code']} at {c}; the simulated trim picked {sch['corners'][c]['tuning']['code']})"}
+    if rid == "vco_linearity":
+        c = _worst_corner(sch, "linearity", "linearity", max)
+        if c is None:
+            return None
+        e, cn = sch["corners"][c], spec.corner(c)
+        pts = [(p["i"], hand_f(p["i"], cn["cap"], e["clamp"])["f"]) for p in e["linearity"]["points"]]
+        return {"value": linearity(pts)["linearity"], "corner": c,
+                "how": "the hand law f = I1/(4*C*dV), dV = n*UT*ln(I_clamp/I0), over the corner's linearity grid, "
+                       "against its own least-squares line"}
+    return None
+
+
+def mc_row(view, rid):
+    """The worst of a VCO row over the Monte Carlo samples alone (every corner run), or None."""
+    ts = list(view.get("tuning_mc", {}).values())
+    if rid == "vco_f_low" and ts:
+        return max(x["f_lo_worst"] for x in ts) * 1e-3
+    if rid == "vco_f_high" and ts:
+        return min(x["f_hi_worst"] for x in ts) * 1e-3
+    ms = list(view.get("lin_mc", {}).values())
+    if rid == "vco_linearity" and ms:
+        return max(x["linearity_worst"] for x in ms)
+    return None
+
+
+# ---- period jitter (stretch row vco_jitter, benches/vco_jitter.spice) ----------------------------
+# The bench sizes white current noise at the timing plates from the cell's own .noise (the kit's
+# device models), injects it with ngspice's transient noise sources and writes V(OUTP)-V(OUTN) of
+# a noise-on and a noise-off transient. Here: the periods, the hand estimate from the noise charge,
+# and the three checks the issue asks for (printed, not gated: the row is stretch; tests hold them).
+
+Q_E = 1.602176634e-19
+JIT_HAND_FACTOR = 2.0    # simulated jitter within this factor of the hand estimate, either way
+JIT_FLOOR_RATIO = 10.0   # the noise-off (numerical) jitter at least this many times smaller
+JIT_MIN_PERIODS = 200    # periods counted with the noise on
+
+
+def jitter_targets(mode):
+    """The target f of the jitter points (spec/runs.csv vco_jit_f) in Hz."""
+    return [float(x) for x in str(spec.runsize("vco_jit_f", mode)).split()]
+
+
+def jitter_args(dut, needs, mode):
+    """vco_jitter's arguments: the timing capacitor's two plate nodes as the DUT names them (the
+    schematic's S1/S2, the extraction's plate nodes; found by the cap_cmim instance, not by name)
+    and the control currents that give the target f at this corner and view (its vco_sweep)."""
+    cap = next(i for i in netlist.instances(dut, CELL) if i["model"] == "cap_cmim")
+    a, b = (n.lower() for n in cap["nodes"][:2])
+    curve = sweep_curve(parse(needs))
+    cur = [i_at(curve, f) for f in jitter_targets(mode)]
+    return [f"VCO_JIT_NODE_A={a}", f"VCO_JIT_NODE_B={b}", "VCO_JIT_CURRENTS=" + ",".join(f"{x:.6g}" for x in cur)]
+
+
+def rising_crossings(t, v):
+    """Times where v crosses zero going up, linearly interpolated between the two samples around
+    each crossing."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def period_stats(t, v, first):
+    """The periods between consecutive rising zero crossings of v from the first-th (1-based: the
+    start-up crossings before it are skipped): how many, their mean and their rms jitter (standard
+    deviation, ddof=1)."""
+    p = np.diff(rising_crossings(t, v)[first - 1:])
+    if len(p) < 2:
+        raise ValueError(f"{len(p)} periods: no jitter")
+    return {"periods": int(len(p)), "period": float(p.mean()), "jitter": float(p.std(ddof=1))}
+
+
+def window_density(freq, s, f):
+    """The one-sided noise current density S (A^2/Hz) seen by a half-period integrator at
+    oscillation frequency f: the mean of S(freq) weighted by |sinc(pi*freq*T/2)|^2 over the
+    spectrum given (a log grid, so each point stands for a band proportional to freq): what the
+    deck computes in nutmeg to size its sources."""
+    freq, s = np.asarray(freq, float), np.asarray(s, float)
+    x = np.pi * freq / (2.0 * f)
+    w = (np.sin(x) / x) ** 2
+    return float(np.sum(s * w * freq) / np.sum(w * freq))
+
+
+def jitter_hand(s_i, i1, period):
+    """Hand estimate of the rms period jitter from the noise charge: white current noise of one-sided
+    density s_i (A^2/Hz, two-sided s_i/2) integrated on the timing plate over a half period T/2
+    gives sigma_Q^2 = (s_i/2)*(T/2); the plate ramps at I1/C, so at the switching point
+    sigma_t = (sigma_Q/C)/(I1/C) = sigma_Q/I1; a period is two half periods, independent (each
+    starts from the switching threshold): sigma_T = sqrt(2)*sigma_t."""
+    sigma_q = math.sqrt(s_i / 2.0 * period / 2.0)
+    return math.sqrt(2.0) * sigma_q / i1
+
+
+def jitter_shot_bound(path=SCH):
+    """The charging current's noise by hand, in units of 2*q*I1, as full shot noise of the chain that
+    sets I1 (from the netlist's W/L): each device adds 2*q*I of its own current times its current
+    gain to I1 squared: the charging source 1, the pmos diode and the nmos feeding it b each
+    (b = I1 over their current, the pmos mirror's ratio), the ICTL diode a*b (a the feed's nmos
+    ratio): 1 + 2*b + a*b. Full shot noise holds in deep weak inversion; nearer moderate inversion a
+    device makes less, and the mirror's pole filters its chain near f, so the .noise density lies
+    between the charging source's own 1 and this bound."""
+    t, wl = bias_tree(path), netlist.w_over_l
+    a, b = wl(t["feed"]) / wl(t["diode"]), wl(t["source"]) / wl(t["pdiode"])
+    return 1.0 + 2.0 * b + a * b
+
+
+def jitter_point(r, d, first=None):
+    """One jitter point of a run folder d from its RESULT line r: f, the periods counted and their
+    rms jitter with the noise on and off, the density injected (the deck's, and recomputed here from
+    the spectrum it wrote), the hand estimate with I1 from the netlist's mirror ratio."""
+    first = int(COND["vco_jit_first"] if first is None else first)
+    on = np.loadtxt(os.path.join(d, r["file_on"]))
+    off = np.loadtxt(os.path.join(d, r["file_off"]))
+    sp = np.loadtxt(os.path.join(d, r["file_noise"]))
+    a, b = period_stats(on[:, 0], on[:, 1], first), period_stats(off[:, 0], off[:, 1], first)
+    i1 = r["i"] * mirror_ratios()["i1"]
+    hand = jitter_hand(r["s_i"], i1, a["period"])
+    return {"i": r["i"], "f": 1.0 / a["period"], "period": a["period"], "periods": a["periods"],
+            "jitter": a["jitter"], "periods_off": b["periods"], "jitter_off": b["jitter"],
+            "s_i": r["s_i"], "s_i_spectrum": window_density(sp[:, 0], sp[:, 1], r["f_est"]),
+            "s_i_white": float(np.mean(sp[(sp[:, 0] >= r["f_est"] / 10) & (sp[:, 0] <= r["f_est"]), 1])),
+            "s_i_shot": r["s_i"] / (2.0 * Q_E * i1), "s_i_bound": jitter_shot_bound(), "i1": i1,
+            "i_hold": r["i_hold"], "vmid": r["vmid"],
+            "hand": hand, "ratio": a["jitter"] / hand, "floor_ratio": a["jitter"] / b["jitter"],
+            "source": r["source"], "seed": int(r["seed"]), "ts": r["ts"], "na": r["na"]}
+
+
+def jitter_checks(p):
+    """The issue's three checks on one point: sim within JIT_HAND_FACTOR of the hand, the noise-off
+    jitter JIT_FLOOR_RATIO times smaller, at least JIT_MIN_PERIODS periods."""
+    return {"hand": 1.0 / JIT_HAND_FACTOR <= p["ratio"] <= JIT_HAND_FACTOR,
+            "floor": p["jitter"] >= JIT_FLOOR_RATIO * p["jitter_off"],
+            "periods": p["periods"] >= JIT_MIN_PERIODS}
+
+
+def jitter_worst_ns(view, key="jitter"):
+    """The worst (largest) rms period jitter in ns over every corner and point of a view, or None."""
+    v = [p["jitter"] * 1e9 for e in view.get("corners", {}).values() for p in (e.get(key) or {}).get("points", [])]
+    return max(v) if v else None
+
+
+def jitter_report(sch, pex):
+    """The report's jitter section (markdown lines)."""
+    rows = [(name, c, k, p) for view, name in ((sch, "sch"), (pex, "pex"))
+            for c, e in sorted(view.get("corners", {}).items())
+            for k in ("jitter", "jitter_trnoise") for p in (e.get(k) or {}).get("points", [])]
+    if not rows:
+        return []
+    L = ["## Period jitter (stretch row vco_jitter, printed)", "",
+         "benches/vco_jitter.spice at each point: (1) a transient with the noise sources at zero amplitude (the "
+         "numerical floor, f, the timing plate's ramp); (2) .noise with the VCO held in one state (plate A at its "
+         "mid-ramp voltage through 1 ohm, its switch off): the short-circuit noise current into the plate from "
+         "every device of the cell with the kit's models, weighted by the half-period integrator "
+         "|sinc(pi*f*T/2)|^2 from f/periods to 2*f; (3) a transient with white current noise of that density "
+         "across both charging sources (VDD to each plate), rms sqrt(S/(2*TS)) per sample, TS the max step "
+         f"(1/{COND['vco_jit_steps_per_period']:g} of the slowest expected period), reltol "
+         f"{COND['vco_jit_reltol']:g}, fixed seed (trrandom; the trnoise rows are ngspice's trnoise source, "
+         "whose generator setseed does not seed in ngspice 45: a printed cross-check). Periods between rising "
+         f"zero crossings of V(OUTP)-V(OUTN) from crossing {COND['vco_jit_first']:g} on. Hand: "
+         "sigma_T = sqrt(2)*sigma_Q/I1, sigma_Q^2 = (S/2)*(T/2), I1 from I_ctl and the netlist's mirror ratio. "
+         f"Held by tests: sim/hand within {JIT_HAND_FACTOR:g}x, noise off at least {JIT_FLOOR_RATIO:g}x smaller, "
+         f"at least {JIT_MIN_PERIODS} periods. S / white level: the density injected over the spectrum's mean "
+         "between f/10 and f (what the band's low end, near the flicker corner, adds). The density in units of "
+         "2*q*I1 lies between the charging source's own "
+         f"shot noise (1) and the whole chain's in deep weak inversion ({jitter_shot_bound():g}, jitter_shot_bound).", "",
+         "| view | corner | source | I_ctl [nA] | f [kHz] | periods on / off | jitter [ns] | noise off [ns] | "
+         "hand [ns] | sim/hand | jitter/T [ppm] | S^0.5 [fA/rtHz] (x 2qI1) | S / white level |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, c, k, p in rows:
+        L.append(f"| {name} | {c} | {p['source']} | {p['i']*1e9:.2f} | {p['f']*1e-3:.1f} | {p['periods']} / "
+                 f"{p['periods_off']} | {p['jitter']*1e9:.2f} | {p['jitter_off']*1e9:.3f} | {p['hand']*1e9:.2f} | "
+                 f"{p['ratio']:.3f} | {p['jitter']/p['period']*1e6:.0f} | {math.sqrt(p['s_i'])*1e15:.0f} "
+                 f"({p['s_i_shot']:.2f}) | {p['s_i'] / p['s_i_white']:.3f} |")
+    w = {v: jitter_worst_ns(x) for v, x in (("sch", sch), ("pex", pex))}
+    L += ["", "Row figure: the worst rms period jitter over the seeded (trrandom) points run: "
+          + ", ".join(f"{v} {x:.2f} ns" for v, x in w.items() if x is not None) + ".", ""]
     return L

@@ -7,7 +7,12 @@ check fails on it while the good cell passes that check: a binding row for a net
 kit's DRC or LVS for a layout or schematic fault. The unmet set (binding rows not met, faults not
 caught) must equal the ledger's items: a regression, a row met but still in the ledger, or a fault
 that moves a row more than its ledger entry says all fail CI. Stretch rows are printed and gate
-nothing.
+nothing. Beside them the list holds every line of the brief's inventory (spec/brief.csv, judged by
+flow/inventory.py) that is not built, as build:<item>, with what will build it.
+
+Release: no release is cut while the list holds an item, except a binding row whose ledger line
+carries its analysis and three recorded attempts, each with its best figure (columns analysis and
+attempts of spec/unmet.csv); such a row is printed with its best figure.
 """
 import json
 import os
@@ -159,7 +164,9 @@ def fmt(v, unit=""):
 
 
 def unmet_items(meas):
-    """{item: text}: binding rows not met and planted faults not caught, as the ledger names them."""
+    """{item: text}: binding rows not met, planted faults not caught and inventory lines not built,
+    as the ledger names them."""
+    import inventory
     items = {}
     for r, vals, status, note in evaluate(meas):
         if status == "unmet":
@@ -169,6 +176,7 @@ def unmet_items(meas):
     for name, v in fault_verdicts(meas).items():
         if not v["caught"]:
             items[f"fault:{name}"] = f"{v['status']} by {' '.join(v['catch'])}: {v['detail']}"
+    items.update(inventory.not_built(meas))
     return items
 
 
@@ -187,6 +195,9 @@ def item_block(item):
     """The block a ledger item belongs to: its row's block, or its fault's block."""
     if item.startswith("fault:"):
         return next(f["block"] for f in spec.faults() if f["name"] == item[6:])
+    if item.startswith("build:"):
+        import inventory
+        return next(x["block"] for x in inventory.lines() if x["item"] == item[6:])
     return spec.row(item).block
 
 
@@ -204,6 +215,8 @@ def ledger_problems(meas, ledger=None):
         if item not in items:
             out.append(f"{item} is met now: take it out of spec/unmet.csv")
             continue
+        if item.startswith("build:"):
+            continue
         if item.startswith("fault:"):
             v = verdicts[item[6:]]
             for rid, bound in shift_bounds(row.get("shift", "")).items():
@@ -219,13 +232,60 @@ def ledger_problems(meas, ledger=None):
     return out
 
 
+# attempts of spec/unmet.csv: "what was tried: best <figure> <unit> | ... | ...", three of them
+ATTEMPTS_NEEDED = 3
+
+
+def attempts(row):
+    """[(what, best figure)] of a ledger line's attempts column."""
+    out = []
+    for a in (row.get("attempts") or "").split(" | "):
+        m = re.search(r"best (-?[0-9][0-9.eE+-]*)", a)
+        if a.strip() and m:
+            out.append((a.strip(), float(m.group(1))))
+    return out
+
+
+def may_stand_at_release(item, row):
+    """A binding row may stand at a release with its analysis and three recorded attempts; a fault,
+    an inventory line or a row without them never may."""
+    if item.startswith(("fault:", "build:")):
+        return False
+    try:
+        r = spec.row(item)
+    except KeyError:
+        return False
+    return r.binding and bool((row.get("analysis") or "").strip()) and len(attempts(row)) >= ATTEMPTS_NEEDED
+
+
+def release_blockers(meas, ledger=None):
+    """The unmet items that block a release: every one but the rows that may stand."""
+    ledger = spec.ledger() if ledger is None else ledger
+    return [i for i in unmet_items(meas) if not may_stand_at_release(i, ledger.get(i, {}))]
+
+
 def report_text(meas):
+    import inventory
     items = unmet_items(meas)
     ledger = {k: v for k, v in spec.ledger().items() if in_scope(meas, item_block(k))}
-    lines = [f"UNMET LIST ({len(items)} rows; ledger spec/unmet.csv holds {len(ledger)})"]
-    for item, text in items.items():
-        why = ledger.get(item, {})
-        lines.append(f"  - {item}: {text}" + (f" [ledger: {why['why']}; closes: {why['closes']}]" if why else ""))
+    nb, nn = inventory.counts(meas)
+    groups = (("rows not met", lambda i: not i.startswith(("fault:", "build:"))),
+              ("faults not caught", lambda i: i.startswith("fault:")),
+              (f"not built (inventory spec/brief.csv: {nb} built, {nn} not built)", lambda i: i.startswith("build:")))
+    lines = [f"UNMET LIST ({len(items)} items; ledger spec/unmet.csv holds {len(ledger)})"]
+    for title, pick in groups:
+        mine = [i for i in items if pick(i)]
+        lines.append(f" {title}: {len(mine)}")
+        for item in mine:
+            why = ledger.get(item, {})
+            extra = ""
+            if why.get("why"):
+                extra = f" [ledger: {why['why']}; closes: {why['closes']}]"
+            if may_stand_at_release(item, why):
+                r = spec.row(item)
+                best = (min if r.kind == "max" else max)(a[1] for a in attempts(why))
+                extra += f" [out of reach: best figure of {len(attempts(why))} attempts {best:g} {r.unit}; analysis: {why['analysis']}]"
+            lines.append(f"  - {item}: {items[item]}{extra}")
     problems = ledger_problems(meas)
     if problems:
         lines.append(f"LEDGER DIFFERS FROM THE MEASUREMENTS ({len(problems)}):")
@@ -244,8 +304,9 @@ def main(run_dir):
     if problems:
         print("check: spec/unmet.csv differs from what was measured", file=sys.stderr)
         rc = 1
-    if spec.released() and (items or any(in_scope(meas, item_block(k)) for k in spec.ledger())):
-        print("check: a release has been cut, so an unmet row or a ledger entry fails", file=sys.stderr)
+    blockers = release_blockers(meas)
+    if spec.released() and blockers:
+        print(f"check: a release has been cut, so these unmet items fail: {' '.join(blockers)}", file=sys.stderr)
         rc = 1
     return rc
 

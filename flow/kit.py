@@ -12,6 +12,7 @@ rppd (poly resistor, ref: $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models):
   R = rsh * l / (w + dw + xw) + 2 * rzspec / w,  each term with its temperature coefficients
 """
 import functools
+import math
 import os
 import re
 
@@ -108,3 +109,44 @@ def cmim_capacitance(w, l, section):
     """Capacitance [F] of one cap_cmim (w, l in m) at a cornerCAP.lib section."""
     wu, lu = w * 1e6, l * 1e6
     return cmim_area_density(section) * wu * lu + cmim_perimeter_density() * 2.0 * (wu + lu)
+
+
+# ---- local mismatch (the *_mismatch sections), for the Pelgrom hand estimates -------------------
+# sg13_hv_nmos / sg13_hv_pmos (sg13g2_moshv_mismatch.lib, applied in sg13g2_moshv_mod_mismatch.lib):
+#   delvto = agauss(0, <model>_delvto_mm/sqrt(m*l*w*1e12), 1): sigma(VT) = delvto_mm/sqrt(W*L) [V, um]
+#   factuo = agauss(1, <model>_factuo_mm/sqrt(m*l*w*1e12), 1): sigma(beta)/beta likewise
+# rppd (resistors_mod_mismatch.lib; r3_cmc.va applies them): rsh*exp(0.01*N*smm_rsh/sqrt(m*l*w)),
+#   w + N*smm_w/sqrt(m*l), l + N*smm_l/sqrt(m*w) (um), each N a unit gaussian of its own
+
+def mos_mismatch(model):
+    """{"delvto": V*um, "factuo": 1*um} of sg13_hv_nmos or sg13_hv_pmos."""
+    text = _read("sg13g2_moshv_mismatch.lib")
+    name = {"sg13_hv_nmos": "sg13g2_hv_nmos", "sg13_hv_pmos": "sg13g2_hv_pmos"}[model]
+    return {k: float(re.search(rf"{name}_{k}_mm\s*=\s*([-+0-9.eE]+)", text).group(1)) for k in ("delvto", "factuo")}
+
+
+def mos_sigma_vt(model, w, l, m=1.0):
+    """sigma of one device's threshold shift [V] at total width w and length l [m]."""
+    return mos_mismatch(model)["delvto"] / math.sqrt(m * w * l * 1e12)
+
+
+def rppd_mismatch():
+    """{"rsh": %*um, "w": um^1.5, "l": um^1.5} of the rppd card's smm_ parameters."""
+    text = _read("resistors_mod_mismatch.lib")
+    sub = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S | re.I).group(1)
+    return {k: float(re.search(rf"smm_{k}\s*=\s*([-+0-9.eE]+)", sub).group(1)) for k in ("rsh", "w", "l")}
+
+
+def rppd_sigma_r(w, l, m=1.0):
+    """sigma(dR/R) of one rppd strip of width w and length l [m] from its three local terms."""
+    mm, wu, lu = rppd_mismatch(), w * 1e6, l * 1e6
+    return math.sqrt((0.01 * mm["rsh"] / math.sqrt(m * wu * lu)) ** 2 + (mm["w"] / math.sqrt(m * lu) / wu) ** 2
+                     + (mm["l"] / math.sqrt(m * wu) / lu) ** 2)
+
+
+def cmim_sigma_c(w, l):
+    """sigma(dC/C) of one cap_cmim of w x l [m]: capacitors_mod_mismatch.lib draws cap_carea_mm =
+    agauss(1, s, 1) per instance and scales C by 1 + (cap_carea_mm - 1)/sqrt(l*w*1e12)."""
+    text = _read("capacitors_mod_mismatch.lib")
+    s = float(re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([-+0-9.eE]+)", text).group(1))
+    return s / math.sqrt(w * l * 1e12)

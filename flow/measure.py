@@ -1,9 +1,9 @@
 """The flow's measuring step: RESULT lines of the bench runs -> measurements.json, per block.
 
-Generic readers live here (parse, load_parts, mc_corner, load_json, the sign-off results); the
+Generic readers live here (parse, load_parts, mc_corners, load_json, the sign-off results); the
 figures and hand analysis of a block are its own module flow/block_<block>.py, which provides
 measure_view(run_dir, view) (and figure(), report() for flow/check.py and flow/report.py).
-   python3 flow/measure.py RUN_DIR BLOCK... -> RUN_DIR/measure/<block>.json each
+   MODE=ci|full python3 flow/measure.py RUN_DIR BLOCK... -> RUN_DIR/measure/<block>.json each
 """
 import glob
 import importlib
@@ -60,14 +60,6 @@ def mc_corners(run_dir, view, bench, tag):
     return sorted({os.path.basename(d).split(".")[1] for d in part_dirs(run_dir, view, bench, "*", tag)})
 
 
-def mc_corner(run_dir, view, bench, tag):
-    """The one corner whose Monte Carlo parts a view ran for a bench (None if it ran none)."""
-    corners = mc_corners(run_dir, view, bench, tag)
-    if len(corners) > 1:
-        raise ValueError(f"{view}/{bench}.*.{tag}: Monte Carlo at several corners {corners}")
-    return corners[0] if corners else None
-
-
 def load_json(path):
     if not os.path.exists(path):
         return None
@@ -105,10 +97,13 @@ def measure_signoff(block, root=spec.ROOT):
     return out
 
 
-def measure_block(run_dir, block):
+def measure_block(run_dir, block, mode="ci"):
+    import inventory
     mod = block_module(block)
     out = {v: mod.measure_view(run_dir, v) for v in views(block)}
     out["signoff"] = measure_signoff(block)
+    # which of the form's schematic and extracted runs left results (the inventory's bench terms)
+    out["runs"] = inventory.runs_present(run_dir, mode, block)
     return out
 
 
@@ -125,9 +120,10 @@ def merge(run_dir, blocks):
 
 
 if __name__ == "__main__":
-    run_dir, blocks = sys.argv[1], sys.argv[2:] or list(spec.blocks())
+    # the form (ci or full) comes from make's MODE
+    run_dir, blocks, mode = sys.argv[1], sys.argv[2:] or list(spec.blocks()), os.environ.get("MODE", "ci")
     os.makedirs(os.path.join(run_dir, "measure"), exist_ok=True)
     for b in blocks:
         with open(os.path.join(run_dir, "measure", b + ".json"), "w") as f:
-            json.dump(measure_block(run_dir, b), f, indent=1)
+            json.dump(measure_block(run_dir, b, mode), f, indent=1)
     print(f"measure: {', '.join(blocks)} -> {run_dir}/measure/")

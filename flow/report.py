@@ -1,5 +1,6 @@
 """Write each block's report (its spec rows, its own sections from flow/block_<block>.py, its
-planted faults, sign-off, time per step) and print the one unmet list over every block.
+planted faults, sign-off, time per step), the table confirmed from hand analysis (spec.md,
+flow/confirm.py), and print the one unmet list over every block.
    python3 flow/report.py RUN_DIR MODE [BLOCK...]
 The full form (MODE=full) writes reports/<report>.md (spec/blocks.csv) and the plots, the
 committed views; the short form writes them into RUN_DIR."""
@@ -56,8 +57,6 @@ def main(run_dir, mode, blocks):
                 continue
             lim = "-" if r.limit is None else f"{r.limit:g} {r.unit}"
             brief = "-" if r.brief_value is None else f"{r.brief_value:g} {r.unit}"
-            if r.revised:
-                lim += f" (revised: {r.revision_reason})"
             L.append(f"| {r.id} | {r.cls} | {brief} | {lim} | {r.kind} | {check.fmt(vals['sch'], r.unit)} | "
                      f"{check.fmt(vals['pex'], r.unit)} | {status}{' - ' + note if note else ''} |")
         L.append("")
@@ -117,6 +116,10 @@ def main(run_dir, mode, blocks):
         with open(name, "w") as f:
             f.write("\n".join(L))
         print(f"report: {name}")
+    # the table confirmed from hand analysis, over every block (reports/spec.md in the full form)
+    if set(spec.blocks()) <= set(meas):
+        import confirm
+        print(f"report: {confirm.write(meas, mode, out_dir)}")
     return check.main(run_dir)
 
 

@@ -27,8 +27,9 @@ SPEC = os.path.join(ROOT, "spec")
 FAULTS = os.path.join(ROOT, "tests", "cases", "faults", "faults.csv")
 
 
-def _rows(name, folder=SPEC):
-    with open(os.path.join(folder, name + ".csv"), newline="") as f:
+def _rows(name, folder=None):
+    # the folder is looked up at each call, so a test may point spec.SPEC at a copy of spec/
+    with open(os.path.join(folder or SPEC, name + ".csv"), newline="") as f:
         return list(csv.DictReader(f))
 
 
@@ -51,9 +52,6 @@ class Row:
     def binding(self):
         return self.cls == "binding"
 
-    @property
-    def revised(self):
-        return self.limit != self.brief_value
 
 
 def _num(s):
@@ -61,8 +59,14 @@ def _num(s):
 
 
 def rows():
+    """spec/spec.csv as Rows. A limit never changes: a binding row whose limit differs from the
+    brief's figure, or that carries a revision reason, stops the flow (the revision_reason column
+    stays only so that a test holds it empty)."""
     out = []
     for r in _rows("spec"):
+        if r["class"] == "binding" and (_num(r["limit"]) != _num(r["brief_value"]) or r["revision_reason"].strip()):
+            raise ValueError(f"spec/spec.csv: {r['id']}: its limit must be the brief's figure "
+                             f"({r['brief_value']}), unrevised: a limit never changes")
         out.append(Row(r["id"], r["class"], r["quantity"], _num(r["brief_value"]), _num(r["limit"]),
                        r["kind"], r["unit"], r["bench"], r["brief_phrase"], r["revision_reason"],
                        r["block"], tuple(r.get("conditions", "").split())))

@@ -8,7 +8,8 @@ import pytest
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 MODE = os.environ.get("MODE", "ci")
-RUN = os.path.join(ROOT, "run", MODE)
+# AGATE_RUN: a scratch run tree (make R=run/<name>) in place of run/<MODE>
+RUN = os.environ.get("AGATE_RUN") or os.path.join(ROOT, "run", MODE)
 
 
 @pytest.fixture(scope="session")

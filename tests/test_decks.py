@@ -156,7 +156,7 @@ def test_sweep_phases_are_the_spec_phases():
     for r in RUNS:
         if r["bench"] == "pd_phase_sweep":
             deck = open(os.path.join(folder(r), "deck.cir")).read()
-            got = [float(x) for x in re.search(r"^foreach ph (.+)$", deck, re.M).group(1).split()]
+            got = [float(x) for x in re.search(r"^\s*foreach ph (.+)$", deck, re.M).group(1).split()]
             assert got == want, folder(r)
 
 

@@ -129,11 +129,12 @@ def test_vco_range_ends_worst_over_corners():
 
 
 def test_vco_range_ends_take_the_worst_monte_carlo_sample():
-    """The chain's Monte Carlo counts: a sample past either end makes the row unmet."""
+    """The chain's Monte Carlo counts, at every one of its corners: a sample past either end at any
+    corner makes the row unmet (the worst over corners and samples, not tt's alone)."""
     v = vview()
-    v["tuning_mc"] = {"f_lo_worst": 50.1e3, "f_hi_worst": 240e3}
+    v["tuning_mc"] = {"tt": {"f_lo_worst": 40e3, "f_hi_worst": 240e3}, "ss_wcs": {"f_lo_worst": 50.1e3, "f_hi_worst": 240e3}}
     assert block_vco.figure(v, "vco_f_low") == pytest.approx(50.1)
-    v["tuning_mc"] = {"f_lo_worst": 40e3, "f_hi_worst": 199.9e3}
+    v["tuning_mc"] = {"tt": {"f_lo_worst": 40e3, "f_hi_worst": 240e3}, "ff_bcs": {"f_lo_worst": 40e3, "f_hi_worst": 199.9e3}}
     assert block_vco.figure(v, "vco_f_high") == pytest.approx(199.9)
     status = {r.id: st for r, _, st, _ in check.evaluate({"vco": {"sch": v, "pex": vview()}})}
     assert status["vco_f_high"] == "unmet" and status["vco_f_low"] == "met"
@@ -203,6 +204,9 @@ def ledger_for(m):
     real = spec.ledger()
     out = {}
     for item in check.unmet_items(m):
+        if item.startswith("build:"):              # the inventory holds why and what builds it
+            out[item] = real.get(item) or {"item": item, "brief_value": "", "limit": "", "shift": "", "why": "", "closes": ""}
+            continue
         r = spec.row(item) if not item.startswith("fault:") else None
         out[item] = real.get(item) or {"item": item, "brief_value": f"{r.brief_value:g}" if r else "",
                                        "limit": f"{r.limit:g}" if r else "", "shift": "", "why": "t", "closes": "t"}
@@ -272,9 +276,16 @@ def test_check_main_fails_on_a_ledger_difference_and_after_a_release(tmp_path, m
 
 
 def test_the_committed_ledger_rows_are_spec_rows_or_declared_faults():
+    import inventory
     names = {f["name"] for f in spec.faults()}
     rows = {r.id for r in spec.rows() if r.binding}
+    lines = {x["item"] for x in inventory.lines()}
     for item, row in spec.ledger().items():
+        if item.startswith("build:"):
+            # an inventory line not built: spec/brief.csv says what builds it, the ledger only names it
+            assert item[6:] in lines, item
+            assert not any(row[k].strip() for k in ("brief_value", "limit", "shift", "why", "closes")), item
+            continue
         if item.startswith("fault:"):
             assert item[6:] in names, item
         else:
@@ -348,7 +359,7 @@ def test_core_current_is_the_worst_total_over_corners_and_samples():
     status = {r.id: st for r, _, st, _ in check.evaluate({"iref": {"sch": v, "pex": iview()}})}
     assert status["core_current"] == "unmet"
     v = iview(core=7.99e-6)
-    v["core_mc"] = {"worst": {"total": 8.02e-6}}
+    v["core_mc"] = {"tt": {"worst": {"total": 7.5e-6}}, "ff_bcs": {"worst": {"total": 8.02e-6}}}
     assert block_iref.figure(v, "core_current") == pytest.approx(8.02)
     status = {r.id: st for r, _, st, _ in check.evaluate({"iref": {"sch": iview(core=7.99e-6), "pex": iview()}})}
     assert status["core_current"] == "met"
@@ -369,6 +380,19 @@ def test_reference_gates_just_past_their_limits(gate, key, limit, kind, ok, bad)
         v["corners"]["ff_bcs"]["codes"][key] = value
         assert block_iref.figure(v, gate) == pytest.approx(value)
         assert spec.limit_passes(gate, block_iref.figure(v, gate)) is passes, (gate, value)
+
+
+def test_reference_step_gates_take_every_monte_carlo_corner():
+    """The codes' Monte Carlo runs at three corners in the full form: a sample just past a step gate
+    at any of them (not only at tt) fails the gate, just inside passes."""
+    for gate, key, ok, bad in (("iref_step_min", "step_min", 1.01, 0.99), ("iref_step_max", "step_max", 11.99, 12.01)):
+        for value, passes in ((ok, True), (bad, False)):
+            v = iview()
+            v["codes_mc"] = {"tt": {"step_min": 3.8, "step_max": 8.7}, "ss_wcs": {"step_min": 3.8, "step_max": 8.7},
+                             "ff_bcs": {"step_min": 3.8, "step_max": 8.7}}
+            v["codes_mc"]["ss_wcs"][key] = value
+            assert block_iref.figure(v, gate) == pytest.approx(value)
+            assert spec.limit_passes(gate, block_iref.figure(v, gate)) is passes, (gate, value)
 
 
 def test_settle_gate_takes_the_slowest_and_a_dead_reference_fails():

@@ -17,6 +17,7 @@ import kit
 import netlist
 import spec
 from conftest import MODE, RUN
+from measure import part_dirs
 
 LIM = spec.limits("iref")
 COND = spec.conditions()
@@ -104,8 +105,9 @@ def test_every_code_step_is_monotonic_and_resolves(meas):
             assert spec.limit_passes("iref_step_max", cs["step_max"]), (view, c)
             # the range by hand: R(0)/R(15) = 27/12, the K pair's I*R rising with current adds a little
             assert cs["range"]["ihi"] == pytest.approx(27 / 12, rel=0.06), (view, c)
-    mc = meas["sch"].get("codes_mc")
-    assert mc and spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_step_max", mc["step_max"])
+    mcs = meas["sch"].get("codes_mc")
+    assert mcs and all(spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_step_max", mc["step_max"])
+                       for mc in mcs.values())
 
 
 def test_outputs_follow_the_netlist_mirror_ratios(meas):
@@ -252,17 +254,127 @@ def test_core_bench_runs_the_highest_current_code():
     assert re.search(rf"^\s*foreach code {max(iref.codes())} {iref.code_nom()}$", deck, re.M)
 
 
+MC_CORNERS = str(spec.runsize("mc_corners", MODE)).split()
+
+
 def test_codes_monte_carlo_draws_mismatch_and_stays_monotonic(meas):
-    mc = meas["sch"]["codes_mc"]
-    assert mc["n"] == spec.runsize("mc_samples", MODE) and mc["corner"] == spec.runsize("mc_corner", MODE)
-    assert all(0.2 < s < 10 for s in mc["sigma_pct"].values())
-    assert spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_own_current", mc["own_max"])
+    """At every Monte Carlo corner (tt in CI, tt and the two extremes in the full form): the form's
+    samples, every sample monotonic, each output's sigma at every code inside a sane band, the gates."""
+    mcs = meas["sch"]["codes_mc"]
+    assert sorted(mcs) == sorted(MC_CORNERS)
+    for c, mc in mcs.items():
+        assert mc["n"] == spec.runsize("mc_samples", MODE) and mc["monotonic"] == mc["n"], c
+        assert mc["seeds"] == list(range(int(spec.runsize("mc_seed0", MODE)), int(spec.runsize("mc_seed0", MODE)) + mc["n"]))
+        assert all(0.2 < s < 10 for o in iref.OUTPUTS for s in mc["sigma_pct"][o].values()), c
+        assert spec.limit_passes("iref_step_min", mc["step_min"]) and spec.limit_passes("iref_own_current", mc["own_max"])
+        assert mc["step_min"] == min(s["step_min"] for s in mc["samples"].values())
 
 
 def test_core_monte_carlo_draws_mismatch(meas):
-    cm = meas["sch"]["core_mc"]
-    assert cm["n"] == spec.runsize("mc_samples", MODE) and cm["corner"] == spec.runsize("mc_corner", MODE)
-    assert cm["worst"]["total"] > cm["mean_top"]
+    cms = meas["sch"]["core_mc"]
+    assert sorted(cms) == sorted(MC_CORNERS)
+    for c, cm in cms.items():
+        assert cm["n"] == spec.runsize("mc_samples", MODE), c
+        assert cm["worst"]["total"] == max(cm["totals"].values()) > cm["mean_top"], c
+    assert iref.figure(meas["sch"], "core_current") >= max(cm["worst"]["total"] for cm in cms.values()) * 1e6
+
+
+# ---- the Monte Carlo sigma against its Pelgrom estimate (issue 13) ----
+
+def band_holds(ratio, band):
+    return ratio is not None and band[0] <= ratio <= band[1]
+
+
+def test_ratio_band_catches_a_factor_two_from_forty_samples():
+    """The band of sim/Pelgrom: with 40 samples a factor 2 either way falls outside it (so the full
+    form catches a Monte Carlo sigma off by 2); with CI's 8 it does not, which is why CI holds the
+    hand coefficients sample by sample (slope) and the draws against the kit's sigma instead."""
+    lo, hi = iref.sigma_ratio_band(40)
+    assert 0.5 < lo < 0.7 and 1.4 < hi < 2.0
+    lo8, hi8 = iref.sigma_ratio_band(8)
+    assert lo8 < 0.5 and hi8 > 2.0
+    assert iref.SLOPE_BAND[0] > 0.5 and iref.SLOPE_BAND[1] < 2.0
+    # 40-sample sigmas of a true sigma 1 land in the band; one whose true sigma is 2 or 0.5 (a
+    # Monte Carlo off by a factor 2) falls outside it in at least 9 of 10 sets (and every output at
+    # every corner is held: the three outputs and three corners rarely all miss)
+    rng = np.random.default_rng(13)
+    r = np.array([np.std(rng.normal(0.0, 1.0, 40), ddof=1) for _ in range(2000)])
+    assert np.mean([band_holds(x, (lo, hi)) for x in r]) > 0.995
+    assert np.mean([band_holds(2.0 * x, (lo, hi)) for x in r]) < 0.1
+    assert np.mean([band_holds(0.5 * x, (lo, hi)) for x in r]) < 0.1
+    # a slope of 2 (every coefficient twice the truth) is caught, a slope of 1 passes
+    pred = rng.normal(0.0, 0.02, 8)
+    assert iref.sample_slope(pred, pred)["slope"] == pytest.approx(1.0)
+    assert not band_holds(iref.sample_slope(2.0 * pred, pred)["slope"], iref.SLOPE_BAND)
+    assert not band_holds(iref.sample_slope(0.5 * pred, pred)["slope"], iref.SLOPE_BAND)
+
+
+def test_pelgrom_terms_follow_the_kit_and_the_netlist():
+    """The hand sigma's inputs: each device's sigma(VT) is the kit's delvto_mm over sqrt(W*L) of the
+    netlist (MN1 16x4 um: 7 mV/8 = 0.875 mV), the resistor's the rppd card's three terms over the
+    strips in the path (fewer strips at a higher code: larger), and in weak inversion the pair's
+    coefficient is 1/(n*UT*ln K) (a synthetic op with g1 = g2 = 1/(n*UT), gs2 = 1/UT, VS = UT*ln K)."""
+    d = iref.pelgrom_devices()
+    assert iref.sigma_vt(d["n1"]) == pytest.approx(kit.mos_mismatch("sg13_hv_nmos")["delvto"] / 8.0)
+    assert iref.sigma_r(15) > iref.sigma_r(8) > iref.sigma_r(0) > 0
+    ut, n, K = 0.02585, 1.34, iref.structure()["K"]
+    op = {}
+    for k, i in d.items():
+        key = iref.probe_key(i)
+        op[f"gm_{key}"], op[f"id_{key}"] = 1e-7 / (n * ut), 1e-7
+    k2 = iref.probe_key(d["n2"])
+    op[f"gmb_{k2}"], op[f"gds_{k2}"] = 1e-7 / ut - 1e-7 / (n * ut), 0.0
+    t = iref.pelgrom_terms(op, ut * math.log(K), 8)
+    assert t["core"]["n1"] == pytest.approx(1.0 / (n * ut * math.log(K)))
+    assert t["ihi"]["ihi"] == pytest.approx(-1.0 / (n * ut))          # the output device's own draw
+
+
+def test_codes_sigma_against_pelgrom(meas):
+    """Issue 13: the sigma of ILO, IHI and IPD at code 0, 8 and 15 over the Monte Carlo against the
+    Pelgrom sum from the kit's mismatch parameters at every Monte Carlo corner, inside the band of
+    its sample count (full form: a factor 2 is outside); the draws' scale against the kit's sigma
+    (pooled over the devices: tight even with 8 samples) and IHI's deviation sample by sample
+    against the hand coefficients times the sample's own draws (slope within SLOPE_BAND)."""
+    for c, mc in meas["sch"]["codes_mc"].items():
+        for o in iref.OUTPUTS:
+            for code, r in mc["ratio"][o].items():
+                assert band_holds(r, mc["band"]), (c, o, code, r, mc["band"])
+        dr = mc["draws"]
+        assert dr["repeated"] == 0 and band_holds(dr["z_rms"], iref.sigma_ratio_band(dr["count"], 1.0)), (c, dr)
+        assert band_holds(mc["per_sample"]["slope"], iref.SLOPE_BAND), (c, mc["per_sample"])
+        assert mc["per_sample"]["residual"] < 0.3, (c, mc["per_sample"])
+        if mc["n"] >= 30:
+            assert mc["band"][0] > 0.5 and mc["band"][1] < 2.0
+
+
+def test_core_sigma_against_pelgrom(meas):
+    """The core current's sigma at its worst code against the Pelgrom sum, at every Monte Carlo
+    corner; sample by sample against the measured reference currents and the tail's and VCO's draws."""
+    for c, cm in meas["sch"]["core_mc"].items():
+        assert band_holds(cm["ratio"], cm["band"]), (c, cm["ratio"], cm["band"])
+        assert band_holds(cm["per_sample"]["slope"], iref.SLOPE_BAND), (c, cm["per_sample"])
+
+
+def test_two_seeds_give_different_operating_points(meas):
+    """The kit's mismatch is really drawn, per seed: samples 1 and 2 differ in IHI at code 8 by more
+    than 0.1 % (sigma is about 2 %), no two samples of a corner share IHI or their draws, and the
+    Monte Carlo parts' decks split the seeds without overlap (each part's setseed list, rendered by
+    flow/sim.tcl, is its own share of mc_seed0 .. mc_seed0 + n - 1, seeded with reset)."""
+    c8 = iref.code_nom()
+    for c, mc in meas["sch"]["codes_mc"].items():
+        s = mc["samples"]
+        a, b = s[str(mc["seeds"][0])][f"ihi{c8}"], s[str(mc["seeds"][1])][f"ihi{c8}"]
+        assert abs(a / b - 1.0) > 1e-3, (c, a, b)
+        v = sorted(x[f"ihi{c8}"] for x in s.values())
+        assert all(q / p - 1.0 > 1e-7 for p, q in zip(v[:-1], v[1:])), c
+        assert mc["draws"]["repeated"] == 0
+        seen = []
+        for part in part_dirs(RUN, "sch", "iref_codes", c, "mc"):
+            deck = open(os.path.join(part, "deck.cir")).read()
+            m = re.search(r"^foreach seed (.+)$", deck, re.M)
+            assert m and re.search(r"setseed \$seed\s+reset", deck), part
+            seen += [int(x) for x in m.group(1).split()]
+        assert sorted(seen) == mc["seeds"], c
 
 
 # ---- the planted faults do what they say ----

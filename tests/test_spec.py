@@ -48,30 +48,67 @@ def test_spec_phrases_are_verbatim_and_values_match(brief):
             assert r.limit is None, f"{r.id}: a stretch row gates nothing"
 
 
+def brief_kind(phrase, rid):
+    """The sense the brief's words give a binding row: '<=', 'deviates <=' and 'within' are a max,
+    '>=' a min, and 'covers 50 to 200' is two rows, the low end a max and the high end a min."""
+    if "covers" in phrase:
+        lo, hi = (float(x) for x in re.search(r"covers (\d+) to (\d+)", phrase).groups())
+        return {"vco_f_low": ("max", lo), "vco_f_high": ("min", hi)}[rid]
+    if ">=" in phrase:
+        return "min", float(re.search(r">= (\d+(?:\.\d+)?)", phrase).group(1))
+    m = re.search(r"(?:<=|within) (\d+(?:\.\d+)?)", phrase)
+    assert m, f"{rid}: no sense in the brief's words '{phrase}'"
+    return "max", float(m.group(1))
+
+
 def test_kinds_follow_the_brief_wording():
-    for r in spec.rows():
-        if not r.binding:
-            continue
-        p = r.brief_phrase
-        if "<=" in p or "within" in p or "deviates" in p:
-            assert r.kind == "max", r.id
-        elif ">=" in p:
-            assert r.kind == "min", r.id
-    # 'covers 50 to 200 kHz': the low end must reach down (max), the high end up (min)
+    """Every binding row's kind and limit are the brief's words and figure, row by row; none falls
+    through the rules."""
+    rows = [r for r in spec.rows() if r.binding]
+    assert len(rows) == 7
+    for r in rows:
+        kind, value = brief_kind(r.brief_phrase, r.id)
+        assert (r.kind, r.limit, r.brief_value) == (kind, value, value), r.id
     assert spec.row("vco_f_low").kind == "max" and spec.row("vco_f_high").kind == "min"
 
 
-def test_limits_in_force_equal_the_brief_or_a_reasoned_revision_within_2x():
+def test_the_sense_reader_sees_a_flipped_kind():
+    assert brief_kind("x is >= 24 dB below", "r") == ("min", 24.0)
+    assert brief_kind("stays within 5 % of full scale", "r") == ("max", 5.0)
+    assert brief_kind("covers 50 to 200 kHz", "vco_f_high") == ("min", 200.0)
+    assert brief_kind("covers 50 to 200 kHz", "vco_f_low") == ("max", 50.0)
+
+
+def test_limits_never_change_and_the_revision_machinery_is_unused():
+    """A limit never changes: every binding row's limit is the brief's figure and no revision reason
+    is written; the loader stops on a row that differs (the machinery stays only as this test)."""
     for r in spec.rows():
-        if r.limit is None:
-            continue
-        if r.limit == r.brief_value:
-            continue
-        assert r.revision_reason.strip(), f"{r.id}: limit changed without a written reason"
-        if r.unit == "dB":
-            assert abs(r.limit - r.brief_value) <= 6.0, r.id
-        else:
-            assert 0.5 <= r.limit / r.brief_value <= 2.0, r.id
+        assert not r.revision_reason.strip(), r.id
+        if r.binding:
+            assert r.limit == r.brief_value, r.id
+    assert not hasattr(spec.Row, "revised")
+
+
+def test_a_revised_limit_stops_the_loader(tmp_path, monkeypatch):
+    import shutil
+    for f in os.listdir(spec.SPEC):
+        shutil.copy(os.path.join(spec.SPEC, f), tmp_path / f)
+    text = (tmp_path / "spec.csv").read_text()
+    line = next(x for x in text.splitlines() if x.startswith("pd_offset,"))
+    bad = line.replace(",3,3,max,", ",3,6,max,")
+    assert bad != line
+    (tmp_path / "spec.csv").write_text(text.replace(line, bad))
+    monkeypatch.setattr(spec, "SPEC", str(tmp_path))
+    with pytest.raises(ValueError, match="a limit never changes"):
+        spec.rows()
+    # the same limit with a revision reason written: stopped too
+    reasoned = line.replace("over the Monte Carlo,,gilbert_pd", "over the Monte Carlo,hand analysis,gilbert_pd")
+    assert reasoned != line
+    (tmp_path / "spec.csv").write_text(text.replace(line, reasoned))
+    with pytest.raises(ValueError, match="a limit never changes"):
+        spec.rows()
+    (tmp_path / "spec.csv").write_text(text)
+    assert len(spec.rows()) == len(text.splitlines()) - 1
 
 
 @pytest.mark.parametrize("r", [r for r in spec.rows() if r.binding], ids=lambda r: r.id)
@@ -319,3 +356,23 @@ def test_pd_monte_carlo_rows_run_at_three_corners_in_the_full_form(rid):
     for view in ("sch", "pex"):
         assert [c["name"] for c in spec.corners("full", gated[0][view])] == ["tt", "ss_wcs", "ff_bcs"], view
     assert spec.row_corners(r, "full")["mc"] == ["tt", "ss_wcs", "ff_bcs"]
+
+
+@pytest.mark.parametrize("block,bench,tag", [("iref", "iref_codes", "mc"), ("iref", "core_current", "mc"),
+                                             ("vco", "vco_tuning", "untrimmedmc"), ("vco", "vco_tuning", "trimmc")])
+def test_reference_and_chain_monte_carlo_run_at_three_corners_in_the_full_form(block, bench, tag):
+    """Issue 13: the reference's codes, the core current and the VCO's trim chain run their Monte
+    Carlo at tt and the two extreme corners of the block's matrix in the full form (tt in CI), on
+    the schematic. The extremes: the reference's matrix is mos x res, the VCO's mos x cap (its chain
+    adds the reference's res); ss_wcs and ff_bcs are the slow-slow corner with the high resistor and
+    high capacitor and the fast-fast with the low ones, so both matrices' ends (the lowest and the
+    highest current and f of the nominal runs)."""
+    row = [b for b in spec.benches(block) if b["bench"] == bench and b["tag"] == tag]
+    assert len(row) == 1 and row[0]["mc"] == "1"
+    assert [c["name"] for c in spec.corners("full", row[0]["sch"])] == ["tt", "ss_wcs", "ff_bcs"]
+    assert [c["name"] for c in spec.corners("ci", row[0]["sch"])] == ["tt"]
+    axes = spec.blocks()[block]["axes"].split()
+    assert axes == (["mos", "res"] if block == "iref" else ["mos", "cap"])
+    ss, ff = spec.corner("ss_wcs"), spec.corner("ff_bcs")
+    assert (ss["mos"], ss["res"], ss["cap"]) == ("mos_ss", "res_wcs", "cap_wcs")
+    assert (ff["mos"], ff["res"], ff["cap"]) == ("mos_ff", "res_bcs", "cap_bcs")

@@ -232,26 +232,67 @@ def test_drift_sense_agrees_with_the_clamp_law(meas):
 
 
 def test_monte_carlo_draws_mismatch(meas):
-    mc = meas["sch"]["mc"]
-    assert len(mc["samples"]) == spec.runsize("mc_samples", MODE) and mc["corner"] == spec.runsize("mc_corner", MODE)
-    f = [s["f_mid"] for s in mc["samples"].values()]
-    assert np.std(f) > 0 and mc["f_mid_sigma_pct"] > 0.05       # the kit's mismatch really drawn
-    assert all(0.45 < s["duty"] < 0.55 for s in mc["samples"].values())
+    """The VCO's linearity Monte Carlo at every corner of it (tt in CI, tt and the two extremes in
+    the full form): every sample run, the mismatch really drawn, the duty cycle near half."""
+    mcs = meas["sch"]["lin_mc"]
+    assert sorted(mcs) == sorted(str(spec.runsize("mc_corners", MODE)).split())
+    for c, mc in mcs.items():
+        assert len(mc["samples"]) == spec.runsize("mc_samples", MODE) and mc["corner"] == c
+        f = [s["f_mid"] for s in mc["samples"].values()]
+        assert np.std(f) > 0 and mc["f_mid_sigma_pct"] > 0.05       # the kit's mismatch really drawn
+        assert all(0.45 < s["duty"] < 0.55 for s in mc["samples"].values())
+
+
+def test_linearity_row_takes_the_worst_sample_of_every_monte_carlo_corner():
+    view = {"corners": {"tt": {"linearity": {"linearity": 2.0}}},
+            "lin_mc": {"tt": {"linearity_worst": 3.0}, "ff_bcs": {"linearity_worst": 5.2}}}
+    assert vco.figure(view, "vco_linearity") == 5.2 and not spec.passes(spec.row("vco_linearity"), 5.2)
+    assert vco.mc_row(view, "vco_linearity") == 5.2
+    del view["lin_mc"]["ff_bcs"]
+    assert vco.figure(view, "vco_linearity") == 3.0
 
 
 def test_every_monte_carlo_chain_is_trimmed_into_range(meas):
-    """The chain over the Monte Carlo: each sample trimmed by the procedure from its own first pass
-    (the same sample in both passes: its code-8 currents agree with the second pass's table), and
-    every sample covers 50..200 kHz; the samples differ (mismatch drawn in both cells)."""
-    tm = meas["sch"]["tuning_mc"]
-    assert len(tm["samples"]) == spec.runsize("mc_samples", MODE) and tm["corner"] == spec.runsize("mc_corner", MODE)
-    assert tm["f_lo8_sigma_pct"] > 0.3
-    for s, x in tm["samples"].items():
-        assert x["trimmed"]["code"] == x["trim"]["code"], s
-        assert x["trimmed"]["i_lo"] == pytest.approx(x["codes"][str(x["trimmed"]["code"])]["i_lo"], rel=0.03), s
-        assert x["trimmed"]["f_lo"] <= vco.F_LOW and x["trimmed"]["f_hi"] >= vco.F_HIGH, s
-    assert tm["f_lo_worst"] == max(x["trimmed"]["f_lo"] for x in tm["samples"].values())
-    assert tm["f_hi_worst"] == min(x["trimmed"]["f_hi"] for x in tm["samples"].values())
+    """The chain over the Monte Carlo at every corner of it (tt in CI, tt and the two extremes in the
+    full form): each sample trimmed by the procedure from its own first pass (the same sample in
+    both passes: its code-8 currents agree with the second pass's table), and every sample covers
+    50..200 kHz; the worst margins, the codes' histogram and the samples' spread agree with the
+    samples."""
+    tms = meas["sch"]["tuning_mc"]
+    assert sorted(tms) == sorted(str(spec.runsize("mc_corners", MODE)).split())
+    for c, tm in tms.items():
+        assert tm["n"] == len(tm["samples"]) == spec.runsize("mc_samples", MODE), c
+        assert tm["f_lo8_sigma_pct"] > 0.3, c
+        for s, x in tm["samples"].items():
+            assert x["trimmed"]["code"] == x["trim"]["code"], (c, s)
+            assert x["trimmed"]["i_lo"] == pytest.approx(x["codes"][str(x["trimmed"]["code"])]["i_lo"], rel=0.03), (c, s)
+            assert x["trimmed"]["f_lo"] <= vco.F_LOW and x["trimmed"]["f_hi"] >= vco.F_HIGH, (c, s)
+        assert tm["in_range"] == tm["n"]
+        assert tm["f_lo_worst"] == max(x["trimmed"]["f_lo"] for x in tm["samples"].values())
+        assert tm["f_hi_worst"] == min(x["trimmed"]["f_hi"] for x in tm["samples"].values())
+        assert tm["margin_lo_khz"] == pytest.approx((vco.F_LOW - tm["f_lo_worst"]) * 1e-3) and tm["margin_lo_khz"] >= 0
+        assert tm["margin_hi_khz"] == pytest.approx((tm["f_hi_worst"] - vco.F_HIGH) * 1e-3) and tm["margin_hi_khz"] >= 0
+        assert sum(tm["codes"].values()) == tm["n"]
+        assert tm["codes"] == {k: sum(1 for x in tm["samples"].values() if str(x["trimmed"]["code"]) == k) for k in tm["codes"]}
+    assert vco.figure(meas["sch"], "vco_f_low") >= max(tm["f_lo_worst"] for tm in tms.values()) * 1e-3
+    assert vco.figure(meas["sch"], "vco_f_high") <= min(tm["f_hi_worst"] for tm in tms.values()) * 1e-3
+
+
+def test_chain_sigma_against_pelgrom(meas):
+    """Issue 13: sigma of f at the range's low end at the untrimmed code over the chain's Monte Carlo
+    against its Pelgrom sum (the reference's ILO by hand, the VCO's control mirror, the clamps and
+    the timing capacitor from the kit's mismatch cards and the netlist's sizes) at every corner,
+    inside the band of its sample count; sample by sample, f's deviation against the hand
+    coefficients times the sample's own VCO draws plus its measured I_lo (slope within the band);
+    the VCO's draws at the kit's scale, no seed repeating another's."""
+    import block_iref as iref
+    for c, tm in meas["sch"]["tuning_mc"].items():
+        assert iref.sigma_ratio_band(tm["n"]) == pytest.approx(tuple(tm["band"]))
+        assert tm["band"][0] <= tm["ratio"] <= tm["band"][1], (c, tm["ratio"], tm["band"])
+        assert iref.SLOPE_BAND[0] <= tm["per_sample"]["slope"] <= iref.SLOPE_BAND[1], (c, tm["per_sample"])
+        dr = tm["draws"]
+        lo, hi = iref.sigma_ratio_band(dr["count"], 1.0)
+        assert dr["repeated"] == 0 and lo <= dr["z_rms"] <= hi, (c, dr)
 
 
 def test_the_c_half_fault_doubles_f_as_the_hand_says(meas):

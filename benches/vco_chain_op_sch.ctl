@@ -1,0 +1,5 @@
+* The VCO's devices that set f at this range end (schematic names; vco_chain_point.ctl's op): gm
+* and drain current of the control mirror MN0/MN1, the pmos diode MP0 and the charging sources
+* MI1/MI2 (gm/Id of the Pelgrom hand estimate, flow/block_vco.py pelgrom_f, from the nominal run),
+* and the threshold draws of those and of the clamps MC1/MC2 (0 in a nominal run).
+echo "RESULT run=chainop seed=$seed code=$code end=$end gm_mn0=$&@n.xdut.xmn0.nsg13_hv_nmos[gm] id_mn0=$&@n.xdut.xmn0.nsg13_hv_nmos[ids] gm_mn1=$&@n.xdut.xmn1.nsg13_hv_nmos[gm] id_mn1=$&@n.xdut.xmn1.nsg13_hv_nmos[ids] gm_mp0=$&@n.xdut.xmp0.nsg13_hv_pmos[gm] id_mp0=$&@n.xdut.xmp0.nsg13_hv_pmos[ids] gm_mi1=$&@n.xdut.xmi1.nsg13_hv_pmos[gm] id_mi1=$&@n.xdut.xmi1.nsg13_hv_pmos[ids] gm_mi2=$&@n.xdut.xmi2.nsg13_hv_pmos[gm] id_mi2=$&@n.xdut.xmi2.nsg13_hv_pmos[ids] dvt_mn0=$&@n.xdut.xmn0.nsg13_hv_nmos[delvto] dvt_mn1=$&@n.xdut.xmn1.nsg13_hv_nmos[delvto] dvt_mp0=$&@n.xdut.xmp0.nsg13_hv_pmos[delvto] dvt_mi1=$&@n.xdut.xmi1.nsg13_hv_pmos[delvto] dvt_mi2=$&@n.xdut.xmi2.nsg13_hv_pmos[delvto] dvt_mc1=$&@n.xdut.xmc1.nsg13_hv_nmos[delvto] dvt_mc2=$&@n.xdut.xmc2.nsg13_hv_nmos[delvto]"

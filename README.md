@@ -12,7 +12,7 @@ build on a miss:
 | block | what | report |
 |---|---|---|
 | `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion (2 uA tail, 1200 um^2 lower pair for the feedthrough margin), the three laws of ref 000 9.5 (switched line, two cos(phi) cases), the modulator's coherent lines against A_n, and the quad driven by the VCO through a level-shift buffer (`cells/vco_buffer`, a netlist the core will lay out) | `reports/pd.md` |
-| `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA | `reports/vco.md` |
+| `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA; period jitter from transient noise sized from the cell's own `.noise` (`benches/vco_jitter.spice`, printed) | `reports/vco.md` |
 | `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
 
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
@@ -42,7 +42,9 @@ with plain `python3`). deps.sh is idempotent: about 1 s when all is there. `.ci/
 `flow/deps.sh` and `make test`, and prints the unmet list.
 `make MODE=full` runs the full form (every mos x res or mos x cap corner a block depends on: 15
 sets at 27 C (res and cap share a row's bcs/typ/wcs), plus tt at -40 and 125 C where a bench asks; 19 phases, 40 Monte Carlo samples, at tt and the two
-extremes where a bench asks (the PD's offset and feedthrough), each with that corner's `*_mismatch` sections) and
+extremes where a bench asks (the PD's offset, feedthrough and phase sweep; the reference's codes, the core current and the
+VCO's trim chain), each with that corner's `*_mismatch` sections; each of the last three sigmas is held against its
+Pelgrom sum from the kit's mismatch cards and the netlist's W*L, and CI's 8 seeds sample by sample against the printed draws) and
 writes the committed reports `reports/*.md` with their plots.
 The shell's default `PDK` on these machines is sky130A: any kit other than ihp-sg13g2, or a kit
 missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
@@ -51,11 +53,11 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 
 | folder | what |
 |---|---|
-| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, the conditions of spec/conditions.csv its bench reads (printed beside the row in every report; a test holds them against the bench's own placeholders), revision reason, block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments (a value `@NAME@` takes the condition NAME),  Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds, sweep grids and the Monte Carlo corners (selector `mc`: one corner; `mcs`: tt and the two extremes in the full form, tt in CI; `full:<selector>` a selector in the full form only), `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `centroid_groups.csv` the matched device groups each block's centroid check holds, `unmet.csv` the unmet ledger, `release.csv` |
+| `spec/` | `spec.csv` every row of the brief (brief value, limit in force, min/max, unit, bench, the conditions of spec/conditions.csv its bench reads (printed beside the row in every report; a test holds them against the bench's own placeholders), revision reason (held empty: a limit never changes), block), `blocks.csv` the blocks, `benches.csv` every run of a block (tag, arguments (a value `@NAME@` takes the condition NAME),  Monte Carlo, corner selectors per view, the run whose results it needs, the other blocks' cells it holds), `corners.csv` corner sets, `runs.csv` run sizes, phases, seeds, sweep grids and the Monte Carlo corners (selector `mc`: one corner; `mcs`: tt and the two extremes in the full form, tt in CI; `full:<selector>` a selector in the full form only), `conditions.csv` bench conditions and design values (bias, drive levels, tones, ramps and sweeps: the benches and the hand analysis read them), `limits.csv` the blocks' own gates that are not brief rows, `layout_rules.csv` the layout rule scripts' limits, `centroid_groups.csv` the matched device groups each block's centroid check holds, `brief.csv` the brief's inventory (every item the brief asks for, its words, its built-when rule, what builds it), `unmet.csv` the unmet ledger, `release.csv` |
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts and the ledger; `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts, the ledger and the release rule; `inventory.py` the brief's inventory and its built-when rules; `confirm.py` the table confirmed from hand analysis (reports/spec.md); `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
@@ -85,10 +87,26 @@ Verilator, Icarus, xschem. Nothing was substituted. What `flow/deps.sh` does:
 ## Status
 
 The unmet list (printed by CI, and at the end of every report) holds every binding row not yet
-met and every planted fault not yet caught. It must equal the committed ledger `spec/unmet.csv` (row or fault, brief value, limit, the
-shift a fault may cause, why, what will close it): `make report` fails on any difference, so a met
-row that regresses, a row met but still in the ledger, or a fault that moves a row more than its
-ledger entry says all fail CI. No release is cut while the ledger holds a row (`spec/release.csv`).
+met, every planted fault not yet caught, and every item of the brief not yet built. The items are
+the brief's inventory `spec/brief.csv`: one line for every row, block, bench, view, layout property
+and fault the brief asks for, in the brief's own words (a test holds each phrase against the brief
+and every bullet, sentence and deliverable of the milestones and the CI paragraph against a line),
+with a "built when" rule `flow/inventory.py` evaluates from the repository and the run (a block:
+DRC 0, LVS match and extracted; a bench: every run of the form left results; a row: measured on the
+schematic and the extracted view; a fault: planted and judged; a view: generated and its own check
+passed) and what will build it. The list must equal the committed ledger `spec/unmet.csv` (row,
+fault or `build:<item>`; brief value, limit, the shift a fault may cause, why, what will close it,
+and for a row that cannot be met its analysis and three recorded attempts with their best figures):
+`make report` fails on any difference, so a met row that regresses, a row met but still in the
+ledger, a fault that moves a row more than its ledger entry says, an item built but still in the
+ledger or a built item that breaks all fail CI. No release is cut (`spec/release.csv`) while the
+list holds an item, except a binding row whose ledger line carries its analysis and three attempts.
+
+Every binding row's limit is the brief's figure, and `flow/spec.py` stops on one that differs: a
+limit never changes. `reports/spec.md` (`flow/confirm.py`) confirms the table from hand analysis:
+each binding row's hand prediction from its block's hand law at the worst corner, beside the
+measured worst on the schematic, extracted and over the Monte Carlo, its margin, and whether hand
+and simulation agree within the brief's factor of 2.
 
 Known design limit (not in the ledger, since the row is met at its stated conditions): the PD's
 static phase offset is a charge per V2 edge, so it grows as f. The row is held at its stated
