@@ -1263,6 +1263,9 @@ def mc_row(view, rid):
     if rid == "pd_offset":
         v = [abs(e["worst"]) for k in ("offset_mc", "vco_drive_mc") for e in view.get(k, {}).values()]
         return max(v) if v else None
+    if rid == "pd_linearity":
+        v = [e["worst"] for e in view.get("sweep_mc", {}).values()]
+        return max(v) if v else None
     if rid == "mod_feedthrough":
         return figure(view, rid)
     return None

@@ -14,21 +14,27 @@ import sys
 import spec
 
 
-def parse(path):
-    """RESULT k=v k=v ... lines of a run's results.txt -> list of dicts (numbers where they parse)."""
+def records(lines):
+    """RESULT k=v k=v ... lines -> list of dicts (numbers where they parse); other lines are skipped."""
     recs = []
+    for line in lines:
+        if not line.startswith("RESULT "):
+            continue
+        d = {}
+        for tok in line.split()[1:]:
+            k, _, v = tok.partition("=")
+            try:
+                d[k] = float(v)
+            except ValueError:
+                d[k] = v
+        recs.append(d)
+    return recs
+
+
+def parse(path):
+    """The RESULT lines of a run's results.txt as records."""
     with open(path) as f:
-        for line in f:
-            if not line.startswith("RESULT "):
-                continue
-            d = {}
-            for tok in line.split()[1:]:
-                k, _, v = tok.partition("=")
-                try:
-                    d[k] = float(v)
-                except ValueError:
-                    d[k] = v
-            recs.append(d)
+        recs = records(f)
     if not recs:
         raise ValueError(f"{path}: no RESULT lines")
     return recs

@@ -78,6 +78,15 @@ def test_a_hand_off_by_more_than_2x_is_not_confirmed(measurements, monkeypatch):
     assert e["hand_meets"] and not e["agrees"] and not e["confirmed"]
 
 
+def test_monte_carlo_column_is_the_worst_sample_of_each_row(measurements):
+    """The Monte Carlo column holds a figure for every binding row (each has a Monte Carlo bench at
+    tt in CI and three corners in the full form), never better than the row's schematic worst."""
+    for rid, e in confirm.table(measurements).items():
+        r = e["row"]
+        assert e["mc"] is not None, rid
+        assert (e["mc"] <= e["sch"] + 1e-12) if r.kind == "max" else (e["mc"] >= e["sch"] - 1e-12), rid
+
+
 def test_spec_report_lists_every_row(measurements, tmp_path):
     path = confirm.write(measurements, "ci", str(tmp_path))
     text = open(path).read()

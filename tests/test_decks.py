@@ -130,7 +130,9 @@ def test_rendered_deck(r):
         assert seeds == list(range(s0 + k - 1, s0 + n, parts))
         sel = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"] and b["tag"] == base_tag(r))
         sel = sel["sch" if r["view"] == "sch" else "pex" if r["view"] == "pex" else "fault"]
-        assert r["corner"] in [c["name"] for c in spec.corners(MODE, sel)] and sel.split()[0] in ("mc", "mcs")
+        # the selector, less a form prefix (full:mc runs in the full form only)
+        assert r["corner"] in [c["name"] for c in spec.corners(MODE, sel)]
+        assert sel.split()[0].split(":")[-1] in ("mc", "mcs")
         assert r["corner"] in str(spec.runsize("mc_corners", MODE)).split()
     else:
         assert seeds == [0]

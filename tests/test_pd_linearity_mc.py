@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 import block_gilbert_pd as pd
+import measure
 import spec
 from conftest import MODE
 
@@ -180,26 +181,11 @@ def test_row_takes_the_worst_monte_carlo_corner():
     assert pd.figure(view, "pd_linearity") == pytest.approx(1.3)
 
 
-def records(lines):
-    """RESULT lines -> records, as measure.parse reads a results file."""
-    out = []
-    for line in lines:
-        d = {}
-        for tok in line.split()[1:]:
-            k, _, v = tok.partition("=")
-            try:
-                d[k] = float(v)
-            except ValueError:
-                d[k] = v
-        out.append(d)
-    return out
-
-
 def test_offset_check_on_known_offsets():
     """linearity_from_offset on the synthetic law: the ratio is exactly 1 when every sample is the
     ideal line moved by its offset (r0 = 0), and a linearity twice its offset's is seen as 2."""
-    nom = pd.sweep(records(sweep_lines(0, 1.0)))
-    mc = pd.sweep_mc(records(sweep_lines(1, 1.5) + sweep_lines(2, 0.5)))
+    nom = pd.sweep(measure.records(sweep_lines(0, 1.0)))
+    mc = pd.sweep_mc(measure.records(sweep_lines(1, 1.5) + sweep_lines(2, 0.5)))
     offs = {1: {"offset": 1.5, "i_tail": 2e-6}, 2: {"offset": 0.5, "i_tail": 2e-6}}
     oc = pd.linearity_from_offset(mc, offs, nom, {"offset": 1.0})
     assert oc["rounding"] == pytest.approx(0.0, abs=1e-9)

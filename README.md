@@ -113,3 +113,9 @@ static phase offset is a charge per V2 edge, so it grows as f. The row is held a
 100 kHz (`spec/conditions.csv` pd_period); at the VCO range's top, 200 kHz, the extracted cell
 passes 3 deg even with an ideal square drive (table "offset against the drive frequency" in
 `reports/pd.md`). Issue 15 judges the row at the core's own VCO frequency.
+
+Period jitter (stretch row vco_jitter): the brief asks for trnoise sources sized from .noise. In
+ngspice 45 `trnoise` draws its white noise from a pool seeded by the process id, not by `setseed`,
+so two runs of the same deck differ; the figure therefore comes from `trrandom` Gaussian sources
+of the same density (which `setseed` does seed), and a `trnoise` run at tt is printed beside it as
+a cross-check (`benches/vco_jitter.spice`).

@@ -13,7 +13,7 @@ Conditions of each row (spec/spec.csv column conditions, values from spec/condit
 
 | row | bench | schematic corners | extracted corners | Monte Carlo corners | VDD, temperature | conditions |
 |---|---|---|---|---|---|---|
-| core_current | core_current | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | core_code 15 1; core_t_avg 0.0001 s; core_t_run 0.0002 s; iref_code_nom 8 1; iref_v_vco 0.55 V; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; vco_f_per_a_min 1.8e+12 Hz/A; vco_steps_per_period 1000 1 |
+| core_current | core_current | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt ss_wcs ff_bcs | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | core_code 15 1; core_t_avg 0.0001 s; core_t_run 0.0002 s; iref_code_nom 8 1; iref_v_vco 0.55 V; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; vco_f_per_a_min 1.8e+12 Hz/A; vco_steps_per_period 1000 1 |
 | ref_line_sensitivity | iref_line | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs | tt ss_wcs ff_bcs | - | 3.3 V 27 C | iref_code_nom 8 1; iref_line_v_hi 3.6 V; iref_line_v_lo 3 V; iref_v_pd 0.75 V; iref_v_vco 0.55 V |
 
 Conditions (spec/conditions.csv): VDD 3.3 V; outputs into 0.55 V (ILO, IHI: the VCO's ICTL diode) and 0.75 V (IPD: the PD's IBIAS diode); untrimmed code 8. From the netlist: K = 8, 27 rppd strips in the reference resistor, trim switches on bit 0: 1 strips, bit 1: 2 strips, bit 2: 4 strips, bit 3: 8 strips; outputs ILO / IHI / IPD = 0.125 / 0.875 / 4 x the core branch.
@@ -79,7 +79,41 @@ Gates (spec/limits.csv): sim/hand in [0.9, 1.25]; trim law error <= 5 %; every s
 | ss_wcs | 0: 59.30/57.83 (-2.47); 1: 61.58/60.06 (-2.47); 2: 64.12/62.53 (-2.47); 3: 66.80/65.14 (-2.47); 4: 69.87/68.14 (-2.48); 5: 73.07/71.26 (-2.48); 6: 76.67/74.77 (-2.48); 7: 80.53/78.54 (-2.48); 8: 85.17/83.07 (-2.47); 9: 89.97/87.74 (-2.47); 10: 95.49/93.13 (-2.47); 11: 101.55/99.05 (-2.47); 12: 108.84/106.16 (-2.46); 13: 116.79/113.92 (-2.46); 14: 126.25/123.16 (-2.45); 15: 137.07/133.72 (-2.44) |
 | tt | 0: 65.44/63.72 (-2.62); 1: 67.96/66.18 (-2.63); 2: 70.77/68.91 (-2.63); 3: 73.73/71.79 (-2.63); 4: 77.13/75.11 (-2.62); 5: 80.67/78.55 (-2.62); 6: 84.65/82.43 (-2.62); 7: 88.92/86.59 (-2.62); 8: 94.06/91.60 (-2.61); 9: 99.37/96.77 (-2.61); 10: 105.47/102.73 (-2.60); 11: 112.19/109.27 (-2.60); 12: 120.27/117.15 (-2.59); 13: 129.07/125.74 (-2.58); 14: 139.56/135.97 (-2.58); 15: 151.55/147.66 (-2.57) |
 
-Monte Carlo at tt (40 samples): sigma of IHI per code 0: 1.94 %, 1: 1.92 %, 2: 1.92 %, 3: 1.91 %, 4: 1.89 %, 5: 1.88 %, 6: 1.87 %, 7: 1.85 %, 8: 1.85 %, 9: 1.84 %, 10: 1.83 %, 11: 1.81 %, 12: 1.78 %, 13: 1.76 %, 14: 1.74 %, 15: 1.71 %; over the samples step min 3.81 %, max 8.74 %, own current max 552 nA.
+### Monte Carlo of the codes (tt and the two extremes in the full form, tt in CI)
+
+40 samples per corner (setseed 1..40, each corner with its own cornerMOShv/cornerRES/cornerCAP *_mismatch sections, the same seeds). Pelgrom: the hand sigma of each output from the kit's mismatch cards (delvto_mm/sqrt(W*L) of the K pair, the pmos mirror and the output device; rppd's smm_ terms of the strips in the path), the netlist's W and L, and gm/Id at the nominal run's op of the same corner and code (block_iref.pelgrom). The ratio sim/Pelgrom must lie in the band of a sample sigma's 0.1..99.9 % spread with that many samples, widened by the hand estimate's own 15 %.
+
+| corner | samples | monotonic samples | step min..max [%] | own current max [nA] |
+|---|---|---|---|---|
+| ff_bcs | 40 | 40 of 40 | 3.82..8.78 | 616 |
+| ss_wcs | 40 | 40 of 40 | 3.80..8.72 | 499 |
+| tt | 40 | 40 of 40 | 3.81..8.74 | 552 |
+
+| corner | output | sigma sim at code 0 / 8 / 15 [%] | Pelgrom [%] | sim/Pelgrom at 8 | band |
+|---|---|---|---|---|---|
+| ff_bcs | ILO | 3.69 / 3.48 / 3.15 | 2.88 / 2.72 / 2.50 | 1.28 | 0.58..1.56 |
+| ff_bcs | IHI | 1.93 / 1.85 / 1.70 | 2.00 / 1.92 / 1.82 | 0.96 | 0.58..1.56 |
+| ff_bcs | IPD | 1.76 / 1.70 / 1.58 | 1.85 / 1.80 / 1.72 | 0.94 | 0.58..1.56 |
+| ss_wcs | ILO | 3.71 / 3.51 / 3.20 | 2.88 / 2.74 / 2.52 | 1.28 | 0.58..1.56 |
+| ss_wcs | IHI | 1.94 / 1.86 / 1.72 | 1.99 / 1.92 / 1.83 | 0.96 | 0.58..1.56 |
+| ss_wcs | IPD | 1.76 / 1.70 / 1.59 | 1.85 / 1.79 / 1.72 | 0.95 | 0.58..1.56 |
+| tt | ILO | 3.71 / 3.50 / 3.18 | 2.88 / 2.73 / 2.51 | 1.28 | 0.58..1.56 |
+| tt | IHI | 1.94 / 1.85 / 1.71 | 2.00 / 1.93 / 1.83 | 0.96 | 0.58..1.56 |
+| tt | IPD | 1.77 / 1.70 / 1.58 | 1.85 / 1.80 / 1.72 | 0.95 | 0.58..1.56 |
+
+Pelgrom terms of IHI at code 8 [% of IHI] (each device's kit sigma(VT) times its dI/I per volt):
+
+| corner | MN1 | MN2 | MP1 | MP2 | MHI | RPPD | total |
+|---|---|---|---|---|---|---|---|
+| ff_bcs | 1.212 | 0.429 | 1.128 | 0.395 | 0.784 | 0.094 | 1.925 |
+| ss_wcs | 1.198 | 0.424 | 1.138 | 0.395 | 0.794 | 0.094 | 1.925 |
+| tt | 1.205 | 0.426 | 1.135 | 0.395 | 0.790 | 0.094 | 1.926 |
+
+ff_bcs: raw threshold draws of the 7 devices over 40 seeds: rms of draw/kit sigma 1.023 (280 draws), seeds that repeat another's draws: 0; IHI at code 8 sample by sample against the deviation its own draws give: slope 1.018 (band 0.8..1.25), residual 9.6 % of the spread.
+
+ss_wcs: raw threshold draws of the 7 devices over 40 seeds: rms of draw/kit sigma 1.023 (280 draws), seeds that repeat another's draws: 0; IHI at code 8 sample by sample against the deviation its own draws give: slope 1.020 (band 0.8..1.25), residual 9.5 % of the spread.
+
+tt: raw threshold draws of the 7 devices over 40 seeds: rms of draw/kit sigma 1.023 (280 draws), seeds that repeat another's draws: 0; IHI at code 8 sample by sample against the deviation its own draws give: slope 1.019 (band 0.8..1.25), residual 9.5 % of the spread.
 
 ## Start-up
 
@@ -193,7 +227,15 @@ benches/core_current.spice: the reference, the PD and the VCO, each on its own s
 | pex | tt | 15 | 0.381 | 3.354 | 0.675 (328) | 4.410 |
 | pex | tt | 8 | 0.237 | 2.084 | 0.420 (210) | 2.742 |
 
-Monte Carlo at tt (40 samples): worst total 4.718 uA (seed 17, code 15: reference 0.389, PD 3.623, VCO 0.707 uA); mean at that code 4.424 uA. Goal 2 uA, brief 8 uA.
+Monte Carlo of the core current (tt and the two extremes in the full form, tt in CI; the worst sample is the row's figure). Pelgrom: every branch of the total (the reference's own branches and outputs, the PD's tail from IPD, the VCO's supply from IHI) with the dI/I per volt of each draw that moves it (block_iref.pelgrom_core: gm/Id from the nominal runs' op at that corner and code), times the kit's sigma(VT); per sample, the total's deviation against the one predicted from the sample's measured reference currents and the printed draws of the PD's tail mirror and the VCO's mirrors.
+
+| corner | samples | worst total [uA] (seed, code) | mean [uA] | sigma [%] | Pelgrom [%] (largest terms) | sim/Pelgrom (band) | per-sample slope |
+|---|---|---|---|---|---|---|---|
+| ff_bcs | 40 | 5.276 (17, 15) | 4.950 | 2.22 | 2.23 (pd_mt0 1.29, mn1 1.21, mp1 0.97) | 1.00 (0.58..1.56) | 1.011 |
+| ss_wcs | 40 | 4.265 (17, 15) | 3.996 | 2.26 | 2.26 (pd_mt0 1.33, mn1 1.20, mp1 0.98) | 1.00 (0.58..1.56) | 1.012 |
+| tt | 40 | 4.718 (17, 15) | 4.424 | 2.25 | 2.25 (pd_mt0 1.31, mn1 1.20, mp1 0.98) | 1.00 (0.58..1.56) | 1.012 |
+
+Goal 2 uA, brief 8 uA.
 
 ## Planted faults (tests/cases/faults/faults.csv)
 
@@ -201,7 +243,7 @@ Monte Carlo at tt (40 samples): worst total 4.718 uA (seed 17, code 15: referenc
 |---|---|---|---|---|---|
 | iref_startup_removed | iref | netlist | iref_settle_time | caught | iref_settle_time 7.293e-06 s -> inf s |
 | iref_bit2_stuck | iref | netlist | iref_step_min | caught | iref_step_min 3.803 % -> -16.24 % |
-| iref_r_half | iref | netlist | core_current vco_f_low vco_f_high | caught | core_current 5.71 uA -> 10.46 uA, vco_f_low 42.12 kHz -> 72.29 kHz, vco_f_high 234.2 kHz -> 254.5 kHz |
+| iref_r_half | iref | netlist | core_current vco_f_low vco_f_high | caught | core_current 5.71 uA -> 10.46 uA, vco_f_low 44.43 kHz -> 72.29 kHz, vco_f_high 233.2 kHz -> 254.5 kHz |
 
 ## Sign-off
 
@@ -216,30 +258,61 @@ Monte Carlo at tt (40 samples): worst total 4.718 uA (seed 17, code 15: referenc
 
 | step | seconds |
 |---|---|
-| sim fault_iref_bit2_stuck core_current | 221.7 |
-| sim fault_iref_bit2_stuck iref_codes | 9.7 |
-| sim fault_iref_bit2_stuck iref_startup | 93.1 |
-| sim fault_iref_r_half core_current | 336.6 |
-| sim fault_iref_r_half iref_codes | 10.3 |
-| sim fault_iref_r_half iref_startup | 110.0 |
-| sim fault_iref_startup_removed core_current | 233.2 |
-| sim fault_iref_startup_removed iref_codes | 8.0 |
-| sim fault_iref_startup_removed iref_startup | 87.6 |
-| sim pex core_current | 438.4 |
-| sim pex iref_codes | 9.6 |
-| sim pex iref_line | 2.9 |
-| sim pex iref_pd_fs | 22.1 |
-| sim pex iref_startup | 126.4 |
-| sim sch core_current | 853.3 |
-| sim sch iref_codes | 30.4 |
-| sim sch iref_line | 4.7 |
-| sim sch iref_pd_fs | 11.3 |
-| sim sch iref_startup | 104.4 |
-| sim sch iref_temp | 1.4 |
+| sim fault_iref_bit2_stuck core_current | 172.3 |
+| sim fault_iref_bit2_stuck iref_codes | 7.6 |
+| sim fault_iref_bit2_stuck iref_startup | 112.3 |
+| sim fault_iref_r_half core_current | 285.5 |
+| sim fault_iref_r_half iref_codes | 9.8 |
+| sim fault_iref_r_half iref_startup | 106.9 |
+| sim fault_iref_startup_removed core_current | 217.0 |
+| sim fault_iref_startup_removed iref_codes | 7.1 |
+| sim fault_iref_startup_removed iref_startup | 103.4 |
+| sim pex core_current | 410.3 |
+| sim pex iref_codes | 7.4 |
+| sim pex iref_line | 3.5 |
+| sim pex iref_pd_fs | 24.0 |
+| sim pex iref_startup | 173.8 |
+| sim sch core_current | 2262.1 |
+| sim sch iref_codes | 97.9 |
+| sim sch iref_line | 4.9 |
+| sim sch iref_pd_fs | 12.4 |
+| sim sch iref_startup | 129.6 |
+| sim sch iref_temp | 1.3 |
 
 ## Unmet list over every block (spec/unmet.csv must hold exactly these)
 
 ```
-UNMET LIST (1 rows; ledger spec/unmet.csv holds 1)
+UNMET LIST (29 items; ledger spec/unmet.csv holds 29)
+ rows not met: 0
+ faults not caught: 1
   - fault:quad_half: not caught by pd_offset mod_feedthrough: pd_offset 1.707 deg -> 1.93 deg, mod_feedthrough 33 dB -> 32.92 dB [ledger: a half-width quad device moves its pair's switching threshold by n*UT*ln(2) = 25 mV. Under the ideal square (10 ns edges) that is a fraction of a ns; under the VCO through its buffer (pd_vco_drive, V1 edges of 0.3-0.45 us) it is dt = n*UT*ln(2)/slew(V1D), about 10 ns at one V1 edge per period, so the zero crossing moves by 180*dt/T = 0.14-0.22 deg (ci corners, hand 0.18 deg at tt) against a 3 deg limit; the carrier line comes from the lower pair's offset, which the quad does not touch. No honest bench of the brief's rows moves past its limit; closes: a design in which the quad's threshold matters (a quad driven with a small or slow V1), or a bench that the brief's rows allow and that such a fault fails]
+ not built (inventory spec/brief.csv: 44 built, 28 not built): 28
+  - build:scan_register: no block scan_register in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the trim scan register as a block (cells/, layout/, its benches), driving the reference's four trim bits
+  - build:divider: no block divider in spec/blocks.csv -> builds it: the tile issue (Milestone 3) and Phase 2's loop: the divide-by-N counter as a block
+  - build:test_mux: no block test_mux in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the analog test mux as a block
+  - build:pads: no block tile in spec/blocks.csv; view pads_instantiated is not generated by the flow yet -> builds it: the tile issue (Milestone 3): the tile's Magic cell instantiating sg13g2_io from the kit, with a check that no pad geometry is copied
+  - build:digital_models: view digital_models is not generated by the flow yet -> builds it: the tile issue (Milestone 3): XSPICE models or Verilator via d_cosim of the scan register and the divider, in the ngspice benches
+  - build:icarus_rtl: view rtl_tests is not generated by the flow yet -> builds it: the tile issue (Milestone 3): stand-alone RTL tests of the digital parts under Icarus
+  - build:corners_and_mc: no Monte Carlo run: pd_cos_law vco_clamp_dc vco_sweep vco_startup vco_jitter vco_drift iref_startup iref_line iref_temp iref_pd_fs -> builds it: a Monte Carlo run (40 seeds in the full form) of every bench that has none yet (the check names them)
+  - build:tile_area: row tile_area not measured on sch, pex -> builds it: issue 14 prints the core's area (the first figure); the tile issue (Milestone 3) measures the tile
+  - build:core_laid_out: no block core in spec/blocks.csv -> builds it: issue 14: cells/core/core.spice, layout/core.tcl with the three cells as instances
+  - build:rows_after_extraction: no block core in spec/blocks.csv; no core block: the rows are measured on separately extracted cells -> builds it: issues 14 and 15: the core signed off whole, every binding row measured on the extracted core
+  - build:tile: no block tile in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the tile as a block with pads and mux around the core
+  - build:pads_and_mux: no block tile in spec/blocks.csv; no block test_mux in spec/blocks.csv -> builds it: the tile issue (Milestone 3)
+  - build:trim_sweep_cosim: no bench trim_scan_sweep in spec/benches.csv -> builds it: the tile issue (Milestone 3): a bench that shifts codes into the scan register and sweeps the trim, the register as XSPICE or d_cosim
+  - build:symbol: view symbol is not generated by the flow yet -> builds it: the Milestone 3 views issue: an xschem symbol of the core with its pins
+  - build:lef: view lef is not generated by the flow yet -> builds it: the Milestone 3 views issue: a LEF abstract of the core from its GDS
+  - build:verilog_a: view verilog_a is not generated by the flow yet -> builds it: the Milestone 3 views issue: Verilog-A of the PD and the VCO compiled with OpenVAF
+  - build:model_agrees: view verilog_a_agreement is not generated by the flow yet -> builds it: the Milestone 3 views issue: the model's figures held against the transistor benches at every corner
+  - build:datasheet: view datasheet is not generated by the flow yet -> builds it: the Milestone 3 views issue: a datasheet generated from spec/ and the measurements
+  - build:measurement_plan: view measurement_plan is not generated by the flow yet -> builds it: the Milestone 3 views issue: the plan, row by row, against the tile's pads
+  - build:loop_filter_divider: no block loop_filter in spec/blocks.csv; no block divider in spec/blocks.csv -> builds it: Phase 2: the loop filter and the divider as blocks
+  - build:lock_bench: no bench lock_capture in spec/benches.csv -> builds it: Phase 2: the closed loop's lock and capture-range bench
+  - build:xor_pd: no block xor_pd in spec/blocks.csv -> builds it: Phase 2: the XOR-gate phase detector as a block held to the Gilbert PD's rows
+  - build:central_block_whole: no block core in spec/blocks.csv -> builds it: issue 14
+  - build:lvs_every_layout: view finger_check is not generated by the flow yet -> builds it: issue 14: a finger check (finger count and width per device, layout against netlist) beside the kit's LVS
+  - build:memory_pattern: no bench scan_register_pattern in spec/benches.csv -> builds it: the tile issue (Milestone 3): the trim scan register, the tile's only storage, through a transistor-level write-and-read pattern bench
+  - build:fault_net_shorted: no planted fault ipd_open in tests/cases/faults/faults.csv -> builds it: issue 14: the IPD-to-IBIAS route opened in the core layout, caught by LVS
+  - build:sdc_derates: view sdc is not generated by the flow yet -> builds it: the tile issue (Milestone 3): SDC and derates of the digital parts, compared with spec/ by a test
+  - build:figures_crosschecked: view liberty is not generated by the flow yet -> builds it: the tile issue (Milestone 3): Liberty of the characterized digital cells, each entry type against an independent simulation
 ```

@@ -15,8 +15,8 @@ Conditions of each row (spec/spec.csv column conditions, values from spec/condit
 
 | row | bench | schematic corners | extracted corners | Monte Carlo corners | VDD, temperature | conditions |
 |---|---|---|---|---|---|---|
-| core_current | core_current | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | core_code 15 1; core_t_avg 0.0001 s; core_t_run 0.0002 s; iref_code_nom 8 1; iref_v_vco 0.55 V; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; vco_f_per_a_min 1.8e+12 Hz/A; vco_steps_per_period 1000 1 |
-| pd_linearity | pd_phase_sweep | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | - | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | pd_ibias 5e-07 A; pd_period 1e-05 s; pd_t_edge 1e-08 s; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; pd_phi_lo 10 deg; pd_phi_hi 170 deg |
+| core_current | core_current | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt ss_wcs ff_bcs | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | core_code 15 1; core_t_avg 0.0001 s; core_t_run 0.0002 s; iref_code_nom 8 1; iref_v_vco 0.55 V; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; vco_f_per_a_min 1.8e+12 Hz/A; vco_steps_per_period 1000 1 |
+| pd_linearity | pd_phase_sweep | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt ss_wcs ff_bcs | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | pd_ibias 5e-07 A; pd_period 1e-05 s; pd_t_edge 1e-08 s; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V; pd_phi_lo 10 deg; pd_phi_hi 170 deg |
 | pd_offset | pd_offset_mc | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt ss_wcs ff_bcs | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | pd_ibias 5e-07 A; pd_period 1e-05 s; pd_t_edge 1e-08 s; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V |
 | mod_feedthrough | pd_modulator | tt tt_bcs tt_wcs ss_typ ss_bcs ss_wcs ff_typ ff_bcs ff_wcs sf_typ sf_bcs sf_wcs fs_typ fs_bcs fs_wcs tt_m40 tt_125 | tt ss_wcs ff_bcs | tt ss_wcs ff_bcs | 3.3 V -40 C, 3.3 V 27 C, 3.3 V 125 C | mod_fm 12500 Hz; mod_vm 0.05 V; pd_ibias 5e-07 A; pd_period 1e-05 s; pd_t_edge 1e-08 s; pd_v1_hi 2 V; pd_v1_lo 1.6 V; pd_v2_hi 1.2 V; pd_v2_lo 0.8 V |
 
@@ -53,6 +53,18 @@ Offset hand = static term from the two load drops + the edge term estimated from
 At tt: C_gd 57.3 fF, C_X 103.7 fF, dV_X 319 mV, charge per edge 112.0 fC, edge term -1.008 deg.
 
 ![phase sweep](pd_phase_sweep.png)
+
+## Linearity, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)
+
+benches/pd_phase_sweep.spice over the fixed seeds at each Monte Carlo corner; each sample's linearity as above (its own I and R). Check: a crossing moved by delta deg moves the whole line by delta/90 of full scale, so each sample should sit at 100*|delta|/90 + r0, delta the pd_offset_mc sample of the same seed and corner, r0 the nominal sweep's linearity less 100*|nominal offset|/90 at that corner (flow/block_gilbert_pd.py linearity_from_offset); ratio = sample / that.
+
+| view | corner | samples | seeds | nominal [% FS] | worst [% FS] (seed, at phi) | mean [% FS] | sigma [% FS] | r0 [% FS] | ratio to offset check min..max |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic | ff_bcs | 40 | 1..40 | 1.298 | 1.505 (9, 10) | 1.301 | 0.142 | 0.027 | 0.998..1.003 |
+| schematic | ss_wcs | 40 | 1..40 | 1.296 | 1.505 (3, 10) | 1.298 | 0.142 | 0.034 | 0.997..1.005 |
+| schematic | tt | 40 | 1..40 | 1.297 | 1.504 (9, 10) | 1.299 | 0.142 | 0.029 | 0.999..1.006 |
+
+Not run on the extracted view (spec/benches.csv says why). Estimate there by the same law from the extracted pd_offset Monte Carlo's worst sample and the extracted nominal sweep (printed, not gated): ff_bcs 2.354 % FS (worst offset -2.056 deg, r0 0.069); ss_wcs 2.357 % FS (worst offset -2.059 deg, r0 0.069); tt 2.356 % FS (worst offset -2.058 deg, r0 0.069).
 
 ## Static phase offset, Monte Carlo (kit *_mismatch sections, `setseed N` + `reset`)
 
@@ -304,28 +316,59 @@ Row figures with this bench: pd_offset 1.707 deg, pd_linearity 1.914 % FS (schem
 |---|---|
 | centroid fault centroid_swap | 0.3 |
 | centroid gilbert_pd | 0.3 |
-| sim fault_quad_half pd_modulator | 198.9 |
-| sim fault_quad_half pd_offset_mc | 42.0 |
-| sim fault_quad_half pd_phase_sweep | 55.8 |
-| sim fault_quad_half pd_vco_drive | 146.3 |
-| sim fault_rload_half pd_modulator | 195.6 |
-| sim fault_rload_half pd_offset_mc | 40.3 |
-| sim fault_rload_half pd_phase_sweep | 57.5 |
-| sim fault_rload_half pd_vco_drive | 159.4 |
-| sim pex pd_cos_law | 269.3 |
-| sim pex pd_modulator | 2620.9 |
-| sim pex pd_offset_mc | 776.1 |
-| sim pex pd_phase_sweep | 105.9 |
-| sim pex pd_vco_drive | 667.2 |
-| sim sch pd_cos_law | 129.2 |
-| sim sch pd_modulator | 649.4 |
-| sim sch pd_offset_mc | 100.7 |
-| sim sch pd_phase_sweep | 63.4 |
-| sim sch pd_vco_drive | 1637.2 |
+| sim fault_quad_half pd_modulator | 178.7 |
+| sim fault_quad_half pd_offset_mc | 50.1 |
+| sim fault_quad_half pd_phase_sweep | 70.4 |
+| sim fault_quad_half pd_vco_drive | 184.1 |
+| sim fault_rload_half pd_modulator | 173.5 |
+| sim fault_rload_half pd_offset_mc | 42.3 |
+| sim fault_rload_half pd_phase_sweep | 75.6 |
+| sim fault_rload_half pd_vco_drive | 170.3 |
+| sim pex pd_cos_law | 236.2 |
+| sim pex pd_modulator | 3690.8 |
+| sim pex pd_offset_mc | 908.3 |
+| sim pex pd_phase_sweep | 138.8 |
+| sim pex pd_vco_drive | 786.6 |
+| sim sch pd_cos_law | 127.3 |
+| sim sch pd_modulator | 732.8 |
+| sim sch pd_offset_mc | 122.2 |
+| sim sch pd_phase_sweep | 661.5 |
+| sim sch pd_vco_drive | 1757.9 |
 
 ## Unmet list over every block (spec/unmet.csv must hold exactly these)
 
 ```
-UNMET LIST (1 rows; ledger spec/unmet.csv holds 1)
+UNMET LIST (29 items; ledger spec/unmet.csv holds 29)
+ rows not met: 0
+ faults not caught: 1
   - fault:quad_half: not caught by pd_offset mod_feedthrough: pd_offset 1.707 deg -> 1.93 deg, mod_feedthrough 33 dB -> 32.92 dB [ledger: a half-width quad device moves its pair's switching threshold by n*UT*ln(2) = 25 mV. Under the ideal square (10 ns edges) that is a fraction of a ns; under the VCO through its buffer (pd_vco_drive, V1 edges of 0.3-0.45 us) it is dt = n*UT*ln(2)/slew(V1D), about 10 ns at one V1 edge per period, so the zero crossing moves by 180*dt/T = 0.14-0.22 deg (ci corners, hand 0.18 deg at tt) against a 3 deg limit; the carrier line comes from the lower pair's offset, which the quad does not touch. No honest bench of the brief's rows moves past its limit; closes: a design in which the quad's threshold matters (a quad driven with a small or slow V1), or a bench that the brief's rows allow and that such a fault fails]
+ not built (inventory spec/brief.csv: 44 built, 28 not built): 28
+  - build:scan_register: no block scan_register in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the trim scan register as a block (cells/, layout/, its benches), driving the reference's four trim bits
+  - build:divider: no block divider in spec/blocks.csv -> builds it: the tile issue (Milestone 3) and Phase 2's loop: the divide-by-N counter as a block
+  - build:test_mux: no block test_mux in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the analog test mux as a block
+  - build:pads: no block tile in spec/blocks.csv; view pads_instantiated is not generated by the flow yet -> builds it: the tile issue (Milestone 3): the tile's Magic cell instantiating sg13g2_io from the kit, with a check that no pad geometry is copied
+  - build:digital_models: view digital_models is not generated by the flow yet -> builds it: the tile issue (Milestone 3): XSPICE models or Verilator via d_cosim of the scan register and the divider, in the ngspice benches
+  - build:icarus_rtl: view rtl_tests is not generated by the flow yet -> builds it: the tile issue (Milestone 3): stand-alone RTL tests of the digital parts under Icarus
+  - build:corners_and_mc: no Monte Carlo run: pd_cos_law vco_clamp_dc vco_sweep vco_startup vco_jitter vco_drift iref_startup iref_line iref_temp iref_pd_fs -> builds it: a Monte Carlo run (40 seeds in the full form) of every bench that has none yet (the check names them)
+  - build:tile_area: row tile_area not measured on sch, pex -> builds it: issue 14 prints the core's area (the first figure); the tile issue (Milestone 3) measures the tile
+  - build:core_laid_out: no block core in spec/blocks.csv -> builds it: issue 14: cells/core/core.spice, layout/core.tcl with the three cells as instances
+  - build:rows_after_extraction: no block core in spec/blocks.csv; no core block: the rows are measured on separately extracted cells -> builds it: issues 14 and 15: the core signed off whole, every binding row measured on the extracted core
+  - build:tile: no block tile in spec/blocks.csv -> builds it: the tile issue (Milestone 3): the tile as a block with pads and mux around the core
+  - build:pads_and_mux: no block tile in spec/blocks.csv; no block test_mux in spec/blocks.csv -> builds it: the tile issue (Milestone 3)
+  - build:trim_sweep_cosim: no bench trim_scan_sweep in spec/benches.csv -> builds it: the tile issue (Milestone 3): a bench that shifts codes into the scan register and sweeps the trim, the register as XSPICE or d_cosim
+  - build:symbol: view symbol is not generated by the flow yet -> builds it: the Milestone 3 views issue: an xschem symbol of the core with its pins
+  - build:lef: view lef is not generated by the flow yet -> builds it: the Milestone 3 views issue: a LEF abstract of the core from its GDS
+  - build:verilog_a: view verilog_a is not generated by the flow yet -> builds it: the Milestone 3 views issue: Verilog-A of the PD and the VCO compiled with OpenVAF
+  - build:model_agrees: view verilog_a_agreement is not generated by the flow yet -> builds it: the Milestone 3 views issue: the model's figures held against the transistor benches at every corner
+  - build:datasheet: view datasheet is not generated by the flow yet -> builds it: the Milestone 3 views issue: a datasheet generated from spec/ and the measurements
+  - build:measurement_plan: view measurement_plan is not generated by the flow yet -> builds it: the Milestone 3 views issue: the plan, row by row, against the tile's pads
+  - build:loop_filter_divider: no block loop_filter in spec/blocks.csv; no block divider in spec/blocks.csv -> builds it: Phase 2: the loop filter and the divider as blocks
+  - build:lock_bench: no bench lock_capture in spec/benches.csv -> builds it: Phase 2: the closed loop's lock and capture-range bench
+  - build:xor_pd: no block xor_pd in spec/blocks.csv -> builds it: Phase 2: the XOR-gate phase detector as a block held to the Gilbert PD's rows
+  - build:central_block_whole: no block core in spec/blocks.csv -> builds it: issue 14
+  - build:lvs_every_layout: view finger_check is not generated by the flow yet -> builds it: issue 14: a finger check (finger count and width per device, layout against netlist) beside the kit's LVS
+  - build:memory_pattern: no bench scan_register_pattern in spec/benches.csv -> builds it: the tile issue (Milestone 3): the trim scan register, the tile's only storage, through a transistor-level write-and-read pattern bench
+  - build:fault_net_shorted: no planted fault ipd_open in tests/cases/faults/faults.csv -> builds it: issue 14: the IPD-to-IBIAS route opened in the core layout, caught by LVS
+  - build:sdc_derates: view sdc is not generated by the flow yet -> builds it: the tile issue (Milestone 3): SDC and derates of the digital parts, compared with spec/ by a test
+  - build:figures_crosschecked: view liberty is not generated by the flow yet -> builds it: the tile issue (Milestone 3): Liberty of the characterized digital cells, each entry type against an independent simulation
 ```
