@@ -77,10 +77,6 @@ def table(meas):
     return out
 
 
-def fmt(v, unit=""):
-    return check.fmt(v, unit)
-
-
 def text(meas, mode):
     L = ["# agate-lock: the specification table confirmed from hand analysis "
          f"({mode} form)", "",
@@ -108,8 +104,8 @@ def text(meas, mode):
             why.append(e["status"])
         verdict = "confirmed" if e["confirmed"] else "NOT confirmed: " + ", ".join(why)
         L.append(f"| {rid} | {r.brief_value:g} {r.unit} | {r.limit:g} {r.unit} | {r.kind} | "
-                 f"{fmt(e['hand'], r.unit)} ({e['hand_corner'] or '-'}) | {fmt(e['sch'], r.unit)} | "
-                 f"{fmt(e['pex'], r.unit)} | {fmt(e['mc'], r.unit)} | {fmt(e['margin'], r.unit)} | {verdict} |")
+                 f"{check.fmt(e['hand'], r.unit)} ({e['hand_corner'] or '-'}) | {check.fmt(e['sch'], r.unit)} | "
+                 f"{check.fmt(e['pex'], r.unit)} | {check.fmt(e['mc'], r.unit)} | {check.fmt(e['margin'], r.unit)} | {verdict} |")
     L += ["", "How each hand prediction is made (flow/block_<block>.py hand_row):", ""]
     L += [f"- {rid}: {e['how']}" for rid, e in tab.items()]
     L += ["", "## Stretch rows (measured and printed, gating nothing)", "",
@@ -117,7 +113,7 @@ def text(meas, mode):
     for r, vals, status, note in check.evaluate(meas):
         if r.binding:
             continue
-        L.append(f"| {r.id} | {r.quantity} | {fmt(vals['sch'], r.unit)} | {fmt(vals['pex'], r.unit)} |")
+        L.append(f"| {r.id} | {r.quantity} | {check.fmt(vals['sch'], r.unit)} | {check.fmt(vals['pex'], r.unit)} |")
     import inventory
     nb, nn = inventory.counts(meas)
     L += ["", f"The brief's inventory (spec/brief.csv): {nb} lines built, {nn} not built; the unmet list "

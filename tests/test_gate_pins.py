@@ -433,16 +433,24 @@ RING_CASES = {
 }
 
 
-@pytest.fixture(scope="module")
-def ring_gds(tmp_path_factory):
-    d = tmp_path_factory.mktemp("gate_pins_ring")
-    cases = {n: dict(k, path=str(d / f"{n}.gds")) for n, (k, _, _) in RING_CASES.items()}
-    (d / "cases.json").write_text(json.dumps({"layers": guard_ring.kit_layers(), "cases": cases}))
-    (d / "build.py").write_text(RING_BUILD)
+def build_cases(d, knobs, layers, script, **files):
+    """Write each case's GDS into folder d with a klayout.db script (knobs {case: dict}), beside
+    any other files the judging script reads."""
+    cases = {n: dict(k, path=str(d / f"{n}.gds")) for n, k in knobs.items()}
+    (d / "cases.json").write_text(json.dumps({"layers": layers, "cases": cases}))
+    (d / "build.py").write_text(script)
+    for name, text in files.items():
+        (d / name).write_text(text)
     p = subprocess.run([klayout_python(), str(d / "build.py"), str(d / "cases.json")],
                        capture_output=True, text=True, env=kit_env())
     assert p.returncode == 0, p.stderr
     return d
+
+
+@pytest.fixture(scope="module")
+def ring_gds(tmp_path_factory):
+    return build_cases(tmp_path_factory.mktemp("gate_pins_ring"), {n: k for n, (k, _, _) in RING_CASES.items()},
+                       guard_ring.kit_layers(), RING_BUILD)
 
 
 @pytest.mark.parametrize("case", list(RING_CASES))
@@ -486,16 +494,8 @@ CENTROID_CASES = {
 def centroid_gds(tmp_path_factory):
     """tests/test_centroid.py's synthetic pair (MB's fingers shifted by e), one grid step either side
     of the limit (its own cases stand 0.01 um off, and at the limit)."""
-    d = tmp_path_factory.mktemp("gate_pins_centroid")
-    cases = {n: dict(k, path=str(d / f"{n}.gds")) for n, (k, _) in CENTROID_CASES.items()}
-    (d / "cases.json").write_text(json.dumps({"layers": layout_rule.kit_layers(), "cases": cases}))
-    (d / "build.py").write_text(tc.BUILD)
-    (d / "top.spice").write_text(tc.NETLIST)
-    (d / "groups.csv").write_text(tc.GROUPS)
-    p = subprocess.run([klayout_python(), str(d / "build.py"), str(d / "cases.json")],
-                       capture_output=True, text=True, env=kit_env())
-    assert p.returncode == 0, p.stderr
-    return d
+    return build_cases(tmp_path_factory.mktemp("gate_pins_centroid"), {n: k for n, (k, _) in CENTROID_CASES.items()},
+                       layout_rule.kit_layers(), tc.BUILD, **{"top.spice": tc.NETLIST, "groups.csv": tc.GROUPS})
 
 
 @pytest.mark.parametrize("case", list(CENTROID_CASES))

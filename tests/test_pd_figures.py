@@ -384,3 +384,48 @@ def test_feedthrough_against_the_modulating_amplitude(meas):
                 assert s["feedthrough_db"] == pytest.approx(want, abs=0.3), (kind, corner, seed)
             if kind == "mchi":
                 assert abs(s["feedthrough_db"] - base[seed]["feedthrough_db"] - 6.02) > 0.6
+
+
+# ---- the PD's Monte Carlo spreads against their Pelgrom sums (the hand terms of reports/spec.md) ----
+
+def vos_from_feedthrough(sample):
+    """|Vos| of a sample from its feedthrough: carrier/sideband = 2*Vos/Vm."""
+    return sample["vm"] / 2.0 * 10 ** (-sample["feedthrough_db"] / 20.0)
+
+
+@pytest.mark.parametrize("view", ["sch", "pex"])
+def test_offset_and_vos_spreads_match_their_pelgrom_sums(meas, view):
+    """At every Monte Carlo corner of each view: the offset's sample sigma against
+    sigma_offset_hand (45 x the loads' ratio sigma from the kit's rppd card), and the lower pair's
+    rms |Vos| (from each sample's feedthrough) against sigma_vos_hand (the kit's delvto over W*L),
+    each inside the sampling band of block_iref.sigma_ratio_band (with 40 samples a factor 2
+    either way falls outside)."""
+    import block_iref
+    for c, e in meas[view]["offset_mc"].items():
+        r = e["sigma"] / pd.sigma_offset_hand()
+        lo, hi = block_iref.sigma_ratio_band(e["n"])
+        assert lo <= r <= hi, (view, c, r)
+    for c, e in meas[view]["modulator"]["square"]["mc"].items():
+        vos = np.array([vos_from_feedthrough(s) for s in e["samples"].values()])
+        r = math.sqrt(np.mean(vos ** 2)) / pd.sigma_vos_hand()
+        lo, hi = block_iref.sigma_ratio_band(len(vos) + 1)      # an rms about zero: n degrees of freedom
+        assert lo <= r <= hi, (view, c, r)
+
+
+def test_the_spread_band_rejects_a_factor_2_at_40_samples():
+    import block_iref
+    lo, hi = block_iref.sigma_ratio_band(40)
+    assert lo > 0.5 and hi < 2.0
+    assert vos_from_feedthrough({"vm": 0.05, "feedthrough_db": 20.0}) == pytest.approx(0.0025)
+
+
+def test_pelgrom_sums_from_the_kit_and_the_netlist():
+    """The hand sigmas recomputed from the kit's cards and the netlist's sizes: the lower pair
+    (two 200/6 um devices, delvto 7 mV*um), the loads (four 0.5/48 um strips a side, r3_cmc's
+    rsh, w and l terms)."""
+    mm = kit.mos_mismatch("sg13_hv_nmos")["delvto"]
+    assert pd.sigma_vos_hand() == pytest.approx(math.sqrt(2) * mm / math.sqrt(200 * 6))
+    r = kit.rppd_mismatch()
+    strip = math.sqrt((0.01 * r["rsh"]) ** 2 / (0.5 * 48) + (r["w"] / math.sqrt(48) / 0.5) ** 2
+                      + (r["l"] / math.sqrt(0.5) / 48) ** 2)
+    assert pd.sigma_offset_hand() == pytest.approx(45 * math.sqrt(2) * strip / 2)
