@@ -33,6 +33,8 @@ BLOCK ?= $(BLOCKS)
 SIM_TABLES := $(filter-out spec/unmet.csv spec/release.csv spec/brief.csv spec/limits.csv spec/layout_rules.csv spec/centroid_groups.csv,$(wildcard spec/*.csv))
 BENCH_SRC := $(wildcard benches/*.inc benches/*.ctl) flow/sim.tcl flow/common.tcl $(SIM_TABLES)
 FAULT_CSV := tests/cases/faults/faults.csv
+# every cell netlist: a cell's schematic may .include others (cells/core/core.spice holds its cells)
+CELL_NETLISTS := $(wildcard cells/*/*.spice)
 # the spec tables the layout rule scripts read (limits; flow/centroid.py's device groups)
 RULE_TABLES := spec/layout_rules.csv spec/centroid_groups.csv
 # the committed views come from the full form; the short form keeps its reports in its run folder
@@ -99,27 +101,38 @@ define judge_rule
 run/faults/$(1)/$(3)/$(3).json: run/faults/$(1)/lay/$(2).gds flow/$(3).py $(RULE_TABLES) cells/$(2)/$(2).spice
 	@mkdir -p $$(@D); $$(TIMED) "$(3) fault $(1)" $$(KLAYOUT_PY) flow/$(3).py $$< $(2) $$@ || true
 endef
-# Schematic faults: the good layout against a mis-sized schematic, through the same LVS step.
+# Schematic faults: the good layout against a mis-sized schematic, through the same LVS step (and
+# the finger check on that LVS database when the fault is meant for it: same total W, other fingers).
 define schematic_fault
 run/faults/$(1)/lvs/lvs.json: run/layout/$(2)/$(2).gds run/faults/$(1)/$(2).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
 	@$$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl run/layout/$(2)/$(2).gds $(2) run/faults/$(1)/$(2).spice run/faults/$(1)/lvs || true
-FAULT_RESULTS_$(2) += run/faults/$(1)/lvs/lvs.json
+$(if $(filter fingers,$(3)),$(call judge_fingers,run/faults/$(1)/lvs,run/faults/$(1)/fingers,$(2),fingers fault $(1))
+FAULT_RESULTS_$(2) += run/faults/$(1)/fingers/fingers.json,FAULT_RESULTS_$(2) += run/faults/$(1)/lvs/lvs.json)
+endef
+# The finger check (flow/fingers.py) on an LVS run's database and finger table: $(1) the LVS run
+# folder, $(2) the check's folder, $(3) the cell, $(4) the step's label. It judges, it does not
+# stop the flow: flow/check.py reads its JSON.
+define judge_fingers
+$(2)/fingers.json: $(1)/lvs.json flow/fingers.py $(RULE_TABLES)
+	@mkdir -p $$(@D); $$(TIMED) "$(4)" $$(KLAYOUT_PY) flow/fingers.py $$$$(ls $(1)/lvs/*.lvsdb 2>/dev/null | head -1) $(1)/$(3).cdl.fingers $(3) $$@ || true
 endef
 
 # ---- sign-off chain of a block: Magic Tcl -> GDS (+ rppd marker) -> kit DRC -> kit LVS ->
 # the block's layout rule scripts -> Magic RC extraction -------------------------------------
 define block
 $(foreach f,$(shell $(SPEC_Q) faults layout $(1)),$(eval $(call layout_fault,$(f),$(1),$(shell $(SPEC_Q) fault $(f) script),$(shell $(SPEC_Q) fault $(f) catch))))
-$(foreach f,$(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call schematic_fault,$(f),$(1))))
+$(foreach f,$(shell $(SPEC_Q) faults schematic $(1)),$(eval $(call schematic_fault,$(f),$(1),$(shell $(SPEC_Q) fault $(f) catch))))
 RULES_$(1) := $(shell $(SPEC_Q) block $(1) layout_rules)
 GDS_$(1) := run/layout/$(1)/$(1).gds
 run/layout/$(1)/$(1).gds: layout/$(1).tcl $(wildcard layout/lib/*.tcl) flow/layout.tcl flow/gds_mark_rppd.py | kit
 	@$$(TIMED) "layout $(1)" tclsh flow/layout.tcl $(1) run/layout/$(1)
 run/drc/$(1)/drc.json: run/layout/$(1)/$(1).gds flow/drc.tcl flow/rdb_count.py
 	@$$(TIMED) "drc $(1)" tclsh flow/drc.tcl $$< $(1) run/drc/$(1)
-run/lvs/$(1)/lvs.json: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
+run/lvs/$(1)/lvs.json: run/layout/$(1)/$(1).gds $(CELL_NETLISTS) flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
 	@$$(TIMED) "lvs $(1)" tclsh flow/lvs.tcl $$< $(1) cells/$(1)/$(1).spice run/lvs/$(1)
-run/pex/$(1)/$(1).pex.spice: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/pex.tcl
+$(call judge_fingers,run/lvs/$(1),run/fingers/$(1),$(1),fingers $(1))
+# extraction with the n-well junctions (flow/wells.py); the netlist without them beside it
+run/pex/$(1)/$(1).pex.spice: run/layout/$(1)/$(1).gds cells/$(1)/$(1).spice flow/pex.tcl flow/wells.py
 	@$$(TIMED) "pex $(1)" tclsh flow/pex.tcl $$< $(1) run/pex/$(1)
 # a layout rule script judges, it does not stop the flow: flow/check.py reads its JSON (the inner
 # eval runs while call expands this block, so its recipe takes single-escaped $$). Besides the GDS
@@ -129,7 +142,7 @@ $(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),$(eval run/$(k)/$(1)/$(k)
 $(REPORT_DIR)/$(1)_layout.png: run/layout/$(1)/$(1).gds flow/layout_png.py
 	@mkdir -p $$(@D)
 	klayout -zz -r flow/layout_png.py -rd gds=$$< -rd png=$$@
-SIGNOFF_$(1) := run/drc/$(1)/drc.json run/lvs/$(1)/lvs.json run/pex/$(1)/$(1).pex.spice $(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),run/$(k)/$(1)/$(k).json)
+SIGNOFF_$(1) := run/drc/$(1)/drc.json run/lvs/$(1)/lvs.json run/fingers/$(1)/fingers.json run/pex/$(1)/$(1).pex.spice $(foreach k,$(shell $(SPEC_Q) block $(1) layout_rules),run/$(k)/$(1)/$(k).json)
 # the fault views of the block's runs: its own netlist faults and those of the blocks it uses
 NETLIST_FAULTS_$(1) := $(shell $(SPEC_Q) faultviews $(1))
 endef
@@ -144,7 +157,7 @@ postlayout: $(foreach b,$(BLOCK),$(RUNS_$(b)_pex))
 faults: $(foreach b,$(BLOCK),$(foreach f,$(NETLIST_FAULTS_$(b)),$(RUNS_$(b)_fault_$(f))) $(FAULT_RESULTS_$(b)))
 layout: $(foreach b,$(BLOCK),run/layout/$(b)/$(b).gds)
 drc: $(foreach b,$(BLOCK),run/drc/$(b)/drc.json)
-lvs: $(foreach b,$(BLOCK),run/lvs/$(b)/lvs.json)
+lvs: $(foreach b,$(BLOCK),run/lvs/$(b)/lvs.json run/fingers/$(b)/fingers.json)
 rules: $(foreach b,$(BLOCK),$(foreach k,$(RULES_$(b)),run/$(k)/$(b)/$(k).json))
 pex: $(foreach b,$(BLOCK),run/pex/$(b)/$(b).pex.spice)
 signoff: $(foreach b,$(BLOCK),$(SIGNOFF_$(b)))

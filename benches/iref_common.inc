@@ -14,4 +14,7 @@ VT3  t3 0 0
 VLO  ilo 0 @IREF_V_VCO@
 VHI  ihi 0 @IREF_V_VCO@
 VPD  ipd 0 @IREF_V_PD@
-XDUT vdd 0 t0 t1 t2 t3 ilo ihi ipd iref
+* IVB feeds the VCO buffer's IB pin, an nmos diode W=2 L=8 like the VCO's ICTL input
+* (cells/vco_buffer): its input sits near the ICTL diode's voltage, so the sink is at IREF_V_VCO
+VVB  ivb 0 @IREF_V_VCO@
+XDUT vdd 0 t0 t1 t2 t3 ilo ihi ipd ivb iref

@@ -12,7 +12,7 @@ set code = @IREF_CODE_NOM@
 foreach v @IREF_LINE_V_LO@ @VDD@ @IREF_LINE_V_HI@
   alter vdd dc = $v
   op
-  echo "RESULT run=line code=$code vdd=$v ilo=$&i(vlo) ihi=$&i(vhi) ipd=$&i(vpd) i_vdd=$&i(vdd)"
+  echo "RESULT run=line code=$code vdd=$v ilo=$&i(vlo) ihi=$&i(vhi) ipd=$&i(vpd) ivb=$&i(vvb) i_vdd=$&i(vdd)"
 end
 * the same span as one dc sweep in 50 mV steps: a second analysis for the slope (flow/block_iref.py
 * fits it; the tests hold the end-point figure against the fit)

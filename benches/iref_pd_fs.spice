@@ -14,9 +14,11 @@ VT0  t0 0 0
 VT1  t1 0 0
 VT2  t2 0 0
 VT3  t3 0 0
-XREF vdd 0 t0 t1 t2 t3 ilo ihi ipd iref
+XREF vdd 0 t0 t1 t2 t3 ilo ihi ipd ivb iref
 VSLO ilo 0 @IREF_V_VCO@
 VSHI ihi 0 @IREF_V_VCO@
+* IVB into a sink at the VCO buffer's IB diode voltage (an nmos diode like the VCO's ICTL)
+VSVB ivb 0 @IREF_V_VCO@
 VMPD ipd ipdx 0
 XPDR vdd 0 ipdx v1p v1n v2p v2n rp rn gilbert_pd
 VIB  vib 0 @VDD@

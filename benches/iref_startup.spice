@@ -14,13 +14,15 @@ ET0  t0 0 vdd 0 0
 ET1  t1 0 vdd 0 0
 ET2  t2 0 vdd 0 0
 ET3  t3 0 vdd 0 0
-* the outputs' input voltages scaled with VDD (the diodes they feed carry nothing while VDD is
-* low: a fixed source would drive the pmos drains forward at VDD = 0); i(VLO) is ILO's current
+* the outputs' input voltages scaled with VDD (the diodes they feed, IVB's the VCO buffer's IB
+* diode, carry nothing while VDD is low: a fixed source would drive the pmos drains forward at
+* VDD = 0); i(VLO) is ILO's current
 ELO  elo 0 vdd 0 {@IREF_V_VCO@/@VDD@}
 VLO  ilo elo 0
 EHI  ihi 0 vdd 0 {@IREF_V_VCO@/@VDD@}
 EPD  ipd 0 vdd 0 {@IREF_V_PD@/@VDD@}
-XDUT vdd 0 t0 t1 t2 t3 ilo ihi ipd iref
+EVB  ivb 0 vdd 0 {@IREF_V_VCO@/@VDD@}
+XDUT vdd 0 t0 t1 t2 t3 ilo ihi ipd ivb iref
 .control
 set num_threads=1
 set wr_singlescale

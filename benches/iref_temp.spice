@@ -14,7 +14,7 @@ while k < 11
   let tc = @IREF_TEMP_LO@ + k*tstep
   option temp = $&tc
   op
-  echo "RESULT run=temp code=$code temp=$&tc ilo=$&i(vlo) ihi=$&i(vhi) ipd=$&i(vpd)"
+  echo "RESULT run=temp code=$code temp=$&tc ilo=$&i(vlo) ihi=$&i(vhi) ipd=$&i(vpd) ivb=$&i(vvb)"
   let k = k + 1
 end
 quit

@@ -12,8 +12,10 @@ VT0  t0 0 0
 VT1  t1 0 0
 VT2  t2 0 0
 VT3  t3 0 0
-XREF vdd 0 t0 t1 t2 t3 ilo ihi ipd iref
+XREF vdd 0 t0 t1 t2 t3 ilo ihi ipd ivb iref
 VSPD ipd 0 @IREF_V_PD@
+* IVB (the VCO buffer's bias) into a sink at the buffer's IB diode voltage, near the ICTL pin's
+VSVB ivb 0 @IREF_V_VCO@
 * each range end goes to the VCO's ICTL or to a sink at the ICTL pin's voltage, through bench
 * resistors the control script sets to 1 ohm (connected) or 1e12 (open): vco_chain_end.ctl
 VSLO slo 0 @IREF_V_VCO@

@@ -1,15 +1,18 @@
 """iref: the self-biased current reference's own measurement functions and hand analysis, and the
-core's current budget (the reference's core bench holds the PD and the VCO too).
+core's current budget (the reference's core bench holds the PD, the VCO and the VCO's buffer too).
 
-The benches print RESULT lines: the dc operating point per trim code (iref_codes), the start-up
-waveforms (iref_startup), line and temperature sweeps, the PD's full scale from the reference
-(iref_pd_fs) and the supply currents of the three cells together (core_current). The hand law is
+The reference has four bias outputs (OUTPUTS): ILO and IHI (the VCO's control range ends), IPD
+(the PD's IBIAS) and IVB (the VCO buffer's IB, cells/vco_buffer). The benches print RESULT lines:
+the dc operating point per trim code (iref_codes), the start-up waveforms (iref_startup), line and
+temperature sweeps, the PD's full scale from the reference (iref_pd_fs) and the supply currents of
+the four cells together (core_current). The hand law is
 I = UT*ln(K)/R(code): K from the netlist's K-pair widths, R(code) from the netlist's rppd strips
 and trim switches with the kit's sheet resistance, heads and temperature coefficients
 (flow/kit.py), UT = k*T/q; nothing of it is read back from the simulation it is held against.
 """
 import functools
 import glob
+from fractions import Fraction
 import math
 import os
 import re
@@ -25,7 +28,12 @@ COND = spec.conditions()
 CELL = "iref"
 SCH = os.path.join(spec.ROOT, "cells", CELL, CELL + ".spice")
 K_BOLTZ_Q = 1.380649e-23 / 1.602176634e-19    # UT = k*T/q, V/K
-OUTPUTS = ("ilo", "ihi", "ipd")
+OUTPUTS = ("ilo", "ihi", "ipd", "ivb")
+# the outputs that bias a cell of the core whose current is that cell's, not the reference's own:
+# IPD feeds the PD's tail mirror, IVB the VCO buffer's mirrors (ILO and IHI stay counted in the
+# reference's own current, as the iref_own_current gate has always held them)
+DELIVERED = ("ipd", "ivb")
+BUF_SCH = os.path.join(spec.ROOT, "cells", "vco_buffer", "vco_buffer.spice")
 
 
 # ---- the cell read from its netlist --------------------------------------------------------------
@@ -99,8 +107,9 @@ def hand_current(code, section, temp=27.0, path=SCH):
 def mirror(path=SCH):
     """Each output's ratio to the core branch from the netlist: W/L of the pmos that drives the
     output pin from the pmos diode's gate, over the diode's; and "inner", the sum of the ratios
-    of every other pmos on that gate (the two core branches and the cascode's bias leg): the
-    cell's own current less the outputs is inner times the core current."""
+    of every other pmos on that gate (the two core branches and the cascode's bias leg; every
+    output's pmos, MVB included, is left out): the cell's own current less the outputs is inner
+    times the core current."""
     insts = netlist.instances(path, CELL)
     pmos = [i for i in insts if i["model"].endswith("pmos")]
     pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1])
@@ -122,11 +131,12 @@ def bench_args(bench, corner, dut, needs):
 # ---- measurements -------------------------------------------------------------------------------
 
 def code_point(r):
-    """One code's operating point: the outputs, the cell's own current (VDD less what IPD delivers
-    to the PD) and the core branch current (own less ILO and IHI, over the inner branches: the two
-    core branches and the cascode's bias leg at its netlist ratio)."""
-    own = -r["i_vdd"] - r["ipd"]
-    return {"code": int(r["code"]), "ilo": r["ilo"], "ihi": r["ihi"], "ipd": r["ipd"], "own": own,
+    """One code's operating point: the outputs, the cell's own current (VDD less what IPD and IVB
+    deliver to the PD and the VCO buffer, DELIVERED) and the core branch current (own less ILO and
+    IHI, over the inner branches: the two core branches and the cascode's bias leg at its netlist
+    ratio)."""
+    own = -r["i_vdd"] - sum(r[o] for o in DELIVERED)
+    return {"code": int(r["code"]), **{o: r[o] for o in OUTPUTS}, "own": own,
             "core": (own - r["ilo"] - r["ihi"]) / mirror()["inner"], "vr": r.get("vr"), "vkick": r.get("vkick"),
             "seed": int(r["seed"])}
 
@@ -204,12 +214,37 @@ def temp_sweep(recs, res_section):
 
 def core_point(r):
     """The budget of one core run: each cell's supply, with the bias each takes from the
-    reference moved to it (PD: its supply + IPD; VCO: its supply + its control current)."""
-    total = -(r["i_vddr"] + r["i_vddp"] + r["i_vddv"])
+    reference moved to it (PD: its supply + IPD; VCO: its supply + its control current IHI;
+    buffer: its supply + IVB); the reference's share is what it draws less what it delivers."""
+    total = -(r["i_vddr"] + r["i_vddp"] + r["i_vddv"] + r["i_vddb"])
     return {"code": int(r["code"]), "seed": int(r["seed"]), "total": total,
-            "pd": -r["i_vddp"] + r["ipd"], "vco": -r["i_vddv"] + r["ihi"],
-            "iref": -r["i_vddr"] - r["ipd"] - r["ihi"], "f_vco": 4.0 / (r["tb"] - r["ta"]),
-            "ipd": r["ipd"], "ihi": r["ihi"]}
+            "pd": -r["i_vddp"] + r["ipd"], "vco": -r["i_vddv"] + r["ihi"], "buf": -r["i_vddb"] + r["ivb"],
+            "iref": -r["i_vddr"] - r["ipd"] - r["ihi"] - r["ivb"], "f_vco": 4.0 / (r["tb"] - r["ta"]),
+            "ipd": r["ipd"], "ihi": r["ihi"], "ivb": r["ivb"]}
+
+
+@functools.lru_cache(maxsize=None)
+def buffer_tree(path=BUF_SCH):
+    """The VCO buffer's bias devices by connection (cells/vco_buffer, not a block: read here, where
+    the core bench biases it from IVB): the nmos diode on IB, the nmos that mirrors it into the pmos
+    diode, that diode and the pmos sources it mirrors (the pull-ups)."""
+    insts = netlist.instances(path, "vco_buffer")
+    nmos = [i for i in insts if i["model"].endswith("nmos")]
+    pmos = [i for i in insts if i["model"].endswith("pmos")]
+    diode = next(i for i in nmos if i["nodes"][0] == i["nodes"][1] == "IB")
+    feed = next(i for i in nmos if i["nodes"][1] == "IB" and i is not diode)
+    pdiode = next(i for i in pmos if i["nodes"][0] == i["nodes"][1] == feed["nodes"][0])
+    mirrored = [i for i in pmos if i["nodes"][1] == pdiode["nodes"][0] and i is not pdiode]
+    return {"diode": diode, "feed": feed, "pdiode": pdiode, "mirrored": mirrored}
+
+
+def buffer_hand_supply(i_b, path=BUF_SCH):
+    """The buffer's whole current by hand at its pin current i_b (IVB): the pin current, the leg
+    that feeds the pmos diode and the pull-ups it mirrors, at the netlist's W/L ratios (10 x i_b:
+    1 + 1 + 4 + 4); the followers only pass the pull-ups' currents on to VSS."""
+    t, wl = buffer_tree(path), netlist.w_over_l
+    i_pb = i_b * wl(t["feed"]) / wl(t["diode"])
+    return i_b + i_pb + sum(i_pb * wl(i) / wl(t["pdiode"]) for i in t["mirrored"])
 
 
 # ---- Pelgrom: each Monte Carlo sigma by hand, from the kit's mismatch parameters ------------------
@@ -313,11 +348,18 @@ def draw_check(samples, path=SCH):
 def pelgrom_core(op_core, op_ref, vr, nom, code, path=SCH):
     """sigma [%] of the core bench's total supply current by hand at a code: every branch's current
     (the nominal core run: the reference's inner branches and outputs, the PD's tail, the VCO's
-    supply split over its pmos sources by the op's currents) times the dI/I per volt of each draw
-    that moves it (pelgrom_terms for the reference's core and outputs; the PD's tail mirror and the
-    VCO's nmos and pmos mirrors from their op gm/Id), summed per device, times the kit's sigma(VT)
-    of that device; the reference resistor through the core current. Returns sigma_pct, terms [%]
-    and coefficients [1/V of total]."""
+    supply split over its pmos sources by the op's currents, the VCO buffer's supply split over its
+    pmos diode's leg and its pull-ups likewise) times the dI/I per volt of each draw that moves it
+    (pelgrom_terms for the reference's core and outputs; the PD's tail mirror, the VCO's and the
+    buffer's nmos and pmos mirrors from their op gm/Id), summed per device, times the kit's
+    sigma(VT) of that device; the reference resistor through the core current. op_core holds the
+    core bench's coreop and bufop lines (core_ops). Returns sigma_pct, terms [%] and coefficients
+    [1/V of total].
+    Not exact, as for the VCO: the buffer's legs are split and their gm/Id taken at the op before
+    the transient (the VCO at its balanced point), while the budget is the transient's average; the
+    pull-ups' drains follow the VCO's swing, and what that does to their current (channel-length
+    modulation) is in neither the split nor the coefficients. The buffer's beta draws are left out
+    as the reference's are (PELGROM_TOL)."""
     import measure
     vco, pdm = measure.block_module("vco"), measure.block_module("gilbert_pd")
     d, t = pelgrom_devices(path), pelgrom_terms(op_ref, vr, code, path)
@@ -332,18 +374,20 @@ def pelgrom_core(op_core, op_ref, vr, nom, code, path=SCH):
     pd_n = [i for i in netlist.instances(pdm.SCH, pdm.CELL) if i["model"].endswith("nmos")]
     pd_diode = next(i for i in pd_n if i["nodes"][0] == i["nodes"][1] == "IBIAS")
     pd_tail = next(i for i in pd_n if i["nodes"][1] == "IBIAS" and i is not pd_diode)
-    tree = vco.bias_tree()
+    tree, btree = vco.bias_tree(), buffer_tree()
     vkey = lambda i: "vco_" + probe_key(i)
     pkey = lambda i: "pd_" + probe_key(i)
+    bkey = lambda i: "buf_" + probe_key(i)
     for i in (pd_diode, pd_tail):
         sigmas[pkey(i)] = sigma_vt(i)
     for i in [tree["diode"], tree["feed"], tree["pdiode"]] + tree["mirrored"]:
         sigmas[vkey(i)] = sigma_vt(i)
-    ilo, ihi, ipd = nom["ilo"], nom["ihi"], nom["ipd"]
-    inner = -nom["i_vddr"] - ilo - ihi - ipd
+    for i in [btree["diode"], btree["feed"], btree["pdiode"]] + btree["mirrored"]:
+        sigmas[bkey(i)] = sigma_vt(i)
+    inner = -nom["i_vddr"] - sum(nom[o] for o in OUTPUTS)
     gt = g(pkey(pd_tail))
-    branches = [(inner, keyed("core")), (ilo, keyed("ilo")), (ihi, keyed("ihi")), (ipd, keyed("ipd")),
-                (-nom["i_vddp"], {**keyed("ipd"), pkey(pd_diode): gt, pkey(pd_tail): -gt})]
+    branches = [(inner, keyed("core"))] + [(nom[o], keyed(o)) for o in OUTPUTS]
+    branches.append((-nom["i_vddp"], {**keyed("ipd"), pkey(pd_diode): gt, pkey(pd_tail): -gt}))
     # the VCO's supply: MN1's leg (the pmos diode MP0) and each pmos source MP0 mirrors, in the op's split
     legs = [tree["feed"]] + tree["mirrored"]
     cur = {vkey(i): abs(op_core[f"id_{vkey(i)}"]) for i in legs}
@@ -355,6 +399,18 @@ def pelgrom_core(op_core, op_ref, vr, nom, code, path=SCH):
             c[vkey(tree["pdiode"])] = c.get(vkey(tree["pdiode"]), 0.0) + g(vkey(i))
             c[vkey(i)] = -g(vkey(i))
         branches.append((-nom["i_vddv"] * cur[vkey(i)] / sum(cur.values()), c))
+    # the buffer's supply follows IVB as the PD's tail follows IPD: MN1 (the feed) mirrors the IB
+    # diode MN0 into the pmos diode MP0's leg, MP0 into each pull-up (10 x IVB with the pin current)
+    blegs = [btree["pdiode"]] + btree["mirrored"]
+    bcur = {bkey(i): abs(op_core[f"id_{bkey(i)}"]) for i in blegs}
+    gb = g(bkey(btree["feed"]))
+    bcommon = {**keyed("ivb"), bkey(btree["diode"]): gb, bkey(btree["feed"]): -gb}
+    for i in blegs:
+        c = dict(bcommon)
+        if i is not btree["pdiode"]:
+            c[bkey(btree["pdiode"])] = c.get(bkey(btree["pdiode"]), 0.0) + g(bkey(i))
+            c[bkey(i)] = -g(bkey(i))
+        branches.append((-nom["i_vddb"] * bcur[bkey(i)] / sum(bcur.values()), c))
     total = sum(a for a, _ in branches)
     coef = {}
     for a, c in branches:
@@ -461,6 +517,15 @@ def ops(recs, run="codesop"):
     return {(int(r["seed"]), int(r["code"])): r for r in recs if r.get("run") == run}
 
 
+def core_ops(recs):
+    """The core bench's op lines per (seed, code): the PD's and VCO's mirrors (coreop) and the VCO
+    buffer's (bufop, printed by the bench itself) in one record."""
+    out = {k: dict(v) for k, v in ops(recs, "coreop").items()}
+    for k, v in ops(recs, "bufop").items():
+        out.setdefault(k, {}).update(v)
+    return out
+
+
 def codes_mc(run_dir, view, corner):
     """The codes over one corner's Monte Carlo: per sample the summary of codes_summary (monotonic:
     its smallest step > 0), the outputs at the codes 0, 8, 15 and the raw draws; per output and code
@@ -509,7 +574,7 @@ def core_mc(run_dir, view, corner):
     sample, the mean and sigma at the code of the worst; the Pelgrom sigma of the total from the
     nominal runs' ops (core bench and codes bench at that corner and code) and, sample by sample,
     the total's deviation against the one predicted from the sample's measured reference currents
-    and the printed draws of the PD's tail mirror and the VCO's mirrors."""
+    and the printed draws of the PD's tail mirror, the VCO's mirrors and the VCO buffer's mirrors."""
     recs = load_parts(run_dir, view, "core_current", corner, "mc")
     pts = [core_point(r) for r in recs if r.get("run") == "core"]
     worst = max(pts, key=lambda p: p["total"])
@@ -520,27 +585,29 @@ def core_mc(run_dir, view, corner):
            "totals": {str(p["seed"]): p["total"] for p in top}, "band": sigma_ratio_band(len(top))}
     code = worst["code"]
     nom_core = {(int(r["code"])): r for r in nominal(run_dir, view, "core_current", corner) if r.get("run") == "core"}
-    nop_core = ops(nominal(run_dir, view, "core_current", corner), "coreop")
+    nop_core = core_ops(nominal(run_dir, view, "core_current", corner))
     nref = nominal(run_dir, view, "iref_codes", corner)
     nop_ref, ncodes = ops(nref), {int(r["code"]): r for r in nref if r.get("run") == "codes"}
     if view != "pex" and code in nom_core and (0, code) in nop_core and (0, code) in nop_ref:
         pel = pelgrom_core(nop_core[(0, code)], nop_ref[(0, code)], ncodes[code]["vr"], nom_core[code], code)
         out["pelgrom"] = {k: v for k, v in pel.items() if k != "coef"}
         out["ratio"] = out["sigma_top_pct"] / pel["sigma_pct"]
-        # sample by sample: the reference's supply as measured, IPD and IHI as measured, carried
-        # through the PD's tail and the VCO at their nominal ratios, plus the tail's and the VCO
-        # mirrors' own draws times their coefficients
+        # sample by sample: the reference's supply as measured, IPD, IHI and IVB as measured,
+        # carried through the PD's tail, the VCO and the VCO buffer at their nominal ratios, plus
+        # the tail's, the VCO mirrors' and the buffer mirrors' own draws times their coefficients
         n0 = core_point(nom_core[code])
-        sop = ops(recs, "coreop")
-        own = {k for k in pel["coef"] if k.startswith(("pd_", "vco_"))}
+        sop = core_ops(recs)
+        own = {k for k in pel["coef"] if k.startswith(("pd_", "vco_", "buf_"))}
+        fed = ("ipd", "ihi", "ivb")                                      # what the reference delivers
         sim, pred = [], []
         for p in top:
             o = sop.get((p["seed"], code))
             if o is None:
                 break
-            d = (p["iref"] + p["ipd"] + p["ihi"]) - (n0["iref"] + n0["ipd"] + n0["ihi"])   # the reference's supply
+            d = (p["iref"] + sum(p[k] for k in fed)) - (n0["iref"] + sum(n0[k] for k in fed))  # the reference's supply
             d += (n0["pd"] - n0["ipd"]) * (p["ipd"] / n0["ipd"] - 1.0)       # the PD's tail follows IPD
             d += (n0["vco"] - n0["ihi"]) * (p["ihi"] / n0["ihi"] - 1.0)      # the VCO's supply follows IHI
+            d += (n0["buf"] - n0["ivb"]) * (p["ivb"] / n0["ivb"] - 1.0)      # the buffer's supply follows IVB
             d += pel["total"] * sum(pel["coef"][k] * o[f"dvt_{k}"] for k in own)
             sim.append(p["total"] / n0["total"] - 1.0)
             pred.append(d / n0["total"])
@@ -698,10 +765,11 @@ def core_mc_report(sch):
         return []
     L = ["", "Monte Carlo of the core current (tt and the two extremes in the full form, tt in CI; the worst sample is the row's figure). "
          "Pelgrom: every branch of the total (the reference's own branches and outputs, the PD's tail from IPD, "
-         "the VCO's supply from IHI) with the dI/I per volt of each draw that moves it (block_iref.pelgrom_core: "
-         "gm/Id from the nominal runs' op at that corner and code), times the kit's sigma(VT); per sample, the "
-         "total's deviation against the one predicted from the sample's measured reference currents and the "
-         "printed draws of the PD's tail mirror and the VCO's mirrors.", "",
+         "the VCO's supply from IHI, the VCO buffer's supply from IVB) with the dI/I per volt of each draw that "
+         "moves it (block_iref.pelgrom_core: gm/Id from the nominal runs' op at that corner and code), times the "
+         "kit's sigma(VT); per sample, the total's deviation against the one predicted from the sample's measured "
+         "reference currents and the printed draws of the PD's tail mirror, the VCO's mirrors and the buffer's "
+         "mirrors.", "",
          "| corner | samples | worst total [uA] (seed, code) | mean [uA] | sigma [%] | Pelgrom [%] (largest terms) | "
          "sim/Pelgrom (band) | per-sample slope |", "|---|---|---|---|---|---|---|---|"]
     for c, m in cms.items():
@@ -723,16 +791,19 @@ def report(bm, run_dir, out_dir, mode):
     sch, pex = bm["sch"], bm.get("pex", {})
     st, mir, lim = structure(), mirror(), spec.limits("iref")
     L = [f"Conditions (spec/conditions.csv): VDD 3.3 V; outputs into {COND['iref_v_vco']:g} V (ILO, IHI: the VCO's "
-         f"ICTL diode) and {COND['iref_v_pd']:g} V (IPD: the PD's IBIAS diode); untrimmed code {code_nom()}. From the "
+         f"ICTL diode; IVB: the VCO buffer's IB diode, an nmos diode like ICTL's) and {COND['iref_v_pd']:g} V (IPD: "
+         f"the PD's IBIAS diode); untrimmed code {code_nom()}. From the "
          f"netlist: K = {st['K']:g}, {len(st['chain'])} rppd strips in the reference resistor, trim switches on "
          + ", ".join(f"bit {b}: {len(sw['strips'])} strips" for b, sw in sorted(st['switches'].items()))
-         + f"; outputs ILO / IHI / IPD = {mir['ilo']:g} / {mir['ihi']:g} / {mir['ipd']:g} x the core branch.", "",
+         + "; outputs " + " / ".join(o.upper() for o in OUTPUTS) + " = "
+         + " / ".join(f"{mir[o]:g}" for o in OUTPUTS) + " x the core branch.", "",
          "## Hand law against simulation, code by code", "",
          "Hand: I = UT*ln(K)/R(code) (both K-pair bulks on VSS, so n cancels: I*R = UT*ln(K) exactly in weak "
          "inversion); R(code) = the strips a high bit does not short, each at the kit's sheet resistance, heads "
-         "and temperature coefficients for the corner (flow/kit.py). Simulated core current = (the cell's own "
-         f"current - ILO - IHI)/{mirror()['inner']:g} (two core branches and the cascode's bias leg, netlist "
-         "ratios). Trim law: I(code)/I(8) by hand (R(8)/R(code)) against simulation.", "",
+         "and temperature coefficients for the corner (flow/kit.py). The cell's own current: VDD's less what "
+         + " and ".join(o.upper() for o in DELIVERED) + " deliver to the cells they bias. Simulated core current = "
+         f"(the cell's own current - ILO - IHI)/{mirror()['inner']:g} (two core branches and the cascode's bias leg, "
+         "netlist ratios). Trim law: I(code)/I(8) by hand (R(8)/R(code)) against simulation.", "",
          "| view | corner | I(0) .. I(8) .. I(15) core [nA] | sim/hand min..max | I*R at code 8 [mV] (UT*ln K) | "
          "trim law error max [%] | step min..max [%] | range I(15)/I(0) | own current max [nA] |",
          "|---|---|---|---|---|---|---|---|---|"]
@@ -754,7 +825,9 @@ def report(bm, run_dir, out_dir, mode):
           f"step in [{lim['iref_step_min']['value']:g}, {lim['iref_step_max']['value']:g}] % (monotonic); own "
           f"current <= {lim['iref_own_current']['value']*1e9:g} nA (goal 500 nA).", "",
           "![current per code](iref_codes.png)", "",
-          "### Current per code (schematic, IHI in nA; ILO is 1/7 of it, IPD 32/7)", ""]
+          "### Current per code (schematic, IHI in nA; "
+          + ", ".join(f"{o.upper()} {Fraction(mir[o] / mir['ihi']).limit_denominator(64)}" for o in OUTPUTS if o != "ihi")
+          + " of it)", ""]
     rows = sorted((c, e["codes"]) for c, e in sch.get("corners", {}).items() if "codes" in e)
     if rows:
         L += ["| corner | " + " | ".join(str(k) for k in codes()) + " |", "|---|" + "---|" * len(codes())]
@@ -831,16 +904,20 @@ def report(bm, run_dir, out_dir, mode):
               f"{fs['src']['spread_pct']:.2f} % from the bench source. The trim code moves it as it moves the "
               "current (the VCO's trim sets the code)."]
     L += ["", "## Core current budget (core_current)", "",
-          f"benches/core_current.spice: the reference, the PD and the VCO, each on its own supply source; the PD's "
-          f"IBIAS from IPD, the VCO's ICTL from IHI, ILO into a sink. Code {int(COND['core_code'])} (every bit high: "
+          f"benches/core_current.spice: the reference, the PD, the VCO and the VCO's buffer (cells/vco_buffer, its "
+          f"inputs on the VCO's outputs, its outputs unloaded), each on its own supply source; the PD's IBIAS from "
+          f"IPD, the VCO's ICTL from IHI, the buffer's IB from IVB, ILO into a sink. Each block's share holds the "
+          f"bias it takes from the reference; the reference's is what it draws less what it delivers. "
+          f"Code {int(COND['core_code'])} (every bit high: "
           f"the most current any trim gives) and code {code_nom()}; averages over the last "
           f"{COND['core_t_avg']*1e6:g} us of {COND['core_t_run']*1e6:g} us.", "",
-          "| view | corner | code | reference [uA] | PD [uA] | VCO [uA] (f [kHz]) | total [uA] |", "|---|---|---|---|---|---|---|"]
+          "| view | corner | code | reference [uA] | PD [uA] | VCO [uA] (f [kHz]) | buffer [uA] (IVB [nA]) | total [uA] |",
+          "|---|---|---|---|---|---|---|---|"]
     for view, name in ((sch, "sch"), (pex, "pex")):
         for c, e in sorted(view.get("corners", {}).items()):
             for code, p in sorted(e.get("core", {}).items(), key=lambda x: -int(x[0])):
                 L.append(f"| {name} | {c} | {code} | {p['iref']*1e6:.3f} | {p['pd']*1e6:.3f} | {p['vco']*1e6:.3f} "
-                         f"({p['f_vco']*1e-3:.0f}) | {p['total']*1e6:.3f} |")
+                         f"({p['f_vco']*1e-3:.0f}) | {p['buf']*1e6:.3f} ({p['ivb']*1e9:.1f}) | {p['total']*1e6:.3f} |")
     L += core_mc_report(sch)
     L.append("")
     return L
@@ -850,19 +927,22 @@ def report(bm, run_dir, out_dir, mode):
 
 def hand_core(code, corner):
     """The core's supply by hand at a code and corner (benches/core_current.spice: ILO into a
-    bench sink, IPD into the PD's IBIAS, IHI into the VCO's ICTL): the reference's own branches
-    (inner x I) and its three outputs, the PD's tail (IPD times its tail mirror, the PD's own hand
-    full scale) and the VCO's supply less the ICTL current it takes from the reference
-    (block_vco.hand_supply). I = UT*ln(K)/R(code) at the corner's resistor section and temperature."""
+    bench sink, IPD into the PD's IBIAS, IHI into the VCO's ICTL, IVB into the VCO buffer's IB):
+    the reference's own branches (inner x I) and its outputs ILO, IHI, IPD, the PD's tail (IPD times
+    its tail mirror, the PD's own hand full scale), the VCO's supply less the ICTL current it takes
+    from the reference (block_vco.hand_supply) and the buffer's whole current, IVB included
+    (buffer_hand_supply: IVB counted once, there).
+    I = UT*ln(K)/R(code) at the corner's resistor section and temperature."""
     import measure
     pd, vco = measure.block_module("gilbert_pd"), measure.block_module("vco")
     cn = spec.corner(corner)
     i = hand_current(code, cn["res"], float(cn["temp"]))
     m = mirror()
-    ilo, ihi, ipd = (m[o] * i for o in OUTPUTS)
+    ilo, ihi, ipd, ivb = (m[o] * i for o in OUTPUTS)
     tail = ipd * pd.hand_full_scale(cn["res"], temp=float(cn["temp"]))["i_tail"] / COND["pd_ibias"]
-    return {"total": i * m["inner"] + ilo + ihi + ipd + tail + vco.hand_supply(ihi) - ihi,
-            "iref": i * m["inner"] + ilo + ihi, "pd": ipd + tail, "vco": vco.hand_supply(ihi)}
+    return {"total": i * m["inner"] + ilo + ihi + ipd + tail + vco.hand_supply(ihi) - ihi + buffer_hand_supply(ivb),
+            "iref": i * m["inner"] + ilo + ihi, "pd": ipd + tail, "vco": vco.hand_supply(ihi),
+            "buf": buffer_hand_supply(ivb)}
 
 
 def hand_row(meas, rid):
@@ -878,7 +958,8 @@ def hand_row(meas, rid):
     h = hand_core(code, c)
     return {"value": h["total"] * 1e6, "corner": f"{c} code {code}",
             "how": "the reference's branches and outputs from UT*ln(K)/R(code) and its mirror ratios, the PD's "
-                   "tail from IPD and its tail mirror, the VCO's hand supply at IHI (less IHI itself)"}
+                   "tail from IPD and its tail mirror, the VCO's hand supply at IHI (less IHI itself), the VCO "
+                   "buffer's at IVB (its mirror ratios: 10 x IVB with IVB itself)"}
 
 
 def mc_row(view, rid):

@@ -12,6 +12,7 @@ the frequency simulation it is held against.
 """
 import functools
 import glob
+import json
 import math
 import os
 
@@ -407,6 +408,40 @@ def tuning_mc_corner(run_dir, view, corner, law):
     return out
 
 
+def well_followers(run_dir, root=spec.ROOT):
+    """(area um2, perimeter um) of the follower wells on OUTP/OUTN the extraction gave a junction
+    (run/pex/vco/pex.json), or None before the extraction ran."""
+    p = os.path.join(root, "run", "pex", CELL, "pex.json")
+    if not os.path.exists(p):
+        return None
+    ws = [w for w in json.load(open(p)).get("wells", []) if w["added"] and w["node"] in ("OUTP", "OUTN")]
+    return (sum(w["area_um2"] for w in ws) / len(ws), sum(w["perimeter_um"] for w in ws) / len(ws)) if ws else None
+
+
+def wells_point(r, follower):
+    """f with and without the n-well junctions at one control current, and the hand shift: each
+    output's rising edge is its pull-up (I_ctl/2, MI3/MI4) charging the follower well's junction
+    C_w (at the output's mean level, flow/wells.py) through the swing dV = vhi - vlo, a delay of
+    2*C_w*dV/I_ctl per edge and two output edges per period: df/f = -4*C_w*dV*f/I_ctl. The switch
+    wells on the timing plates cancel to first order: the step one plate passes to the other divides
+    between the timing capacitor and the well as the ramp current does, so the ramp's length is kept."""
+    import wells
+    f_w, f_n = 8.0 / (r["tr8"] - r["tr0"]), 8.0 / (r["nr8"] - r["nr0"])
+    dv, vmid = r["vhi"] - r["vlo"], (r["vhi"] + r["vlo"]) / 2.0
+    cw = wells.hand_cap(*follower, vmid) if follower else None
+    hand = -4.0 * cw * dv * f_n / r["i"] * 100.0 if cw else None
+    return {"i": r["i"], "f_wells": f_w, "f_nowells": f_n, "shift_pct": (f_w / f_n - 1.0) * 100.0,
+            "hand_pct": hand, "c_w": cw, "dv": dv}
+
+
+def wells_ratio(view, pick):
+    """The wells' f shift over its hand estimate (wells_point), the least (pick=min) or the largest
+    (pick=max) over the corners and currents of a view; None where vco_wells did not run."""
+    r = [p["shift_pct"] / p["hand_pct"] for pts in (view.get("wells") or {}).values() for p in pts
+         if p.get("hand_pct")]
+    return pick(r) if r else None
+
+
 def measure_view(run_dir, view):
     """Every figure a view's runs support; absent benches are simply not in the result."""
     out = {"corners": {}}
@@ -451,6 +486,10 @@ def measure_view(run_dir, view):
         out["corners"].setdefault(c, {})["tuning_untrimmed"] = tuning_untrimmed(recs, 0)
     for c, d, recs in each("vco_tuning", "trim"):
         out["corners"].setdefault(c, {})["tuning"] = tuning_trim(recs, 0)
+    # the n-wells' effect on f: the extracted VCO with and without their junctions (pex only)
+    wl = well_followers(run_dir)
+    for c, d, recs in each("vco_wells"):
+        out.setdefault("wells", {})[c] = [wells_point(r, wl) for r in recs if r.get("run") == "wells"]
     for c, d, recs in each("vco_startup"):
         res = {}
         for r in recs:

@@ -318,6 +318,33 @@ def judge(gds, cell, netlist_path, groups_path, rules_path):
     return res
 
 
+def judge_any(gds, cell, netlist_path, groups_path, rules_path):
+    """judge() of the cell itself when it has groups; a cell without groups of its own (the core)
+    is judged through every cell of its hierarchy that has them (the phase detector placed whole in
+    the core: its groups checked on the cell as the core's GDS holds it, with that cell's netlist)."""
+    if groups(groups_path, cell):
+        return judge(gds, cell, netlist_path, groups_path, rules_path)
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    if top is None:
+        raise RuntimeError(f"no cell {cell} in {gds}")
+    subs = sorted(ly.cell(i).name for i in top.called_cells() if groups(groups_path, ly.cell(i).name))
+    if not subs:
+        raise RuntimeError(f"no group for {cell} (nor for any cell it holds) in {groups_path}")
+    res = {"cell": cell, "gds": os.path.abspath(gds), "groups": [], "subcells": {}}
+    for sub in subs:
+        r = judge(gds, sub, os.path.join(ROOT, "cells", sub, sub + ".spice"), groups_path, rules_path)
+        res["subcells"][sub] = r.pop("pass_")
+        for g in r["groups"]:
+            res["groups"].append(dict(g, name=f"{sub}/{g['name']}"))
+        res["limit_um"] = r["limit_um"]
+        res["detail"] = f"{sub} as placed in {cell}: {r['detail']}"
+    res["pass_"] = all(res["subcells"].values())
+    return res
+
+
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("gds")
@@ -328,7 +355,7 @@ def main(argv):
     ap.add_argument("--rules", default=RULES)
     a = ap.parse_args(argv)
     nl = a.netlist or os.path.join(ROOT, "cells", a.cell, a.cell + ".spice")
-    return layout_rule.verdict("centroid", a.out, a.cell, lambda: judge(a.gds, a.cell, nl, a.groups, a.rules),
+    return layout_rule.verdict("centroid", a.out, a.cell, lambda: judge_any(a.gds, a.cell, nl, a.groups, a.rules),
                                {"gds": os.path.abspath(a.gds), "netlist": os.path.abspath(nl), "groups": [],
                                 "limit_um": None})
 

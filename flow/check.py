@@ -145,7 +145,8 @@ def fault_verdicts(meas):
         else:
             (check,) = catch
             res = (signoff.get("faults") or {}).get(name)
-            good_res = signoff.get(check) if check in ("drc", "lvs") else (signoff.get("rules") or {}).get(check)
+            good_res = (signoff.get(check) if check in ("drc", "lvs", "fingers")
+                        else (signoff.get("rules") or {}).get(check))
             good_ok = signoff_passes(check, good_res) and not signoff_fails(check, good_res)
             if res is None:
                 v.update(caught=False, status="not run", detail=f"no {check} result for the fault")
@@ -192,13 +193,14 @@ def shift_bounds(text):
 
 
 def item_block(item):
-    """The block a ledger item belongs to: its row's block, or its fault's block."""
+    """The block a ledger item belongs to: the block whose runs measure its row (as evaluate
+    judges it), its fault's block, or its inventory line's block."""
     if item.startswith("fault:"):
         return next(f["block"] for f in spec.faults() if f["name"] == item[6:])
     if item.startswith("build:"):
         import inventory
         return next(x["block"] for x in inventory.lines() if x["item"] == item[6:])
-    return spec.row(item).block
+    return spec.row_block(spec.row(item))
 
 
 def ledger_problems(meas, ledger=None):

@@ -73,6 +73,37 @@ def region_distance(db, ra, rb):
     return best
 
 
+def ring_cells():
+    """({cells whose blocks declare this rule (spec/blocks.csv layout_rules)}, {every block's cell})."""
+    import csv
+    with open(os.path.join(layout_rule.ROOT, "spec", "blocks.csv"), newline="") as f:
+        rows = list(csv.DictReader(f))
+    return {r["cell"] for r in rows if "guard_ring" in r["layout_rules"].split()}, {r["cell"] for r in rows}
+
+
+def ring_mims(ly, top, layer):
+    """(merged MIM region the rule holds, number of MIM shapes it leaves out). A MIM belongs to the
+    innermost block cell on its path (the top cell included): it is held when that cell's block
+    declares the rule (the VCO, alone or placed in the core) and left out when it does not (the
+    reference's start-up kick capacitor in the core); a MIM of no block's cell (a synthetic test
+    layout) is held."""
+    import klayout.db as db
+    if layer is None:
+        return db.Region(), 0
+    own, cells = ring_cells()
+    keep, skipped = db.Region(), 0
+    it = top.begin_shapes_rec(layer)
+    while not it.at_end():
+        chain = [top.name] + [ly.cell(e.inst().cell_index).name for e in it.path()]
+        owner = next((c for c in reversed(chain) if c in cells), None)
+        if owner is None or owner in own:
+            keep.insert(it.shape().polygon.transformed(it.trans()))
+        else:
+            skipped += 1
+        it.next()
+    return keep.merged(), skipped
+
+
 def judge(gds, cell, net, rules_path):
     import klayout.db as db
 
@@ -87,7 +118,7 @@ def judge(gds, cell, net, rules_path):
             return db.Region()
         return db.Region(top.begin_shapes_rec(i)).merged()
 
-    mim = region("MIM.drawing")
+    mim, skipped = ring_mims(ly, top, li("MIM.drawing"))
     activ = region("Activ.drawing")
     psd = region("pSD.drawing")
     nwell = region("NWell.drawing")
@@ -216,6 +247,7 @@ def judge(gds, cell, net, rules_path):
         res["caps"].append(rec)
 
     caps = res["caps"]
+    res["mims_not_held"] = skipped
     dists = [c["distance_um"] for c in caps if c.get("distance_um") is not None]
     res.update(pass_=all(c["pass"] for c in caps), closed=all(c["closed"] for c in caps),
                tie_layers_ok=all(c["tie_layers_ok"] for c in caps),

@@ -12,7 +12,7 @@ A rule is a space-separated list of terms, all of which must hold:
                     left results, and whose block was measured
   fault:<name>      a planted fault of tests/cases/faults/faults.csv that was run and judged
   rule:<script>:<block>  a layout rule script of the block ran and passed
-  view:<name>       a generated view whose own check passed (VIEWS: none is generated yet)
+  view:<name>       a generated view whose own check passed (VIEWS: the finger check)
   file:<path>       a file of the repository
   check:<name>      a property of the repository or of the run (CHECKS below)
 """
@@ -27,7 +27,24 @@ import spec
 HV_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 # a generated view: name -> function(meas) -> (built, why). A view joins when its generator and
 # its own check land; until then its lines are not built.
-VIEWS = {}
+def _finger_check(meas):
+    """The finger check (flow/fingers.py): it passed on every block's layout and caught its planted
+    variant (a schematic fault judged by it)."""
+    import check
+    bad = [b for b in spec.blocks()
+           if not check.signoff_passes("fingers", ((meas.get(b) or {}).get("signoff") or {}).get("fingers"))]
+    mine = [f["name"] for f in spec.faults() if f["catch"] == "fingers"]
+    verdicts = check.fault_verdicts(meas)
+    missed = [n for n in mine if not (verdicts.get(n) or {}).get("caught")]
+    why = []
+    if bad:
+        why.append(f"finger check not passed on {' '.join(bad)}")
+    if not mine or missed:
+        why.append(f"no planted finger variant caught ({' '.join(missed) or 'none declared'})")
+    return not why, "; ".join(why)
+
+
+VIEWS = {"finger_check": _finger_check}
 
 
 def lines():

@@ -85,14 +85,15 @@ def views(block):
 
 
 def measure_signoff(block, root=spec.ROOT):
-    """The sign-off results of a block's good cell (layout, DRC, LVS, its layout rule scripts,
-    extraction) and of each of its planted faults that is not a netlist fault (the result of the
+    """The sign-off results of a block's good cell (layout, DRC, LVS, the finger check on its LVS
+    database, its layout rule scripts, extraction) and of each of its planted faults that is not a netlist fault (the result of the
     check meant to catch it, or None where the run left none)."""
     cell = spec.blocks()[block]["cell"]
     run = os.path.join(root, "run")
     out = {"layout": load_json(os.path.join(run, "layout", cell, "layout.json")),
            "drc": load_json(os.path.join(run, "drc", cell, "drc.json")),
            "lvs": load_json(os.path.join(run, "lvs", cell, "lvs.json")),
+           "fingers": load_json(os.path.join(run, "fingers", cell, "fingers.json")),
            "pex": load_json(os.path.join(run, "pex", cell, "pex.json")), "rules": {}, "faults": {}}
     for rule in spec.blocks()[block]["layout_rules"].split():
         out["rules"][rule] = load_json(os.path.join(run, rule, cell, rule + ".json"))

@@ -53,8 +53,12 @@ def mutate(text, name):
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import netlist
     name, src, dst = sys.argv[1:4]
-    text, hits = mutate(open(src).read(), name)
+    # the cells a netlist .include's are inlined: the copy lives elsewhere, and a fault of the core
+    # may sit in one of its cells (the reference's MPD)
+    text, hits = mutate(netlist.inlined(src), name)
     os.makedirs(os.path.dirname(dst) or ".", exist_ok=True)
     with open(dst, "w") as f:
         f.write(f"* planted fault '{name}': {fault(name)['description']} ({hits} changes)\n")

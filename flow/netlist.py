@@ -14,6 +14,20 @@ def value(s):
     return float(m.group(1)) * SUFFIX[(m.group(2) or "").lower()]
 
 
+def inlined(path, depth=0):
+    """The text of a netlist with its .include'd netlists inlined, each path relative to the file
+    that names it (as ngspice reads them: cells/core/core.spice holds its cells by .include)."""
+    import os
+    if depth > 8:
+        raise ValueError(f"{path}: .include nested too deep")
+    out = []
+    with open(path) as f:
+        for line in f.read().splitlines():
+            m = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+            out.append(inlined(os.path.join(os.path.dirname(path), m.group(1)), depth + 1) if m else line)
+    return "\n".join(out)
+
+
 def instances(path, subckt):
     """[{name, nodes, model, params}] of the X-lines of .subckt <subckt> in path."""
     with open(path) as f:

@@ -38,8 +38,17 @@ if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $schtext -> schpin
 }
 set schpins [regexp -all -inline {\S+} $schpins]
 
-# ---------------- Magic extraction ----------------
+# ---------------- the n-wells (flow/wells.py): area, perimeter, a point inside each ----------------
 set t0 [clock milliseconds]
+set python [flow::klayout_python]
+if {[catch {exec $python [file join $flowdir wells.py] $gds $cell 2>@1} wtext]} { die "wells.py: $wtext" }
+set wells [regexp -all -inline {"area_um2": ([-0-9.e+]+), "perimeter_um": ([-0-9.e+]+), "x": ([-0-9.e+]+), "y": ([-0-9.e+]+)} $wtext]
+set probe ""
+foreach {all a p x y} $wells {
+    append probe "    probe_well $x $y\n"
+}
+
+# ---------------- Magic extraction ----------------
 # Magic walks hash tables keyed by heap addresses, so the device order of the netlist (hence
 # which Monte Carlo draw each device gets) follows its memory layout. It is made the same on
 # every run and in every checkout: no address randomisation (setarch -R), a scrubbed environment,
@@ -48,13 +57,25 @@ set work [exec mktemp -d /tmp/agate_pex.XXXXXXXX]
 file copy $gds [file join $work in.gds]
 set raw [file join $work out.spice]
 set fh [open [file join $work pex_driver.tcl] w]
-puts $fh [string map [list @GDS@ in.gds @CELL@ $cell @RAW@ out.spice] {
+puts $fh [string map [list @GDS@ in.gds @CELL@ $cell @RAW@ out.spice @PROBE@ $probe] {
+# every name of the node of the n-well under a point (ext2spice writes one of them)
+proc probe_well {x y} {
+    box values ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    select clear
+    select area nwell
+    puts $::wfh "$x $y [getnode]"
+}
 if {[catch {
     gds read @GDS@
     load @CELL@
     # flat copy keeps the top ports; subcell labels become net names like MQ3.S1
     flatten @CELL@_flat
     load @CELL@_flat
+    getnode alias on
+    set ::wfh [open wells_nodes.txt w]
+@PROBE@
+    close $::wfh
+    select clear
     select top cell
     extract do capacitance
     extract do coupling
@@ -92,7 +113,14 @@ if {![file exists $raw] || [file size $raw] == 0} { file delete -force $work; di
 
 # ---------------- subckt name and pin order ----------------
 set fh [open $raw r]; set text [read $fh]; close $fh
+set wnodes {}
+if {[file readable [file join $work wells_nodes.txt]]} {
+    set fh [open [file join $work wells_nodes.txt] r]; set wnodes [split [string trim [read $fh]] \n]; close $fh
+}
 file delete -force $work
+if {[llength $wnodes] != [llength $wells] / 5} {
+    die "Magic named [llength $wnodes] of the [expr {[llength $wells] / 5}] n-wells; see $log"
+}
 if {![regexp -line -nocase "^\\.subckt\\s+${cell}_flat\\s+(.*)$" $text hdr pins]} {
     die "no .subckt ${cell}_flat in $raw"
 }
@@ -108,16 +136,54 @@ set ndev [llength [lsearch -all -regexp $lines {^[Xx]}]]
 set nres [llength [lsearch -all -regexp $lines {^[Rr]}]]
 set ncap [llength [lsearch -all -regexp $lines {^[Cc]}]]
 if {$ndev == 0} { die "no devices in the extracted netlist" }
+# ---------------- the n-well junctions (flow/wells.py says which model and why) ----------------
+# one kit ddnwpsub per n-well not on VDD, between its node and VSS, as the rectangle of the same
+# area and perimeter; the netlist without them stays beside it (<cell>.nowells.pex.spice, subckt
+# <cell>_nowells) for the benches that measure what the wells do
+set tokens [dict create]
+foreach t [regexp -all -inline {\S+} $text] { dict set tokens $t 1 }
+set wlines {}
+set wrecs {}
+set k 0
+foreach {all a p x y} $wells wn $wnodes {
+    # the first of the node's names that the netlist uses
+    set node ""
+    foreach alias [lrange $wn 2 end] {
+        if {[dict exists $tokens $alias]} { set node $alias; break }
+    }
+    if {$node eq ""} { die "the n-well at ($x, $y) has no node of the netlist (names: [lrange $wn 2 end])" }
+    set s2 [expr {$p / 2.0}]
+    set w [expr {($s2 + sqrt(max($s2 * $s2 - 4.0 * $a, 0.0))) / 2.0}]
+    set l [expr {$s2 - $w}]
+    set added [expr {$node ne "VDD"}]
+    if {$added} {
+        lappend wlines [format "XNW%d %s VSS ddnwpsub w=%.4fu l=%.4fu" $k $node $w $l]
+        incr k
+    }
+    lappend wrecs "{\"node\": [flow::jstr $node], \"area_um2\": $a, \"perimeter_um\": $p, \"x\": $x, \"y\": $y, \"w_um\": [format %.4f $w], \"l_um\": [format %.4f $l], \"added\": [expr {$added ? "true" : "false"}]}"
+}
+# the one subckt ends with a bare .ends (ngspice format)
+set endsre {(?n)^\.ends\s*$}
+if {[llength [regexp -all -inline $endsre $text]] != 1} { die "not one bare .ends in the extracted netlist" }
+set withw [regsub $endsre $text "* n-well junctions to the substrate (flow/wells.py)\n[join $wlines \n]\n.ends"]
+set head "* $ndev devices, $nres resistors, $ncap capacitors; rppd bodies may float: use .options rshunt=1e12"
 set fh [open $out w]
-puts $fh "* $cell: Magic RC extraction of [file tail $gds] (flow/pex.tcl), pins in schematic order"
-puts $fh "* $ndev devices, $nres resistors, $ncap capacitors; rppd bodies may float: use .options rshunt=1e12"
-puts -nonewline $fh $text
+puts $fh "* $cell: Magic RC extraction of [file tail $gds] (flow/pex.tcl), pins in schematic order,"
+puts $fh "* with the junction of each of its [llength $wlines] n-wells not on VDD (kit model ddnwpsub)"
+puts $fh $head
+puts $fh ".include diodes.lib"
+puts -nonewline $fh $withw
+close $fh
+set fh [open [file join $rundir $cell.nowells.pex.spice] w]
+puts $fh "* $cell: Magic RC extraction of [file tail $gds] WITHOUT the n-well junctions (flow/pex.tcl), subckt ${cell}_nowells"
+puts $fh $head
+puts -nonewline $fh [string map [list ".subckt $cell " ".subckt ${cell}_nowells "] $text]
 close $fh
 set dt_pex [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set fh [open $json w]
 set pj [join [lmap p $pins {flow::jstr $p}] {, }]
-puts $fh "{\"cell\": [flow::jstr $cell], \"netlist\": [flow::jstr $out], \"extracted_pins\": \[$pj\], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap}"
+puts $fh "{\"cell\": [flow::jstr $cell], \"netlist\": [flow::jstr $out], \"extracted_pins\": \[$pj\], \"devices\": $ndev, \"resistors\": $nres, \"capacitors\": $ncap, \"wells_added\": [llength $wlines], \"wells\": \[[join $wrecs {, }]\]}"
 close $fh
-puts "pex: $cell -> $out ($ndev devices, $nres R, $ncap C; [format %.1f $dt_pex] s)"
+puts "pex: $cell -> $out ($ndev devices, $nres R, $ncap C, [llength $wlines] n-well junctions; [format %.1f $dt_pex] s)"
 exit 0

@@ -81,6 +81,10 @@ def main(run_dir, mode, blocks):
                  f"{'not run' if drc is None else str(drc['violations']) + ' violations'}")
         L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): "
                  f"{'not run' if lvs is None else lvs['detail']}")
+        fg = so.get("fingers")
+        L.append("- Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and "
+                 "finger width against the netlist's ng and w/ng): "
+                 + ("not run" if fg is None else f"{'pass' if fg.get('pass') else 'FAIL'}: {fg.get('detail') or fg.get('error')}"))
         for rule, res in (so.get("rules") or {}).items():
             L.append(f"- Layout rule script flow/{rule}.py: "
                      + ("not run" if res is None else f"{'pass' if res.get('pass') else 'FAIL'}: {res.get('detail', '')}"))

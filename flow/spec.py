@@ -227,7 +227,7 @@ def runs(mode, block_names=None):
                         out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
                                     "tag": tag, "dut": dut(name, view), "args": args, "needs": needs,
                                     "deps": list(others.values()) + bench_root_files(b["bench"])
-                                            + args_deps(name, used)})
+                                            + args_deps(name, used) + dut_includes(dut(name, view))})
     return out
 
 
@@ -241,6 +241,20 @@ def args_deps(block, used):
     if "\ndef bench_args(" not in text:
         return []
     return [f"flow/block_{u}.py" for u in used if f"import block_{u}" in text]
+
+
+def dut_includes(path):
+    """The netlists a cell netlist holds by .include (cells/core/core.spice holds its cells), as
+    repository paths: a run depends on them like on its own netlist. An extraction holds none."""
+    import re as _re
+    full = os.path.join(ROOT, path)
+    if not os.path.exists(full) or not path.startswith("cells/"):
+        return []
+    out = []
+    for inc in _re.findall(r"^\.include\s+(\S+\.spice)\s*$", open(full).read(), _re.M):
+        rel = os.path.relpath(os.path.normpath(os.path.join(os.path.dirname(full), inc)), ROOT)
+        out += [rel] + dut_includes(rel)
+    return out
 
 
 def bench_root_files(bench):

@@ -1,21 +1,23 @@
 # iref -- Magic Tcl layout of the self-biased weak-inversion beta-multiplier current reference.
-# Schematic: cells/iref/iref.spice (pins VDD VSS T0 T1 T2 T3 ILO IHI IPD; MN1/MN2 K = 8 pair,
+# Schematic: cells/iref/iref.spice (pins VDD VSS T0 T1 T2 T3 ILO IHI IPD IVB; MN1/MN2 K = 8 pair,
 # MN2's cascode MC2 (drain N2, source D2 = MN2's drain) with its bias leg MPB (pmos, drain VB)
 # and diode stack MB1 (VB -> VX) / MB2 (VX -> VSS), pmos mirror MP1/MP2 and outputs
-# MLO/MHI/MPD, 27 rppd strips with 4 nmos trim switches, start-up XCK/XMS1/XMSD; 23 devices).
+# MLO/MHI/MPD/MVB, 27 rppd strips with 4 nmos trim switches, start-up XCK/XMS1/XMSD; 24 devices).
 # Run inside Magic with the kit rcfile (flow/layout.tcl does that).
 # Leaves the cell "iref" loaded and its key coordinates in ::iref::geom.
 #
 # Floorplan (um; origin = centre of the resistor array):
-#   top      pmos block in one VDD n-well: seven rows of one kit cell each (nf 8, W 2 L 8 per
-#            finger, 56 fingers = MP1 8 + MP2 8 + MLO 1 + MHI 7 + MPD 32), n-tap strips above
-#            and below (VDD pin on the top one). Rows r0/r1, r2/r3, r4/r5 pair up with their
+#   top      pmos block in one VDD n-well: seven rows of one kit cell each (W 2 L 8 per finger,
+#            nf 8; r0/r1 nf 9, one strip longer east, the well and lower n-tap stepped out under
+#            them; 58 fingers = MP1 8 + MP2 8 + MLO 1 + MHI 7 + MPD 32 + MVB 2), n-tap strips
+#            above and below (VDD pin on the top one). Rows r0/r1, r2/r3, r4/r5 pair up with their
 #            gate pads facing one Metal1 plate (N2); r6 has its own strap. Drain strips
 #            (2 fingers each, 1 at a row end), P = MPD, H = MHI, A = MP1 (drain N2),
-#            B = MP2 (drain N1), L = MLO:
+#            B = MP2 (drain N1), L = MLO, V = MVB (drain IVB):
 #              r6  P P P P        r5  P P P P        r4  P H H P
 #              r3  A B B A        r2  B A A B        (MP1/MP2 common centroid, middle rows)
-#              r1  L P H P H  (drain strips at both row ends: single fingers)   r0  P P P P
+#              r1  L P H P P  (L single, west end)     r0  V P P P H  (H single, east end)
+#            (MVB next to MLO at the west end of the r0/r1 pair)
 #            Every finger of the rows is used, so MPB (one W 2 L 8 finger) stands upright in a
 #            west bay of the same n-well (x -38.85..-35, beside r0/r1): gate pad on the r0/r1
 #            N2 plate, source bar on the lower n-tap strip, drain bar on the VB riser.
@@ -39,7 +41,8 @@
 #            the T pins at the east edge). The chain start S2 rises on Metal4 to the MN2
 #            sources; the chain end (VSS) is tied to the guard ring.
 #   Nets of the upper blocks run on Metal3 tracks over the rows and Metal4 risers at the
-#   west edge (N2 N1 VDD IPD IHI); ILO IHI IPD pins at the west edge on Metal3. Over the K row
+#   west edge (N2 N1 VDD IPD IHI IVB); ILO IHI IPD IVB pins at the west edge on Metal3 (IVB by a
+#   Metal4 jog from its r0 track, midway between IPD and ILO). Over the K row
 #   the tracks are, bottom up: S2, N1, N2 (riser -> MC2's drain -> MS1's drain), D2.
 
 source [file join [file dirname [file normalize [info script]]] lib route.tcl]
@@ -92,6 +95,7 @@ proc iref::draw {} {
     set N16a [lay::kitcell sg13_hv_nmos w 16 l 4 nf 1 topc 0 botc 1]
     set N16d [lay::kitcell sg13_hv_nmos w 16 l 4 nf 4 topc 0 botc 1]
     set P8   [lay::kitcell sg13_hv_pmos w 2 l 8 nf 8 topc 0 botc 1]
+    set P9   [lay::kitcell sg13_hv_pmos w 2 l 8 nf 9 topc 0 botc 1]
     set NT   [lay::kitcell sg13_hv_nmos w 4 l 1 nf 1 topc 0 botc 1]
     set NS1  [lay::kitcell sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
     set NSD  [lay::kitcell sg13_hv_nmos w 2 l 1 nf 1 topc 1 botc 0]
@@ -368,10 +372,13 @@ proc iref::draw {} {
     set rows {}
     foreach off {0 3.3 6.98 10.28 13.96 17.26 20.96} { lappend rows [expr {$r0 + $off}] }
     set flips {1 0 1 0 1 0 0}
+    # fingers per row: r0/r1 carry one finger more each (MVB's two), their extra strip east
+    # (kit cell shifted by half a pitch so that strips 0..8 stay on the other rows' x)
+    set rnf {9 9 8 8 8 8 8}
     # drain strips per row by strip index (the others are sources, VDD)
     set rnets {
-        {1 IPD 3 IPD 5 IPD 7 IPD}
-        {0 ILO 2 IPD 4 IHI 6 IPD 8 IHI}
+        {1 IVB 3 IPD 5 IPD 7 IPD 9 IHI}
+        {0 ILO 2 IPD 4 IHI 6 IPD 8 IPD}
         {1 N1 3 N2 5 N2 7 N1}
         {1 N2 3 N1 5 N1 7 N2}
         {1 IPD 3 IHI 5 IHI 7 IPD}
@@ -380,18 +387,20 @@ proc iref::draw {} {
     }
     # Metal3 track slots of each row (slot offsets from the row centre, mirrored in flipped rows)
     set rslots {
-        {VDD IPD} {VDD IPD ILO IHI} {VDD N2 N1} {VDD N2 N1} {VDD IPD IHI} {VDD IPD} {VDD IPD}
+        {VDD IPD IHI IVB} {VDD IPD ILO IHI} {VDD N2 N1} {VDD N2 N1} {VDD IPD IHI} {VDD IPD} {VDD IPD}
     }
     set offs {-0.68 -0.17 0.34 0.85}
-    set riser [dict create N2 $xN2r N1 $xN1r VDD $xVr IPD $xPDr IHI $xHIr ILO $xW]
+    set xIVBr -38.5
+    set riser [dict create N2 $xN2r N1 $xN1r VDD $xVr IPD $xPDr IHI $xHIr ILO $xW IVB $xIVBr]
     set tracky [dict create]
     for {set r 0} {$r < 7} {incr r} {
         set y [lindex $rows $r]
         set flip [lindex $flips $r]
-        lay::place $P8 MP_r$r 0 $y [expr {$flip ? "v" : ""}]
+        set nf [lindex $rnf $r]
+        lay::place [expr {$nf == 9 ? $P9 : $P8}] MP_r$r [expr {($nf - 8) * 4.19}] $y [expr {$flip ? "v" : ""}]
         set d [lindex $rnets $r]
         set nets [dict create]
-        for {set k 0} {$k <= 8} {incr k} {
+        for {set k 0} {$k <= $nf} {incr k} {
             set n [expr {[dict exists $d $k] ? [dict get $d $k] : "VDD"}]
             dict lappend nets $n [expr {-33.52 + 8.38 * $k}]
         }
@@ -413,7 +422,8 @@ proc iref::draw {} {
     foreach r {0 2 4} {
         set y1 [expr {[lindex $rows $r] + 1.02}]
         set y2 [expr {[lindex $rows [expr {$r + 1}]] - 1.02}]
-        lay::rect m1 [expr {$xN2r - 0.2}] $y1 33.3 $y2
+        set xe [expr {33.3 + ([lindex $rnf $r] - 8) * 8.38}]
+        lay::rect m1 [expr {$xN2r - 0.2}] $y1 $xe $y2
         set yp [expr {($y1 + $y2) / 2.0}]
         lay::stack $xN2r $yp 1 4
         lappend plates $yp
@@ -427,7 +437,11 @@ proc iref::draw {} {
     set tb1 [expr {$r0 - 2.22}]; set tb2 [expr {$r0 - 1.92}]
     set tt1 [expr {$r6 + 1.92}]; set tt2 [expr {$r6 + 2.22}]
     lay::rect nwell -35.0 [expr {$tb1 - 0.07 - 0.36}] 35.0 [expr {$tt2 + 0.07 + 0.36}]
-    lay::ntap -34.3 $tb1 34.3 $tb2
+    # east step of the well and the lower n-tap strip under the longer rows r0/r1
+    set xe01 [expr {35.0 + 8.38}]
+    lay::rect nwell 35.0 [expr {$tb1 - 0.07 - 0.36}] $xe01 \
+        [expr {([lindex $rows 1] + [lindex $rows 2]) / 2.0}]
+    lay::ntap -34.3 $tb1 [expr {$xe01 - 0.7}] $tb2
     lay::ntap -34.3 $tt1 34.3 $tt2
     set ytb [expr {($tb1 + $tb2) / 2.0}]
     set ytt [expr {($tt1 + $tt2) / 2.0}]
@@ -442,7 +456,13 @@ proc iref::draw {} {
     lay::vwire m4 $xN1r [expr {$yN1t - 0.15}] [expr {[dict get $tracky 3 N1] + 0.15}] 0.3
     lay::via via3 $xN1r $yN1t
     lay::vwire m4 $xPDr [expr {[dict get $tracky 0 IPD] - 0.15}] [expr {[dict get $tracky 6 IPD] + 0.15}] 0.3
-    lay::vwire m4 $xHIr [expr {[dict get $tracky 1 IHI] - 0.15}] [expr {[dict get $tracky 4 IHI] + 0.15}] 0.3
+    lay::vwire m4 $xHIr [expr {[dict get $tracky 0 IHI] - 0.15}] [expr {[dict get $tracky 4 IHI] + 0.15}] 0.3
+    # IVB: Metal4 riser at the west edge from the r0 track up to its pin, midway between the
+    # IPD (r0) and ILO (r1) pins so that every pin box keeps over 1 um from its neighbours
+    set yIVB [expr {([dict get $tracky 0 IPD] + [dict get $tracky 1 ILO]) / 2.0}]
+    lay::vwire m4 $xIVBr [expr {[dict get $tracky 0 IVB] - 0.15}] [expr {$yIVB + 0.15}] 0.3
+    lay::via via3 $xIVBr $yIVB
+    lay::hwire m3 [expr {$xW - 0.15}] [expr {$xIVBr + 0.15}] $yIVB 0.3
     # MPB: one W 2 L 8 finger turned upright west of the rows, in a west bay of the VDD well
     # (gate pad east, on the r0/r1 N2 plate; source bar south to the lower n-tap strip;
     # drain bar north, on the VB riser)
@@ -470,6 +490,7 @@ proc iref::draw {} {
         set ty [dict get $tracky $r $n]
         lay::pin $n m3 $xW [expr {$ty - 0.15}] [expr {$xW + 0.4}] [expr {$ty + 0.15}]
     }
+    lay::pin IVB m3 $xW [expr {$yIVB - 0.15}] [expr {$xW + 0.4}] [expr {$yIVB + 0.15}]
 
     set geom [dict create yN $yN mn1_x 0 mn2_x [list [expr {-$xm2}] $xm2] order $order chain $chain \
         switches $sws xsw $xsw xA $xA nE $nE nW $nW rows $rows \

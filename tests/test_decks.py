@@ -93,7 +93,9 @@ def test_rendered_deck(r):
         supplies = re.findall(r"^VDD\w*\s+vdd\w* 0 (.+)$", text, re.M)
         assert supplies, d
         for v in supplies:
-            assert re.fullmatch(rf"(pwl\(0 0 \S+ )?{re.escape(c['vdd'])}\)?", v), (d, v)
+            # a fixed source, a ramp to VDD, or both (dc VDD for the op, the ramp for the transient)
+            vdd = re.escape(c['vdd'])
+            assert re.fullmatch(rf"(dc {vdd} )?(pwl\(0 0 \S+ )?{vdd}\)?", v), (d, v)
     cond = spec.conditions()
     if r["block"] == "gilbert_pd":
         # the bias of spec/conditions.csv
@@ -113,6 +115,13 @@ def test_rendered_deck(r):
                                         and os.path.basename(os.path.dirname(p)) not in own)]
         bench = next(b for b in spec.benches(r["block"]) if b["bench"] == r["bench"])
         cells = [r["block"]] + spec.uses(bench)
+        # a bench that also holds the block's extraction without its n-well junctions (vco_wells,
+        # argument DUT_NOWELLS): exactly that file, beside the extraction with them
+        if "DUT_NOWELLS" in bench["args"]:
+            nowells = [p for p in duts if p.endswith(".nowells.pex.spice")]
+            assert r["view"] == "pex" and len(nowells) == 1, (d, duts)
+            assert os.path.samefile(nowells[0], dut_of(r["block"], "pex").replace(".pex.spice", ".nowells.pex.spice"))
+            duts = [p for p in duts if p not in nowells]
         assert len(duts) == len(cells), (duts, cells)
         for path, block in zip(duts, cells):
             assert os.path.samefile(path, dut_of(block, r["view"])), (path, r["view"])

@@ -64,21 +64,26 @@ PINS = {
     "pd_cos_ratio_min": (0.97, "1", "min"),
     "pd_cos_ratio_max": (1.02, "1", "max"),
     "pd_cos_residual": (2.0, "%", "max"),
+    "vco_wells_hand_min": (0.5, "1", "min"),
+    "vco_wells_hand_max": (2.0, "1", "max"),
+    "core_vs_cells": (10.0, "%", "max"),
     # spec/layout_rules.csv (no kind column: the sense is how its script judges, pinned below)
     "guard_ring_min_distance": (1.6, "um", "min"),
     "guard_ring_cont_reach": (1.0, "um", "max"),
     "centroid_max_offset": (0.2, "um", "max"),
     "pex_cap_mismatch_out": (2.0, "%", "max"),
     "pex_cap_mismatch_x": (1.0, "%", "max"),
+    "finger_width_tol": (0.005, "um", "max"),
 }
 # the block each spec/limits.csv gate belongs to (spec.limits(block) is how the tests read them)
 BLOCKS = {
     "vco": {"vco_supply_200k", "vco_startup_periods", "vco_period_repeat", "vco_hand_ratio_min",
-            "vco_hand_ratio_max", "vco_lin_grid_cover"},
+            "vco_hand_ratio_max", "vco_lin_grid_cover", "vco_wells_hand_min", "vco_wells_hand_max"},
     "iref": {"iref_own_current", "iref_hand_ratio_min", "iref_hand_ratio_max", "iref_step_min",
              "iref_step_max", "iref_settle_time", "iref_law_error"},
     "gilbert_pd": {"mod_feedthrough_goal", "mod_balanced_line", "mod_harmonic_error",
                    "pd_cos_ratio_min", "pd_cos_ratio_max", "pd_cos_residual"},
+    "core": {"core_vs_cells"},
 }
 REL = 1e-3          # "just past": this far from the limit, relative
 
@@ -126,7 +131,8 @@ def pinned(name):
 # guard_ring.py: distance_ok = d >= limit; contacts_reach = ring - contacts.sized(limit) empty;
 # centroid.py: pass = spread <= limit; test_centroid.py: mismatch(a, b) <= limit
 RULE_SENSE = {"guard_ring_min_distance": "min", "guard_ring_cont_reach": "max",
-              "centroid_max_offset": "max", "pex_cap_mismatch_out": "max", "pex_cap_mismatch_x": "max"}
+              "centroid_max_offset": "max", "pex_cap_mismatch_out": "max", "pex_cap_mismatch_x": "max",
+              "finger_width_tol": "max"}
 
 
 # ---- 1. the names, values, units and senses ----------------------------------------------------
@@ -255,6 +261,35 @@ def startup_judge(wave, x):
     return [spec.limit_passes("vco_startup_periods", r["periods"])]
 
 
+def wells_judge(name, x):
+    """The wells' shift over its hand estimate through block_vco.wells_ratio (least and largest over
+    the points of a view): one point at the ratio x, another at a good 1.0."""
+    pick = min if name.endswith("_min") else max
+    view = {"wells": {"tt": [{"shift_pct": -4.0, "hand_pct": -4.0}],
+                      "ss_wcs": [{"shift_pct": -4.0 * x, "hand_pct": -4.0}]}}
+    fig = vco.wells_ratio(view, pick)
+    assert fig == pytest.approx(x, rel=1e-12)
+    return [spec.limit_passes(name, fig)]
+
+
+def core_judge(name, x):
+    """The core's figures against the cells' through block_core.worst_shift: the core's f at IHI x %
+    off the chain's, up and down, every other figure equal."""
+    import block_core
+    out = []
+    for sgn in (1, -1):
+        cell = {"f_lo": 40e3, "f_hi": 200e3, "i_lo": 13e-9, "i_hi": 91e-9}
+        meas = {"core": {"pex": {"corners": {"tt": {"check": {
+                    "lo": {"f": 40e3, "i_ctl": 13e-9, "i_core": 3e-6},
+                    "hi": {"f": 200e3 * (1 + sgn * x / 100), "i_ctl": 91e-9, "i_core": 3e-6}}}}}},
+                "vco": {"pex": {"corners": {"tt": {"tuning_untrimmed": cell}}}},
+                "iref": {"pex": {"corners": {"tt": {"core": {str(block_iref.code_nom()): {"total": 3e-6}}}}}}}
+        fig = block_core.worst_shift(meas, "pex")
+        assert fig == pytest.approx(x, rel=1e-9)
+        out.append(spec.limit_passes(name, fig))
+    return out
+
+
 JUDGES = {
     # figures measured straight (no figure function in between): the gate itself
     "vco_supply_200k": None, "vco_period_repeat": None, "vco_hand_ratio_min": None, "vco_hand_ratio_max": None,
@@ -262,6 +297,7 @@ JUDGES = {
     **{g: iref_judge for g in IREF_KEYS}, "iref_settle_time": iref_judge,
     "mod_feedthrough_goal": db_judge, "mod_balanced_line": db_judge, "mod_harmonic_error": harmonic_judge,
     "pd_cos_ratio_min": cos_judge, "pd_cos_ratio_max": cos_judge, "pd_cos_residual": cos_judge,
+    "vco_wells_hand_min": wells_judge, "vco_wells_hand_max": wells_judge, "core_vs_cells": core_judge,
 }
 
 
@@ -607,6 +643,23 @@ def passes(name, x):
         return spec.limit_passes(name, x)
     v = pinned(name)[0]
     return x >= v if RULE_SENSE[name] == "min" else x <= v
+
+
+@pytest.mark.parametrize("case", ["inside", "past_wide", "past_narrow", "count_up", "count_down"])
+def test_finger_rule_just_past_and_just_inside(case):
+    """finger_width_tol through flow/fingers.py's own judging (judge_pairs, what it runs on the LVS
+    database): a finger REL inside the tolerance off w/ng passes, REL past it on either side fails,
+    and one finger more or fewer than ng fails whatever the widths."""
+    import fingers
+    tol = layout_rule.limits(layout_rules_path(), ["finger_width_tol"])["finger_width_tol"]
+    assert tol == PINS["finger_width_tol"][0]
+    table = {("IREF", "MPD"): (32, 64.0, 8.0)}
+    off = {"inside": tol * (1 - REL), "past_wide": tol * (1 + REL), "past_narrow": -tol * (1 + REL)}.get(case, 0.0)
+    n = {"count_up": 33, "count_down": 31}.get(case, 32)
+    widths = [2.0] * (n - 1) + [2.0 + off]
+    devices, bad = fingers.judge_pairs([("iref", "PD", "$1", widths)], table, tol)
+    assert (not bad) is (case == "inside"), (case, bad)
+    assert devices[0]["ok"] is (case == "inside")
 
 
 @pytest.mark.parametrize("name", [n for n in PINS if n in WHY_NUMBERS])

@@ -38,12 +38,14 @@ def iview(core=3.2e-6, step_min=3.8, settle=8e-6, corners=("tt", "ss_wcs", "ff_b
 FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
           "lvs": {"match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"},
           "guard_ring": {"pass": False, "closed": False, "detail": "ring not closed"},
-          "centroid": {"pass": False, "detail": "quad spread 6.19 um"}}
+          "centroid": {"pass": False, "detail": "quad spread 6.19 um"},
+          "fingers": {"pass": False, "detail": "1 of 51 differ", "error": ""}}
 
 
 def good_signoff(block):
     rules = spec.blocks()[block]["layout_rules"].split()
     return {"drc": {"violations": 0, "by_rule": {}}, "lvs": {"match": True, "lvsdb": "x.lvsdb", "detail": "Match"},
+            "fingers": {"pass": True, "detail": "ok", "error": ""},
             "rules": {k: {"pass": True, "closed": True, "detail": "ok"} for k in rules},
             "faults": {f["name"]: FAILED[f["catch"]] for f in spec.faults(block=block)
                        if f["kind"] in ("layout", "schematic")}}
@@ -54,7 +56,8 @@ def measured(**faults):
     default a fault that breaks its rows)."""
     m = {"gilbert_pd": {"sch": view(), "pex": view(), "signoff": good_signoff("gilbert_pd")},
          "vco": {"sch": vview(), "pex": vview(), "signoff": good_signoff("vco")},
-         "iref": {"sch": iview(), "pex": iview(), "signoff": good_signoff("iref")}}
+         "iref": {"sch": iview(), "pex": iview(), "signoff": good_signoff("iref")},
+         "core": {"sch": {"corners": {}}, "pex": {"corners": {}}, "signoff": good_signoff("core")}}
     broken = {"gilbert_pd": view(off=30.0, lin=34.0), "vco": vview(flo=80.0, fhi=400.0),
               "iref": iview(core=9e-6, step_min=-16.0, settle=float("inf"))}
     # each fault's view in every block whose runs hold it (the reference's half resistor also
@@ -332,7 +335,7 @@ def test_declared_faults_name_real_checks():
                 assert 0 < float(f["factor"]) != 1.0, f["name"]
         else:
             rules = spec.blocks()[f["block"]]["layout_rules"].split()
-            assert len(catch) == 1 and catch[0] in ["drc", "lvs"] + rules, f["name"]
+            assert len(catch) == 1 and catch[0] in ["drc", "lvs", "fingers"] + rules, f["name"]
         assert f["kind"] in ("netlist", "schematic", "layout"), f["name"]
 
 

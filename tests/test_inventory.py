@@ -168,7 +168,7 @@ def test_fault_term():
     assert holds(m, "fault:c_timing_half")
     del m["vco"]["fault_c_timing_half"]
     assert not holds(m, "fault:c_timing_half")
-    assert not holds(base(), "fault:ipd_open")
+    assert not holds(base(), "fault:no_such_fault")
 
 
 def test_rule_term():
@@ -312,11 +312,12 @@ def test_pex_every_block():
 
 def test_rows_on_core(monkeypatch):
     ok, why = inventory.rows_on_core({})
-    assert not ok and "no core block" in why
-    blocks = dict(spec.blocks(), core={"block": "core", "cell": "core", "axes": "", "layout_rules": "", "report": "core", "what": ""})
-    monkeypatch.setattr(spec, "blocks", lambda: blocks)
-    ok, why = inventory.rows_on_core({})
     assert not ok and "pd_offset" in why
+    blocks = spec.blocks()
+    monkeypatch.setattr(spec, "blocks", lambda: {k: v for k, v in blocks.items() if k != "core"})
+    ok, why = inventory.rows_on_core({})
+    assert not ok and "no core block" in why
+    monkeypatch.setattr(spec, "blocks", lambda: blocks)
     monkeypatch.setattr(spec, "row_block", lambda r: "core")
     assert inventory.rows_on_core({})[0]
 

@@ -111,10 +111,11 @@ def test_every_code_step_is_monotonic_and_resolves(meas):
 
 
 def test_outputs_follow_the_netlist_mirror_ratios(meas):
-    """ILO, IHI, IPD over the core branch against the pmos W/L ratios of the netlist, within 6 %
+    """ILO, IHI, IPD, IVB over the core branch against the pmos W/L ratios of the netlist, within 6 %
     (each output sits at its input's voltage, the diode at its own Vsg)."""
     m = iref.mirror()
-    assert (m["ilo"], m["ihi"], m["ipd"]) == pytest.approx((1 / 8, 7 / 8, 4.0))
+    assert iref.OUTPUTS == ("ilo", "ihi", "ipd", "ivb")
+    assert (m["ilo"], m["ihi"], m["ipd"], m["ivb"]) == pytest.approx((1 / 8, 7 / 8, 4.0, 1 / 4))
     for c, e in corners(meas).items():
         for p in e["codes"]["points"]:
             for k in iref.OUTPUTS:
@@ -122,9 +123,10 @@ def test_outputs_follow_the_netlist_mirror_ratios(meas):
 
 
 def test_own_current_is_its_branches_and_the_vco_outputs(meas):
-    """The cell's own current (VDD less what IPD delivers) against the hand sum of its paths: the
-    two core branches, the cascode's bias leg, ILO and IHI, each at the netlist's mirror ratio of
-    IPD (which the codes bench measures apart), within 6 %, and within the gate. The start-up adds
+    """The cell's own current (VDD less what IPD and IVB deliver to the PD and the VCO buffer)
+    against the hand sum of its paths: the two core branches, the cascode's bias leg, ILO and IHI,
+    each at the netlist's mirror ratio of IPD (which the codes bench measures apart), within 6 %,
+    and within the gate (MVB, an output, is not an inner branch). The start-up adds
     nothing: its KICK node sits at VSS, so MS1 (gate on KICK) is off."""
     m = iref.mirror()
     assert m["inner"] == pytest.approx(2 + 1 / 8)
@@ -228,8 +230,9 @@ def test_pd_full_scale_against_the_hand(meas):
 def test_core_budget_against_the_blocks_by_hand(meas):
     """Each block's part of the core current against a hand sum: the PD takes IPD and its tail
     (1 + the netlist's mirror ratio times IPD); the VCO its hand supply at its control current
-    (flow/block_vco.py hand_supply); the reference its own current less IHI from the codes bench (a
-    second simulation) at the same corner and code. And the total is the three."""
+    (flow/block_vco.py hand_supply); the VCO buffer its hand supply at IVB (block_iref's
+    buffer_hand_supply: 10 x IVB from its netlist); the reference its own current less IHI from the
+    codes bench (a second simulation) at the same corner and code. And the total is the four."""
     ratio = pd.mirror_ratio(netlist.instances(pd.SCH, pd.CELL))
     n = 0
     for view in ("sch", "pex"):
@@ -237,7 +240,8 @@ def test_core_budget_against_the_blocks_by_hand(meas):
             # the reference's part: its own current less IHI, which the VCO part counts
             own = {p["code"]: p["own"] - p["ihi"] for p in (e.get("codes") or {}).get("points", [])}
             for code, p in e["core"].items():
-                assert p["total"] == pytest.approx(p["pd"] + p["vco"] + p["iref"], rel=1e-9)
+                assert p["total"] == pytest.approx(p["pd"] + p["vco"] + p["buf"] + p["iref"], rel=1e-9)
+                assert p["buf"] == pytest.approx(iref.buffer_hand_supply(p["ivb"]), rel=0.05), (view, c, code)
                 assert p["pd"] == pytest.approx((1 + ratio) * p["ipd"], rel=0.03), (view, c, code)
                 assert p["vco"] == pytest.approx(vco.hand_supply(p["ihi"]), rel=0.05), (view, c, code)
                 if own:
@@ -330,7 +334,7 @@ def test_pelgrom_terms_follow_the_kit_and_the_netlist():
 
 
 def test_codes_sigma_against_pelgrom(meas):
-    """Issue 13: the sigma of ILO, IHI and IPD at code 0, 8 and 15 over the Monte Carlo against the
+    """Issue 13: the sigma of ILO, IHI, IPD and IVB at code 0, 8 and 15 over the Monte Carlo against the
     Pelgrom sum from the kit's mismatch parameters at every Monte Carlo corner, inside the band of
     its sample count (full form: a factor 2 is outside); the draws' scale against the kit's sigma
     (pooled over the devices: tight even with 8 samples) and IHI's deviation sample by sample

@@ -272,7 +272,9 @@ def test_each_block_runs_its_whole_corner_matrix_in_the_full_form():
         axes = b["axes"].split()
         got = {tuple(c[a] for a in axes) for c in spec.corners("full", "all")}
         want = 1
-        for a in axes:
+        # res and cap share a matrix row's bcs/typ/wcs (spec/corners.csv): a block on both (the
+        # core) spans them as one axis
+        for a in [x for x in axes if not (x == "cap" and "res" in axes)]:
             want *= len({c[a] for c in spec.corners("full", "all")})
         assert len(got) == want == 15, name
     ci = spec.corners("ci", "all")

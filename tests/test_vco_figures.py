@@ -169,7 +169,10 @@ def test_tuning_on_the_chain_agrees_with_the_vco_alone(meas):
     delivered, against the same f read off the corner's sweep of the VCO alone on a bench source (a
     second simulation): within 2 %. The second pass ran the code the procedure picked from the
     first, its currents are the first pass's table at that code (within 3 %: there the ends sat on
-    a sink at the ICTL pin's voltage), and the procedure's prediction is within 5 %."""
+    a sink at the ICTL pin's voltage), and the procedure's prediction (f taken proportional to the
+    end's current from the untrimmed code) is off by what the sweep's own curve says f departs from
+    proportionality between those two currents, within 2 % (the extracted curve with the n-wells
+    bends by some 6 % over the range: a prediction 7 codes away is 5 % off, as the curve says)."""
     n = 0
     for view in ("sch", "pex"):
         for c, e in corners(meas, view, "tuning").items():
@@ -180,7 +183,11 @@ def test_tuning_on_the_chain_agrees_with_the_vco_alone(meas):
             assert tu["f_hi"] == pytest.approx(vco.f_at(curve, tu["i_hi"]), rel=0.02), (view, c)
             tab = t8["codes"][str(tu["code"])]
             assert tu["i_lo"] == pytest.approx(tab["i_lo"], rel=0.03) and tu["i_hi"] == pytest.approx(tab["i_hi"], rel=0.03)
-            assert tu["f_lo"] == pytest.approx(t8["trim"]["f_lo"], rel=0.05) and tu["f_hi"] == pytest.approx(t8["trim"]["f_hi"], rel=0.05)
+            for end in ("lo", "hi"):
+                i0, i1 = t8[f"i_{end}"], tu[f"i_{end}"]
+                bend = vco.f_at(curve, i1) / vco.f_at(curve, i0) / (i1 / i0)
+                got = tu[f"f_{end}"] / t8["trim"][f"f_{end}"]
+                assert got == pytest.approx(bend, abs=0.02), (view, c, end, got, bend)
             n += 1
     assert n >= 6
 
@@ -304,10 +311,15 @@ def test_the_c_half_fault_doubles_f_as_the_hand_says(meas):
 
 
 def test_extracted_f_tracks_the_schematic(meas):
-    """After RC extraction f moves by less than 10 % at every point (layout parasitics on ~220 fF)."""
+    """After RC extraction f moves by less than 10 % at every point from the layout's own parasitics
+    (on ~220 fF), beside what the n-well junctions take (the extraction carries them since issue 14:
+    their own shift at the corner, benches/vco_wells, is taken off first; it is about -3.5 %)."""
+    wells = meas["pex"]["wells"]
     for c, e in corners(meas, "pex").items():
+        w = np.mean([p["shift_pct"] for p in wells[c]]) / 100.0
+        assert -0.06 < w < 0, (c, w)
         for p, q in zip(corners(meas)[c]["sweep"]["points"], e["sweep"]["points"]):
-            assert p["i"] == q["i"] and abs(q["f"] / p["f"] - 1) < 0.10, (c, p["i"])
+            assert p["i"] == q["i"] and abs(q["f"] / p["f"] - 1 - w) < 0.10, (c, p["i"], q["f"] / p["f"] - 1, w)
 
 
 # ---- more independent cross-checks and the remaining gates ----

@@ -28,8 +28,11 @@
 *   IHI  7 units  -> the VCO control range's high end (I_hi/I_lo = 7: f_hi/f_lo about 6 against
 *                    the 4 that 50..200 kHz needs, so the trimmed range has room on both ends)
 *   IPD  32 units -> the phase detector's IBIAS pin   (0.42 uA at tt, code 8; its 1:2 tail mirror
-*                    doubles it). The outputs' currents all follow the trim.
-.subckt iref VDD VSS T0 T1 T2 T3 ILO IHI IPD
+*                    doubles it).
+*   IVB  2 units  -> the VCO buffer's IB pin (cells/vco_buffer: its pull-ups take 4x per side;
+*                    about 26 nA at tt, code 8). The outputs' currents all follow the trim.
+* Every pmos finger is one W=2 unit as drawn (layout/iref.tcl), so ng counts units.
+.subckt iref VDD VSS T0 T1 T2 T3 ILO IHI IPD IVB
 * K-ratio pair: unit W=16 L=4 (about 26 nA per square: weak inversion, below the 65-80 nA per
 * square where the nmos leaves it)
 XMN1 N1 N1 VSS VSS sg13_hv_nmos w=16u l=4u ng=1 m=1
@@ -43,11 +46,12 @@ XMPB VB N2 VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
 XMB1 VB VB VX  VSS sg13_hv_nmos w=2u l=8u ng=1 m=1
 XMB2 VX VX VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1
 * pmos mirror (1:1) and the outputs, unit W=2 L=8
-XMP1 N2 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=4 m=1
-XMP2 N1 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=4 m=1
+XMP1 N2 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=8 m=1
+XMP2 N1 N2 VDD VDD sg13_hv_pmos w=16u l=8u ng=8 m=1
 XMLO ILO N2 VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
 XMHI IHI N2 VDD VDD sg13_hv_pmos w=14u l=8u ng=7 m=1
-XMPD IPD N2 VDD VDD sg13_hv_pmos w=64u l=8u ng=16 m=1
+XMPD IPD N2 VDD VDD sg13_hv_pmos w=64u l=8u ng=32 m=1
+XMVB IVB N2 VDD VDD sg13_hv_pmos w=4u l=8u ng=2 m=1
 * the reference resistor: 27 strips, S2 -> R1..R12 (fixed) -> B3 (8) -> B2 (4) -> B1 (2) -> B0 (1) -> VSS
 XR1  S2  R1  VSS rppd w=0.5u l=56u b=0 m=1
 XR2  R1  R2  VSS rppd w=0.5u l=56u b=0 m=1

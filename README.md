@@ -4,16 +4,19 @@ A test-chip tile on IHP SG13G2 for a sub-10 uA loop front end (3.3 V devices onl
 with its binding specification table, is `../shared/BRIEF.md`; its reference documents are in
 `../shared/refs/` (index `INDEX.md`).
 
-Three blocks run through one flow, each from netlist to extracted layout: schematic, benches over
-corners and Monte Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS,
-layout rule scripts, Magic RC extraction and post-layout benches, with every gate failing the
-build on a miss:
+Four blocks run through one flow, each from netlist to extracted layout: schematic, benches over
+corners and Monte Carlo, hand analysis as code, Magic Tcl layout, the kit's KLayout DRC and LVS
+with a finger check beside it (`flow/fingers.py`: every device's finger count and width against
+the netlist, which the kit's LVS does not compare), layout rule scripts, Magic RC extraction with
+the n-well junctions Magic leaves out (`flow/wells.py`: the kit's ddnwpsub on every n-well not on
+VDD) and post-layout benches, with every gate failing the build on a miss:
 
 | block | what | report |
 |---|---|---|
 | `gilbert_pd` | CMOS Gilbert-cell phase detector / balanced modulator in weak inversion (2 uA tail, 1200 um^2 lower pair for the feedthrough margin), the three laws of ref 000 9.5 (switched line, two cos(phi) cases), the modulator's coherent lines against A_n, and the quad driven by the VCO through a level-shift buffer (`cells/vco_buffer`, a netlist the core will lay out) | `reports/pd.md` |
 | `vco` | source-coupled multivibrator VCO (ref 000 Fig. 9.9) in CMOS weak inversion, MOS clamps, 50-200 kHz after trim on the real chain, about 0.4 uA; period jitter from transient noise sized from the cell's own `.noise` (`benches/vco_jitter.spice`, printed) | `reports/vco.md` |
-| `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail and the VCO's control range; its core bench measures the core current (reference + PD + VCO) | `reports/iref.md` |
+| `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail, the VCO buffer and the VCO's control range; its core bench measures the core current (reference + PD + VCO + buffer) | `reports/iref.md` |
+| `core` | the core laid out whole: the three cells and the VCO buffer (`cells/vco_buffer`) as instances of one Magic top cell (`cells/core/core.spice`, `layout/core.tcl`), the reference's IPD on the PD's tail, the VCO driving the quad through the buffer; DRC, LVS and finger check of the whole, the layout rule scripts on its GDS, its extraction with the wells, a first post-layout check at tt beside the cells' figures | `reports/core.md` |
 
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
 corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
@@ -57,7 +60,7 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off, `guard_ring.py` the VCO's layout rule script; `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts, the ledger and the release rule; `inventory.py` the brief's inventory and its built-when rules; `confirm.py` the table confirmed from hand analysis (reports/spec.md); `report.py` |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off (`spice2cdl.tcl` the LVS netlist with its finger table, `fingers.py` the finger check on the LVS database, `wells.py` the n-well junctions pex.tcl adds), `guard_ring.py` the VCO's layout rule script (on the core: the MIMs of the cells that declare it); `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts, the ledger and the release rule; `inventory.py` the brief's inventory and its built-when rules; `confirm.py` the table confirmed from hand analysis (reports/spec.md); `report.py` |
 | `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
