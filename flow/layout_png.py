@@ -11,4 +11,9 @@ if os.path.exists(lyp):
     view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 400)       # noqa: F821
+# the picture takes the layout's own aspect (a tall core in a wide frame shrinks to a strip):
+# 1200 px on the long side, at least 400 on the short one
+box = view.active_cellview().layout().top_cell().dbbox()
+w, h = (1200, max(400, round(1200 * box.height() / box.width()))) if box.width() >= box.height() else \
+       (max(400, round(1200 * box.width() / box.height())), 1200)
+view.save_image(png, w, h)            # noqa: F821

@@ -79,8 +79,12 @@ def main(run_dir, mode, blocks):
         L.append("- DRC (kit KLayout deck" + (f", {', '.join(drc.get('decks', []))}; density {drc['density']}"
                                                if drc and drc.get("density") else "") + "): "
                  f"{'not run' if drc is None else str(drc['violations']) + ' violations'}")
+        subs = [c for c in (lvs or {}).get("circuits", [])[1:]]
         L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): "
-                 f"{'not run' if lvs is None else lvs['detail']}")
+                 f"{'not run' if lvs is None else lvs['detail']}"
+                 + (f"; its cells, each compared device by device (no black box): "
+                    + ", ".join(f"{c['layout']} {c['status']} ({c['devices']['matched']} devices)" for c in subs)
+                    if subs else ""))
         fg = so.get("fingers")
         L.append("- Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and "
                  "finger width against the netlist's ng and w/ng): "

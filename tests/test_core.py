@@ -204,3 +204,17 @@ def test_the_layout_rule_scripts_run_on_the_core():
     assert ce["pass"] and ce["subcells"] == {"gilbert_pd": True}
     assert {g["name"] for g in ce["groups"]} == {"gilbert_pd/quad", "gilbert_pd/lower_pair",
                                                  "gilbert_pd/loads", "gilbert_pd/tail_mirror"}
+
+
+def test_the_core_lvs_matches_every_cell_it_holds_device_by_device():
+    """No black box: the kit's LVS pairs each of the core's four cells with its schematic and
+    matches their devices, and the core's own four instances."""
+    lvs = load(os.path.join(ROOT, "run", "lvs", "core", "lvs.json"))
+    assert lvs["match"] is True
+    circ = {c["layout"]: c for c in lvs["circuits"]}
+    assert set(circ) == {"core", "iref", "gilbert_pd", "vco", "vco_buffer"}
+    assert all(c["status"] == "Match" for c in circ.values())
+    assert circ["core"]["subcircuits"]["matched"] == 4
+    for cell in ("iref", "gilbert_pd", "vco", "vco_buffer"):
+        d = circ[cell]["devices"]
+        assert d["matched"] > 0 and d["unmatched"] == 0, cell
