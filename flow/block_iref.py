@@ -388,29 +388,27 @@ def pelgrom_core(op_core, op_ref, vr, nom, code, path=SCH):
     gt = g(pkey(pd_tail))
     branches = [(inner, keyed("core"))] + [(nom[o], keyed(o)) for o in OUTPUTS]
     branches.append((-nom["i_vddp"], {**keyed("ipd"), pkey(pd_diode): gt, pkey(pd_tail): -gt}))
-    # the VCO's supply: MN1's leg (the pmos diode MP0) and each pmos source MP0 mirrors, in the op's split
-    legs = [tree["feed"]] + tree["mirrored"]
-    cur = {vkey(i): abs(op_core[f"id_{vkey(i)}"]) for i in legs}
-    gn = g(vkey(tree["feed"]))
-    common = {**keyed("ihi"), vkey(tree["diode"]): gn, vkey(tree["feed"]): -gn}
-    for i in legs:
-        c = dict(common)
-        if i is not tree["feed"]:
-            c[vkey(tree["pdiode"])] = c.get(vkey(tree["pdiode"]), 0.0) + g(vkey(i))
-            c[vkey(i)] = -g(vkey(i))
-        branches.append((-nom["i_vddv"] * cur[vkey(i)] / sum(cur.values()), c))
+    def mirror_supply(t, key, fed, supply, leg0):
+        """A cell's supply over its bias mirror's legs, in the op's split: the nmos diode on the
+        pin fed from the reference (output fed) mirrored by t["feed"] into the pmos diode's leg,
+        and each pmos source the diode mirrors. leg0 names the device whose op current stands for
+        the diode's leg (the feed or the pmos diode: the same current)."""
+        legs = [t[leg0]] + t["mirrored"]
+        cur = {key(i): abs(op_core[f"id_{key(i)}"]) for i in legs}
+        gn = g(key(t["feed"]))
+        common = {**keyed(fed), key(t["diode"]): gn, key(t["feed"]): -gn}
+        for i in legs:
+            c = dict(common)
+            if i is not t[leg0]:
+                c[key(t["pdiode"])] = c.get(key(t["pdiode"]), 0.0) + g(key(i))
+                c[key(i)] = -g(key(i))
+            branches.append((supply * cur[key(i)] / sum(cur.values()), c))
+
+    # the VCO's supply follows IHI: MN1's leg (the pmos diode MP0) and each pmos source MP0 mirrors
+    mirror_supply(tree, vkey, "ihi", -nom["i_vddv"], "feed")
     # the buffer's supply follows IVB as the PD's tail follows IPD: MN1 (the feed) mirrors the IB
     # diode MN0 into the pmos diode MP0's leg, MP0 into each pull-up (10 x IVB with the pin current)
-    blegs = [btree["pdiode"]] + btree["mirrored"]
-    bcur = {bkey(i): abs(op_core[f"id_{bkey(i)}"]) for i in blegs}
-    gb = g(bkey(btree["feed"]))
-    bcommon = {**keyed("ivb"), bkey(btree["diode"]): gb, bkey(btree["feed"]): -gb}
-    for i in blegs:
-        c = dict(bcommon)
-        if i is not btree["pdiode"]:
-            c[bkey(btree["pdiode"])] = c.get(bkey(btree["pdiode"]), 0.0) + g(bkey(i))
-            c[bkey(i)] = -g(bkey(i))
-        branches.append((-nom["i_vddb"] * bcur[bkey(i)] / sum(bcur.values()), c))
+    mirror_supply(btree, bkey, "ivb", -nom["i_vddb"], "pdiode")
     total = sum(a for a, _ in branches)
     coef = {}
     for a, c in branches:

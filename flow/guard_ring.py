@@ -75,9 +75,8 @@ def region_distance(db, ra, rb):
 
 def ring_cells():
     """({cells whose blocks declare this rule (spec/blocks.csv layout_rules)}, {every block's cell})."""
-    import csv
-    with open(os.path.join(layout_rule.ROOT, "spec", "blocks.csv"), newline="") as f:
-        rows = list(csv.DictReader(f))
+    import spec
+    rows = spec.blocks().values()
     return {r["cell"] for r in rows if "guard_ring" in r["layout_rules"].split()}, {r["cell"] for r in rows}
 
 

@@ -42,9 +42,9 @@ set schpins [regexp -all -inline {\S+} $schpins]
 set t0 [clock milliseconds]
 set python [flow::klayout_python]
 if {[catch {exec $python [file join $flowdir wells.py] $gds $cell 2>@1} wtext]} { die "wells.py: $wtext" }
-set wells [regexp -all -inline {"area_um2": ([-0-9.e+]+), "perimeter_um": ([-0-9.e+]+), "x": ([-0-9.e+]+), "y": ([-0-9.e+]+)} $wtext]
+set wells [regexp -all -inline {"area_um2": ([-0-9.e+]+), "perimeter_um": ([-0-9.e+]+), "x": ([-0-9.e+]+), "y": ([-0-9.e+]+), "w_um": ([-0-9.e+]+), "l_um": ([-0-9.e+]+)} $wtext]
 set probe ""
-foreach {all a p x y} $wells {
+foreach {all a p x y w l} $wells {
     append probe "    probe_well $x $y\n"
 }
 
@@ -118,8 +118,8 @@ if {[file readable [file join $work wells_nodes.txt]]} {
     set fh [open [file join $work wells_nodes.txt] r]; set wnodes [split [string trim [read $fh]] \n]; close $fh
 }
 file delete -force $work
-if {[llength $wnodes] != [llength $wells] / 5} {
-    die "Magic named [llength $wnodes] of the [expr {[llength $wells] / 5}] n-wells; see $log"
+if {[llength $wnodes] != [llength $wells] / 7} {
+    die "Magic named [llength $wnodes] of the [expr {[llength $wells] / 7}] n-wells; see $log"
 }
 if {![regexp -line -nocase "^\\.subckt\\s+${cell}_flat\\s+(.*)$" $text hdr pins]} {
     die "no .subckt ${cell}_flat in $raw"
@@ -145,22 +145,19 @@ foreach t [regexp -all -inline {\S+} $text] { dict set tokens $t 1 }
 set wlines {}
 set wrecs {}
 set k 0
-foreach {all a p x y} $wells wn $wnodes {
+foreach {all a p x y w l} $wells wn $wnodes {
     # the first of the node's names that the netlist uses
     set node ""
     foreach alias [lrange $wn 2 end] {
         if {[dict exists $tokens $alias]} { set node $alias; break }
     }
     if {$node eq ""} { die "the n-well at ($x, $y) has no node of the netlist (names: [lrange $wn 2 end])" }
-    set s2 [expr {$p / 2.0}]
-    set w [expr {($s2 + sqrt(max($s2 * $s2 - 4.0 * $a, 0.0))) / 2.0}]
-    set l [expr {$s2 - $w}]
     set added [expr {$node ne "VDD"}]
     if {$added} {
-        lappend wlines [format "XNW%d %s VSS ddnwpsub w=%.4fu l=%.4fu" $k $node $w $l]
+        lappend wlines "XNW$k $node VSS ddnwpsub w=${w}u l=${l}u"
         incr k
     }
-    lappend wrecs "{\"node\": [flow::jstr $node], \"area_um2\": $a, \"perimeter_um\": $p, \"x\": $x, \"y\": $y, \"w_um\": [format %.4f $w], \"l_um\": [format %.4f $l], \"added\": [expr {$added ? "true" : "false"}]}"
+    lappend wrecs "{\"node\": [flow::jstr $node], \"area_um2\": $a, \"perimeter_um\": $p, \"x\": $x, \"y\": $y, \"w_um\": $w, \"l_um\": $l, \"added\": [expr {$added ? "true" : "false"}]}"
 }
 # the one subckt ends with a bare .ends (ngspice format)
 set endsre {(?n)^\.ends\s*$}

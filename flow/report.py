@@ -79,7 +79,7 @@ def main(run_dir, mode, blocks):
         L.append("- DRC (kit KLayout deck" + (f", {', '.join(drc.get('decks', []))}; density {drc['density']}"
                                                if drc and drc.get("density") else "") + "): "
                  f"{'not run' if drc is None else str(drc['violations']) + ' violations'}")
-        subs = [c for c in (lvs or {}).get("circuits", [])[1:]]
+        subs = (lvs or {}).get("circuits", [])[1:]
         L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): "
                  f"{'not run' if lvs is None else lvs['detail']}"
                  + (f"; its cells, each compared device by device (no black box): "

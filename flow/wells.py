@@ -12,7 +12,8 @@ well gets one instance between its node and VSS (the substrate, tied to VSS by t
 with the rectangle of the same area and perimeter (ddnwpsub takes w and l).
 
    $KLAYOUT_PY flow/wells.py <gds> <cell>   -> JSON list of wells: area_um2, perimeter_um, x, y
-                                              (a point inside the well for Magic's getnode)
+                                              (a point inside the well for Magic's getnode), and
+                                              w_um, l_um (rect_equiv: what ddnwpsub is given)
 The hand value of a well (hand_cap) reads the model's parameters from the kit's file, so a test
 can hold the simulated capacitance against it.
 """
@@ -48,8 +49,10 @@ def regions(gds, cell):
         parts = db.Region(poly).decompose_trapezoids_to_region()
         big = max(parts.each(), key=lambda p: p.area())
         c = big.bbox().center()
-        out.append({"area_um2": round(poly.area() * dbu * dbu, 6), "perimeter_um": round(poly.perimeter() * dbu, 6),
-                    "x": round(c.x * dbu, 3), "y": round(c.y * dbu, 3)})
+        a, p = round(poly.area() * dbu * dbu, 6), round(poly.perimeter() * dbu, 6)
+        w, l = rect_equiv(a, p)
+        out.append({"area_um2": a, "perimeter_um": p, "x": round(c.x * dbu, 3), "y": round(c.y * dbu, 3),
+                    "w_um": round(w, 4), "l_um": round(l, 4)})
     out.sort(key=lambda w: (w["y"], w["x"]))
     return out
 
