@@ -52,12 +52,13 @@ deps:
 kit: deps
 	@tclsh flow/kit.tcl
 
-# needs: bench.tag of the same view and corner -> its results file
-needs = $(R)/$(1)/$(basename $(3)).$(2).$(subst .,,$(suffix $(3)))/results.txt
+# needs: view/bench.tag (flow/spec.py needs_view: the run's own view, or the schematic's run of
+# another block's bench where that block has no such view) at the same corner -> its results file
+needs = $(R)/$(dir $(3))$(basename $(notdir $(3))).$(2).$(subst .,,$(suffix $(notdir $(3))))/results.txt
 # ---- simulations: every run of spec/benches.csv for the blocks asked for -------------------
 # One run: block view bench corner tag dut args(comma-joined) needs deps. deps: the netlists of the
 # other blocks' cells the deck holds (spec/benches.csv uses), in the same view. A run that needs another
-# (bench.tag of the same view and corner) waits for its results, and the block's measurement
+# (bench.tag at the same corner, in the view flow/spec.py needs_view names) waits for its results, and the block's measurement
 # code turns them into this run's arguments (flow/bench_args.py: sizes read from the netlist,
 # the trim code, the linearity grid); a block without such code gets none.
 # a run depends on its block's measurement module only where that module gives runs their arguments
@@ -68,10 +69,12 @@ $(R)/$(2)/$(3).$(4).$(5)/results.txt: $(6) $(if $(filter-out -,$(9)),$(subst $(c
 	@$(TIMED) "sim $(2) $(3) $(4) $(5)" tclsh flow/sim.tcl $(3) $(4) $(6) $(R)/$(2)/$(3).$(4).$(5) mode=$(MODE) $(subst $(comma),$(space),$(7)) $$$$($(PYTHON) flow/bench_args.py $(1) $(3) $(4) $(6) $(if $(filter-out -,$(8)),$(call needs,$(2),$(4),$(8)),-))
 RUNS_$(1)_$(2) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
 RUNS_$(1) += $(R)/$(2)/$(3).$(4).$(5)/results.txt
-RUNLIST += $(2)|$(3)|$(4)|$(5)|$(6)|$(7)
+RUNLIST_$(1) += $(2)|$(3)|$(4)|$(5)|$(6)|$(7)
 endef
 w = $(word $(1),$(subst $(bar),$(space),$(2)))
-$(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCK)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)),$(call w,9,$(r)))))
+# the rules of every block's runs, whatever BLOCK says: a run may need another block's run (the PD's
+# working-range top takes the VCO's sweep); only the runs of the blocks asked are made, with what they need
+$(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCKS)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)),$(call w,9,$(r)))))
 
 # ---- planted faults of $(FAULT_CSV) ----------------------------------------------------------
 # Netlist faults: the block's schematic with one parameter scaled, run through the block's
@@ -162,7 +165,7 @@ rules: $(foreach b,$(BLOCK),$(foreach k,$(RULES_$(b)),run/$(k)/$(b)/$(k).json))
 pex: $(foreach b,$(BLOCK),run/pex/$(b)/$(b).pex.spice)
 signoff: $(foreach b,$(BLOCK),$(SIGNOFF_$(b)))
 list-runs:
-	@$(foreach r,$(RUNLIST),echo '$(r)';)
+	@$(foreach r,$(foreach b,$(BLOCK),$(RUNLIST_$(b))),echo '$(r)';)
 
 # ---- measurements -> spec check -> report and the one unmet list ---------------------------
 # one measurement file per block (make BLOCK=x leaves the others as they are); flow/report.py

@@ -100,17 +100,57 @@ def hand_edge_offset(recs, i_tail, period=COND["pd_period"], a2=None):
 def offsets(recs, period=COND["pd_period"]):
     """pd_offset per sample: zero crossing minus 90 deg, with the static hand prediction beside it
     (and the edge-term estimate at the run's drive period where the run printed the capacitances
-    it needs)."""
+    it needs; its tail by hand: the run's bias current into IBIAS times the netlist's mirror ratio)."""
     out = {}
-    i_hand = hand_full_scale("res_typ")["i_tail"]
+    ratio = mirror_ratio(netlist.instances(SCH, CELL))
     for seed in sorted({r["seed"] for r in recs}):
         rs = [r for r in recs if r["seed"] == seed]
         st = states(rs)
         pts = sorted((r["phase"], r["vav"]) for r in rs if "phase" in r)
         off = zero_crossing([p for p, _ in pts], [v for _, v in pts]) - 90.0
         out[int(seed)] = {"offset": float(off), "hand": hand_offset(st["drop_a"], st["drop_b"]),
-                          "hand_edge": hand_edge_offset(rs, i_hand, period), **st}
+                          "hand_edge": hand_edge_offset(rs, st["i_bias"] * ratio, period), **st}
     return out
+
+
+# ---- the top of the PD's working range (pd_offset; spec/benches.csv pd_offset_mc top, topmc) ----
+#
+# In the core the PD's IBIAS is the reference's IPD and the VCO's ICTL comes from its IHI: two
+# mirrors of one core branch, so IPD = (IPD/IHI) x IHI whatever the trim code. The VCO runs at f
+# only where ICTL reaches its control current there, so at the range's top f_top (200 kHz) the
+# tail is at least (IPD/IHI) x I_ctl(f_top): the trim code that just reaches f_top. The offset's
+# edge term goes as f/I_tail, so that is the worst point of the working range (50..200 kHz, every
+# code); the row is judged there on the schematic and the extracted view, nominal and Monte Carlo.
+F_TOP = 1.0 / COND["pd_period_fast"]
+
+
+def top_bias(sweep_recs):
+    """IBIAS at the top of the working range: the VCO's control current at F_TOP from its f-vs-I
+    sweep (benches/vco_sweep.spice at the run's corner and view) times the reference's IPD/IHI
+    mirror ratio (its netlist). Returns (ibias, i_ctl, ratio)."""
+    import block_iref
+    import block_vco
+    i_ctl = block_vco.i_at(block_vco.sweep_curve(sweep_recs), F_TOP)
+    m = block_iref.mirror()
+    return i_ctl * m["ipd"] / m["ihi"], i_ctl, m["ipd"] / m["ihi"]
+
+
+def top_hand(o, sch_o):
+    """Hand offset of a top-of-range run o: its own load drops' static term plus the edge charge of
+    the schematic's run at the corner (sch_o; an extracted run prints no device capacitances) over
+    this run's own tail (its IBIAS times the netlist's mirror ratio) and period."""
+    he = o.get("hand_edge") or (sch_o or {}).get("hand_edge")
+    if not he:
+        return None
+    i_tail = o["i_bias"] * mirror_ratio(netlist.instances(SCH, CELL))
+    return o["hand"] - 180.0 * he["q_edge"] / (i_tail / F_TOP)
+
+
+def bench_args(bench, corner, dut, needs):
+    """The working range's top: pd_offset_mc runs that need the VCO's sweep take IBIAS from it."""
+    if bench == "pd_offset_mc" and needs:
+        return [f"PD_IBIAS={top_bias(parse(needs))[0]:.6g}"]
+    return []
 
 
 # ---- pd_linearity over the Monte Carlo: benches/pd_phase_sweep.spice with mc=1 ----
@@ -576,6 +616,13 @@ def measure_view(run_dir, view):
     for corner in mc_corners(run_dir, view, "pd_offset_mc", "mc"):
         o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "mc"))
         out.setdefault("offset_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
+    # the top of the working range (F_TOP with the tail the core gives there): nominal and Monte Carlo
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_offset_mc.*.top"))):
+        corner = os.path.basename(d).split(".")[1]
+        out.setdefault("offset_top", {})[corner] = offsets(parse(os.path.join(d, "results.txt")), 1.0 / F_TOP)[0]
+    for corner in mc_corners(run_dir, view, "pd_offset_mc", "topmc"):
+        o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "topmc"), 1.0 / F_TOP)
+        out.setdefault("offset_top_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
     # the phase sweep over the Monte Carlo at each of its corners (pd_linearity), each sample held
     # against the offset of the same seed and corner (linearity_from_offset) where that ran too
     for corner in mc_corners(run_dir, view, "pd_phase_sweep", "mc"):
@@ -919,7 +966,8 @@ def figure(view, rid):
         v += [c["pd_linearity"] for c in vd.values() if c.get("pd_linearity") is not None]
         return max(v) if v else None
     if rid == "pd_offset":
-        v = [abs(e["worst"]) for e in view.get("offset_mc", {}).values()]
+        v = [abs(e["worst"]) for k in ("offset_mc", "offset_top_mc") for e in view.get(k, {}).values()]
+        v += [abs(o["offset"]) for o in matrix_corners(view.get("offset_top", {})).values()]
         v += [abs(c["offset"]) for c in vd.values() if c.get("offset") is not None]
         v += [abs(e["worst"]) for e in view.get("vco_drive_mc", {}).values()]
         return max(v) if v else None
@@ -1006,10 +1054,10 @@ def offset_before_layout():
 
 
 def offset_frequency_report(sch, pex):
-    """The nominal offset against the drive frequency: the gated figure is at 100 kHz (pd_period);
-    the edge term is a charge per edge, so it grows as f. Printed, not gated."""
-    L = ["### Static phase offset against the drive frequency (nominal cell; printed, not gated)", "",
-         f"The row is gated at {1e-3/COND['pd_period']:g} kHz (spec/conditions.csv pd_period); the VCO's range ends "
+    """The nominal offset against the drive frequency with the bench's tail source: the edge term
+    is a charge per edge, so it grows as f (the gated top of the range: offset_top_report)."""
+    L = ["### Static phase offset against the drive frequency (nominal cell, the bench's tail source)", "",
+         f"The bench's own condition is {1e-3/COND['pd_period']:g} kHz (spec/conditions.csv pd_period); the VCO's range ends "
          f"are {1e-3/COND['pd_period_slow']:g} and {1e-3/COND['pd_period_fast']:g} kHz. The edge term is a charge per "
          "V2 edge, so the offset grows as f (hand: the edge estimate at each period). The VCO-driven run near the "
          f"top of the range (pd_vco_ictl_fast, {COND['pd_vco_ictl_fast']*1e9:g} nA) gives the offset at the quad's "
@@ -1029,6 +1077,32 @@ def offset_frequency_report(sch, pex):
             vd = view.get("vco_drive_fast", {}).get(corner)
             L.append(f"| {name} | {corner} | {' | '.join(cells)} | "
                      + (f"{vd['f_loaded']/1e3:.1f}, {vd['offset']:.3f} / {vd['offset_vco_ref']:.3f} |" if vd else "- |"))
+    L.append("")
+    return L
+
+
+def offset_top_report(sch, pex):
+    """pd_offset at the top of the working range (gated): F_TOP with the tail the core gives there,
+    nominal per corner and over the Monte Carlo, schematic and extracted, with the hand estimate."""
+    import block_iref
+    m = block_iref.mirror()
+    ratio = m["ipd"] / m["ihi"]
+    L = [f"### pd_offset at the top of the working range ({F_TOP/1e3:g} kHz, the core's own tail; gated)", "",
+         f"In the core the PD's IBIAS is the reference's IPD and the VCO's control current comes from its IHI, "
+         f"two mirrors of one branch (IPD/IHI = {ratio:.3f} from the reference's netlist). At {F_TOP/1e3:g} kHz "
+         "the VCO needs I_ctl(f) of its own f-vs-I sweep at the corner (same view), so the lowest tail the "
+         "core runs the PD with there is IBIAS = (IPD/IHI) x I_ctl: the code that just reaches the range's top. "
+         "The offset's edge term goes as f/I_tail, largest here. Hand = load drops + the edge charge per V2 "
+         "edge at this period and the run's own tail (the extracted rows take the schematic's edge charge).", "",
+         "| view | corner | I_ctl at the top [nA] | IBIAS [nA] | offset nominal sim / hand [deg] | "
+         "Monte Carlo: samples, mean, sigma, worst [deg] |", "|---|---|---|---|---|---|"]
+    for name, view in (("schematic", sch), ("extracted", pex)):
+        for corner, o in sorted(view.get("offset_top", {}).items()):
+            h = top_hand(o, sch.get("offset_top", {}).get(corner))
+            mc = view.get("offset_top_mc", {}).get(corner)
+            L.append(f"| {name} | {corner} | {o['i_bias'] / ratio * 1e9:.1f} | {o['i_bias']*1e9:.1f} | "
+                     f"{o['offset']:.3f} / " + (f"{h:.3f}" if h is not None else "-") + " | "
+                     + (f"{mc['n']}, {mc['mean']:.3f}, {mc['sigma']:.3f}, {mc['worst']:.3f} |" if mc else "- |"))
     L.append("")
     return L
 
@@ -1101,6 +1175,7 @@ def report(bm, run_dir, out_dir, mode):
               f"{pex['corners']['tt']['offset_nominal']['offset']:.3f} deg, Monte Carlo worst {now['worst']:.3f} deg "
               f"(sigma {now['sigma']:.3f}, {now['n']} samples). The larger pair the feedthrough needs carries more "
               "edge charge per V2 edge, which the doubled tail only partly pays back.", ""]
+    L += offset_top_report(sch, pex)
     L += offset_frequency_report(sch, pex)
 
     L += ["## Balanced modulator", "",
@@ -1205,13 +1280,17 @@ def sigma_vos_hand(path=SCH):
 
 def nominal_offset_hands(view):
     """{(bench, corner): hand offset [deg]} of the nominal runs: the ideal-square bench (static
-    term from the load drops + the edge charge from the op's capacitances) and the VCO-driven
+    term from the load drops + the edge charge from the op's capacitances), the same at the top of
+    the working range (its period and tail) and the VCO-driven
     bench (the same two terms at its own period + the V1-edge term of vd_hand_offset)."""
     out = {}
     for c, e in view.get("corners", {}).items():
         o = e.get("offset_nominal") or {}
         if o.get("hand_edge"):
             out[("square", c)] = o["hand"] + o["hand_edge"]["offset"]
+    for c, o in view.get("offset_top", {}).items():
+        if o.get("hand_edge"):
+            out[("top", c)] = o["hand"] + o["hand_edge"]["offset"]
     for c, s in view.get("vco_drive", {}).items():
         if s.get("hand_edge") and s.get("hand"):
             out[("vco", c)] = s["hand_offset"] + s["hand_edge"]["offset"] + s["hand"]["v1_term"]
@@ -1231,7 +1310,7 @@ def hand_row(meas, rid):
             return None
         sig = sigma_offset_hand()
         cand = {f"{b} {c}": abs(v) for (b, c), v in nom.items()}
-        for bench, key in (("square", "offset_mc"), ("vco", "vco_drive_mc")):
+        for bench, key in (("square", "offset_mc"), ("top", "offset_top_mc"), ("vco", "vco_drive_mc")):
             for c, e in sch.get(key, {}).items():
                 if (bench, c) in nom:
                     cand[f"{bench} {c} Monte Carlo"] = abs(nom[(bench, c)]) + expected_max(e["n"]) * sig
@@ -1261,7 +1340,7 @@ def hand_row(meas, rid):
 def mc_row(view, rid):
     """The worst of a PD row over the Monte Carlo samples alone (schematic, every corner run)."""
     if rid == "pd_offset":
-        v = [abs(e["worst"]) for k in ("offset_mc", "vco_drive_mc") for e in view.get(k, {}).values()]
+        v = [abs(e["worst"]) for k in ("offset_mc", "offset_top_mc", "vco_drive_mc") for e in view.get(k, {}).values()]
         return max(v) if v else None
     if rid == "pd_linearity":
         v = [e["worst"] for e in view.get("sweep_mc", {}).values()]

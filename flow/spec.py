@@ -225,10 +225,21 @@ def runs(mode, block_names=None):
                         jobs = [(b["tag"], base, b["needs"])]
                     for tag, args, needs in jobs:
                         out.append({"block": name, "view": view, "bench": b["bench"], "corner": c["name"],
-                                    "tag": tag, "dut": dut(name, view), "args": args, "needs": needs,
+                                    "tag": tag, "dut": dut(name, view), "args": args,
+                                    "needs": needs and f"{needs_view(name, view, needs)}/{needs}",
                                     "deps": list(others.values()) + bench_root_files(b["bench"])
                                             + args_deps(name, used) + dut_includes(dut(name, view))})
     return out
+
+
+def needs_view(block, view, needs):
+    """The view whose run a run needs (spec/benches.csv needs, bench.tag): its own view, or, when the
+    needed bench is another block's and that block has no such view (a fault view of this block:
+    the other block's cell is the same as in the schematic), the schematic's run."""
+    other = next((b["block"] for b in benches() if b["bench"] == needs.rsplit(".", 1)[0]), block)
+    if other == block or view in ("sch", "pex") or view in fault_views(other):
+        return view
+    return "sch"
 
 
 def args_deps(block, used):
@@ -371,7 +382,7 @@ if __name__ == "__main__":
     elif what == "block":
         print(blocks()[sys.argv[2]][sys.argv[3]])
     elif what == "runs":
-        # runs MODE BLOCK... -> block|view|bench|corner|tag|dut|args(comma-joined)|needs, one per line
+        # runs MODE BLOCK... -> block|view|bench|corner|tag|dut|args(comma-joined)|needs (view/bench.tag)|deps, one per line
         for r in runs(sys.argv[2], sys.argv[3:] or None):
             print("|".join([r["block"], r["view"], r["bench"], r["corner"], r["tag"], r["dut"],
                             ",".join(r["args"]), r["needs"] or "-", ",".join(r["deps"]) or "-"]))

@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+import block_gilbert_pd as pd
 import spec
 from conftest import MODE, ROOT, RUN, kit_env
 
@@ -33,6 +34,8 @@ def runs():
 
 
 RUNS = runs()
+# the run each run needs (view/bench.tag, flow/spec.py), by view, bench, corner and tag
+NEEDS = {(r["view"], r["bench"], r["corner"], r["tag"]): r["needs"] for r in spec.runs(MODE)}
 
 
 def folder(r):
@@ -98,9 +101,21 @@ def test_rendered_deck(r):
             assert re.fullmatch(rf"(dc {vdd} )?(pwl\(0 0 \S+ )?{vdd}\)?", v), (d, v)
     cond = spec.conditions()
     if r["block"] == "gilbert_pd":
-        # the bias of spec/conditions.csv
-        ib = re.search(r"^IB\s+vib ibias (\S+)$", text, re.M).group(1)
-        assert float(ib) == cond["pd_ibias"]
+        # the bias of spec/conditions.csv, or, at the top of the PD's working range, the tail the core
+        # gives there: the VCO's control current at 200 kHz from its sweep at the same corner (in the
+        # run's view; a PD fault view takes the schematic's, the VCO being unchanged) times IPD/IHI
+        ib = float(re.search(r"^IB\s+vib ibias (\S+)$", text, re.M).group(1))
+        needs = NEEDS[(r["view"], r["bench"], r["corner"], r["tag"])]
+        if needs:
+            view, bt = needs.split("/")
+            assert r["bench"] == "pd_offset_mc" and bt == "vco_sweep.nom", needs
+            assert view == (r["view"] if r["view"] in ("sch", "pex") else "sch"), (r, needs)
+            sweep = os.path.join(RUN, view, f"vco_sweep.{r['corner']}.nom", "results.txt")
+            assert ib == pytest.approx(pd.top_bias(pd.parse(sweep))[0], rel=1e-5), d
+            per = re.search(r"^\s*set per = (\S+)$", text, re.M)
+            assert per and float(per.group(1)) == cond["pd_period_fast"], d
+        else:
+            assert ib == cond["pd_ibias"]
     # the netlist of the view: the schematic, the extraction output, or the fault's own netlist
     if r["bench"] == "vco_clamp_dc":
         assert not re.search(r"^\.include \S+\.spice$", text, re.M)

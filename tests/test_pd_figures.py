@@ -171,25 +171,38 @@ def test_offset_per_sample_against_hand_analysis(meas, view):
     schematic it agrees with the sample's own edge estimate; after extraction it is larger (the
     layout's junction areas and wiring add capacitance at X), between 1 and 2.5 times the
     schematic's estimate."""
-    mcs = meas[view]["offset_mc"]
-    assert sorted(mcs) == sorted(str(spec.runsize("mc_corners", MODE)).split())
-    for corner, mc in mcs.items():
-        res = {k: s["offset"] - s["hand"] for k, s in mc["samples"].items()}
-        assert max(res.values()) - min(res.values()) < 0.15, (corner, res)
-        for seed, s in mc["samples"].items():
-            e = s["hand_edge"] or meas["sch"]["corners"][corner]["offset_nominal"]["hand_edge"]
-            if view == "sch":
-                assert res[seed] == pytest.approx(e["offset"], abs=0.35 * abs(e["offset"]) + 0.05), (corner, seed)
-            else:
-                assert 1.0 <= res[seed] / e["offset"] <= 2.5, (corner, seed, res[seed], e["offset"])
-        v = [s["offset"] for s in mc["samples"].values()]
-        assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
-        assert len(v) == spec.runsize("mc_samples", MODE)
-    # the row also takes the VCO-driven bench's offsets (tests/test_pd_vco_drive.py)
+    samples = []
+    # the bench source's Monte Carlo (100 kHz) and the one at the top of the working range (200 kHz
+    # with the core's tail there): the edge estimate is the run's own (its period and tail)
+    for key, nominal in (("offset_mc", lambda c: meas["sch"]["corners"][c]["offset_nominal"]),
+                         ("offset_top_mc", lambda c: meas["sch"]["offset_top"][c])):
+        mcs = meas[view][key]
+        assert sorted(mcs) == sorted(str(spec.runsize("mc_corners", MODE)).split()), key
+        for corner, mc in mcs.items():
+            res = {k: s["offset"] - s["hand"] for k, s in mc["samples"].items()}
+            assert max(res.values()) - min(res.values()) < 0.15 * (2.0 if key == "offset_top_mc" else 1.0), (key, corner, res)
+            for seed, s in mc["samples"].items():
+                e = s["hand_edge"] or nominal(corner)["hand_edge"]
+                # the edge charge over this sample's own tail and period (an extracted run at the
+                # top has its own IBIAS, from the extracted VCO's sweep)
+                period = pd.COND["pd_period_fast" if key == "offset_top_mc" else "pd_period"]
+                i_tail = s["i_bias"] * pd.mirror_ratio(netlist.instances(pd.SCH, pd.CELL))
+                edge = -180.0 * e["q_edge"] / (i_tail * period)
+                if view == "sch":
+                    assert res[seed] == pytest.approx(edge, abs=0.35 * abs(edge) + 0.05), (key, corner, seed)
+                else:
+                    assert 1.0 <= res[seed] / edge <= 2.5, (key, corner, seed, res[seed], edge)
+            v = [s["offset"] for s in mc["samples"].values()]
+            assert mc["worst"] == v[int(np.argmax(np.abs(v)))]
+            assert len(v) == spec.runsize("mc_samples", MODE)
+            samples += v
+    # the row also takes the top's nominal runs at 27 C and the VCO-driven bench's offsets
+    # (tests/test_pd_vco_drive.py)
+    top = [abs(o["offset"]) for o in pd.matrix_corners(meas[view]["offset_top"]).values()]
+    assert top
     vd = [abs(c["offset"]) for c in pd.matrix_corners(meas[view].get("vco_drive", {})).values()]
     vd += [abs(e["worst"]) for e in meas[view].get("vco_drive_mc", {}).values()]
-    assert pd.figure(meas[view], "pd_offset") == max([abs(s["offset"]) for mc in mcs.values()
-                                                      for s in mc["samples"].values()] + vd)
+    assert pd.figure(meas[view], "pd_offset") == max([abs(x) for x in samples] + top + vd)
 
 
 def test_offset_of_the_load_fault_against_hand_analysis(meas):

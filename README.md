@@ -111,11 +111,19 @@ each binding row's hand prediction from its block's hand law at the worst corner
 measured worst on the schematic, extracted and over the Monte Carlo, its margin, and whether hand
 and simulation agree within the brief's factor of 2.
 
-Known design limit (not in the ledger, since the row is met at its stated conditions): the PD's
-static phase offset is a charge per V2 edge, so it grows as f. The row is held at its stated
-100 kHz (`spec/conditions.csv` pd_period); at the VCO range's top, 200 kHz, the extracted cell
-passes 3 deg even with an ideal square drive (table "offset against the drive frequency" in
-`reports/pd.md`). Issue 15 judges the row at the core's own VCO frequency.
+The phase detector misses pd_offset, and the row stands in the unmet list. The offset is mostly a
+charge per V2 edge (the lower pair's gate-drain coupling, the X nodes' swing, its channel charge)
+over I_tail*T, so it grows as f/I_tail. The row is judged over the PD's working range, not at one
+comfortable point: besides the bench's 100 kHz with a 2 uA tail, at the top of the VCO's range
+(200 kHz) with the tail the core gives the PD there (its IBIAS is the reference's IPD, 4.571 times
+the VCO's control current, so at 200 kHz at least 4.571 x I_ctl(200 kHz) of the VCO's own sweep at
+the corner: `spec/benches.csv` pd_offset_mc top and topmc), nominal at every 27 C corner and over
+the Monte Carlo, on the schematic and on the extracted view. There the cell goes past 3 deg (the
+figures are in the unmet list CI prints and in the PD report's "top of the working range" table),
+so no release can be cut. The shared case `c-pd-offset-range` (copied to
+`tests/fixtures/c-pd-offset-range`) runs on both views in every CI run, and its worst point is held
+against the row's figure (`tests/test_pd_offset_range.py`). What will close it is a redesign of the
+lower pair's edge charge (see the ledger line in `spec/unmet.csv`).
 
 Period jitter (stretch row vco_jitter): the brief asks for trnoise sources sized from .noise. In
 ngspice 45 `trnoise` draws its white noise from a pool seeded by the process id, not by `setseed`,
