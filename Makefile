@@ -74,15 +74,18 @@ w = $(word $(1),$(subst $(bar),$(space),$(2)))
 $(foreach r,$(shell $(SPEC_Q) runs $(MODE) $(BLOCK)),$(eval $(call run,$(call w,1,$(r)),$(call w,2,$(r)),$(call w,3,$(r)),$(call w,4,$(r)),$(call w,5,$(r)),$(call w,6,$(r)),$(call w,7,$(r)),$(call w,8,$(r)),$(call w,9,$(r)))))
 
 # ---- planted faults of $(FAULT_CSV) ----------------------------------------------------------
-# Netlist faults: the block's schematic with one parameter scaled, run through the block's
-# benches (spec/benches.csv, column fault); the spec rows must catch them (flow/check.py).
+# Netlist faults: the block's schematic (its .include'd cells inlined) with one change of
+# flow/mutate.py (a parameter scaled or stepped, a device removed, a net moved, two nets or ports
+# swapped), run through the block's benches (spec/benches.csv, column fault); the spec rows must
+# catch them (flow/check.py). A schematic fault's netlist is made by the same rule.
 define netlist_fault
-run/faults/$(1)/$(2).spice: cells/$(2)/$(2).spice $(FAULT_CSV) flow/mutate.py
+run/faults/$(1)/$(2).spice: cells/$(2)/$(2).spice $(CELL_NETLISTS) $(FAULT_CSV) flow/mutate.py flow/netlist.py
 	python3 flow/mutate.py $(1) cells/$(2)/$(2).spice $$@
 endef
 # Layout faults: the good cell script plus the fault script, judged by the same DRC, LVS or layout
 # rule step as the good cell. That step exits non-zero when it finds the fault, so its exit is not
-# make's verdict: flow/check.py reads the result it wrote (a crash writes none and catches nothing).
+# make's verdict: flow/check.py reads the result it wrote (a crash writes none and catches nothing;
+# an LVS fault is caught only by the cross-reference's verdict, xref_match, never by the deck log).
 define layout_fault
 run/faults/$(1)/lay/$(2).gds: layout/$(2).tcl $(wildcard layout/lib/*.tcl) tests/cases/faults/$(3) flow/layout.tcl flow/gds_mark_rppd.py | kit
 	@$$(TIMED) "layout fault $(1)" tclsh flow/layout.tcl $(2) run/faults/$(1)/lay tests/cases/faults/$(3)
@@ -94,7 +97,7 @@ run/faults/$(1)/drc/drc.json: run/faults/$(1)/lay/$(2).gds flow/drc.tcl flow/rdb
 	@$$(TIMED) "drc fault $(1)" tclsh flow/drc.tcl $$< $(2) $$(@D) || true
 endef
 define judge_lvs
-run/faults/$(1)/lvs/lvs.json: run/faults/$(1)/lay/$(2).gds cells/$(2)/$(2).spice flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
+run/faults/$(1)/lvs/lvs.json: run/faults/$(1)/lay/$(2).gds $(CELL_NETLISTS) flow/lvs.tcl flow/spice2cdl.tcl flow/lvsdb_check.py
 	@$$(TIMED) "lvs fault $(1)" tclsh flow/lvs.tcl $$< $(2) cells/$(2)/$(2).spice $$(@D) || true
 endef
 define judge_rule

@@ -15,7 +15,9 @@ spec/unmet.csv   the unmet ledger: every binding row not yet met and every plant
                  caught, with why and what will close it; CI fails when it differs from what is measured
 spec/conditions.csv  bench conditions (bias, drive levels, tones), read by the benches and the hand analysis
 tests/cases/faults/faults.csv  the planted faults, declared once: block, kind, the check meant to
-                 catch each, and the brief's words it answers
+                 catch each, the brief's words it answers, the change (flow/mutate.py: instances,
+                 param, factor, within the .subckt named by cell) or the layout fault script, and
+                 the shared case it answers (case: <case>:<id>, tests/test_lvs_pins.py)
 """
 import csv
 import os

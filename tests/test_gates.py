@@ -11,6 +11,7 @@ import block_iref
 import block_vco
 import check
 import measure
+import mutate
 import spec
 
 
@@ -328,12 +329,18 @@ def test_declared_faults_name_real_checks():
         catch = f["catch"].split()
         if f["kind"] == "netlist":
             assert catch and set(catch) <= rows, f["name"]
+        if f["kind"] in ("netlist", "schematic"):
+            # a flow/mutate.py change (tests/test_lvs_pins.py runs each on its netlist)
             assert f["instances"] and f["param"], f["name"]
-            if f["param"] == "node":
-                assert re.fullmatch(r"\w+:\w+", f["factor"]), f["name"]
+            if f["param"] in ("node", "swap"):
+                a, b = re.fullmatch(r"(\w+):(\w+)", f["factor"]).groups()
+                assert a.lower() != b.lower(), f["name"]
             elif f["param"] != "remove":
-                assert 0 < float(f["factor"]) != 1.0, f["name"]
-        else:
+                if mutate.is_delta(f["factor"]):
+                    assert mutate.si(f["factor"]) != 0, f["name"]
+                else:
+                    assert 0 < float(f["factor"]) != 1.0, f["name"]
+        if f["kind"] != "netlist":
             rules = spec.blocks()[f["block"]]["layout_rules"].split()
             assert len(catch) == 1 and catch[0] in ["drc", "lvs", "fingers"] + rules, f["name"]
         assert f["kind"] in ("netlist", "schematic", "layout"), f["name"]
