@@ -89,14 +89,16 @@ def evaluate(meas):
 
 def signoff_fails(check, result):
     """True when a DRC or LVS result shows the check failing for a real reason: DRC counted
-    violations, or LVS judged a cross-reference and found a mismatch. A run that crashed or left
-    no result is NOT a failure of the check: it catches nothing."""
+    violations, or LVS judged a cross-reference and found a mismatch there (xref_match: pair
+    statuses and pin names, flow/lvsdb_check.py; the deck's log line, which flow/lvs.tcl lets make
+    the good cell's verdict worse, never catches a fault). A run that crashed or left no result is
+    NOT a failure of the check: it catches nothing."""
     if not result:
         return False
     if check == "drc":
         return isinstance(result.get("violations"), int) and result["violations"] > 0
     if check == "lvs":
-        return result.get("match") is False and bool(result.get("lvsdb"))
+        return result.get("xref_match") is False and bool(result.get("lvsdb"))
     # a layout rule script (spec/blocks.csv layout_rules): it judged the layout and said no
     return result.get("pass") is False and not result.get("error")
 
@@ -108,7 +110,7 @@ def signoff_passes(check, result):
     if check == "drc":
         return result.get("violations") == 0
     if check == "lvs":
-        return result.get("match") is True
+        return result.get("match") is True and result.get("xref_match") is True
     return result.get("pass") is True
 
 

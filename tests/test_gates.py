@@ -37,7 +37,7 @@ def iview(core=3.2e-6, step_min=3.8, settle=8e-6, corners=("tt", "ss_wcs", "ff_b
 
 
 FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
-          "lvs": {"match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"},
+          "lvs": {"match": False, "xref_match": False, "lvsdb": "x.lvsdb", "detail": "mismatch"},
           "guard_ring": {"pass": False, "closed": False, "detail": "ring not closed"},
           "centroid": {"pass": False, "detail": "quad spread 6.19 um"},
           "fingers": {"pass": False, "detail": "1 of 51 differ", "error": ""}}
@@ -45,7 +45,7 @@ FAILED = {"drc": {"violations": 3, "by_rule": {"M3.b": 3}},
 
 def good_signoff(block):
     rules = spec.blocks()[block]["layout_rules"].split()
-    return {"drc": {"violations": 0, "by_rule": {}}, "lvs": {"match": True, "lvsdb": "x.lvsdb", "detail": "Match"},
+    return {"drc": {"violations": 0, "by_rule": {}}, "lvs": {"match": True, "xref_match": True, "lvsdb": "x.lvsdb", "detail": "Match"},
             "fingers": {"pass": True, "detail": "ok", "error": ""},
             "rules": {k: {"pass": True, "closed": True, "detail": "ok"} for k in rules},
             "faults": {f["name"]: FAILED[f["catch"]] for f in spec.faults(block=block)
@@ -176,7 +176,10 @@ def test_a_fault_not_run_is_not_caught():
     ("spacing_cut", {"violations": 0, "by_rule": {}}),                  # clean: not caught
     ("outputs_short", {"match": False, "detail": "cannot read the GDS"}),  # LVS never compared
     ("outputs_short", {"match": True, "lvsdb": "x.lvsdb"}),             # matched: not caught
-    ("quad_half_lvs", {"match": True, "lvsdb": "x.lvsdb"}),
+    ("quad_half_lvs", {"match": True, "xref_match": True, "lvsdb": "x.lvsdb"}),
+    # the deck's log alone says mismatch, the cross-reference Match: the log never catches a fault
+    ("core_trim_swap", {"match": False, "xref_match": True, "log_mismatch": True, "lvsdb": "x.lvsdb"}),
+    ("quad_w_step", {"match": False, "lvsdb": "x.lvsdb"}),              # no cross-reference verdict
     ("vco_ring_gap", None),                                             # the rule script crashed
     ("vco_ring_gap", {"pass": False, "error": "cannot read the GDS"}),  # it never judged
     ("vco_ring_gap", {"pass": True, "closed": True, "detail": "ok"}),   # passed: not caught
@@ -186,6 +189,17 @@ def test_signoff_fault_verdicts_need_a_real_finding(name, result):
     block = next(f["block"] for f in spec.faults() if f["name"] == name)
     m[block]["signoff"]["faults"][name] = result
     assert not check.fault_verdicts(m)[name]["caught"]
+
+
+def test_a_good_cell_whose_deck_log_disagrees_does_not_pass_lvs():
+    """flow/lvs.tcl lets the deck's log line make the good cell's verdict worse (match false with
+    xref_match true): the cell does not pass LVS, so its LVS faults are not caught either."""
+    m = measured()
+    so = m["core"]["signoff"]
+    assert check.signoff_passes("lvs", so["lvs"]) and check.fault_verdicts(m)["core_trim_swap"]["caught"]
+    so["lvs"] = {"match": False, "xref_match": True, "log_mismatch": True, "lvsdb": "x.lvsdb"}
+    assert not check.signoff_passes("lvs", so["lvs"])
+    assert not check.fault_verdicts(m)["core_trim_swap"]["caught"]
 
 
 def test_signoff_faults_caught_only_when_the_good_cell_passes():

@@ -43,8 +43,11 @@ def test_good_cell_is_drc_clean_on_the_full_deck(CELL):
 @pytest.mark.parametrize("CELL", BLOCKS)
 def test_good_cell_matches_in_lvs(CELL):
     d = load(os.path.join(ROOT, "run", "lvs", CELL, "lvs.json"))
-    assert d["match"] is True and d["lvsdb"]
+    assert d["match"] is True and d["xref_match"] is True and d["log_mismatch"] is False and d["lvsdb"]
     assert d["devices_layout"] == d["devices_schematic"] > 0
+    # the pin-name rule held on every pin pair (each of the cell's own pins at least), none differs
+    pins = sum(c["pins"]["matched"] for c in d["circuits"])
+    assert d["pin_names"]["differ"] == [] and d["pin_names"]["compared"] == pins > 0
 
 
 @pytest.mark.parametrize("f", [f for f in spec.faults() if f["kind"] in ("layout", "schematic")],
@@ -56,7 +59,8 @@ def test_planted_signoff_fault_fails_its_check(f):
         # the spacing cut is a metal space rule, nothing else
         assert all(re.match(r"M\d\.[be]$", r) for r in res["by_rule"]), res["by_rule"]
     elif f["catch"] == "lvs":
-        assert res["match"] is False and res["lvsdb"], res
+        # caught by the cross-reference's verdict, not by the deck's log line
+        assert res["xref_match"] is False and res["match"] is False and res["lvsdb"], res
     else:
         assert res["pass"] is False and not res.get("error"), res
     assert check.signoff_fails(f["catch"], res)
