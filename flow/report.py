@@ -80,7 +80,8 @@ def main(run_dir, mode, blocks):
                                                if drc and drc.get("density") else "") + "): "
                  f"{'not run' if drc is None else str(drc['violations']) + ' violations'}")
         subs = (lvs or {}).get("circuits", [])[1:]
-        L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): "
+        L.append(f"- LVS (kit KLayout deck, deep mode, judged from the .lvsdb cross-reference alone: every pair "
+                 f"matched, no device pair of differing sizes, every matched pin pair of one name): "
                  f"{'not run' if lvs is None else lvs['detail']}"
                  + (f"; its cells, each compared device by device (no black box): "
                     + ", ".join(f"{c['layout']} {c['status']} ({c['devices']['matched']} devices)" for c in subs)

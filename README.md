@@ -18,6 +18,20 @@ VDD) and post-layout benches, with every gate failing the build on a miss:
 | `iref` | self-biased weak-inversion beta-multiplier reference (I = UT*ln(K)/R, PTAT, cascoded K device), 4-bit resistor trim, capacitive start-up, bias outputs for the PD's tail, the VCO buffer and the VCO's control range; its core bench measures the core current (reference + PD + VCO + buffer) | `reports/iref.md` |
 | `core` | the core laid out whole: the three cells and the VCO buffer (`cells/vco_buffer`) as instances of one Magic top cell (`cells/core/core.spice`, `layout/core.tcl`), the reference's IPD on the PD's tail, the VCO driving the quad through the buffer; DRC, LVS and finger check of the whole, the layout rule scripts on its GDS, its extraction with the wells, a first post-layout check at tt beside the cells' figures | `reports/core.md` |
 
+LVS's verdict rests on the `.lvsdb` cross-reference alone (`flow/lvsdb_check.py`; `run_lvs.py`
+exits 0 on a mismatch): every circuit pair Match; every net, device, pin and subcircuit pair
+matched with a partner on both sides; no device pair that the compare matched with a warning (how
+the kit deck reports a W or L one 5 nm grid step off); and every matched pin pair of one name,
+compared without case, on the top circuit and on every cell pair where both pins carry a name (the
+compare pairs pins by the topology of their nets and calls two pins of different names Match, so
+its statuses alone pass two trim bits labelled on each other's routes). The deck's log line ("Netlists don't match")
+is recorded beside it (`lvs.json` `log_mismatch`) and may only make a good cell's verdict worse;
+a planted fault counts as caught only on the cross-reference's verdict (`xref_match`), never on
+the log. The shared case `../shared/cases/c-lvs-pins` (two ports swapped on an instance line and
+in a cell's `.subckt` line, two pin labels swapped in the core layout, one W and one L moved by
+5 nm) is planted in `tests/cases/faults/faults.csv` (column `case`) and held by
+`tests/test_lvs_pins.py`: each damage on the cells its table names, each caught by LVS alone.
+
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
 corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
 `block`), its runs in `spec/benches.csv`, its benches in `benches/`, its `layout/<block>.tcl`, and
@@ -60,8 +74,8 @@ missing under `PDK_ROOT`, stops the flow at once with `nokit: <name>`.
 | `cells/<block>/` | schematic netlists (ngspice X-form, the source; the LVS M/R/C form is generated from it) |
 | `layout/` | Magic Tcl layout, one cell per file |
 | `benches/` | ngspice decks and control snippets (`@CTL:..@` pasted in by `flow/sim.tcl`) |
-| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off (`spice2cdl.tcl` the LVS netlist with its finger table, `fingers.py` the finger check on the LVS database, `wells.py` the n-well junctions pex.tcl adds), `guard_ring.py` the VCO's layout rule script (on the core: the MIMs of the cells that declare it); `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults; `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts, the ledger and the release rule; `inventory.py` the brief's inventory and its built-when rules; `confirm.py` the table confirmed from hand analysis (reports/spec.md); `report.py` |
-| `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it), `tests/fixtures/` files from elsewhere |
+| `flow/` | `sim.tcl` one ngspice run per folder; `bench_args.py` a run's arguments from its block's code; `layout.tcl`, `drc.tcl`, `lvs.tcl`, `pex.tcl` sign-off (`spice2cdl.tcl` the LVS netlist with its finger table, `fingers.py` the finger check on the LVS database, `wells.py` the n-well junctions pex.tcl adds), `guard_ring.py` the VCO's layout rule script (on the core: the MIMs of the cells that declare it); `centroid.py` the common-centroid check (matched groups of spec/centroid_groups.csv named from the GDS by their nets); `layout_rule.py` what the rule scripts share (layer table, limits, verdict); `mutate.py` the planted netlist faults (a parameter scaled or stepped by a signed delta, a device removed, a net moved, two nets of an instance line or two ports of a `.subckt` line swapped, within one named cell); `measure.py` the measuring step, `block_<block>.py` each block's figures, hand analysis and report sections; `kit.py` values read from the kit's model files, `netlist.py` sizes read from a cell netlist (both for the hand analysis); `check.py` the gate, the fault verdicts, the ledger and the release rule; `inventory.py` the brief's inventory and its built-when rules; `confirm.py` the table confirmed from hand analysis (reports/spec.md); `report.py` |
+| `tests/` | pytest; `tests/cases/` inputs the project writes (`faults/faults.csv`: every planted fault, declared once, with the check meant to catch it and the shared case it answers), `tests/fixtures/` files from elsewhere |
 | `reports/` | committed report, datasheet and plots |
 | `run/` | (ignored) one folder per run: `run/<mode>/<view>/<bench>.<corner>.<tag>/` |
 

@@ -99,7 +99,7 @@ What the VCO's wells do to f (benches/vco_wells.spice, the extracted VCO with an
 
 - Layout: 104 x 222.66 um; EXTBlock marked over 35 rppd bodies.
 - DRC (kit KLayout deck, main, antenna, sg13g2_maximal; density left out: density and fill belong to the finished tile, not a lone cell): 0 violations
-- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): core: Match; nets 19, devices 0, pins 15 matched; its cells, each compared device by device (no black box): gilbert_pd Match (13 devices), iref Match (24 devices), vco Match (16 devices), vco_buffer Match (7 devices)
+- LVS (kit KLayout deck, deep mode, judged from the .lvsdb cross-reference alone: every pair matched, no device pair of differing sizes, every matched pin pair of one name): core: Match; nets 19, devices 0, pins 15 matched; 46 pin pairs in 5 circuits, each of one name; its cells, each compared device by device (no black box): gilbert_pd Match (13 devices), iref Match (24 devices), vco Match (16 devices), vco_buffer Match (7 devices)
 - Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and finger width against the netlist's ng and w/ng): pass: 51 MOS devices, finger count and width as in the netlist
 - Layout rule script flow/guard_ring.py: pass: cap 0: closed p+ tie ring on VSS, 2.600 um from the MIM
 - Layout rule script flow/centroid.py: pass: gilbert_pd as placed in core: quad: spread 0.0 um; lower_pair: spread 0.0 um; loads: spread 0.0 um; tail_mirror: spread 0.0 um (limit 0.2 um)

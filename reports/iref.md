@@ -252,7 +252,7 @@ Goal 2 uA, brief 8 uA.
 
 - Layout: 82.23 x 72.94 um; EXTBlock marked over 27 rppd bodies.
 - DRC (kit KLayout deck, main, antenna, sg13g2_maximal; density left out: density and fill belong to the finished tile, not a lone cell): 0 violations
-- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): iref: Match; nets 21, devices 24, pins 10 matched
+- LVS (kit KLayout deck, deep mode, judged from the .lvsdb cross-reference alone: every pair matched, no device pair of differing sizes, every matched pin pair of one name): iref: Match; nets 21, devices 24, pins 10 matched; 10 pin pairs in 1 circuit, each of one name
 - Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and finger width against the netlist's ng and w/ng): pass: 18 MOS devices, finger count and width as in the netlist
 - Extraction (Magic): 105 devices, 1464 R, 771 C.
 

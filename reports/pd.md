@@ -304,7 +304,7 @@ Row figures with this bench: pd_offset 1.707 deg, pd_linearity 1.914 % FS (schem
 
 - Layout: 81.2 x 72.18 um; EXTBlock marked over 8 rppd bodies.
 - DRC (kit KLayout deck, main, antenna, sg13g2_maximal; density left out: density and fill belong to the finished tile, not a lone cell): 0 violations
-- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): gilbert_pd: Match; nets 12, devices 13, pins 9 matched
+- LVS (kit KLayout deck, deep mode, judged from the .lvsdb cross-reference alone: every pair matched, no device pair of differing sizes, every matched pin pair of one name): gilbert_pd: Match; nets 12, devices 13, pins 9 matched; 9 pin pairs in 1 circuit, each of one name
 - Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and finger width against the netlist's ng and w/ng): pass: 11 MOS devices, finger count and width as in the netlist
 - Layout rule script flow/centroid.py: pass: quad: spread 0.0 um; lower_pair: spread 0.0 um; loads: spread 0.0 um; tail_mirror: spread 0.0 um (limit 0.2 um)
 - Extraction (Magic): 51 devices, 2188 R, 342 C.

@@ -313,7 +313,7 @@ Row figure: the worst rms period jitter over the seeded (trrandom) points run: s
 
 - Layout: 35.86 x 35.87 um.
 - DRC (kit KLayout deck, main, antenna, sg13g2_maximal; density left out: density and fill belong to the finished tile, not a lone cell): 0 violations
-- LVS (kit KLayout deck, deep mode, judged from the .lvsdb): vco: Match; nets 10, devices 16, pins 5 matched
+- LVS (kit KLayout deck, deep mode, judged from the .lvsdb cross-reference alone: every pair matched, no device pair of differing sizes, every matched pin pair of one name): vco: Match; nets 10, devices 16, pins 5 matched; 5 pin pairs in 1 circuit, each of one name
 - Finger check (flow/fingers.py on the LVS database: every MOS device's finger count and finger width against the netlist's ng and w/ng): pass: 15 MOS devices, finger count and width as in the netlist
 - Layout rule script flow/guard_ring.py: pass: cap 0: closed p+ tie ring on VSS, 2.600 um from the MIM
 - Extraction (Magic): 19 devices, 1432 R, 435 C.
