@@ -657,7 +657,7 @@ def report(bm, run_dir, out_dir, mode):
          f"the reference cell (cells/iref): I_lo from its ILO output, I_hi from IHI, both trimmed by its 4-bit "
          f"code; netlist: I1 = {m['i1']:g} x I_ctl, pull-down Ip = {m['ip']:g} x I_ctl, "
          f"C_timing cap_cmim {m['cap_w']*1e6:g} x {m['cap_l']*1e6:g} um. Each frequency point: 8 periods from the "
-         f"3rd rising zero crossing of V(OUTP)-V(OUTN), max step 1/{spec.runsize('vco_steps_per_period', mode):g} of the slowest "
+         f"3rd rising zero crossing of V(OUTP)-V(OUTN), max step 1/{spec.runsize('vco_steps_per_period', mode):g} (schematic) and 1/{spec.runsize('vco_steps_per_period', mode, 'pex'):g} (extracted) of the slowest "
          f"expected period, reltol {COND['vco_reltol']:g}. The VCO's devices depend on cornerMOShv and cornerCAP; "
          "on the chain the reference's rppd adds cornerRES (spec/corners.csv sets res and cap together).", ""]
     L += ["## f against control current, with the hand law", "",

@@ -63,12 +63,20 @@ proc flow::corner {name} {
     error "unknown corner '$name' (spec/corners.csv)"
 }
 
-# Run-size item of spec/runs.csv for mode ci or full.
-proc flow::runsize {item mode} {
+# Run-size item of spec/runs.csv for mode ci or full, in a view's netlist kind (sch or pex): the
+# extracted view's own value where its column <mode>_pex holds one (a time step whose accuracy was
+# measured apart on the extracted netlist), else the mode's.
+proc flow::runsize {item mode {netkind sch}} {
     foreach row [table runs] {
-        if {[dict get $row item] eq $item} { return [dict get $row $mode] }
+        if {[dict get $row item] eq $item} { return [flow::runvalue $row $mode $netkind] }
     }
     error "unknown run item '$item' (spec/runs.csv)"
+}
+proc flow::runvalue {row mode netkind} {
+    if {$netkind eq "pex" && [dict exists $row ${mode}_pex] && [dict get $row ${mode}_pex] ne ""} {
+        return [dict get $row ${mode}_pex]
+    }
+    return [dict get $row $mode]
 }
 
 # A Tcl string as a JSON string literal (the flow steps write small JSON summaries).

@@ -4,12 +4,12 @@ flow/confirm.py), and print the one unmet list over every block.
    python3 flow/report.py RUN_DIR MODE [BLOCK...]
 The full form (MODE=full) writes reports/<report>.md (spec/blocks.csv) and the plots, the
 committed views; the short form writes them into RUN_DIR."""
-import csv
 import os
 import sys
 import time
 
 import check
+import ci_cost
 import measure
 import spec
 
@@ -102,10 +102,7 @@ def main(run_dir, mode, blocks):
 
         times = os.path.join(run_dir, "times.csv")
         if os.path.exists(times):
-            last = {}
-            with open(times) as f:                 # appended by every make: the newest run of each step
-                for label, sec, _ in csv.reader(f):
-                    last[label] = float(sec)
+            last = ci_cost.step_seconds(times)     # appended by every make: the newest run of each step
             agg = {}
             mine = {b["bench"] for b in spec.benches(block)}
             for label, sec in last.items():

@@ -9,7 +9,8 @@
 # KEY=value (upper case) fills a bench placeholder @KEY@ (a value @NAME@ names a condition of
 # spec/conditions.csv); a bench gives defaults as '*@default K=v'.
 # Every row of spec/conditions.csv fills @NAME@ (its name upper case), and every item of
-# spec/runs.csv its value for the mode (pd_phases -> @PD_PHASES@): the benches' one source.
+# spec/runs.csv its value for the mode and the run's netlist kind (pd_phases -> @PD_PHASES@): the
+# benches' one source.
 source [file join [file dirname [info script]] common.tcl]
 
 proc render {text subst} {
@@ -69,8 +70,10 @@ proc main {argv} {
     foreach row [flow::table conditions] {
         lappend subst @[string toupper [dict get $row name]]@ [dict get $row value]
     }
+    # run sizes in the run's netlist kind (NETKIND=pex: an extracted view's own value, flow::runsize)
+    set netkind [expr {[dict exists $keys @NETKIND@] ? [dict get $keys @NETKIND@] : "sch"}]
     foreach row [flow::table runs] {
-        lappend subst @[string toupper [dict get $row item]]@ [dict get $row $mode]
+        lappend subst @[string toupper [dict get $row item]]@ [flow::runvalue $row $mode $netkind]
     }
     set f [open [file join $flow::root benches $bench.spice]]; set deck [read $f]; close $f
     # bench defaults first, then the run's own KEY=value: string map takes the first match

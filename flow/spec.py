@@ -281,10 +281,13 @@ def bench_root_files(bench):
         return _re.findall(r"^\.include\s+@ROOT@/(\S+)\s*$", f.read(), _re.M)
 
 
-def runsize(item, mode):
+def runsize(item, mode, netkind="sch"):
+    """A run size of spec/runs.csv for mode ci or full; in an extracted view (netkind pex) the
+    column <mode>_pex where it holds a value (as flow/common.tcl runsize)."""
     for r in _rows("runs"):
         if r["item"] == item:
-            v = r[mode]
+            v = r.get(f"{mode}_pex") if netkind == "pex" else ""
+            v = v or r[mode]
             return int(v) if v.isdigit() else v
     raise KeyError(item)
 

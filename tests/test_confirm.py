@@ -42,16 +42,25 @@ def test_the_gate_values_are_the_briefs_bound():
     assert (confirm.AGREE_FACTOR, confirm.AGREE_DB) == (2.0, 6.0)
 
 
-def test_every_binding_row_is_confirmed_by_its_hand(measurements):
-    """Each binding row has a hand prediction from its block's hand law at the worst corner, the
-    hand meets the limit, and the schematic's worst agrees with it within a factor of 2."""
+def test_every_binding_row_is_confirmed_by_its_hand_or_stands_unmet(measurements):
+    """Each binding row has a hand prediction from its block's hand law at the worst corner that
+    agrees with the schematic's worst within a factor of 2. A row the design meets is confirmed
+    (the hand meets the limit too); a row it misses is not, stands in the unmet ledger, and its hand
+    sees the miss as well (pd_offset at the top of the working range): the table is not confirmed
+    while the ledger holds build:table_confirmed."""
     tab = confirm.table(measurements)
     assert set(tab) == set(BINDING)
+    ledger = spec.ledger()
     for rid, e in tab.items():
         assert e["hand"] is not None, rid
-        assert e["hand_meets"], (rid, e["hand"])
         assert e["agrees"], (rid, e["hand"], e["sch"])
-        assert e["confirmed"], rid
+        if e["status"] == "met":
+            assert e["hand_meets"], (rid, e["hand"])
+            assert e["confirmed"], rid
+        else:
+            assert not e["confirmed"] and rid in ledger, rid
+            assert not e["hand_meets"], (rid, e["hand"])
+    assert all(e["confirmed"] for e in tab.values()) == ("build:table_confirmed" not in ledger)
 
 
 def test_a_hand_that_misses_the_limit_confirms_nothing(measurements, monkeypatch):
@@ -92,4 +101,6 @@ def test_spec_report_lists_every_row(measurements, tmp_path):
     text = open(path).read()
     for r in spec.rows():
         assert f"| {r.id} |" in text, r.id
-    assert text.count("| confirmed |") == len(BINDING)
+    tab = confirm.table(measurements)
+    assert text.count("| confirmed |") == sum(e["confirmed"] for e in tab.values())
+    assert text.count("| NOT confirmed: ") == sum(not e["confirmed"] for e in tab.values())

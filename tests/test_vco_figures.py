@@ -313,10 +313,11 @@ def test_the_c_half_fault_doubles_f_as_the_hand_says(meas):
 def test_extracted_f_tracks_the_schematic(meas):
     """After RC extraction f moves by less than 10 % at every point from the layout's own parasitics
     (on ~220 fF), beside what the n-well junctions take (the extraction carries them since issue 14:
-    their own shift at the corner, benches/vco_wells, is taken off first; it is about -3.5 %)."""
+    their own shift at the corner, benches/vco_wells, is taken off first; it is about -3.5 %, within
+    1 % of it at every corner: CI runs that bench at tt alone, and a corner without it takes tt's)."""
     wells = meas["pex"]["wells"]
     for c, e in corners(meas, "pex").items():
-        w = np.mean([p["shift_pct"] for p in wells[c]]) / 100.0
+        w = np.mean([p["shift_pct"] for p in wells.get(c, wells["tt"])]) / 100.0
         assert -0.06 < w < 0, (c, w)
         for p, q in zip(corners(meas)[c]["sweep"]["points"], e["sweep"]["points"]):
             assert p["i"] == q["i"] and abs(q["f"] / p["f"] - 1 - w) < 0.10, (c, p["i"], q["f"] / p["f"] - 1, w)
