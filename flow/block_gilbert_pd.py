@@ -135,6 +135,13 @@ def top_bias(sweep_recs):
     return i_ctl * m["ipd"] / m["ihi"], i_ctl, m["ipd"] / m["ihi"]
 
 
+def top_buffer_bias(i_ctl):
+    """The VCO buffer's IB in the core at that point: the reference's IVB, IVB/IHI times I_ctl."""
+    import block_iref
+    m = block_iref.mirror()
+    return i_ctl * m["ivb"] / m["ihi"]
+
+
 def top_hand(o, sch_o):
     """Hand offset of a top-of-range run o: its own load drops' static term plus the edge charge of
     the schematic's run at the corner (sch_o; an extracted run prints no device capacitances) over
@@ -147,9 +154,15 @@ def top_hand(o, sch_o):
 
 
 def bench_args(bench, corner, dut, needs):
-    """The working range's top: pd_offset_mc runs that need the VCO's sweep take IBIAS from it."""
-    if bench == "pd_offset_mc" and needs:
-        return [f"PD_IBIAS={top_bias(parse(needs))[0]:.6g}"]
+    """The working range's top: a run that needs the VCO's sweep takes IBIAS from it, and the
+    VCO-driven bench (pd_vco_drive) also the VCO's control current there and the buffer's IB, all
+    three as the core's reference gives them."""
+    if bench in ("pd_offset_mc", "pd_vco_drive") and needs:
+        ibias, i_ctl, _ = top_bias(parse(needs))
+        args = [f"PD_IBIAS={ibias:.6g}"]
+        if bench == "pd_vco_drive":
+            args += [f"PD_VCO_ICTL={i_ctl:.6g}", f"VBUF_IBIAS={top_buffer_bias(i_ctl):.6g}"]
+        return args
     return []
 
 
@@ -661,9 +674,14 @@ def measure_view(run_dir, view):
         corner = os.path.basename(d).split(".")[1]
         out.setdefault("vco_drive", {})[corner] = vco_drive_nominal(
             parse(os.path.join(d, "results.txt")), out["corners"].get(corner, {}).get("offset_nominal"))
-    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.fast"))):
+    # the VCO-driven bench at the top of the working range (the core's own control current, tail
+    # and buffer bias there), with the hand estimate from the ideal-square top run of its corner
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_vco_drive.*.top"))):
         corner = os.path.basename(d).split(".")[1]
-        out.setdefault("vco_drive_fast", {})[corner] = vco_drive(parse(os.path.join(d, "results.txt")))[0]
+        s = vco_drive(parse(os.path.join(d, "results.txt")))[0]
+        sq = out.get("offset_top", {}).get(corner)
+        s["hand"] = vd_hand_offset(s, sq, 1.0 / F_TOP) if sq and s.get("hand_edge") and sq.get("hand_edge") else None
+        out.setdefault("vco_drive_top", {})[corner] = s
     for corner in mc_corners(run_dir, view, "pd_vco_drive", "mc"):
         out.setdefault("vco_drive_mc", {})[corner] = vco_drive_mc(load_parts(run_dir, view, "pd_vco_drive", corner, "mc"))
     return out
@@ -967,7 +985,7 @@ def figure(view, rid):
         return max(v) if v else None
     if rid == "pd_offset":
         v = [abs(e["worst"]) for k in ("offset_mc", "offset_top_mc") for e in view.get(k, {}).values()]
-        v += [abs(o["offset"]) for o in matrix_corners(view.get("offset_top", {})).values()]
+        v += [abs(o["offset"]) for k in ("offset_top", "vco_drive_top") for o in matrix_corners(view.get(k, {})).values()]
         v += [abs(c["offset"]) for c in vd.values() if c.get("offset") is not None]
         v += [abs(e["worst"]) for e in view.get("vco_drive_mc", {}).values()]
         return max(v) if v else None
@@ -1059,11 +1077,9 @@ def offset_frequency_report(sch, pex):
     L = ["### Static phase offset against the drive frequency (nominal cell, the bench's tail source)", "",
          f"The bench's own condition is {1e-3/COND['pd_period']:g} kHz (spec/conditions.csv pd_period); the VCO's range ends "
          f"are {1e-3/COND['pd_period_slow']:g} and {1e-3/COND['pd_period_fast']:g} kHz. The edge term is a charge per "
-         "V2 edge, so the offset grows as f (hand: the edge estimate at each period). The VCO-driven run near the "
-         f"top of the range (pd_vco_ictl_fast, {COND['pd_vco_ictl_fast']*1e9:g} nA) gives the offset at the quad's "
-         "input and against the VCO's own output (the buffer's delay comes before the quad).", "",
-         "| view | corner | 50 kHz sim / hand [deg] | 100 kHz sim / hand [deg] | 200 kHz sim / hand [deg] | "
-         "VCO-driven: f [kHz], offset at the quad / against the VCO output [deg] |", "|---|---|---|---|---|---|"]
+         "V2 edge, so the offset grows as f (hand: the edge estimate at each period).", "",
+         "| view | corner | 50 kHz sim / hand [deg] | 100 kHz sim / hand [deg] | 200 kHz sim / hand [deg] |",
+         "|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex)):
         for corner, fr in sorted(view.get("offset_freq", {}).items()):
             # the extracted runs print no device capacitances: their hand is the schematic's
@@ -1074,9 +1090,7 @@ def offset_frequency_report(sch, pex):
             for tag in ("f50", "nom", "f200"):
                 o, h = runs.get(tag), ((hands.get(tag) or {}).get("hand_edge"))
                 cells.append("-" if not o else f"{o['offset']:.3f} / " + (f"{o['hand'] + h['offset']:.3f}" if h else "-"))
-            vd = view.get("vco_drive_fast", {}).get(corner)
-            L.append(f"| {name} | {corner} | {' | '.join(cells)} | "
-                     + (f"{vd['f_loaded']/1e3:.1f}, {vd['offset']:.3f} / {vd['offset_vco_ref']:.3f} |" if vd else "- |"))
+            L.append(f"| {name} | {corner} | {' | '.join(cells)} |")
     L.append("")
     return L
 
@@ -1103,6 +1117,21 @@ def offset_top_report(sch, pex):
             L.append(f"| {name} | {corner} | {o['i_bias'] / ratio * 1e9:.1f} | {o['i_bias']*1e9:.1f} | "
                      f"{o['offset']:.3f} / " + (f"{h:.3f}" if h is not None else "-") + " | "
                      + (f"{mc['n']}, {mc['mean']:.3f}, {mc['sigma']:.3f}, {mc['worst']:.3f} |" if mc else "- |"))
+    L += ["", "The PD driven as the loop drives it at the same point (benches/pd_vco_drive.spice, tag top): the VCO "
+          "at I_ctl, the buffer's IB at the reference's IVB (IVB/IHI x I_ctl), IBIAS as above; the VCO's slow V1 "
+          "edges add the X node's dip at each V1 edge (vd_hand_offset). Gated like the ideal-square point.", "",
+          "| view | corner | f loaded [kHz] | V1 rise / fall 10-90 % [ns] | offset at the quad sim / hand [deg] | "
+          "against the VCO output [deg] |", "|---|---|---|---|---|---|"]
+    for name, view in (("schematic", sch), ("extracted", pex)):
+        for corner, vd in sorted(view.get("vco_drive_top", {}).items()):
+            h = vd.get("hand")
+            if h is None and name == "extracted":
+                # the extracted run prints no capacitances: the schematic's terms at this run's tail
+                sv = sch.get("vco_drive_top", {}).get(corner) or {}
+                h = sv.get("hand") and dict(sv["hand"], offset=vd["hand_offset"] + (sv["hand"]["offset"] - sv["hand_offset"])
+                                            * (sv["i_tail"] * sv["period"]) / (vd["i_tail"] * vd["period"]))
+            L.append(f"| {name} | {corner} | {vd['f_loaded']/1e3:.1f} | {vd['v1p_rise']*1e9:.0f} / {vd['v1p_fall']*1e9:.0f} | "
+                     f"{vd['offset']:.3f} / " + (f"{h['offset']:.3f}" if h else "-") + f" | {vd['offset_vco_ref']:.3f} |")
     L.append("")
     return L
 
@@ -1291,9 +1320,10 @@ def nominal_offset_hands(view):
     for c, o in view.get("offset_top", {}).items():
         if o.get("hand_edge"):
             out[("top", c)] = o["hand"] + o["hand_edge"]["offset"]
-    for c, s in view.get("vco_drive", {}).items():
-        if s.get("hand_edge") and s.get("hand"):
-            out[("vco", c)] = s["hand_offset"] + s["hand_edge"]["offset"] + s["hand"]["v1_term"]
+    for bench, key in (("vco", "vco_drive"), ("vco top", "vco_drive_top")):
+        for c, s in view.get(key, {}).items():
+            if s.get("hand_edge") and s.get("hand"):
+                out[(bench, c)] = s["hand_offset"] + s["hand_edge"]["offset"] + s["hand"]["v1_term"]
     return out
 
 

@@ -114,6 +114,15 @@ def signoff_passes(check, result):
     return result.get("pass") is True
 
 
+def common(good, other):
+    """What a view measured on the runs another view ran too: every key of a measurement dict that
+    the other also holds, recursively (benches, corners, Monte Carlo samples); the values are the
+    first view's."""
+    if isinstance(good, dict) and isinstance(other, dict):
+        return {k: common(v, other[k]) for k, v in good.items() if k in other}
+    return good
+
+
 def fault_verdicts(meas):
     """{fault: {"caught": bool, "status": caught/not caught/not run, "catch": [...],
     "values": {row: (good, fault)}, "detail": str}} for every declared fault."""
@@ -136,7 +145,9 @@ def fault_verdicts(meas):
                 v.update(caught=False, status="not run", detail=f"no fault_{name} runs (block {block})")
             else:
                 mod = {g: block_module(x["block"]) for g, x in gates.items()}
-                vals = {g: (mod[g].figure(meas[gates[g]["block"]].get("sch", {}), g),
+                # the good figure on the runs the fault view ran too (a bench or corner that only the
+                # schematic runs would make the two figures differ by more than the fault)
+                vals = {g: (mod[g].figure(common(meas[gates[g]["block"]].get("sch", {}), views[g] or {}), g),
                             mod[g].figure(views[g], g) if views[g] is not None else None) for g in catch}
                 v["values"] = vals
                 hit = [g for g, (a, x) in vals.items() if x is not None and a is not None

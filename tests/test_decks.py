@@ -108,12 +108,20 @@ def test_rendered_deck(r):
         needs = NEEDS[(r["view"], r["bench"], r["corner"], r["tag"])]
         if needs:
             view, bt = needs.split("/")
-            assert r["bench"] == "pd_offset_mc" and bt == "vco_sweep.nom", needs
+            assert r["bench"] in ("pd_offset_mc", "pd_vco_drive") and bt == "vco_sweep.nom", needs
             assert view == (r["view"] if r["view"] in ("sch", "pex") else "sch"), (r, needs)
             sweep = os.path.join(RUN, view, f"vco_sweep.{r['corner']}.nom", "results.txt")
-            assert ib == pytest.approx(pd.top_bias(pd.parse(sweep))[0], rel=1e-5), d
-            per = re.search(r"^\s*set per = (\S+)$", text, re.M)
-            assert per and float(per.group(1)) == cond["pd_period_fast"], d
+            ibias, i_ctl, _ = pd.top_bias(pd.parse(sweep))
+            assert ib == pytest.approx(ibias, rel=1e-5), d
+            if r["bench"] == "pd_vco_drive":
+                # the VCO at that control current, the buffer's IB at the reference's IVB for it
+                got = dict(re.findall(r"^(ICTL|IBB)\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)$", text, re.M))
+                assert float(got["ICTL"]) == pytest.approx(i_ctl, rel=1e-5), d
+                assert float(got["IBB"]) == pytest.approx(pd.top_buffer_bias(i_ctl), rel=1e-5), d
+            if r["bench"] == "pd_offset_mc":
+                # the ideal squares at the range's top (the VCO-driven bench's V2 follows its VCO)
+                per = re.search(r"^\s*set per = (\S+)$", text, re.M)
+                assert per and float(per.group(1)) == cond["pd_period_fast"], d
         else:
             assert ib == cond["pd_ibias"]
     # the netlist of the view: the schematic, the extraction output, or the fault's own netlist

@@ -67,6 +67,7 @@ PINS = {
     "vco_wells_hand_min": (0.5, "1", "min"),
     "vco_wells_hand_max": (2.0, "1", "max"),
     "core_vs_cells": (10.0, "%", "max"),
+    "ci_steps_cpu": (4800.0, "s", "max"),
     # spec/layout_rules.csv (no kind column: the sense is how its script judges, pinned below)
     "guard_ring_min_distance": (1.6, "um", "min"),
     "guard_ring_cont_reach": (1.0, "um", "max"),
@@ -83,7 +84,7 @@ BLOCKS = {
              "iref_step_max", "iref_settle_time", "iref_law_error"},
     "gilbert_pd": {"mod_feedthrough_goal", "mod_balanced_line", "mod_harmonic_error",
                    "pd_cos_ratio_min", "pd_cos_ratio_max", "pd_cos_residual"},
-    "core": {"core_vs_cells"},
+    "core": {"core_vs_cells", "ci_steps_cpu"},
 }
 REL = 1e-3          # "just past": this far from the limit, relative
 
@@ -272,6 +273,21 @@ def wells_judge(name, x):
     return [spec.limit_passes(name, fig)]
 
 
+def cost_judge(name, x, tmp=None):
+    """The short form's cost through flow/ci_cost.py as tests/test_ci_cost.py reads it: a times file
+    whose steps sum to x seconds (one step re-run: only its newest line counts)."""
+    import tempfile
+    import ci_cost
+    with tempfile.TemporaryDirectory() as d:
+        p = os.path.join(d, "times.csv")
+        with open(p, "w") as f:
+            f.write(f"sim sch a tt nom,{x / 2:.9g},ok\nsim sch a tt nom,{x / 4:.9g},ok\n"
+                    f"lvs core,{x / 4:.9g},ok\nsim pex b tt nom,{x / 2:.9g},ok\n")
+        got = ci_cost.total(p)
+    assert got == pytest.approx(x, rel=1e-9)
+    return [spec.limit_passes(name, got)]
+
+
 def core_judge(name, x):
     """The core's figures against the cells' through block_core.worst_shift: the core's f at IHI x %
     off the chain's, up and down, every other figure equal."""
@@ -298,6 +314,7 @@ JUDGES = {
     "mod_feedthrough_goal": db_judge, "mod_balanced_line": db_judge, "mod_harmonic_error": harmonic_judge,
     "pd_cos_ratio_min": cos_judge, "pd_cos_ratio_max": cos_judge, "pd_cos_residual": cos_judge,
     "vco_wells_hand_min": wells_judge, "vco_wells_hand_max": wells_judge, "core_vs_cells": core_judge,
+    "ci_steps_cpu": cost_judge,
 }
 
 
@@ -630,6 +647,7 @@ WHY_NUMBERS = {
     "pex_cap_mismatch_out": [("measured 0.94 %", 0.94, True), ("gave 10 %", 10, False),
                              ("leave about 1 %", 1, True)],
     "pex_cap_mismatch_x": [("measured 0.28 %", 0.28, True), ("1.24 % before", 1.24, False)],
+    "ci_steps_cpu": [("at most 80 CPU-min", 80 * 60, "limit"), ("116 CPU-min on two cores before", 116 * 60, False)],
 }
 
 

@@ -162,6 +162,24 @@ def test_a_fault_on_a_row_it_is_not_declared_for_is_not_caught():
     assert not check.fault_verdicts(measured(quad_half=view(lin=9.0)))["quad_half"]["caught"]
 
 
+def test_a_fault_is_held_against_the_good_figure_on_the_runs_it_ran():
+    """The good view may run benches or corners the fault view does not (the PD's VCO-driven run at
+    the top of its working range): the fault's shift is measured on the runs both hold, so a good
+    figure that only the schematic's extra run sets neither hides a catch nor reads as a shift."""
+    m = measured(quad_half=view(off=1.2))
+    pd(m)["sch"]["vco_drive_top"] = {"tt": {"offset": -4.0}}          # good fails there alone
+    v = check.fault_verdicts(m)["quad_half"]
+    assert v["values"]["pd_offset"] == (pytest.approx(1.0), pytest.approx(1.2)), v["values"]
+    m = measured(quad_half=view(off=3.5))
+    pd(m)["sch"]["vco_drive_top"] = {"tt": {"offset": -4.0}}
+    assert check.fault_verdicts(m)["quad_half"]["caught"]              # caught on the runs both ran
+    # corners: a fault run at tt alone against a good view whose ss_wcs fails
+    m = measured(rload_half=view(off=30.0, lin=34.0, corners=("tt",)))
+    pd(m)["sch"]["corners"]["ss_wcs"]["sweep"]["pd_linearity"] = 6.0
+    assert check.fault_verdicts(m)["rload_half"]["values"]["pd_linearity"][0] == pytest.approx(1.0)
+    assert check.common({"a": {"tt": 1, "ss": 2}, "b": 3}, {"a": {"tt": 9}}) == {"a": {"tt": 1}}
+
+
 def test_a_fault_not_run_is_not_caught():
     m = measured()
     del pd(m)["fault_rload_half"]

@@ -186,9 +186,12 @@ def test_runs_at_the_corners_its_row_names(meas):
 
 
 def all_driven(meas):
+    """Every VCO-driven run: the nominal (pd_vco_ictl, the bench's bias) and the top of the working
+    range (200 kHz with the core's own biases, tag top) of every view."""
     for view in [v for v in meas if v in ("sch", "pex") or v.startswith("fault_")]:
-        for corner, s in meas[view].get("vco_drive", {}).items():
-            yield view, corner, s
+        for key in ("vco_drive", "vco_drive_top"):
+            for corner, s in meas[view].get(key, {}).items():
+                yield view, corner, s
 
 
 def test_offset_against_the_ideal_edge_simulation(meas):
@@ -317,12 +320,33 @@ def test_quad_half_offset_shift_against_its_threshold(meas):
 
 
 def test_row_figures_hold_the_vco_drive(meas):
+    n = 0
     for view in ("sch", "pex"):
         vd = pd.matrix_corners(meas.get(view, {}).get("vco_drive", {}))
+        top = pd.matrix_corners(meas.get(view, {}).get("vco_drive_top", {}))
+        if top:
+            n += 1
+            assert pd.figure(meas[view], "pd_offset") >= max(abs(c["offset"]) for c in top.values())
         if not vd:
             continue
         assert pd.figure(meas[view], "pd_offset") >= max(abs(c["offset"]) for c in vd.values())
         assert pd.figure(meas[view], "pd_linearity") >= max(c["pd_linearity"] for c in vd.values())
+    assert n == 2, "the VCO-driven run at the top of the working range runs on both views"
+
+
+def test_top_of_range_drive_is_the_cores_own(meas):
+    """The VCO-driven run at the top: the VCO at the control current of its own sweep's 200 kHz
+    (loaded by the buffer it runs within 3 % of it), the PD's IBIAS at IPD/IHI times that current
+    (the reference's netlist), and V2 at the loaded VCO's period."""
+    import block_iref
+    m = block_iref.mirror()
+    for view in ("sch", "pex"):
+        for corner, s in meas[view]["vco_drive_top"].items():
+            assert 0.97 * pd.F_TOP < s["f_loaded"] < 1.01 * pd.F_TOP, (view, corner, s["f_loaded"])
+            o = meas[view]["offset_top"][corner]
+            assert s["i_bias"] == pytest.approx(o["i_bias"], rel=1e-4), (view, corner)
+            assert s["i_tail"] / s["i_bias"] == pytest.approx(4.0, rel=0.05)
+    assert m["ipd"] / m["ihi"] == pytest.approx(4.571, rel=1e-3)
 
 
 # ---- 3. the buffer netlist ----

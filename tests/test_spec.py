@@ -338,12 +338,13 @@ def test_short_form_only_selector():
     """ci:<selector> names that selector's corners in CI's short form and none in the full form."""
     assert [c["name"] for c in spec.corners("ci", "ci:mc")] == ["tt"]
     assert spec.corners("full", "ci:mc") == []
-    # a bench row never runs the same points twice: the full form's extracted sweep and CI's
-    # quadrature-only stand-in of the VCO-driven bench split the two forms between them
+    # the VCO-driven bench on the extracted view: CI runs the top of the working range alone, at tt
+    # (the gated worst point: the edge terms go as f/I_tail); the full form the nominal sweep too
     rows = {b["tag"]: b for b in spec.benches("gilbert_pd") if b["bench"] == "pd_vco_drive"}
-    for mode in ("ci", "full"):
-        pex = [t for t, b in rows.items() if b["pex"].strip() and spec.corners(mode, b["pex"])]
-        assert len(pex) == 1, (mode, pex)
+    pex = {mode: {t: [c["name"] for c in spec.corners(mode, b["pex"])] for t, b in rows.items()
+                  if b["pex"].strip() and spec.corners(mode, b["pex"])} for mode in ("ci", "full")}
+    assert pex["ci"] == {"top": ["tt"]}, pex
+    assert pex["full"] == {"nom": ["tt"], "top": ["tt", "ss_wcs", "ff_bcs"]}, pex
 
 
 @pytest.mark.parametrize("rid", ["pd_offset", "mod_feedthrough"])

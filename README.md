@@ -125,19 +125,37 @@ each binding row's hand prediction from its block's hand law at the worst corner
 measured worst on the schematic, extracted and over the Monte Carlo, its margin, and whether hand
 and simulation agree within the brief's factor of 2.
 
-The phase detector misses pd_offset, and the row stands in the unmet list. The offset is mostly a
-charge per V2 edge (the lower pair's gate-drain coupling, the X nodes' swing, its channel charge)
-over I_tail*T, so it grows as f/I_tail. The row is judged over the PD's working range, not at one
-comfortable point: besides the bench's 100 kHz with a 2 uA tail, at the top of the VCO's range
-(200 kHz) with the tail the core gives the PD there (its IBIAS is the reference's IPD, 4.571 times
-the VCO's control current, so at 200 kHz at least 4.571 x I_ctl(200 kHz) of the VCO's own sweep at
-the corner: `spec/benches.csv` pd_offset_mc top and topmc), nominal at every 27 C corner and over
-the Monte Carlo, on the schematic and on the extracted view. There the cell goes past 3 deg (the
-figures are in the unmet list CI prints and in the PD report's "top of the working range" table),
-so no release can be cut. The shared case `c-pd-offset-range` (copied to
-`tests/fixtures/c-pd-offset-range`) runs on both views in every CI run, and its worst point is held
-against the row's figure (`tests/test_pd_offset_range.py`). What will close it is a redesign of the
-lower pair's edge charge (see the ledger line in `spec/unmet.csv`).
+The phase detector misses pd_offset, and the row stands in the unmet list: no release can be cut.
+The offset is mostly charge per edge over I_tail*T, so it grows as f/I_tail (per V2 edge: the lower
+pair's gate-drain coupling, the X nodes' swing, its channel charge; per V1 edge under the VCO's slow
+edges: the X node's dip). The row is judged over the PD's working range, not at one comfortable
+point: besides the bench's 100 kHz with a 2 uA tail, at the top of the VCO's range (200 kHz) with
+the biases the core gives the PD there (its IBIAS is the reference's IPD, 4.571 times the VCO's
+control current, so at 200 kHz at least 4.571 x I_ctl(200 kHz) of the VCO's own sweep at the
+corner), under ideal squares (`spec/benches.csv` pd_offset_mc top, nominal at every 27 C corner,
+and topmc, the Monte Carlo) and driven by the VCO through its buffer with the buffer's bias from
+the reference too (pd_vco_drive top), on the schematic and on the extracted view. There the cell
+goes past 3 deg: -4.05 deg on the schematic (VCO-driven, ff_bcs) and -5.72 deg extracted (VCO-driven,
+tt); -4.51 deg extracted under ideal squares (ff_bcs). The figures are in the unmet list CI prints
+and in the PD report's "top of the working range" tables. The shared case `c-pd-offset-range`
+(copied to `tests/fixtures/c-pd-offset-range`) runs on both views in every CI run, and its worst
+point is held against the row's figure (`tests/test_pd_offset_range.py`). What will close it is a
+redesign of the edge charge (the ledger line in `spec/unmet.csv`); a trial with a 100/6 um lower
+pair and cross-coupled MIM neutralization brought the extracted ideal-square top to about -1 deg
+but left the VCO-driven top at -3.7 deg, so the V1 edges need the buffer's attention too. The
+committed full-form reports (`reports/*.md`) predate this gate: their pd_offset line is the
+100 kHz figure; CI's short-form reports (`run/ci/*.md`) and its unmet list carry the judged one.
+
+CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their times
+(`run/ci/times.csv`); `.ci/run` prints the sum and its own wall time, and the gate ci_steps_cpu
+(`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 80 CPU-min, so that CI's
+smallest machine (two cores) ends well inside the brief's 60 minutes. What made room: the extracted
+view's VCO benches take 400 steps per period in CI (their period repeats within 0.02 % of a 5x finer
+step; `spec/runs.csv` column ci_pex), the schematic's 800 (within 0.06 %; its sharper edges need
+more), the full form 1000 on both; the planted netlist faults run their benches at tt in CI (the
+trim chain's at three corners, where the half timing capacitor is caught with margin) and are
+judged against the good cell on the runs both hold (`flow/check.py` common); the wells bench runs
+at tt in CI.
 
 Period jitter (stretch row vco_jitter): the brief asks for trnoise sources sized from .noise. In
 ngspice 45 `trnoise` draws its white noise from a pool seeded by the process id, not by `setseed`,
