@@ -1,6 +1,6 @@
 * First transient of a sample (pd_vco_drive.spice): V2 held (state B), both VCOs free-running from
 * their kick at t=0, run for VCO_PERIODS periods of the lowest f per ampere (as vco_point.ctl), max
-* step 1/VCO_STEPS_PER_PERIOD of that period. Measured on V1D = V(V1P)-V(V1N) at the quad:
+* step 1/PD_VCO_STEPS_PER_PERIOD of that period (spec/runs.csv). Measured on V1D = V(V1P)-V(V1N) at the quad:
 *  t0 = its rising crossing number PD_VCO_SETTLE (the reference of every phase point), T = the mean
 *  period over the next PD_VCO_WINDOW periods (the averaging window); the period over the first
 *  and over the eighth period from t0 (the drift); f of the loaded VCO and of the unloaded one over
@@ -15,7 +15,7 @@ alter @v2n[pulse] = [ $v2lo $v2lo 0 $tedge $tedge $pw $per ]
 alter @v1ep[pulse] = [ $v1lo $v1lo 0 $tedge $tedge $pw $per ]
 alter @v1en[pulse] = [ $v1hi $v1hi 0 $tedge $tedge $pw $per ]
 let fmin_v = @VCO_F_PER_A_MIN@*@PD_VCO_ICTL@
-let tmax_v = 1/(fmin_v*@VCO_STEPS_PER_PERIOD@)
+let tmax_v = 1/(fmin_v*@PD_VCO_STEPS_PER_PERIOD@)
 set tmax = "$&tmax_v"
 let trun_v = @VCO_PERIODS@/fmin_v
 tran $tmax $&trun_v 0 $tmax

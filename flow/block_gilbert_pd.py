@@ -1329,9 +1329,9 @@ def nominal_offset_hands(view):
 
 def hand_row(meas, rid):
     """The hand prediction of a PD row at its worst corner: pd_offset the largest nominal hand
-    offset over the 27 C matrix, with k*sigma_offset_hand added where a Monte Carlo ran (k: the
-    expected worst of its sample count); pd_linearity the line shifted by that offset, 100*|off|/90
-    % of full scale; mod_feedthrough 20*log10(Vm/(2*k*sigma_vos_hand)) (carrier/sideband =
+    offset over the 27 C matrix (the top of the working range included), with k*sigma_offset_hand
+    added where a Monte Carlo ran (k: the expected worst of its sample count); pd_linearity the line
+    shifted by that offset where the phase is swept, 100*|off|/90 % of full scale; mod_feedthrough 20*log10(Vm/(2*k*sigma_vos_hand)) (carrier/sideband =
     2*Vos/Vm) at the Monte Carlo corner with the most samples."""
     sch = (meas.get(CELL) or {}).get("sch", {})
     nom = {k: v for k, v in nominal_offset_hands(sch).items() if spec.corner(k[1])["set"] == "matrix"}
@@ -1350,7 +1350,9 @@ def hand_row(meas, rid):
                     "how": "the nominal offset by hand (load drops + the edge charge per V2 edge from the op's "
                            "capacitances, + the V1-edge term under the VCO) plus, over a Monte Carlo, the expected "
                            f"worst of its samples times sigma = 45*sigma(dR/R) of the loads = {sig:.3f} deg (kit rppd mismatch)"}
-        lin = {k: 100.0 * v / 90.0 for k, v in cand.items()}
+        # the linearity row is measured where the phase is swept (the bench's 100 kHz square drive and the
+        # VCO-driven sweep), not at the top of the range, which holds the offset's quadrature points alone
+        lin = {k: 100.0 * v / 90.0 for k, v in cand.items() if not k.startswith(("top ", "vco top "))}
         where = max(lin, key=lin.get)
         return {"value": lin[where], "corner": where,
                 "how": "the ideal line shifted by the hand offset: 100*|offset|/90 % of full scale"}

@@ -198,7 +198,7 @@ def test_offset_per_sample_against_hand_analysis(meas, view):
             samples += v
     # the row also takes the top's nominal runs at 27 C and the VCO-driven bench's offsets
     # (tests/test_pd_vco_drive.py)
-    top = [abs(o["offset"]) for o in pd.matrix_corners(meas[view]["offset_top"]).values()]
+    top = [abs(o["offset"]) for k in ("offset_top", "vco_drive_top") for o in pd.matrix_corners(meas[view][k]).values()]
     assert top
     vd = [abs(c["offset"]) for c in pd.matrix_corners(meas[view].get("vco_drive", {})).values()]
     vd += [abs(e["worst"]) for e in meas[view].get("vco_drive_mc", {}).values()]

@@ -232,12 +232,14 @@ def test_full_scale_against_hand_analysis(meas):
     for view, corner, s in all_driven(meas):
         if view.startswith("fault_"):
             continue
-        h = pd.hand_full_scale(SECTION[corner], temp=float(spec.corner(corner)["temp"]))["full_scale"]
+        # the hand at the run's own bias (the top of the working range takes the core's, not the bench's)
+        h = pd.hand_full_scale(SECTION[corner], temp=float(spec.corner(corner)["temp"]))["full_scale"] \
+            * s["i_bias"] / COND["pd_ibias"]
         assert s["full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
         if sorted(s["intended"]) == [84.0, 90.0, 96.0]:
-            # CI's extracted quadrature-only run (spec/benches.csv tag quad): no 0..180 swing to hold
-            # (its linearity is the deviation at those three points only)
-            assert s["sim_full_scale"] is None and view == "pex", (view, corner)
+            # a quadrature-only run (the top of the working range, spec/benches.csv tag top): no 0..180
+            # swing to hold (its linearity is the deviation at those three points only)
+            assert s["sim_full_scale"] is None, (view, corner)
             continue
         assert s["sim_full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
         assert s["sim_full_scale"] <= s["full_scale"] * 1.001, (view, corner)

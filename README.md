@@ -140,21 +140,27 @@ tt); -4.51 deg extracted under ideal squares (ff_bcs). The figures are in the un
 and in the PD report's "top of the working range" tables. The shared case `c-pd-offset-range`
 (copied to `tests/fixtures/c-pd-offset-range`) runs on both views in every CI run, and its worst
 point is held against the row's figure (`tests/test_pd_offset_range.py`). What will close it is a
-redesign of the edge charge (the ledger line in `spec/unmet.csv`); a trial with a 100/6 um lower
-pair and cross-coupled MIM neutralization brought the extracted ideal-square top to about -1 deg
-but left the VCO-driven top at -3.7 deg, so the V1 edges need the buffer's attention too. The
+redesign of the edge charge (the ledger line in `spec/unmet.csv`, with its attempt): a trial with a
+100/6 um lower pair and cross-coupled MIM neutralization, laid out DRC- and LVS-clean, brought the
+extracted ideal-square top to -0.8..-1.05 deg but left the VCO-driven top at -3.5..-3.8 deg (the
+X node's dip at the VCO's slow V1 edges), so it was not merged: the V1 edges need the buffer's
+attention too. The
 committed full-form reports (`reports/*.md`) predate this gate: their pd_offset line is the
 100 kHz figure; CI's short-form reports (`run/ci/*.md`) and its unmet list carry the judged one.
 
 CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their times
 (`run/ci/times.csv`); `.ci/run` prints the sum and its own wall time, and the gate ci_steps_cpu
-(`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 80 CPU-min, so that CI's
-smallest machine (two cores) ends well inside the brief's 60 minutes. What made room: the extracted
-view's VCO benches take 400 steps per period in CI (their period repeats within 0.02 % of a 5x finer
-step; `spec/runs.csv` column ci_pex), the schematic's 800 (within 0.06 %; its sharper edges need
-more), the full form 1000 on both; the planted netlist faults run their benches at tt in CI (the
-trim chain's at three corners, where the half timing capacitor is caught with margin) and are
-judged against the good cell on the runs both hold (`flow/check.py` common); the wells bench runs
+(`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 100 CPU-min (50 min on two
+cores). Measured on a clean clone pinned to two cores: 116 CPU-min and 60.5 min before issue 22;
+87 CPU-min and 48 min after it, with the machine's other six cores busy (memory-bound ngspice runs
+slow each other down, so that is an upper figure, not "well inside" 60 min by much; see the issue
+note for the unloaded one). What made room: the extracted view's VCO benches take 400 steps per
+period in CI (their period repeats within 0.02 % of a 5x finer step; `spec/runs.csv` column
+ci_pex), the schematic's 800 (within 0.06 %; its sharper edges need more), the VCO-driven PD bench
+800 and 1000 (its phase points need the period steady to 100 ppm), the full form 1000 on all; the
+planted netlist faults run their benches at tt in CI (the trim chain's at three corners, where the
+half timing capacitor is caught with margin) and are judged against the good cell on the runs both
+hold (`flow/check.py` common); the wells bench and the start-up benches of the extracted view run
 at tt in CI.
 
 Period jitter (stretch row vco_jitter): the brief asks for trnoise sources sized from .noise. In
