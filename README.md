@@ -144,9 +144,13 @@ redesign of the edge charge (the ledger line in `spec/unmet.csv`, with its attem
 100/6 um lower pair and cross-coupled MIM neutralization, laid out DRC- and LVS-clean, brought the
 extracted ideal-square top to -0.8..-1.05 deg but left the VCO-driven top at -3.5..-3.8 deg (the
 X node's dip at the VCO's slow V1 edges), so it was not merged: the V1 edges need the buffer's
-attention too. The
-committed full-form reports (`reports/*.md`) predate this gate: their pd_offset line is the
-100 kHz figure; CI's short-form reports (`run/ci/*.md`) and its unmet list carry the judged one.
+attention too.
+
+The committed full-form reports (`reports/*.md`, from `make MODE=full`) predate this gate and
+were not regenerated in issue 20 (the full form takes about 9 CPU-hours): their pd_offset line is
+the 100 kHz figure, and `reports/spec.md` calls the row "confirmed" and `reports/pd.md` "met",
+which no longer holds. CI's short-form reports (`run/ci/*.md`, `run/ci/spec.md`: pd_offset NOT
+confirmed) and its unmet list carry the judged figure; the next full-form run rewrites them.
 
 CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their times
 (`run/ci/times.csv`); `.ci/run` prints the sum and its own wall time, and the gate ci_steps_cpu
