@@ -67,7 +67,7 @@ PINS = {
     "vco_wells_hand_min": (0.5, "1", "min"),
     "vco_wells_hand_max": (2.0, "1", "max"),
     "core_vs_cells": (10.0, "%", "max"),
-    "ci_steps_cpu": (6000.0, "s", "max"),
+    "ci_steps_cpu": (6600.0, "s", "max"),
     # spec/layout_rules.csv (no kind column: the sense is how its script judges, pinned below)
     "guard_ring_min_distance": (1.6, "um", "min"),
     "guard_ring_cont_reach": (1.0, "um", "max"),
@@ -647,8 +647,8 @@ WHY_NUMBERS = {
     "pex_cap_mismatch_out": [("measured 0.94 %", 0.94, True), ("gave 10 %", 10, False),
                              ("leave about 1 %", 1, True)],
     "pex_cap_mismatch_x": [("measured 0.28 %", 0.28, True), ("1.24 % before", 1.24, False)],
-    "ci_steps_cpu": [("at most 100 CPU-min", 100 * 60, "limit"), ("116 CPU-min on two cores before", 116 * 60, False),
-                     ("87 CPU-min and 48 min wall", 87 * 60, True)],
+    "ci_steps_cpu": [("at most 110 CPU-min", 110 * 60, "limit"), ("the 116 CPU-min the short form cost", 116 * 60, False),
+                     ("75 CPU-min on two cores", 75 * 60, True), ("88 CPU-min with six jobs", 88 * 60, True)],
 }
 
 

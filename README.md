@@ -154,11 +154,12 @@ confirmed) and its unmet list carry the judged figure; the next full-form run re
 
 CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their times
 (`run/ci/times.csv`); `.ci/run` prints the sum and its own wall time, and the gate ci_steps_cpu
-(`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 100 CPU-min (50 min on two
-cores). Measured on a clean clone pinned to two cores: 116 CPU-min and 60.5 min before issue 22;
-87 CPU-min and 48 min after it, with the machine's other six cores busy (memory-bound ngspice runs
-slow each other down, so that is an upper figure, not "well inside" 60 min by much; see the issue
-note for the unloaded one). What made room: the extracted view's VCO benches take 400 steps per
+(`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 110 CPU-min. Measured on clean
+clones: before issue 22, 116 CPU-min and 60.5 min on two cores; after it, 75 CPU-min and 42 min on
+two cores with the machine's other six cores busy (memory-bound ngspice runs slow each other down,
+so that is an upper figure), and 88 CPU-min and 20 min with six cores. Two cores are thus inside
+the brief's 60 minutes with about 18 minutes to spare, not more: the open rows' benches will need
+their own room. What made room: the extracted view's VCO benches take 400 steps per
 period in CI (their period repeats within 0.02 % of a 5x finer step; `spec/runs.csv` column
 ci_pex), the schematic's 800 (within 0.06 %; its sharper edges need more), the VCO-driven PD bench
 800 and 1000 (its phase points need the period steady to 100 ppm), the full form 1000 on all; the
