@@ -152,6 +152,10 @@ SIGNOFF_$(1) := run/drc/$(1)/drc.json run/lvs/$(1)/lvs.json run/fingers/$(1)/fin
 # the fault views of the block's runs: its own netlist faults and those of the blocks it uses
 NETLIST_FAULTS_$(1) := $(shell $(SPEC_Q) faultviews $(1))
 endef
+# a GDS depends on every script its build sourced, not only its own (layout/core.tcl draws the four
+# cells from their scripts): flow/layout.tcl writes them beside the GDS as <cell>.d, read here (none
+# before the first build, which makes every GDS anyway)
+-include $(wildcard run/layout/*/*.d run/faults/*/lay/*.d)
 # every block's rules, whatever BLOCK says: a deck of one block may hold another block's cell
 # (its extraction) or fault netlist; only the targets of the blocks asked are made
 $(foreach b,$(BLOCKS),$(eval $(call block,$(b))))

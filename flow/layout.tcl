@@ -41,9 +41,16 @@ set work [file join $rundir magic]
 file delete -force $work $gds $raw
 file mkdir $work
 
+# every script the build sources (the cell's, the cells a top cell draws inside it, layout/lib/,
+# the fault's) is recorded by a trace on source: make's rule for the GDS names only the cell's
+# own script, and <rundir>/<cell>.d (read by the Makefile) adds the rest, so an edit to any of them
+# rebuilds this GDS and everything signed off or extracted from it
+set sourced [file join $work sourced.txt]
 set fh [open [file join $work driver.tcl] w]
-puts $fh [string map [list @SCRIPT@ [list $script] @FAULT@ [list $fault] @CELL@ [list $cell] @RAW@ [list $raw]] {
+puts $fh [string map [list @SCRIPT@ [list $script] @FAULT@ [list $fault] @CELL@ [list $cell] @RAW@ [list $raw] @SOURCED@ [list $sourced]] {
 set fault @FAULT@
+set ::sourced_fh [open @SOURCED@ w]
+trace add execution source enter {apply {{cmd op} {puts $::sourced_fh [file normalize [lindex $cmd end]]}}}
 if {[catch {
     source @SCRIPT@
     if {$fault ne ""} {
@@ -53,6 +60,7 @@ if {[catch {
     load @CELL@
     select top cell
     gds write @RAW@
+    close $::sourced_fh
 } err]} {
     puts stderr "LAYOUT-ERROR: $err"
     puts stderr $::errorInfo
@@ -76,6 +84,23 @@ if {[catch {exec $python [file join $flowdir gds_mark_rppd.py] $raw $gds 2>@1} o
 }
 if {![file exists $gds] || [file size $gds] == 0} { die "marker step wrote no GDS" }
 set fh [open [file join $rundir layout.json] w]; puts $fh [string trim $out]; close $fh
+
+# the dependency file: this GDS (as the Makefile names it, relative to the project) on every
+# script sourced, each also named as a target without a recipe, so a script removed or renamed
+# later rebuilds instead of stopping make (gcc -MP)
+proc relpath {root path} {
+    set r [file split $root]; set p [file split $path]
+    if {[lrange $p 0 [llength $r]-1] eq $r} { return [file join {*}[lrange $p [llength $r] end]] }
+    return $path
+}
+set fh [open $sourced]; set deps [lsort -unique [split [string trim [read $fh]] \n]]; close $fh
+if {$script ni $deps} { die "the trace on source did not see $script (see $sourced)" }
+set deps [lmap d $deps {relpath $root $d}]
+set fh [open [file join $rundir $cell.d.tmp] w]
+puts $fh "[relpath $root $gds]: [join $deps { }]"
+foreach d $deps { puts $fh "$d:" }
+close $fh
+file rename -force [file join $rundir $cell.d.tmp] [file join $rundir $cell.d]
 
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 set tag [expr {$fault eq "" ? "" : " fault=[file tail $fault]"}]

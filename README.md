@@ -32,6 +32,14 @@ in a cell's `.subckt` line, two pin labels swapped in the core layout, one W and
 5 nm) is planted in `tests/cases/faults/faults.csv` (column `case`) and held by
 `tests/test_lvs_pins.py`: each damage on the cells its table names, each caught by LVS alone.
 
+A layout's GDS follows every script its build sources, not only its own: `flow/layout.tcl` records
+them (a trace on Tcl's `source` in the Magic run) in `run/layout/<cell>/<cell>.d`, which the
+Makefile includes, so an edit to a cell's script rebuilds the core that draws it, and the core's
+DRC, LVS, extraction and post-layout runs follow. The shared case `../shared/cases/c-core-deps`
+(copied to `tests/fixtures/c-core-deps`) runs in every CI run on a scratch copy of the built
+checkout (`tests/test_core_deps.py`): the OUTP/OUTN labels of the VCO's and of the PD's script
+exchanged, `make lvs BLOCK=core` must rebuild the core and find the mismatch at the first run.
+
 A block is its netlist `cells/<block>/<block>.spice`, its row in `spec/blocks.csv` (cell, the kit
 corner axes its devices depend on, its layout rule scripts), its rows in `spec/spec.csv` (column
 `block`), its runs in `spec/benches.csv`, its benches in `benches/`, its `layout/<block>.tcl`, and
