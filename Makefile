@@ -43,7 +43,7 @@ comma := ,
 space := $(subst ,, )
 bar := |
 
-.PHONY: all deps kit sim layout drc lvs rules pex signoff postlayout faults report test clean list-runs
+.PHONY: all deps kit sim layout drc lvs rules pex signoff postlayout faults report test clean list-runs trial
 all: report
 
 # pip packages and any missing tool; then the kit check that every run waits for
@@ -190,6 +190,11 @@ report: $(foreach b,$(BLOCK),$(R)/measure/$(b).json) $(foreach b,$(BLOCK),$(REPO
 test:
 	@$(MAKE) --no-print-directory report BLOCK="$(BLOCKS)"
 	$(PYTHON) -m pytest -q tests
+
+# a design attempt of the ledger remade from its files: trials/<TRIAL>/change.patch applied to a
+# copy of the tree in run/trials/<TRIAL>/, its blocks run there (flow/trial.tcl)
+trial: kit
+	tclsh flow/trial.tcl $(TRIAL)
 
 clean:
 	rm -rf run

@@ -154,10 +154,11 @@ def top_hand(o, sch_o):
 
 
 def bench_args(bench, corner, dut, needs):
-    """The working range's top: a run that needs the VCO's sweep takes IBIAS from it, and the
+    """The working range's top: a run that needs the VCO's sweep (the offset's and the phase sweep's
+    ideal-square runs, the VCO-driven run) takes IBIAS from it, and the
     VCO-driven bench (pd_vco_drive) also the VCO's control current there and the buffer's IB, all
     three as the core's reference gives them."""
-    if bench in ("pd_offset_mc", "pd_vco_drive") and needs:
+    if bench in ("pd_offset_mc", "pd_phase_sweep", "pd_vco_drive") and needs:
         ibias, i_ctl, _ = top_bias(parse(needs))
         args = [f"PD_IBIAS={ibias:.6g}"]
         if bench == "pd_vco_drive":
@@ -636,6 +637,17 @@ def measure_view(run_dir, view):
     for corner in mc_corners(run_dir, view, "pd_offset_mc", "topmc"):
         o = offsets(load_parts(run_dir, view, "pd_offset_mc", corner, "topmc"), 1.0 / F_TOP)
         out.setdefault("offset_top_mc", {})[corner] = {"samples": o, **mc_stats([s["offset"] for s in o.values()])}
+    # pd_linearity there: the phase sweep at F_TOP with the same tail, nominal and over the Monte
+    # Carlo (each sample against the top offset of its seed where that ran)
+    for d in sorted(glob.glob(os.path.join(run_dir, view, "pd_phase_sweep.*.top"))):
+        corner = os.path.basename(d).split(".")[1]
+        out.setdefault("sweep_top", {})[corner] = sweep(parse(os.path.join(d, "results.txt")))
+    for corner in mc_corners(run_dir, view, "pd_phase_sweep", "topmc"):
+        e = out.setdefault("sweep_top_mc", {})[corner] = sweep_mc(load_parts(run_dir, view, "pd_phase_sweep", corner, "topmc"))
+        nom, om = out.get("sweep_top", {}).get(corner), out.get("offset_top_mc", {}).get(corner)
+        ot = out.get("offset_top", {}).get(corner)
+        if om and nom and ot:
+            e["offset_check"] = linearity_from_offset(e, om["samples"], nom, ot)
     # the phase sweep over the Monte Carlo at each of its corners (pd_linearity), each sample held
     # against the offset of the same seed and corner (linearity_from_offset) where that ran too
     for corner in mc_corners(run_dir, view, "pd_phase_sweep", "mc"):
@@ -976,12 +988,19 @@ def figure(view, rid):
     the 27 C corner matrix and over every Monte Carlo corner of the phase sweep (the largest
     sample), offset and feedthrough over every Monte Carlo corner run. Linearity and
     offset take the worst of the ideal-square benches and the VCO-driven bench (pd_vco_drive: its
-    nominal runs over the 27 C matrix and its Monte Carlo)."""
+    nominal runs over the 27 C matrix and its Monte Carlo), each at the bench's point and at the top
+    of the working range (F_TOP with the core's own tail: tags top and topmc)."""
     vd = matrix_corners(view.get("vco_drive", {}))
     if rid == "pd_linearity":
         v = [c["sweep"]["pd_linearity"] for c in matrix_corners(view.get("corners", {})).values() if "sweep" in c]
         v += [e["worst"] for e in view.get("sweep_mc", {}).values()]
         v += [c["pd_linearity"] for c in vd.values() if c.get("pd_linearity") is not None]
+        # the top of the working range: the ideal-square sweep per corner and over the Monte Carlo,
+        # and the VCO-driven transfer there
+        v += [c["pd_linearity"] for c in matrix_corners(view.get("sweep_top", {})).values()]
+        v += [e["worst"] for e in view.get("sweep_top_mc", {}).values()]
+        v += [c["pd_linearity"] for c in matrix_corners(view.get("vco_drive_top", {})).values()
+              if c.get("pd_linearity") is not None]
         return max(v) if v else None
     if rid == "pd_offset":
         v = [abs(e["worst"]) for k in ("offset_mc", "offset_top_mc") for e in view.get(k, {}).values()]
@@ -1101,27 +1120,36 @@ def offset_top_report(sch, pex):
     import block_iref
     m = block_iref.mirror()
     ratio = m["ipd"] / m["ihi"]
-    L = [f"### pd_offset at the top of the working range ({F_TOP/1e3:g} kHz, the core's own tail; gated)", "",
+    L = [f"### pd_offset and pd_linearity at the top of the working range ({F_TOP/1e3:g} kHz, the core's own tail; gated)", "",
          f"In the core the PD's IBIAS is the reference's IPD and the VCO's control current comes from its IHI, "
          f"two mirrors of one branch (IPD/IHI = {ratio:.3f} from the reference's netlist). At {F_TOP/1e3:g} kHz "
          "the VCO needs I_ctl(f) of its own f-vs-I sweep at the corner (same view), so the lowest tail the "
          "core runs the PD with there is IBIAS = (IPD/IHI) x I_ctl: the code that just reaches the range's top. "
          "The offset's edge term goes as f/I_tail, largest here. Hand = load drops + the edge charge per V2 "
-         "edge at this period and the run's own tail (the extracted rows take the schematic's edge charge).", "",
+         "edge at this period and the run's own tail (the extracted rows take the schematic's edge charge). "
+         "Linearity: the phase sweep (benches/pd_phase_sweep.spice, tags top and topmc) at the same point, "
+         "its definition as at the bench's point; hand = the line shifted by the nominal hand offset, "
+         "100*|offset|/90 % of full scale.", "",
          "| view | corner | I_ctl at the top [nA] | IBIAS [nA] | offset nominal sim / hand [deg] | "
-         "Monte Carlo: samples, mean, sigma, worst [deg] |", "|---|---|---|---|---|---|"]
+         "Monte Carlo: samples, mean, sigma, worst [deg] | linearity nominal sim / hand [% FS] (at phi) | "
+         "linearity Monte Carlo: samples, worst [% FS] |", "|---|---|---|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex)):
         for corner, o in sorted(view.get("offset_top", {}).items()):
             h = top_hand(o, sch.get("offset_top", {}).get(corner))
             mc = view.get("offset_top_mc", {}).get(corner)
+            sw, swm = view.get("sweep_top", {}).get(corner), view.get("sweep_top_mc", {}).get(corner)
             L.append(f"| {name} | {corner} | {o['i_bias'] / ratio * 1e9:.1f} | {o['i_bias']*1e9:.1f} | "
                      f"{o['offset']:.3f} / " + (f"{h:.3f}" if h is not None else "-") + " | "
-                     + (f"{mc['n']}, {mc['mean']:.3f}, {mc['sigma']:.3f}, {mc['worst']:.3f} |" if mc else "- |"))
+                     + (f"{mc['n']}, {mc['mean']:.3f}, {mc['sigma']:.3f}, {mc['worst']:.3f} | " if mc else "- | ")
+                     + (f"{sw['pd_linearity']:.3f} / " + (f"{100.0 * abs(h) / 90.0:.3f}" if h is not None else "-")
+                        + f" ({sw['worst_phase']:g}) | " if sw else "- | ")
+                     + (f"{swm['n']}, {swm['worst']:.3f} |" if swm else "- |"))
     L += ["", "The PD driven as the loop drives it at the same point (benches/pd_vco_drive.spice, tag top): the VCO "
           "at I_ctl, the buffer's IB at the reference's IVB (IVB/IHI x I_ctl), IBIAS as above; the VCO's slow V1 "
-          "edges add the X node's dip at each V1 edge (vd_hand_offset). Gated like the ideal-square point.", "",
+          "edges add the X node's dip at each V1 edge (vd_hand_offset). Gated like the ideal-square point; "
+          "its linearity over the large-signal sweep's phases (spec/runs.csv pd_phases).", "",
           "| view | corner | f loaded [kHz] | V1 rise / fall 10-90 % [ns] | offset at the quad sim / hand [deg] | "
-          "against the VCO output [deg] |", "|---|---|---|---|---|---|"]
+          "against the VCO output [deg] | linearity [% FS] (at phi) |", "|---|---|---|---|---|---|---|"]
     for name, view in (("schematic", sch), ("extracted", pex)):
         for corner, vd in sorted(view.get("vco_drive_top", {}).items()):
             h = vd.get("hand")
@@ -1131,7 +1159,8 @@ def offset_top_report(sch, pex):
                 h = sv.get("hand") and dict(sv["hand"], offset=vd["hand_offset"] + (sv["hand"]["offset"] - sv["hand_offset"])
                                             * (sv["i_tail"] * sv["period"]) / (vd["i_tail"] * vd["period"]))
             L.append(f"| {name} | {corner} | {vd['f_loaded']/1e3:.1f} | {vd['v1p_rise']*1e9:.0f} / {vd['v1p_fall']*1e9:.0f} | "
-                     f"{vd['offset']:.3f} / " + (f"{h['offset']:.3f}" if h else "-") + f" | {vd['offset_vco_ref']:.3f} |")
+                     f"{vd['offset']:.3f} / " + (f"{h['offset']:.3f}" if h else "-") + f" | {vd['offset_vco_ref']:.3f} | "
+                     + ("-" if vd.get("pd_linearity") is None else f"{vd['pd_linearity']:.3f} ({vd['worst_phase']:g})") + " |")
     L.append("")
     return L
 
@@ -1331,7 +1360,7 @@ def hand_row(meas, rid):
     """The hand prediction of a PD row at its worst corner: pd_offset the largest nominal hand
     offset over the 27 C matrix (the top of the working range included), with k*sigma_offset_hand
     added where a Monte Carlo ran (k: the expected worst of its sample count); pd_linearity the line
-    shifted by that offset where the phase is swept, 100*|off|/90 % of full scale; mod_feedthrough 20*log10(Vm/(2*k*sigma_vos_hand)) (carrier/sideband =
+    shifted by that offset, 100*|off|/90 % of full scale; mod_feedthrough 20*log10(Vm/(2*k*sigma_vos_hand)) (carrier/sideband =
     2*Vos/Vm) at the Monte Carlo corner with the most samples."""
     sch = (meas.get(CELL) or {}).get("sch", {})
     nom = {k: v for k, v in nominal_offset_hands(sch).items() if spec.corner(k[1])["set"] == "matrix"}
@@ -1350,9 +1379,9 @@ def hand_row(meas, rid):
                     "how": "the nominal offset by hand (load drops + the edge charge per V2 edge from the op's "
                            "capacitances, + the V1-edge term under the VCO) plus, over a Monte Carlo, the expected "
                            f"worst of its samples times sigma = 45*sigma(dR/R) of the loads = {sig:.3f} deg (kit rppd mismatch)"}
-        # the linearity row is measured where the phase is swept (the bench's 100 kHz square drive and the
-        # VCO-driven sweep), not at the top of the range, which holds the offset's quadrature points alone
-        lin = {k: 100.0 * v / 90.0 for k, v in cand.items() if not k.startswith(("top ", "vco top "))}
+        # the linearity row is swept at every point the offset is judged (the bench's 100 kHz, the VCO-driven
+        # bench, the top of the working range under ideal squares and under the VCO)
+        lin = {k: 100.0 * v / 90.0 for k, v in cand.items()}
         where = max(lin, key=lin.get)
         return {"value": lin[where], "corner": where,
                 "how": "the ideal line shifted by the hand offset: 100*|offset|/90 % of full scale"}
@@ -1375,7 +1404,7 @@ def mc_row(view, rid):
         v = [abs(e["worst"]) for k in ("offset_mc", "offset_top_mc", "vco_drive_mc") for e in view.get(k, {}).values()]
         return max(v) if v else None
     if rid == "pd_linearity":
-        v = [e["worst"] for e in view.get("sweep_mc", {}).values()]
+        v = [e["worst"] for k in ("sweep_mc", "sweep_top_mc") for e in view.get(k, {}).values()]
         return max(v) if v else None
     if rid == "mod_feedthrough":
         return figure(view, rid)

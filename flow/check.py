@@ -12,7 +12,10 @@ flow/inventory.py) that is not built, as build:<item>, with what will build it.
 
 Release: no release is cut while the list holds an item, except a binding row whose ledger line
 carries its analysis and three recorded attempts, each with its best figure (columns analysis and
-attempts of spec/unmet.csv); such a row is printed with its best figure.
+attempts of spec/unmet.csv); such a row is printed with its best figure. An attempt counts only
+when what it tried is in the repository and can be remade: it names its trial, trials/<name>/
+(change.patch, blocks, README.md; make trial TRIAL=<name>). An attempt that names none must say it
+"cannot be remade" (its figures were not checked), or the ledger differs from the repository.
 """
 import json
 import os
@@ -244,21 +247,45 @@ def ledger_problems(meas, ledger=None):
             r = spec.row(item)
             if float(row["brief_value"]) != r.brief_value or float(row["limit"]) != r.limit:
                 out.append(f"{item}: the ledger's brief value or limit differs from spec/spec.csv")
+            for what, _, trial in attempts(row):
+                if trial is None and NOT_REMADE not in what:
+                    out.append(f"{item}: attempt '{what[:60]}...' names no trial under trials/ and does not say "
+                               f"it {NOT_REMADE}: its figures cannot be checked")
+                elif trial is not None and not trial_exists(trial):
+                    out.append(f"{item}: attempt '{what[:60]}...' names trials/{trial}, which is not in the "
+                               "repository (change.patch, blocks, README.md)")
     return out
 
 
-# attempts of spec/unmet.csv: "what was tried: best <figure> <unit> | ... | ...", three of them
+# attempts of spec/unmet.csv: "what was tried (trials/<name>): best <figure> <unit> | ... | ...",
+# three of them, each remade from its trial's files (flow/trial.tcl)
 ATTEMPTS_NEEDED = 3
+TRIALS = os.path.join(spec.ROOT, "trials")
+TRIAL_FILES = ("change.patch", "blocks", "README.md")
+NOT_REMADE = "cannot be remade"
+
+
+def trial_exists(name, trials=None):
+    """True when trials/<name>/ holds what flow/trial.tcl remakes an attempt from."""
+    d = os.path.join(trials or TRIALS, name)
+    return all(os.path.isfile(os.path.join(d, f)) for f in TRIAL_FILES)
 
 
 def attempts(row):
-    """[(what, best figure)] of a ledger line's attempts column."""
+    """[(what, best figure, trial)] of a ledger line's attempts column; trial is the trials/<name> the
+    attempt names, or None."""
     out = []
     for a in (row.get("attempts") or "").split(" | "):
         m = re.search(r"best (-?[0-9][0-9.eE+-]*)", a)
+        t = re.search(r"\btrials/([A-Za-z0-9_.-]+)", a)
         if a.strip() and m:
-            out.append((a.strip(), float(m.group(1))))
+            out.append((a.strip(), float(m.group(1)), t.group(1) if t else None))
     return out
+
+
+def remade_attempts(row):
+    """The attempts that count: each names a trial the repository holds."""
+    return [a for a in attempts(row) if a[2] is not None and trial_exists(a[2])]
 
 
 def may_stand_at_release(item, row):
@@ -270,7 +297,7 @@ def may_stand_at_release(item, row):
         r = spec.row(item)
     except KeyError:
         return False
-    return r.binding and bool((row.get("analysis") or "").strip()) and len(attempts(row)) >= ATTEMPTS_NEEDED
+    return r.binding and bool((row.get("analysis") or "").strip()) and len(remade_attempts(row)) >= ATTEMPTS_NEEDED
 
 
 def release_blockers(meas, ledger=None):
@@ -298,8 +325,9 @@ def report_text(meas):
                 extra = f" [ledger: {why['why']}; closes: {why['closes']}]"
             if may_stand_at_release(item, why):
                 r = spec.row(item)
-                best = (min if r.kind == "max" else max)(a[1] for a in attempts(why))
-                extra += f" [out of reach: best figure of {len(attempts(why))} attempts {best:g} {r.unit}; analysis: {why['analysis']}]"
+                done = remade_attempts(why)
+                best = (min if r.kind == "max" else max)(a[1] for a in done)
+                extra += f" [out of reach: best figure of {len(done)} attempts {best:g} {r.unit}; analysis: {why['analysis']}]"
             lines.append(f"  - {item}: {items[item]}{extra}")
     problems = ledger_problems(meas)
     if problems:
@@ -326,5 +354,20 @@ def main(run_dir):
     return rc
 
 
+def rows_text(meas):
+    """The spec rows in scope, one line each: limit, schematic and extracted figure, status."""
+    L = []
+    for r, vals, status, note in evaluate(meas):
+        lim = f"{r.kind} {r.limit:g} {r.unit}" if r.binding else "printed"
+        L.append(f"{r.id}: {lim}; sch {fmt(vals['sch'], r.unit)}, pex {fmt(vals['pex'], r.unit)}: {status}"
+                 + (f" ({note})" if note and status != "stretch" else ""))
+    return "\n".join(L) + "\n"
+
+
 if __name__ == "__main__":
+    if sys.argv[2:] == ["--rows"]:
+        # the rows of a run folder, printed (flow/trial.tcl): no verdict on the ledger
+        with open(os.path.join(sys.argv[1], "measurements.json")) as f:
+            print(rows_text(json.load(f)), end="")
+        sys.exit(0)
     sys.exit(main(sys.argv[1]))

@@ -108,7 +108,7 @@ def test_rendered_deck(r):
         needs = NEEDS[(r["view"], r["bench"], r["corner"], r["tag"])]
         if needs:
             view, bt = needs.split("/")
-            assert r["bench"] in ("pd_offset_mc", "pd_vco_drive") and bt == "vco_sweep.nom", needs
+            assert r["bench"] in ("pd_offset_mc", "pd_phase_sweep", "pd_vco_drive") and bt == "vco_sweep.nom", needs
             assert view == (r["view"] if r["view"] in ("sch", "pex") else "sch"), (r, needs)
             sweep = os.path.join(RUN, view, f"vco_sweep.{r['corner']}.nom", "results.txt")
             ibias, i_ctl, _ = pd.top_bias(pd.parse(sweep))

@@ -398,13 +398,26 @@ def test_the_printed_list_names_the_not_built_group(tmp_path, monkeypatch):
 
 # ---- release ----
 
-def row_ledger(n_attempts, analysis="the hand law bounds it at x"):
-    att = " | ".join(f"attempt {k}: best {3.5 + k} deg" for k in range(n_attempts))
+def row_ledger(n_attempts, analysis="the hand law bounds it at x", trial="trials/t{k}"):
+    att = " | ".join(f"attempt {k} ({trial.format(k=k)}): best {3.5 + k} deg" for k in range(n_attempts))
     return {"item": "pd_offset", "brief_value": "3", "limit": "3", "shift": "", "why": "w", "closes": "c",
             "analysis": analysis, "attempts": att}
 
 
-def test_a_row_may_stand_at_release_only_with_analysis_and_three_attempts():
+@pytest.fixture
+def trials(tmp_path, monkeypatch):
+    """Three trials t0..t2 as the repository would hold them (issue 28: an attempt counts only when
+    what it tried can be remade from trials/<name>/)."""
+    root = tmp_path / "trials"
+    for k in range(3):
+        for f in check.TRIAL_FILES:
+            (root / f"t{k}").mkdir(parents=True, exist_ok=True)
+            (root / f"t{k}" / f).write_text("x\n")
+    monkeypatch.setattr(check, "TRIALS", str(root))
+    return root
+
+
+def test_a_row_may_stand_at_release_only_with_analysis_and_three_attempts(trials):
     assert check.may_stand_at_release("pd_offset", row_ledger(3))
     assert not check.may_stand_at_release("pd_offset", row_ledger(2))
     assert not check.may_stand_at_release("pd_offset", row_ledger(3, analysis=""))
@@ -414,7 +427,39 @@ def test_a_row_may_stand_at_release_only_with_analysis_and_three_attempts():
     assert [a[1] for a in check.attempts(row_ledger(3))] == [3.5, 4.5, 5.5]
 
 
-def test_release_check_blocks_on_everything_but_standing_rows(tmp_path, monkeypatch):
+def test_an_attempt_counts_only_when_its_trial_is_in_the_repository(trials, tmp_path, monkeypatch):
+    """Issue 28: an attempt that names a branch or commit the repository does not hold, or a trial
+    folder that is missing or incomplete, does not count toward the release rule, and the ledger
+    differs from the repository (CI fails) unless the attempt says it cannot be remade."""
+    assert check.may_stand_at_release("pd_offset", row_ledger(3))
+    gone = row_ledger(3, trial="branch pd-redesign, commit 58beb74 {k}")
+    assert [a[2] for a in check.attempts(gone)] == [None, None, None]
+    assert not check.may_stand_at_release("pd_offset", gone)
+    (trials / "t2" / "change.patch").unlink()
+    assert not check.may_stand_at_release("pd_offset", row_ledger(3))
+    assert len(check.remade_attempts(row_ledger(3))) == 2
+    m = base()
+    m["gilbert_pd"]["sch"]["offset_mc"]["tt"]["worst"] = 3.5
+    monkeypatch.setattr(check, "fault_verdicts", lambda meas: {})
+    monkeypatch.setattr(inventory, "not_built", lambda meas: {})
+    probs = check.ledger_problems(m, {"pd_offset": gone})
+    assert len(probs) == 3 and all("names no trial under trials/" in p for p in probs), probs
+    probs = check.ledger_problems(m, {"pd_offset": row_ledger(3)})
+    assert len(probs) == 1 and "names trials/t2, which is not in the repository" in probs[0], probs
+    said = row_ledger(1, trial="a branch lost; cannot be remade, its figures were not checked")
+    assert check.ledger_problems(m, {"pd_offset": said}) == []
+    assert not check.may_stand_at_release("pd_offset", said)
+
+
+def test_the_ledger_attempts_name_trials_the_repository_holds():
+    """The committed ledger: every attempt names a trial of trials/ that holds its files, or says it
+    cannot be remade."""
+    for item, row in spec.ledger().items():
+        for what, _, trial in check.attempts(row):
+            assert (trial and check.trial_exists(trial)) or (trial is None and check.NOT_REMADE in what), (item, what)
+
+
+def test_release_check_blocks_on_everything_but_standing_rows(trials, tmp_path, monkeypatch):
     m = base()
     m["gilbert_pd"]["sch"]["offset_mc"]["tt"]["worst"] = 3.5
     for line in inventory.lines():                       # everything built: only the row is unmet

@@ -52,9 +52,13 @@ def test_worst_sample_is_the_largest_and_the_row_takes_it(sch):
         assert e["mean"] == pytest.approx(np.mean(list(v.values()))) and e["sigma"] > 0
         allv += list(v.values())
     nominal = [c["sweep"]["pd_linearity"] for c in pd.matrix_corners(sch["corners"]).values() if "sweep" in c]
-    vd = [c["pd_linearity"] for c in pd.matrix_corners(sch.get("vco_drive", {})).values()
+    vd = [c["pd_linearity"] for k in ("vco_drive", "vco_drive_top") for c in pd.matrix_corners(sch.get(k, {})).values()
           if c.get("pd_linearity") is not None]
-    assert pd.figure(sch, "pd_linearity") == max(nominal + allv + vd)
+    # and the top of the working range (issue 25): its sweep per corner and over the Monte Carlo
+    top = [c["pd_linearity"] for c in pd.matrix_corners(sch.get("sweep_top", {})).values()]
+    top += [e["worst"] for e in sch.get("sweep_top_mc", {}).values()]
+    assert top and vd
+    assert pd.figure(sch, "pd_linearity") == max(nominal + allv + vd + top)
     assert pd.figure(sch, "pd_linearity") >= max(allv)
 
 

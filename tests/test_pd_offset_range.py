@@ -9,54 +9,39 @@ them: the row's figure (flow/block_gilbert_pd.py figure, judged at the top of th
 over the Monte Carlo) is never below the worst case point of the same view, and while any point
 exceeds the brief's 3 deg the row stands unmet in the one list with its figure. A gate judged at one
 comfortable point (100 kHz with a 2 uA bench tail) fails this."""
-import csv
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
 import block_gilbert_pd as pd
+import pd_cases
 import check
 import spec
-from conftest import MODE, ROOT, RUN, kit_env
+from conftest import RUN
 
-CASE = os.path.join(ROOT, "tests", "fixtures", "c-pd-offset-range")
-SHARED = os.path.join(ROOT, "..", "shared", "cases", "c-pd-offset-range")
-DUTS = {"sch": os.path.join(ROOT, "cells", "gilbert_pd", "gilbert_pd.spice"),
-        "pex": os.path.join(ROOT, "run", "pex", "gilbert_pd", "gilbert_pd.pex.spice")}
+CASE = "c-pd-offset-range"
+DUTS = pd_cases.DUTS
 # the project's figure holds MC and a lower tail than most points: it may sit below a point only by
 # the zero-crossing fit's own resolution
 TOL_DEG = 0.01
 
 
 def points():
-    with open(os.path.join(CASE, "points.csv"), newline="") as f:
-        return list(csv.DictReader(f))
+    return pd_cases.points(CASE)
 
 
 def test_fixture_is_the_shared_case():
     """The committed fixture is the case as shared (CI puts shared/ beside the repository)."""
-    for name in ("points.csv", "README.md"):
-        assert os.path.exists(os.path.join(SHARED, name)), f"{SHARED}/{name} missing beside the repository"
-        with open(os.path.join(SHARED, name)) as a, open(os.path.join(CASE, name)) as b:
-            assert a.read() == b.read(), name
+    assert pd_cases.fixture_differs(CASE) == []
 
 
 def run_point(view, p):
     """One case point through the row's bench (nominal): its offset in degrees."""
-    folder = os.path.join(RUN, "cases", "pd_offset_range",
-                          f"{view}.{p['corner']}.{p['f_kHz']}k.{p['ibias_nA']}n")
-    corner = p["corner"] if float(p["temp_C"]) == float(spec.corner(p["corner"])["temp"]) else None
-    assert corner, f"case point {p}: no corner of spec/corners.csv at {p['temp_C']} C"
-    r = subprocess.run(["tclsh", os.path.join(ROOT, "flow", "sim.tcl"), "pd_offset_mc", corner, DUTS[view],
-                        folder, f"mode={MODE}", f"NETKIND={view}", f"PD_PERIOD={1e-3 / float(p['f_kHz']):.6g}",
-                        f"PD_IBIAS={float(p['ibias_nA']) * 1e-9:.6g}"],
-                       cwd=ROOT, env=kit_env(), capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    recs = pd.parse(os.path.join(folder, "results.txt"))
+    results = pd_cases.run_point("pd_offset_mc", view, p)
+    recs = pd.parse(results)
     o = pd.offsets(recs, 1e-3 / float(p["f_kHz"]))[0]
     # the bench ran the point asked for: its bias current and period
     assert o["i_bias"] == pytest.approx(float(p["ibias_nA"]) * 1e-9, rel=1e-3)

@@ -236,13 +236,12 @@ def test_full_scale_against_hand_analysis(meas):
         h = pd.hand_full_scale(SECTION[corner], temp=float(spec.corner(corner)["temp"]))["full_scale"] \
             * s["i_bias"] / COND["pd_ibias"]
         assert s["full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
-        if sorted(s["intended"]) == [84.0, 90.0, 96.0]:
-            # a quadrature-only run (the top of the working range, spec/benches.csv tag top): no 0..180
-            # swing to hold (its linearity is the deviation at those three points only)
-            assert s["sim_full_scale"] is None, (view, corner)
-            continue
-        assert s["sim_full_scale"] == pytest.approx(h, rel=0.05), (view, corner)
-        assert s["sim_full_scale"] <= s["full_scale"] * 1.001, (view, corner)
+        # the finite V1 edges take part of each half period off the 0..180 swing: at most the longest
+        # edge's share of the period (edge_pct; measured 0.37-0.40 of it at 100 kHz, 0.50-0.61 at the
+        # top of the range, where the VCO's edges through the buffer are 5-12 % of T)
+        loss = 1.0 - s["sim_full_scale"] / s["full_scale"]
+        assert -0.001 <= loss <= s["edge_pct"] / 100.0, (view, corner, loss, s["edge_pct"])
+        assert s["sim_full_scale"] == pytest.approx(h, rel=0.05 + s["edge_pct"] / 100.0), (view, corner)
         assert s["sim_slope"] == pytest.approx(2 * s["full_scale"] / 180.0, rel=0.05), (view, corner)
         assert s["vav"][s["intended"].index(0.0)] < 0 < s["vav"][s["intended"].index(180.0)]
 

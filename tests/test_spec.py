@@ -338,13 +338,54 @@ def test_short_form_only_selector():
     """ci:<selector> names that selector's corners in CI's short form and none in the full form."""
     assert [c["name"] for c in spec.corners("ci", "ci:mc")] == ["tt"]
     assert spec.corners("full", "ci:mc") == []
-    # the VCO-driven bench on the extracted view: CI runs the top of the working range alone, at tt
-    # (the gated worst point: the edge terms go as f/I_tail); the full form the nominal sweep too
+    # the VCO-driven bench on the extracted view: CI runs the top of the working range alone (the
+    # gated worst point: the edge terms go as f/I_tail), at tt and the two extremes as every gated
+    # nominal run (issue 26); the full form the nominal sweep at tt too
     rows = {b["tag"]: b for b in spec.benches("gilbert_pd") if b["bench"] == "pd_vco_drive"}
     pex = {mode: {t: [c["name"] for c in spec.corners(mode, b["pex"])] for t, b in rows.items()
                   if b["pex"].strip() and spec.corners(mode, b["pex"])} for mode in ("ci", "full")}
-    assert pex["ci"] == {"top": ["tt"]}, pex
+    assert pex["ci"] == {"top": ["tt", "ss_wcs", "ff_bcs"]}, pex
     assert pex["full"] == {"nom": ["tt"], "top": ["tt", "ss_wcs", "ff_bcs"]}, pex
+
+
+# Nominal runs CI makes at fewer than its three corners (tt and the two extremes) in a view: none of
+# them feeds a binding row's figure. The brief's check holds each measured figure at typical and at
+# least two extreme corners, so a run a binding figure reads must run at all three in every view CI
+# runs it (issue 26: the extracted VCO-driven top of the range was at tt alone, and the row's
+# extracted figure missed its worst corner by 0.8 deg). A run added here must say why it is not gated.
+NOT_GATED_SHORT = {
+    ("gilbert_pd", "pd_modulator", "square.vos", "sch"): "the hand analysis of feedthrough (a known 1 mV offset), printed",
+    ("gilbert_pd", "pd_cos_law", "sinesq", "pex"): "the cos law of ref 000 9.5, printed",
+    ("gilbert_pd", "pd_cos_law", "sine", "pex"): "the cos law of ref 000 9.5, printed",
+    ("vco", "vco_startup", "nom", "pex"): "start-up periods to full swing: a layout gate, no row of the brief",
+    ("vco", "vco_jitter", "nom", "sch"): "vco_jitter is a stretch row, printed",
+    ("vco", "vco_jitter", "nom", "pex"): "vco_jitter is a stretch row, printed",
+    ("vco", "vco_jitter", "trnoise", "sch"): "a printed cross-check of the seeded jitter",
+    ("vco", "vco_drift", "nom", "sch"): "vco_drift is a stretch row over temperature at tt",
+    ("vco", "vco_drift", "nom", "pex"): "vco_drift is a stretch row over temperature at tt",
+    ("vco", "vco_wells", "nom", "pex"): "what the n-well junctions do to f, printed",
+    ("iref", "iref_startup", "nom", "pex"): "the reference's settling: a gate of spec/limits.csv, no row of the brief",
+    ("core", "core_check", "nom", "sch"): "the core's first post-layout check, printed beside the cells' figures",
+    ("core", "core_check", "nom", "pex"): "the core's first post-layout check, printed beside the cells' figures",
+}
+
+
+def test_gated_nominal_runs_cover_tt_and_both_extremes_in_ci():
+    """Every nominal run CI makes (schematic and extracted) runs at tt and the two extreme corners of
+    the matrix, except the printed ones above; the list holds exactly those, so it cannot go stale,
+    and a gated run cut to tt (as pd_vco_drive top once was on the extracted view) fails here."""
+    ci = [c["name"] for c in spec.corners("ci") if spec.corner(c["name"])["set"] == "matrix"]
+    assert ci == ["tt", "ss_wcs", "ff_bcs"]
+    short = set()
+    for b in spec.blocks():
+        for r in spec.benches(b):
+            if r["mc"] == "1":
+                continue
+            for v in ("sch", "pex"):
+                got = [c["name"] for c in spec.corners("ci", r[v])] if r[v].strip() else []
+                if got and [c for c in got if spec.corner(c)["set"] == "matrix"] != ci:
+                    short.add((b, r["bench"], r["tag"], v))
+    assert short == set(NOT_GATED_SHORT), (sorted(short - set(NOT_GATED_SHORT)), sorted(set(NOT_GATED_SHORT) - short))
 
 
 @pytest.mark.parametrize("rid", ["pd_offset", "mod_feedthrough"])

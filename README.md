@@ -121,11 +121,16 @@ DRC 0, LVS match and extracted; a bench: every run of the form left results; a r
 schematic and the extracted view; a fault: planted and judged; a view: generated and its own check
 passed) and what will build it. The list must equal the committed ledger `spec/unmet.csv` (row,
 fault or `build:<item>`; brief value, limit, the shift a fault may cause, why, what will close it,
-and for a row that cannot be met its analysis and three recorded attempts with their best figures):
+and for a row that cannot be met its analysis and three recorded attempts with their best figures,
+each naming its trial: `trials/<name>/` holds what was tried as files, `change.patch` against this
+tree, `blocks` and `README.md`, and `make trial TRIAL=<name>` (`flow/trial.tcl`) applies it to a
+copy in `run/trials/<name>/` and runs the project's own flow there; an attempt that names no trial
+the repository holds does not count, and must say it "cannot be remade"):
 `make report` fails on any difference, so a met row that regresses, a row met but still in the
 ledger, a fault that moves a row more than its ledger entry says, an item built but still in the
 ledger or a built item that breaks all fail CI. No release is cut (`spec/release.csv`) while the
-list holds an item, except a binding row whose ledger line carries its analysis and three attempts.
+list holds an item, except a binding row whose ledger line carries its analysis and three attempts
+that can be remade (`flow/check.py` remade_attempts; `tests/test_inventory.py`).
 
 Every binding row's limit is the brief's figure, and `flow/spec.py` stops on one that differs: a
 limit never changes. `reports/spec.md` (`flow/confirm.py`) confirms the table from hand analysis:
@@ -133,32 +138,50 @@ each binding row's hand prediction from its block's hand law at the worst corner
 measured worst on the schematic, extracted and over the Monte Carlo, its margin, and whether hand
 and simulation agree within the brief's factor of 2.
 
-The phase detector misses pd_offset, and the row stands in the unmet list: no release can be cut.
-The offset is mostly charge per edge over I_tail*T, so it grows as f/I_tail (per V2 edge: the lower
-pair's gate-drain coupling, the X nodes' swing, its channel charge; per V1 edge under the VCO's slow
-edges: the X node's dip). The row is judged over the PD's working range, not at one comfortable
-point: besides the bench's 100 kHz with a 2 uA tail, at the top of the VCO's range (200 kHz) with
-the biases the core gives the PD there (its IBIAS is the reference's IPD, 4.571 times the VCO's
-control current, so at 200 kHz at least 4.571 x I_ctl(200 kHz) of the VCO's own sweep at the
-corner), under ideal squares (`spec/benches.csv` pd_offset_mc top, nominal at every 27 C corner,
-and topmc, the Monte Carlo) and driven by the VCO through its buffer with the buffer's bias from
-the reference too (pd_vco_drive top), on the schematic and on the extracted view. There the cell
-goes past 3 deg: -4.05 deg on the schematic (VCO-driven, ff_bcs) and -5.72 deg extracted (VCO-driven,
-tt); -4.51 deg extracted under ideal squares (ff_bcs). The figures are in the unmet list CI prints
-and in the PD report's "top of the working range" tables. The shared case `c-pd-offset-range`
-(copied to `tests/fixtures/c-pd-offset-range`) runs on both views in every CI run, and its worst
-point is held against the row's figure (`tests/test_pd_offset_range.py`). What will close it is a
-redesign of the edge charge (the ledger line in `spec/unmet.csv`, with its attempt): a trial with a
-100/6 um lower pair and cross-coupled MIM neutralization, laid out DRC- and LVS-clean, brought the
-extracted ideal-square top to -0.8..-1.05 deg but left the VCO-driven top at -3.5..-3.8 deg (the
-X node's dip at the VCO's slow V1 edges), so it was not merged: the V1 edges need the buffer's
-attention too.
+The phase detector misses pd_offset and pd_linearity, and both rows stand in the unmet list: no
+release can be cut. The offset is mostly charge per edge over I_tail*T, so it grows as f/I_tail
+(per V2 edge: the lower pair's gate-drain coupling, the X nodes' swing, its channel charge; per V1
+edge under the VCO's slow edges: the X node's dip), and the transfer follows it: a zero crossing
+moved by d deg shifts the whole line I*R*(2*phi/pi - 1) by d/90 of full scale. Both rows are judged
+over the PD's working range, not at one comfortable point: besides the bench's 100 kHz (2 uA tail
+for the offset, 0.5 uA for the sweep), at the top of the VCO's range (200 kHz) with the biases the
+core gives the PD there (its IBIAS is the reference's IPD, 4.571 times the VCO's control current,
+so at 200 kHz at least 4.571 x I_ctl(200 kHz) of the VCO's own sweep at the corner), under ideal
+squares (`spec/benches.csv` pd_offset_mc top and pd_phase_sweep top, nominal at every 27 C corner,
+and their topmc, the Monte Carlo) and driven by the VCO through its buffer with the buffer's bias
+from the reference too (pd_vco_drive top: offset at quadrature and the whole phase sweep), on the
+schematic and on the extracted view, each at tt and the two extremes (`tests/test_spec.py` holds
+every nominal run a binding row reads at those three corners in CI, in every view it runs).
+There the cell misses both rows (CI form, VCO-driven top, ff_bcs / tt / ss_wcs):
 
-The committed full-form reports (`reports/*.md`, from `make MODE=full`) predate this gate and
-were not regenerated in issue 20 (the full form takes about 9 CPU-hours): their pd_offset line is
-the 100 kHz figure, and `reports/spec.md` calls the row "confirmed" and `reports/pd.md` "met",
-which no longer holds. CI's short-form reports (`run/ci/*.md`, `run/ci/spec.md`: pd_offset NOT
-confirmed) and its unmet list carry the judged figure; the next full-form run rewrites them.
+| row | schematic | extracted | limit |
+|---|---|---|---|
+| pd_offset [deg] | -4.05 / -3.48 / -3.07 | -6.36 / -5.58 / -4.98 | 3 |
+| pd_linearity [% FS] | 4.50 / 3.87 / 3.41 | 7.19 / 6.33 / 5.65 | 5 |
+
+Under ideal squares at the top the extracted view gives -4.51 / -3.87 / -3.40 deg and 5.20 / 4.47 /
+3.92 % FS; at the bench's 100 kHz both rows are met (-1.75 deg, 2.02 % FS extracted). The figures
+are in the unmet list CI prints and in the PD report's "top of the working range" tables. The
+shared cases `c-pd-offset-range` and `c-pd-linearity-range` (copied to `tests/fixtures/`) run on
+both views in every CI run, and their worst points are held against the rows' figures
+(`tests/test_pd_offset_range.py`, `tests/test_pd_linearity_range.py`). What will close them is a
+redesign of the edge charge (the ledger lines in `spec/unmet.csv`, with the attempt): the trial
+`trials/pd-neutralized` (a 100/6 um lower pair and cross-coupled MIM neutralization, laid out DRC-
+and LVS-clean with the core; `make trial TRIAL=pd-neutralized` remakes it, its figures are in
+`trials/pd-neutralized/README.md`) brings the extracted ideal-square top to -0.9..-1.2 deg and
+meets pd_linearity (4.59 % FS extracted under the VCO) but leaves the VCO-driven top at
+-3.6..-3.9 deg extracted (the X node's dip at the VCO's slow V1 edges), so it is not merged: the
+V1 edges need the buffer's attention too, and the PD's hand analysis has no term for the
+neutralization yet. Issue 20 first drew that trial on a branch that was
+lost; issue 28 drew it again from the ledger's description, and its figures are the redrawn
+trial's, measured by the command above.
+
+The committed full-form reports (`reports/*.md`, from `make MODE=full`) predate these gates and
+were not regenerated in issues 20, 25 and 26 (the full form takes about 9 CPU-hours): their
+pd_offset and pd_linearity lines are the 100 kHz figures, and `reports/spec.md` calls both rows
+"confirmed" and `reports/pd.md` "met", which no longer holds. CI's short-form reports
+(`run/ci/*.md`, `run/ci/spec.md`: both rows NOT confirmed) and its unmet list carry the judged
+figures; the next full-form run rewrites them.
 
 CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their times
 (`run/ci/times.csv`); `.ci/run` prints the sum and its own wall time, and the gate ci_steps_cpu
