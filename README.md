@@ -169,7 +169,7 @@ redesign of the edge charge (the ledger lines in `spec/unmet.csv`, with the atte
 `trials/pd-neutralized` (a 100/6 um lower pair and cross-coupled MIM neutralization, laid out DRC-
 and LVS-clean with the core; `make trial TRIAL=pd-neutralized` remakes it, its figures are in
 `trials/pd-neutralized/README.md`) brings the extracted ideal-square top to -0.9..-1.2 deg and
-meets pd_linearity (4.59 % FS extracted under the VCO) but leaves the VCO-driven top at
+meets pd_linearity (4.54 % FS extracted under the VCO) but leaves the VCO-driven top at
 -3.6..-3.9 deg extracted (the X node's dip at the VCO's slow V1 edges), so it is not merged: the
 V1 edges need the buffer's attention too, and the PD's hand analysis has no term for the
 neutralization yet. Issue 20 first drew that trial on a branch that was

@@ -7,7 +7,7 @@ An attempt at pd_offset (and with it pd_linearity) of the ledger `spec/unmet.csv
 applies `change.patch` to a copy of the tree in `run/trials/pd-neutralized/` and runs the project's
 own flow there on the blocks in `blocks` (gilbert_pd and the core that draws it: benches, layout,
 DRC, LVS, finger check, layout rules, extraction, post-layout benches, planted faults, report),
-then prints the rows and the unmet list (`flow/trial.tcl`). About 45 CPU-minutes.
+then prints the rows and the unmet list (`flow/trial.tcl`). About 46 CPU-minutes (20 minutes on three cores).
 
 ## What it changes
 - `cells/gilbert_pd/gilbert_pd.spice`: the lower pair XML1/XML2 100/6 um (ten 10 um fingers) for
@@ -33,8 +33,8 @@ violations, LVS match (15/15 and 62/62 devices, every pin of one name), finger c
 
 | row | schematic | extracted | limit | main |
 |---|---|---|---|---|
-| pd_offset [deg] | 2.327 | 3.942 (best 3.942) | 3 | 4.045 / 6.360 |
-| pd_linearity [% FS] | 2.590 | 4.591 (best 4.591) | 5 | 4.503 / 7.191 |
+| pd_offset [deg] | 2.327 | 3.931 (best 3.931) | 3 | 4.045 / 6.360 |
+| pd_linearity [% FS] | 2.590 | 4.539 (best 4.539) | 5 | 4.503 / 7.191 |
 | mod_feedthrough [dB] | 29.96 | 31.06 | 24 (min) | 33.03 / 33.35 |
 
 At the top of the working range (200 kHz, the core's own tail), ff_bcs / tt / ss_wcs:
@@ -43,9 +43,9 @@ At the top of the working range (200 kHz, the core's own tail), ff_bcs / tt / ss
 |---|---|---|
 | offset, ideal squares [deg] | -0.236 / -0.216 / -0.202 | -1.198 / -1.032 / -0.914 |
 | offset, ideal squares, Monte Carlo worst at tt [deg] | -0.339 | -1.429 |
-| offset, VCO-driven [deg] | -2.327 / -2.272 / -2.250 | -3.942 / -3.751 / -3.608 |
+| offset, VCO-driven [deg] | -2.327 / -2.272 / -2.250 | -3.931 / -3.756 / -3.619 |
 | linearity, ideal squares [% FS] | 0.363 / 0.332 / 0.311 | 1.603 / 1.380 / 1.221 |
-| linearity, VCO-driven [% FS] | 2.590 / 2.534 / 2.509 | 4.591 / 4.353 / 4.180 |
+| linearity, VCO-driven [% FS] | 2.590 / 2.534 / 2.509 | 4.539 / 4.326 / 4.159 |
 
 At the bench's 100 kHz: offset -0.270 / -0.215 / -0.167 deg schematic, -0.675 / -0.615 / -0.558
 extracted (Monte Carlo worst -0.310 and -1.031 deg at tt); linearity 0.359 / 0.299 / 0.244 and
