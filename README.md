@@ -188,9 +188,12 @@ CI's cost: every step make runs is one thread, and `flow/ci_cost.py` sums their 
 (`spec/limits.csv`, `tests/test_ci_cost.py`) holds the short form to 110 CPU-min. Measured on clean
 clones: before issue 22, 116 CPU-min and 60.5 min on two cores; after it, 75 CPU-min and 42 min on
 two cores with the machine's other six cores busy (memory-bound ngspice runs slow each other down,
-so that is an upper figure), and 88 CPU-min and 20 min with six cores. Two cores are thus inside
-the brief's 60 minutes with about 18 minutes to spare, not more: the open rows' benches will need
-their own room. What made room: the extracted view's VCO benches take 400 steps per
+so that is an upper figure), and 88 CPU-min and 20 min with six cores. Issues 25 and 26 added the
+top of the range's sweeps and the extracted VCO-driven top at three corners over the whole sweep
+(its step 600 per period in CI, within 0.1 % of 1000's offset): a clean clone then took 37.5 min
+on two cores (`taskset -c 0,1`; three other cores ran a trial for its first 20 minutes), 65
+CPU-min of steps, 965 tests. Two cores are thus inside the brief's 60 minutes with about 20
+minutes to spare, not more: the open rows' benches will need their own room. What made room: the extracted view's VCO benches take 400 steps per
 period in CI (their period repeats within 0.02 % of a 5x finer step; `spec/runs.csv` column
 ci_pex), the schematic's 800 (within 0.06 %; its sharper edges need more), the VCO-driven PD bench
 800 and 1000 (its phase points need the period steady to 100 ppm), the full form 1000 on all; the
