@@ -116,6 +116,21 @@ def test_top_runs_hold_the_case_tails(measurements):
             assert top[p["corner"]]["i_bias"] * 1e9 == pytest.approx(float(p["ibias_nA"]), abs=1.0), (v, p)
 
 
+def test_top_sweep_against_the_offset_bench(measurements):
+    """The top sweep's linearity against another bench's figure at the same point: the offset of
+    pd_offset_mc top (a zero crossing fitted at 84/90/96 deg) shifts the ideal line by 100*|offset|/90
+    % FS, and the rounding at the window's ends adds a little: the linearity lies 0..0.5 % FS above
+    that (seen 0.09-0.20). A 2x error, a swapped sign of the shift or the wrong end falls outside."""
+    for v in DUTS:
+        m = measurements["gilbert_pd"][v]
+        assert set(m.get("sweep_top", {})) >= {"tt", "ss_wcs", "ff_bcs"}, v
+        for c, s in m["sweep_top"].items():
+            o = m["offset_top"][c]
+            assert s["i_bias"] == pytest.approx(o["i_bias"], rel=1e-4), (v, c)
+            excess = s["pd_linearity"] - 100.0 * abs(o["offset"]) / 90.0
+            assert 0.0 <= excess <= 0.5, (v, c, s["pd_linearity"], o["offset"])
+
+
 def test_top_monte_carlo_follows_the_offset_law(measurements):
     """Each Monte Carlo sample of the top sweep sits where its own offset (pd_offset_mc topmc, same
     seed and corner) puts it: 100*|offset|/90 % FS plus the nominal sweep's rounding

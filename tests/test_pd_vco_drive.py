@@ -252,6 +252,19 @@ def test_linearity_within_the_row(meas):
         assert s["pd_linearity"] == pytest.approx(s["linearity_edges"], abs=0.6), corner
 
 
+def test_linearity_against_the_ideal_edge_simulation(meas):
+    """Every VCO-driven run that sweeps the phase (the top of the working range too, where the row
+    is unmet): its linearity against the second PD's on ideal ramps with the measured V1 edges, within
+    0.6 % FS (seen at most 0.23 at the top; a 2x error or the mean for the max is off by 2-7)."""
+    n = 0
+    for view, corner, s in all_driven(meas):
+        if view.startswith("fault_") or s.get("pd_linearity") is None:
+            continue
+        assert s["pd_linearity"] == pytest.approx(s["linearity_edges"], abs=0.6), (view, corner)
+        n += 1
+    assert n >= 6, n
+
+
 def test_unloaded_vco_against_the_vco_bench(measurements, meas):
     """The unloaded VCO in the deck against the VCO block's own sweep at the same control current
     (an independent run of the same cell): 0.2 %. The buffer's load can only slow the VCO: the
